@@ -1,0 +1,476 @@
+retimer: three captures over four words
+
+.include spice/clkbuf.sp
+.include spice/retimer.sp
+
+* SUPPLY
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* RING TAPS
+* Pulses of 110 ps ramps behind 50 ohm give about 90 ps 10-90 at the clock buffers.
+vph2 ph2_src 0 pulse(0 {vdd} 257.5p 110p 110p 2.39n 5n)
+rph2 ph2_src ph2 50
+vph18 ph18_src 0 pulse(0 {vdd} 2757.5p 110p 110p 2.39n 5n)
+rph18 ph18_src ph18 50
+vph26 ph26_src 0 pulse(0 {vdd} 4007.5p 110p 110p 2.39n 5n)
+rph26 ph26_src ph26 50
+
+* CLOCK BANK
+xbufa ph2 ck_a vdd vss clkbuf
+cbanka ck_a 0 30f   ; StrongARM clock input and wire on the same buffer
+xbufb ph18 ck_b vdd vss clkbuf
+cbankb ck_b 0 30f   ; StrongARM clock input and wire on the same buffer
+xbufc ph26 ck_c vdd vss clkbuf
+cbankc ck_c 0 30f   ; StrongARM clock input and wire on the same buffer
+
+* DECISIONS
+* Latch outputs are 40 ps ramps behind 300 ohm, each word changing in its own window.
+vd0 d0_src 0 pwl(0 0 1620.6p 0 1660.6p {vdd} 6620.6p {vdd} 6660.6p 0 11620.6p 0 11660.6p 0 16620.6p 0 16660.6p {vdd} 21620.6p {vdd} 21660.6p {vdd})
+rd0 d0_src d0 300
+vd1 d1_src 0 pwl(0 0 1933.1p 0 1973.1p 0 6933.1p 0 6973.1p {vdd} 11933.1p {vdd} 11973.1p 0 16933.1p 0 16973.1p 0 21933.1p 0 21973.1p {vdd})
+rd1 d1_src d1 300
+vd2 d2_src 0 pwl(0 0 2245.6p 0 2285.6p {vdd} 7245.6p {vdd} 7285.6p 0 12245.6p 0 12285.6p 0 17245.6p 0 17285.6p 0 22245.6p 0 22285.6p 0)
+rd2 d2_src d2 300
+vd3 d3_src 0 pwl(0 0 2558.1p 0 2598.1p 0 7558.1p 0 7598.1p {vdd} 12558.1p {vdd} 12598.1p {vdd} 17558.1p {vdd} 17598.1p {vdd} 22558.1p {vdd} 22598.1p 0)
+rd3 d3_src d3 300
+vd4 d4_src 0 pwl(0 0 2870.6p 0 2910.6p 0 7870.6p 0 7910.6p {vdd} 12870.6p {vdd} 12910.6p {vdd} 17870.6p {vdd} 17910.6p 0 22870.6p 0 22910.6p {vdd})
+rd4 d4_src d4 300
+vd5 d5_src 0 pwl(0 0 3183.1p 0 3223.1p 0 8183.1p 0 8223.1p {vdd} 13183.1p {vdd} 13223.1p {vdd} 18183.1p {vdd} 18223.1p {vdd} 23183.1p {vdd} 23223.1p {vdd})
+rd5 d5_src d5 300
+vd6 d6_src 0 pwl(0 0 3495.6p 0 3535.6p {vdd} 8495.6p {vdd} 8535.6p 0 13495.6p 0 13535.6p {vdd} 18495.6p {vdd} 18535.6p 0 23495.6p 0 23535.6p {vdd})
+rd6 d6_src d6 300
+vd7 d7_src 0 pwl(0 0 3808.1p 0 3848.1p 0 8808.1p 0 8848.1p {vdd} 13808.1p {vdd} 13848.1p {vdd} 18808.1p {vdd} 18848.1p {vdd} 23808.1p {vdd} 23848.1p {vdd})
+rd7 d7_src d7 300
+vd8 d8_src 0 pwl(0 0 4120.6p 0 4160.6p 0 9120.6p 0 9160.6p {vdd} 14120.6p {vdd} 14160.6p {vdd} 19120.6p {vdd} 19160.6p {vdd} 24120.6p {vdd} 24160.6p {vdd})
+rd8 d8_src d8 300
+vd9 d9_src 0 pwl(0 0 4433.1p 0 4473.1p 0 9433.1p 0 9473.1p {vdd} 14433.1p {vdd} 14473.1p {vdd} 19433.1p {vdd} 19473.1p 0 24433.1p 0 24473.1p 0)
+rd9 d9_src d9 300
+vd10 d10_src 0 pwl(0 0 4745.6p 0 4785.6p 0 9745.6p 0 9785.6p {vdd} 14745.6p {vdd} 14785.6p 0 19745.6p 0 19785.6p 0 24745.6p 0 24785.6p {vdd})
+rd10 d10_src d10 300
+vd11 d11_src 0 pwl(0 0 5058.1p 0 5098.1p {vdd} 10058.1p {vdd} 10098.1p 0 15058.1p 0 15098.1p 0 20058.1p 0 20098.1p {vdd} 25058.1p {vdd} 25098.1p {vdd})
+rd11 d11_src d11 300
+vd12 d12_src 0 pwl(0 0 5370.6p 0 5410.6p {vdd} 10370.6p {vdd} 10410.6p 0 15370.6p 0 15410.6p 0 20370.6p 0 20410.6p {vdd} 25370.6p {vdd} 25410.6p 0)
+rd12 d12_src d12 300
+vd13 d13_src 0 pwl(0 0 5683.1p 0 5723.1p 0 10683.1p 0 10723.1p {vdd} 15683.1p {vdd} 15723.1p 0 20683.1p 0 20723.1p {vdd} 25683.1p {vdd} 25723.1p 0)
+rd13 d13_src d13 300
+vd14 d14_src 0 pwl(0 0 5995.6p 0 6035.6p 0 10995.6p 0 11035.6p {vdd} 15995.6p {vdd} 16035.6p {vdd} 20995.6p {vdd} 21035.6p {vdd} 25995.6p {vdd} 26035.6p {vdd})
+rd14 d14_src d14 300
+vd15 d15_src 0 pwl(0 0 6308.1p 0 6348.1p 0 11308.1p 0 11348.1p {vdd} 16308.1p {vdd} 16348.1p {vdd} 21308.1p {vdd} 21348.1p {vdd} 26308.1p {vdd} 26348.1p 0)
+rd15 d15_src d15 300
+vd16 d16_src 0 pwl(0 0 3964.4p 0 4004.4p {vdd} 8964.4p {vdd} 9004.4p 0 13964.4p 0 14004.4p {vdd} 18964.4p {vdd} 19004.4p 0 23964.4p 0 24004.4p 0)
+rd16 d16_src d16 300
+vd17 d17_src 0 pwl(0 0 6464.4p 0 6504.4p 0 11464.4p 0 11504.4p {vdd} 16464.4p {vdd} 16504.4p {vdd} 21464.4p {vdd} 21504.4p 0 26464.4p 0 26504.4p {vdd})
+rd17 d17_src d17 300
+
+* DEVICE UNDER TEST
+xdut d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 ck_a ck_b ck_c qa0 qa1 qa2 qb0 qb1 qb2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 vdd vss retimer
+cq0 q0 0 5f   ; logic input and wire
+cq1 q1 0 5f   ; logic input and wire
+cq2 q2 0 5f   ; logic input and wire
+cq3 q3 0 5f   ; logic input and wire
+cq4 q4 0 5f   ; logic input and wire
+cq5 q5 0 5f   ; logic input and wire
+cq6 q6 0 5f   ; logic input and wire
+cq7 q7 0 5f   ; logic input and wire
+cq8 q8 0 5f   ; logic input and wire
+cq9 q9 0 5f   ; logic input and wire
+cq10 q10 0 5f   ; logic input and wire
+cq11 q11 0 5f   ; logic input and wire
+cq12 q12 0 5f   ; logic input and wire
+cq13 q13 0 5f   ; logic input and wire
+cq14 q14 0 5f   ; logic input and wire
+cq15 q15 0 5f   ; logic input and wire
+cq16 q16 0 5f   ; logic input and wire
+cq17 q17 0 5f   ; logic input and wire
+cqa0 qa0 0 5f   ; early-late gates and wire
+cqa1 qa1 0 5f   ; early-late gates and wire
+cqa2 qa2 0 5f   ; early-late gates and wire
+cqb0 qb0 0 5f   ; early-late gates and wire
+cqb1 qb1 0 5f   ; early-late gates and wire
+cqb2 qb2 0 5f   ; early-late gates and wire
+
+.tran 1p 25500.0p
+
+.control
+run
+let supply = v(vdd)[length(v(vdd)) - 1]
+let high = 0.8 * supply
+let low = 0.2 * supply
+let half = 0.5 * supply
+let errors = 0
+let bits_checked = 0
+linearize
+
+* WORD CHECKS
+* Levels are read from a copy of the run on an exact 1 ps grid, so index i is at i ps.
+* Every output is read 2.5 UI after the ck_c tap, and must sit within 20% of its rail.
+let level = v(q0)[9844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q1)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q2)[9844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q3)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q4)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q5)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q6)[9844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q7)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q8)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q9)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q10)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q11)[9844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q12)[9844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q13)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q14)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q15)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q16)[9844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q17)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qa0)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qa1)[9844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qa2)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qb0)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qb1)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qb2)[9844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q0)[14844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q1)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q2)[14844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q3)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q4)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q5)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q6)[14844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q7)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q8)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q9)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q10)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q11)[14844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q12)[14844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q13)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q14)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q15)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q16)[14844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q17)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qa0)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qa1)[14844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qa2)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qb0)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qb1)[14844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qb2)[14844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q0)[19844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q1)[19844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q2)[19844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q3)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q4)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q5)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q6)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q7)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q8)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q9)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q10)[19844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q11)[19844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q12)[19844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q13)[19844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q14)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q15)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q16)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q17)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qa0)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qa1)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qa2)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qb0)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qb1)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qb2)[19844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q0)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q1)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q2)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q3)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q4)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q5)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q6)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q7)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q8)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q9)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q10)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q11)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q12)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q13)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q14)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q15)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(q16)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(q17)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qa0)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qa1)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qa2)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qb0)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+let level = v(qb1)[24844]
+let errors = errors + (level gt low)
+let bits_checked = bits_checked + 1
+let level = v(qb2)[24844]
+let errors = errors + (level lt high)
+let bits_checked = bits_checked + 1
+
+* CLOCK TO Q
+* The slowest output that toggles on the second and third ck_c edges is reported.
+let clk_to_q = 0
+let found = 0
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q0) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q1) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q2) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q3) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q4) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q5) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q6) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q7) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q8) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q9) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q10) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q11) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q12) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q13) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q14) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q15) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q16) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q17) val=$&half td=14062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q1) val=$&half td=19062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q6) val=$&half td=19062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q10) val=$&half td=19062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q13) val=$&half td=19062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q16) val=$&half td=19062.5p cross=1
+let clk_to_q = max(clk_to_q, delay)
+let found = found + 1
+let clk_to_q_ps = clk_to_q * 1e12
+echo "errors = $&errors"
+echo "bits_checked = $&bits_checked"
+echo "clk_to_q_ps = $&clk_to_q_ps"
+.endc
+
+.end

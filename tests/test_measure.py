@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from ikadem import measure
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossings(time, values, 0.25, rising=True) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, values, 0.25, rising=False) == pytest.approx([1.75, 3.75])
+
+
+def test_sample_reads_levels_and_refuses_outside_times():
+    time = np.linspace(0, 10, 11)
+    values = np.where(time < 5, 0.0, 1.2)
+    assert list(measure.sample(time, values, [1, 4.4, 6, 9], 0.6)) == [0, 0, 1, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.sample(time, values, [11], 0.6)
+
+
+def test_supply_energy_of_a_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 1e-3, 3e-3)
+    # 1 mA for 2 ns then 3 mA for 3 ns, at 1.2 V
+    assert measure.supply_energy(time, current, 1.2, 3e-9, 8e-9) == pytest.approx(1.2 * (2e-12 + 9e-12), rel=1e-3)
+    assert measure.supply_energy(time, -current, 1.2, 3e-9, 8e-9) < 0
+    with pytest.raises(measure.MeasureError):
+        measure.supply_energy(time, current, 1.2, 8e-9, 12e-9)
+
+
+def test_phase_excursion_of_a_known_wander():
+    period, ui = 5e-9, 312.5e-12
+    wander = np.array([0, 10, -20, 5, 0]) * 1e-12
+    edges = 1e-9 + np.arange(5) * period + wander
+    excursion, mean = measure.phase_excursion_ui(edges, period, ui)
+    assert excursion == pytest.approx(30e-12 / ui)
+    assert mean == pytest.approx(-1e-12 / ui)
+    excursion_reversed, _ = measure.phase_excursion_ui(1e-9 + np.arange(5) * period + wander[::-1], period, ui)
+    assert excursion_reversed == pytest.approx(excursion)
+
+
+def test_phase_excursion_refuses_a_missing_edge():
+    edges = 1e-9 + np.array([0, 1, 3, 4]) * 5e-9
+    with pytest.raises(measure.MeasureError):
+        measure.phase_excursion_ui(edges, 5e-9, 312.5e-12)
+
+
+def test_pulse_from_flat_s21_returns_the_pulse():
+    freq = np.arange(1, 20001) * 10e6
+    time, pulse = measure.pulse_from_s21(freq, np.full(freq.size, 0.5 + 0j), 312.5e-12, 30e-12, 0.4, 0.5e-12, 2e-9)
+    assert pulse.max() == pytest.approx(0.2, rel=0.02)
+    width = np.ptp(time[pulse > 0.1])
+    assert width == pytest.approx(312.5e-12, rel=0.03)
+
+
+def test_pulse_from_delay_shifts_the_peak():
+    freq = np.arange(1, 20001) * 10e6
+    delay = 400e-12
+    time, pulse = measure.pulse_from_s21(freq, np.exp(-2j * np.pi * freq * delay), 312.5e-12, 30e-12, 0.4, 0.5e-12, 2e-9)
+    centre = np.mean(time[pulse > 0.2])
+    assert centre == pytest.approx(delay + 15e-12 + 312.5e-12 / 2, abs=3e-12)
+
+
+def test_pulse_from_s21_refuses_a_grid_without_dc_step():
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_from_s21(np.array([5e6, 15e6, 25e6]), np.ones(3), 1e-10, 1e-11, 1, 1e-12, 1e-9)
+
+
+def test_read_wrdata_reads_pairs(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0 1 0 2\n 1e-9 3 1e-9 4\n")
+    wave = measure.read_wrdata(path, ["a", "b"])
+    assert list(wave["a"]) == [1, 3] and list(wave["b"]) == [2, 4]
+
+
+def test_read_wrdata_refuses_garbled_and_missing_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "garbled_wrdata.txt", ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "short_row_wrdata.txt", ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["a"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(empty, ["a"])

@@ -9,7 +9,8 @@ vblock vdd_bias 0 {vdd}
 vgnd vss 0 0
 
 * REFERENCE
-iref 0 ref {iref}
+iref 0 ref_src {iref}
+vmeas_ref ref_src ref 0
 
 * DEVICE UNDER TEST
 xdut ref ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ring cp vdd_bias vss bias
@@ -85,7 +86,8 @@ let ch[14] = i(vmeas_ch14)
 let ch[15] = i(vmeas_ch15)
 let ch[16] = i(vmeas_ch16)
 let ch[17] = i(vmeas_ch17)
-let deviation = abs(ch - 10e-6)
+let ideal = i(vmeas_ref) / 5
+let deviation = abs(ch - ideal)
 let worst = 0
 let k = 0
 while k lt 18

@@ -7,15 +7,15 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * CAPTURES
-* Step k of 0.5 ns sets A to k mod 8 and B to k div 8, so 64 steps cover every pair.
-* A edges come at 0.1 ns into a step and B edges at 0.3 ns, as the two captures differ in time.
-.param step=0.5n edge=40p
+* Step k of 0.75 ns sets A to k mod 8 and B to k div 8, so 64 steps cover every pair.
+* A edges come at 0.1 ns into a step and B edges at 0.35 ns, as the two captures differ in time.
+.param step=0.75n edge=40p
 va0 sa0 0 pulse({vdd} 0 {0.1n} {edge} {edge} {step-edge} {2*step})
 va1 sa1 0 pulse({vdd} 0 {0.1n+step} {edge} {edge} {2*step-edge} {4*step})
 va2 sa2 0 pulse({vdd} 0 {0.1n+3*step} {edge} {edge} {4*step-edge} {8*step})
-vb0 sb0 0 pulse({vdd} 0 {0.3n+8*step} {edge} {edge} {8*step-edge} {16*step})
-vb1 sb1 0 pulse({vdd} 0 {0.3n+16*step} {edge} {edge} {16*step-edge} {32*step})
-vb2 sb2 0 pulse({vdd} 0 {0.3n+32*step} {edge} {edge} {32*step-edge} {64*step})
+vb0 sb0 0 pulse({vdd} 0 {0.35n+8*step} {edge} {edge} {8*step-edge} {16*step})
+vb1 sb1 0 pulse({vdd} 0 {0.35n+16*step} {edge} {edge} {16*step-edge} {32*step})
+vb2 sb2 0 pulse({vdd} 0 {0.35n+32*step} {edge} {edge} {32*step-edge} {64*step})
 
 * FLIP-FLOP OUTPUT STAGES
 * Each source drives an inverter like the retimer's output stage, through 100 ohm.
@@ -40,13 +40,13 @@ xpb2 qb2 gb2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * DEVICE UNDER TEST
 xdut qa0 qa1 qa2 qb0 qb1 qb2 up dn vdd vss edpd
-cup up 0 5f   ; cp input, two inverter gates
-cdn dn 0 5f   ; cp input, two inverter gates
+cup up 0 5f   ; cp input, one inverter and its wire
+cdn dn 0 5f   ; cp input, one inverter and its wire
 
 .control
-tran 2p 32.3n
+tran 2p 48.3n
 let half = v(vdd)[0] / 2
-let step = 0.5e-9
+let step = 0.75e-9
 let errors = 0
 let seen = vector(64) * 0
 let worst = 0

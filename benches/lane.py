@@ -27,8 +27,8 @@ TRIM_CODE = 16
 PRBS_SEED = 0x7F
 
 # CHARACTERISATION
-CHAR_STOP_S = 62e-9
-CHAR_FROM_S = 20e-9
+CHAR_STOP_S = 40e-9
+CHAR_FROM_S = 15e-9
 VERIFY_RUNS = 3
 START_CODES = [(32, 128), (44, 128), (32, 0)]
 
@@ -36,7 +36,9 @@ CHANNEL_TAPS = [2 * k for k in range(16)] + [15, 31]     # sampling phase of eac
 
 
 def supply_lines():
+    # The hold nodes float between samples, so the operating point at -40 C needs a path to ground.
     return [
+        ".option rshunt=1e12",
         "vdd vdd 0 {vdd}",
         "vcode vcode 0 {vdd}",
         "iiref 0 iref {iref}",
@@ -77,10 +79,10 @@ def write_char_deck(folder, coarse, fine):
         "xsampler cm cm " + ck + " " + " ".join(f"hp{k}" for k in range(18)) + " " + " ".join(f"hn{k}" for k in range(18)) + " 0 sampler_array",
         *[f"chp{k} hp{k} 0 15f" for k in range(18)],
         *[f"chn{k} hn{k} 0 15f" for k in range(18)],
-        *[f"ccb{p} cb{p} 0 20f" for p in range(32)],
+        *[f"ccb{p} cb{p} 0 29f" for p in range(32)],   # StrongARM clock and retimer clock input
         ".control",
         "save " + " ".join(f"v(ck{k})" for k in range(18)),
-        f"tran 2p {CHAR_STOP_S:.4g} 0 10p",
+        f"tran 2p {CHAR_STOP_S:.4g} 0 50p",
         "wrdata char.txt " + " ".join(f"v(ck{k})" for k in range(18)),
         ".endc",
         ".end",
@@ -135,13 +137,12 @@ def choose_codes(folder, vdd, log):
     coarse = int(np.clip(round(START_CODES[0][0] + (target - base) / per_coarse), 0, 63))
     fine = int(np.clip(round(128 + (target - base - per_coarse * (coarse - START_CODES[0][0])) / per_fine), 0, 255))
     log.update(per_coarse_mhz=per_coarse / 1e6, per_fine_khz=per_fine / 1e3, base_mhz=base / 1e6)
-    for _ in range(VERIFY_RUNS):
+    for attempt in range(VERIFY_RUNS):
         period, instants = characterise(folder, [(coarse, fine)], vdd)[(coarse, fine)]
         step = int(round((target - 1 / period) / per_fine))
-        if step == 0 or not 0 <= fine + step <= 255:
+        if step == 0 or not 0 <= fine + step <= 255 or attempt == VERIFY_RUNS - 1:
             return coarse, fine, period, instants
         fine += step
-    return coarse, fine, period, instants
 
 
 def grid_offset(period, instants):
@@ -167,7 +168,7 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
     points = prbs.pwl_points(bits, UI_S, EDGE_S, -OPEN_VOLTS / 4, OPEN_VOLTS / 4, start_s, idle=0.0)
     positive = " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
     negative = " ".join(f"{t:.5g} {-v:.4g}" for t, v in points)
-    save = [f"v(d{k})" for k in range(16)] + ["v(clk200)", "i(vdd)", "v(xlane.up)", "v(xlane.dn)"]
+    save = [f"v(d{k})" for k in range(16)] + ["v(clk200)", "i(vdd)", "v(xlane.up)", "v(xlane.dn)", "v(rxp)", "v(rxn)"]
     lines = [
         "lane: PRBS7 through the trace into the slice",
         *spice.header_lines(),
@@ -192,7 +193,7 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
         "cclk200 clk200 0 20f",
         ".control",
         "save " + " ".join(save),
-        f"tran 2p {stop_s:.5g} 0 10p",
+        f"tran 2p {stop_s:.5g} 0 50p",
         "wrdata lane.txt " + " ".join(save),
         ".endc",
         ".end",
@@ -214,13 +215,11 @@ def main():
     offset, _ = grid_offset(period, instants)
     delay = cursor_delay()
 
-    # Source timing: bit 0 peaks at the pads when D0 samples, in the first period that leaves room before it.
-    first_sample = offset
-    while first_sample - delay < 1e-9:
-        first_sample += period
+    # Source timing: bit 0 peaks at the pads when D0 samples, in the first period that starts after the reset.
+    first_sample = offset - np.floor((offset - delay - RESET_END_S) / period) * period
     start = first_sample - delay
     compare_from = first_sample + SETTLE_UI * UI_S
-    total_bits = SETTLE_UI + (WORDS + 6) * 16
+    total_bits = SETTLE_UI + (WORDS + 3) * 16
     stop = first_sample + total_bits * UI_S
     bits = prbs.prbs7(total_bits + 64, PRBS_SEED)
     deck = write_lane_deck(folder, coarse, fine, start, bits, stop)
@@ -228,7 +227,7 @@ def main():
     spice.run(deck, folder / "lane.log")
     usage = os.times()
 
-    names = [f"d{k}" for k in range(16)] + ["clk200", "ivdd", "up", "dn"]
+    names = [f"d{k}" for k in range(16)] + ["clk200", "ivdd", "up", "dn", "rxp", "rxn"]
     wave = measure.read_wrdata(folder / "lane.txt", names)
     clk_rise = measure.crossings(wave["time"], wave["clk200"], vdd / 2, rising=True)
     # A word is read half a period after each clk200 rising edge; its bits were sampled before compare_from + 2 periods at the latest.
@@ -263,7 +262,29 @@ def main():
     print(f"dn_edges = {votes_dn}")
     print(f"sim_cpu_s = {usage.children_user + usage.children_system:.0f}")
     print(f"sim_wall_s = {time.time() - children:.0f}")
+    plot(folder / "lane.png", wave, start, compare_from, edges, instants, offset, period)
     (folder / "lane.json").write_text(json.dumps(log | {"coarse": coarse, "fine": fine, "period_s": period}, indent=1))
+
+
+def plot(path, wave, start, compare_from, edges, instants, offset, period):
+    """Eye at the pads over the compared window, and the recovered clock's phase against the data grid."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (eye, phase) = plt.subplots(1, 2, figsize=(8, 3), dpi=90)
+    time = wave["time"]
+    keep = time > compare_from
+    folded = ((time[keep] - start) % (2 * UI_S)) / UI_S
+    order = np.argsort(time[keep])
+    eye.plot(folded[order], (wave["rxp"] - wave["rxn"])[keep][order] * 1e3, ",", alpha=0.4)
+    eye.set(xlabel="UI", ylabel="mV differential", title="eye at the pads")
+    eye.grid(alpha=0.3)
+    error = (edges - edges[0] - np.round((edges - edges[0]) / PERIOD_S) * PERIOD_S) / UI_S
+    phase.plot((edges - edges[0]) * 1e9, error - error[0], "o-", ms=3)
+    phase.set(xlabel="time from first compared word (ns)", ylabel="clk200 phase (UI)", title="proportional path")
+    phase.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 if __name__ == "__main__":

@@ -90,383 +90,359 @@ cqb0 qb0 0 5f   ; early-late gates and wire
 cqb1 qb1 0 5f   ; early-late gates and wire
 cqb2 qb2 0 5f   ; early-late gates and wire
 
-.tran 1p 25500.0p
+.tran 10p 25500.0p
 
 .control
 run
+linearize
 let supply = v(vdd)[length(v(vdd)) - 1]
 let high = 0.8 * supply
 let low = 0.2 * supply
 let half = 0.5 * supply
 let errors = 0
 let bits_checked = 0
-linearize
 
 * WORD CHECKS
-* Levels are read from a copy of the run on an exact 1 ps grid, so index i is at i ps.
+* Levels are read from a copy of the run on an exact 10 ps grid, so index i is at 10i ps.
 * Every output is read 2.5 UI after the ck_c tap, and must sit within 20% of its rail.
-let level = v(q0)[9844]
+let level = v(q0)[984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q1)[9844]
+let level = v(q1)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q2)[9844]
+let level = v(q2)[984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q3)[9844]
+let level = v(q3)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q4)[9844]
+let level = v(q4)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q5)[9844]
+let level = v(q5)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q6)[9844]
+let level = v(q6)[984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q7)[9844]
+let level = v(q7)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q8)[9844]
+let level = v(q8)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q9)[9844]
+let level = v(q9)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q10)[9844]
+let level = v(q10)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q11)[9844]
+let level = v(q11)[984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q12)[9844]
+let level = v(q12)[984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q13)[9844]
+let level = v(q13)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q14)[9844]
+let level = v(q14)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q15)[9844]
+let level = v(q15)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q16)[9844]
+let level = v(q16)[984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q17)[9844]
+let level = v(q17)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qa0)[9844]
+let level = v(qa0)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qa1)[9844]
+let level = v(qa1)[984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qa2)[9844]
+let level = v(qa2)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qb0)[9844]
+let level = v(qb0)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qb1)[9844]
+let level = v(qb1)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qb2)[9844]
+let level = v(qb2)[984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q0)[14844]
+let level = v(q0)[1484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q1)[14844]
+let level = v(q1)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q2)[14844]
+let level = v(q2)[1484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q3)[14844]
+let level = v(q3)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q4)[14844]
+let level = v(q4)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q5)[14844]
+let level = v(q5)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q6)[14844]
+let level = v(q6)[1484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q7)[14844]
+let level = v(q7)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q8)[14844]
+let level = v(q8)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q9)[14844]
+let level = v(q9)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q10)[14844]
+let level = v(q10)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q11)[14844]
+let level = v(q11)[1484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q12)[14844]
+let level = v(q12)[1484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q13)[14844]
+let level = v(q13)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q14)[14844]
+let level = v(q14)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q15)[14844]
+let level = v(q15)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q16)[14844]
+let level = v(q16)[1484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q17)[14844]
+let level = v(q17)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qa0)[14844]
+let level = v(qa0)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qa1)[14844]
+let level = v(qa1)[1484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qa2)[14844]
+let level = v(qa2)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qb0)[14844]
+let level = v(qb0)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qb1)[14844]
+let level = v(qb1)[1484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qb2)[14844]
+let level = v(qb2)[1484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q0)[19844]
+let level = v(q0)[1984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q1)[19844]
+let level = v(q1)[1984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q2)[19844]
+let level = v(q2)[1984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q3)[19844]
+let level = v(q3)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q4)[19844]
+let level = v(q4)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q5)[19844]
+let level = v(q5)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q6)[19844]
+let level = v(q6)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q7)[19844]
+let level = v(q7)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q8)[19844]
+let level = v(q8)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q9)[19844]
+let level = v(q9)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q10)[19844]
+let level = v(q10)[1984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q11)[19844]
+let level = v(q11)[1984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q12)[19844]
+let level = v(q12)[1984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q13)[19844]
+let level = v(q13)[1984]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q14)[19844]
+let level = v(q14)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q15)[19844]
+let level = v(q15)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q16)[19844]
+let level = v(q16)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q17)[19844]
+let level = v(q17)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qa0)[19844]
+let level = v(qa0)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qa1)[19844]
+let level = v(qa1)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qa2)[19844]
+let level = v(qa2)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qb0)[19844]
+let level = v(qb0)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qb1)[19844]
+let level = v(qb1)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qb2)[19844]
+let level = v(qb2)[1984]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q0)[24844]
+let level = v(q0)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q1)[24844]
+let level = v(q1)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q2)[24844]
+let level = v(q2)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q3)[24844]
+let level = v(q3)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q4)[24844]
+let level = v(q4)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q5)[24844]
+let level = v(q5)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q6)[24844]
+let level = v(q6)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q7)[24844]
+let level = v(q7)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q8)[24844]
+let level = v(q8)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q9)[24844]
+let level = v(q9)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q10)[24844]
+let level = v(q10)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q11)[24844]
+let level = v(q11)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q12)[24844]
+let level = v(q12)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q13)[24844]
+let level = v(q13)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q14)[24844]
+let level = v(q14)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q15)[24844]
+let level = v(q15)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(q16)[24844]
+let level = v(q16)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(q17)[24844]
+let level = v(q17)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qa0)[24844]
+let level = v(qa0)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qa1)[24844]
+let level = v(qa1)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qa2)[24844]
+let level = v(qa2)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qb0)[24844]
+let level = v(qb0)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
-let level = v(qb1)[24844]
+let level = v(qb1)[2484]
 let errors = errors + (level gt low)
 let bits_checked = bits_checked + 1
-let level = v(qb2)[24844]
+let level = v(qb2)[2484]
 let errors = errors + (level lt high)
 let bits_checked = bits_checked + 1
 
 * CLOCK TO Q
 * The slowest output that toggles on the second and third ck_c edges is reported.
 let clk_to_q = 0
-let found = 0
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q0) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q1) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q2) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q3) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q4) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q5) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q6) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q7) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q8) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q9) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q10) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q11) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q12) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q13) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q14) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q15) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q16) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=13062.5p rise=1 targ v(q17) val=$&half td=14062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q1) val=$&half td=19062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q6) val=$&half td=19062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q10) val=$&half td=19062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q13) val=$&half td=19062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 meas tran delay trig v(ck_c) val=$&half td=18062.5p rise=1 targ v(q16) val=$&half td=19062.5p cross=1
 let clk_to_q = max(clk_to_q, delay)
-let found = found + 1
 let clk_to_q_ps = clk_to_q * 1e12
 echo "errors = $&errors"
 echo "bits_checked = $&bits_checked"

@@ -19,7 +19,7 @@ xdrv2p clk clk_mid vdd_bench vdd_bench sg13_lv_pmos w=8u l=0.13u ng=4
 xdrv2n clk clk_mid 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 
 * INPUT SOURCES
-* Sign alternates every cycle: +10, -10, +10, -10, +1, -1 mV; steps sit in the reset half.
+* The sign alternates every cycle (+10, -10, +10, -10, +1 and -1 mV), and every step falls in the reset half.
 vsp src_p 0 pwl(0 {vcm+dbig/2}
 + {first+1*period-settle} {vcm+dbig/2} {first+1*period-settle+50p} {vcm-dbig/2}
 + {first+2*period-settle} {vcm-dbig/2} {first+2*period-settle+50p} {vcm+dbig/2}
@@ -42,14 +42,20 @@ xdut inp inn clk q qb vdd_dut 0 strongarm
 cq q 0 12f                       ; two retimer flip-flop inputs at 5 fF plus wire
 cqb qb 0 12f
 
-* INPUT CAPACITANCE COPIES
-* Held in evaluation and in reset with the decision forced by 50 mV, driven without source resistance for the AC test.
+* CAPACITANCE COPIES
+* Static copies for the AC test, held deciding and held in reset. The 50 mV input keeps the deciding copies off their metastable point.
 vcinhp cinh_p 0 dc {vcm+25m} ac 1
 vcinhn cinh_n 0 dc {vcm-25m}
 xcinh cinh_p cinh_n vdd_cin cinh_q cinh_qb vdd_cin 0 strongarm
 vcinlp cinl_p 0 dc {vcm+25m} ac 1
 vcinln cinl_n 0 dc {vcm-25m}
 xcinl cinl_p cinl_n 0 cinl_q cinl_qb vdd_cin 0 strongarm
+vclkp clk_p 0 dc {vcm+25m}
+vclkn clk_n 0 dc {vcm-25m}
+vclkl clkl 0 dc 0 ac 1
+xclkl clk_p clk_n clkl clkl_q clkl_qb vdd_cin 0 strongarm
+vclkh clkh 0 dc {vdd} ac 1
+xclkh clk_p clk_n clkh clkh_q clkh_qb vdd_cin 0 strongarm
 
 .control
 tran 1p 32n
@@ -76,16 +82,16 @@ repeat 6
   if tclk < 0 or qs < 0
     let lost = lost + 1
   end
+  let delay = tq - tclk
   if tq < 0
     let polarity_errors = polarity_errors + 1
-  else
-    let delay = tq - tclk
-    if k < 4 and delay > t10
-      let t10 = delay
-    end
-    if k > 3 and delay > t1
-      let t1 = delay
-    end
+    let delay = to - tclk
+  end
+  if k < 4 and delay > t10
+    let t10 = delay
+  end
+  if k > 3 and delay > t1
+    let t1 = delay
   end
   if sign > 0 and qs < half
     let polarity_errors = polarity_errors + 1
@@ -137,13 +143,18 @@ end
 ac lin 1 1g 1g
 let cin_eval = 1e15 * abs(imag(i(vcinhp)))/(2*pi*1e9)
 let cin_reset = 1e15 * abs(imag(i(vcinlp)))/(2*pi*1e9)
+let cclk = 1e15 * abs(imag(i(vclkl)))/(2*pi*1e9)
+let cclk_eval = 1e15 * abs(imag(i(vclkh)))/(2*pi*1e9)
+if cclk_eval > cclk
+  let cclk = cclk_eval
+end
 let cin = cin_eval
 if cin_reset > cin
   let cin = cin_reset
 end
-echo "cin_eval_ff = $&cin_eval"
-echo "cin_reset_ff = $&cin_reset"
 echo "cin_ff = $&cin"
+echo "cin_reset_ff = $&cin_reset"
+echo "cclk_ff = $&cclk"
 .endc
 
 .end

@@ -1,7 +1,7 @@
 .subckt bias iref ich0 ich1 ich2 ich3 ich4 ich5 ich6 ich7 ich8 ich9 ich10 ich11 ich12 ich13 ich14 ich15 ich16 ich17 iring icp vdd vss
 
 * REFERENCE
-xn_ref iref iref vss vss sg13_lv_nmos w=20u l=8u ng=5                  ; 50 uA diode, five 10 uA units at 0.45 V
+xn_ref iref iref vss vss sg13_lv_nmos w=20u l=8u ng=5                  ; 50 uA diode, five 10 uA units at 0.53 V
 
 * CHANNEL AMPLIFIER SINKS
 xn_ch0 ich0 iref vss vss sg13_lv_nmos w=4u l=8u                        ; 10 uA, one unit

@@ -91,69 +91,36 @@ xcb31 ph31 cb31 vdd vss clkbuf
 
 * LOGIC CLOCK
 xclk200 cb26 clk200 vdd vss clkbuf
-xcbd0 cb0 cbd0 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd1 cb1 cbd1 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd2 cb2 cbd2 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd3 cb3 cbd3 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd4 cb4 cbd4 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd5 cb5 cbd5 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd6 cb6 cbd6 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd7 cb7 cbd7 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd8 cb8 cbd8 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd9 cb9 cbd9 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd10 cb10 cbd10 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd11 cb11 cbd11 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd12 cb12 cbd12 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd13 cb13 cbd13 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd14 cb14 cbd14 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd15 cb15 cbd15 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd16 cb16 cbd16 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd17 cb17 cbd17 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd18 cb18 cbd18 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd19 cb19 cbd19 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd20 cb20 cbd20 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd21 cb21 cbd21 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd22 cb22 cbd22 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd23 cb23 cbd23 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd24 cb24 cbd24 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd25 cb25 cbd25 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd27 cb27 cbd27 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd28 cb28 cbd28 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd29 cb29 cbd29 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd30 cb30 cbd30 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
-xcbd31 cb31 cbd31 vdd vss clkbuf   ; pads the tap to the load of the clk200 buffer on cb26
+xcbd0 cb0 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd1 cb1 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd2 cb2 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd3 cb3 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd4 cb4 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd5 cb5 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd6 cb6 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd7 cb7 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd8 cb8 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd9 cb9 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd10 cb10 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd11 cb11 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd12 cb12 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd13 cb13 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd14 cb14 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd15 cb15 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd16 cb16 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd17 cb17 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd18 cb18 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd19 cb19 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd20 cb20 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd21 cb21 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd22 cb22 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd23 cb23 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd24 cb24 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd25 cb25 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd27 cb27 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd28 cb28 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd29 cb29 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd30 cb30 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+xcbd31 cb31 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
 
-* WIRE LOADS
-cwph0 ph0 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph1 ph1 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph2 ph2 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph3 ph3 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph4 ph4 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph5 ph5 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph6 ph6 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph7 ph7 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph8 ph8 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph9 ph9 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph10 ph10 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph11 ph11 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph12 ph12 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph13 ph13 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph14 ph14 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph15 ph15 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph16 ph16 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph17 ph17 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph18 ph18 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph19 ph19 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph20 ph20 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph21 ph21 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph22 ph22 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph23 ph23 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph24 ph24 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph25 ph25 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph26 ph26 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph27 ph27 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph28 ph28 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph29 ph29 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph30 ph30 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
-cwph31 ph31 vss 10f   ; 50 um of Metal2 at 0.2 fF/um, ring tap to both banks
 .ends clocks

@@ -4,18 +4,18 @@
 xn_bias ibias ibias vss vss sg13_lv_nmos w=2u l=16u ng=4              ; 2 uA diode at 0.50 V
 xn_pmirror pbias ibias vss vss sg13_lv_nmos w=0.5u l=16u              ; 0.5 uA, one finger of the diode
 xp_bias pbias pbias vdd vdd sg13_lv_pmos w=11u l=4u ng=11             ; 0.5 uA diode, eleven source fingers
-xp_nmirror nbias pbias vdd vdd sg13_lv_pmos w=11u l=4u ng=11          ; 0.5 uA, a copy of the diode
+xp_nmirror nbias pbias vdd vdd sg13_lv_pmos w=10.5u l=4u ng=11        ; 0.5 uA, narrowed 5% for its 0.6 V higher drop
 xn_nbias nbias nbias vss vss sg13_lv_nmos w=5.5u l=4u ng=11           ; 0.5 uA diode, eleven sink fingers
 
 * SWITCH ON-LEVELS
-* The switches are driven to these levels rather than to the rails, so each steering pair
-* works as a cascode and its common node stays put whichever side takes the current.
-* The dummy sides also drain into these nodes, because a dummy drain at a rail moves the
-* common node by 25 mV through drain-induced barrier lowering and injects 0.04 fC a vote.
+* Each switch is driven to an on-level rather than to a rail, so a steering pair acts as a
+* cascode and its common node holds still whichever side takes the current. The dummies drain
+* into the same nodes, because a dummy drain at a rail shifts the common node by 25 mV through
+* drain-induced barrier lowering and adds about 0.04 fC to every vote.
 xp_vonn vonn pbias vdd vdd sg13_lv_pmos w=11u l=4u ng=11              ; 0.5 uA
 xn_vonn vonn vonn vss vss sg13_lv_nmos w=0.15u l=4u                   ; 0.47 V, sink node at 0.22 V
 xn_vonp vonp ibias vss vss sg13_lv_nmos w=0.5u l=16u                  ; 0.5 uA, one finger of the diode
-xp_vonp vonp vonp vdd vdd sg13_lv_pmos w=0.3u l=1u                    ; 0.68 V, source node at 1.07 V
+xp_vonp vonp vonp vdd vdd sg13_lv_pmos w=0.3u l=1u                    ; 0.68 V, source node at 1.06 V
 xc_vonn vonn vss cap_cmim w=12u l=12u                                 ; 216 fF against gate charge
 xc_vonp vdd vonp cap_cmim w=12u l=12u                                 ; 216 fF against gate charge
 

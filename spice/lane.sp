@@ -99,20 +99,20 @@ xclocks coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 
 + clk200 vdd vss clocks
 
 * SECOND BANK PADDING
-xpsa1 cb1 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa3 cb3 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa5 cb5 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa7 cb7 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa11 cb11 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa13 cb13 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa15 cb15 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa17 cb17 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa19 cb19 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa21 cb21 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa23 cb23 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa27 cb27 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa29 cb29 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
-xpsa31 cb31 vss cap_cmim w=2.3u l=2.3u   ; 8 fF, one StrongARM clock input
+xpsa1 cb1 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa3 cb3 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa5 cb5 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa7 cb7 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa11 cb11 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa13 cb13 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa15 cb15 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa17 cb17 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa19 cb19 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa21 cb21 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa23 cb23 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa27 cb27 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa29 cb29 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
+xpsa31 cb31 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input
 xprt0 cb0 vss cap_cmim w=1.4u l=1.4u   ; 3 fF, one retimer clock input
 xprt1 cb1 vss cap_cmim w=1.4u l=1.4u   ; 3 fF, one retimer clock input
 xprt3 cb3 vss cap_cmim w=1.4u l=1.4u   ; 3 fF, one retimer clock input

@@ -3,11 +3,13 @@
 * STATIC FLIP-FLOP
 * Static rather than TSPC, so a word is held while the ring is stopped or crawling in coarse tuning.
 .subckt flipflop d ck q vdd vss
+* CLOCK PHASES
 xmpc ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     ; clock load about 1.5 fF
 xmnc ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; clock load about 1.5 fF
-xmpd ckd ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; second phase within 20 ps of ck
-xmnd ckd ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; second phase within 20 ps of ck
+xmpd ckd ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; ckd trails ckb by about 35 ps
+xmnd ckd ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; ckd trails ckb by about 35 ps
 
+* MASTER LATCH
 xmn1 d ckb master vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; open while ck is low
 xmp1 d ckd master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; passes a full high
 xmp2 masterb master vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; 2:1 for a balanced master
@@ -17,10 +19,11 @@ xmn3 masterf masterb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1   ; keeper, no spe
 xmn4 masterf ckd master vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; closes the loop while ck is high
 xmp4 masterf ckb master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; closes the loop while ck is high
 
+* SLAVE LATCH
 xmn5 masterb ckd slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; open while ck is high
 xmp5 masterb ckb slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; passes a full high
-xmp6 q slave vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; drives 10 fF in about 40 ps
-xmn6 q slave vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; drives 10 fF in about 40 ps
+xmp6 q slave vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; edges 70 to 110 ps into 10 fF
+xmn6 q slave vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; edges 70 to 110 ps into 10 fF
 xmp7 slavef q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; keeper, no speed needed
 xmn7 slavef q vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1   ; keeper, no speed needed
 xmn8 slavef ckb slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; closes the loop while ck is low
@@ -31,19 +34,19 @@ xmp8 slavef ckd slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; closes the loop
 xmpa1 ckab ck_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; one small gate on the clock bank
 xmna1 ckab ck_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; one small gate on the clock bank
 xmpa2 clocka ckab vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 10 flip-flops, about 20 fF
-xmna2 clocka ckab vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges near 40 ps at the flip-flops
+xmna2 clocka ckab vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 60 to 90 ps at the flip-flops
 
 * CLOCK BUFFER B
 xmpb1 ckbb ck_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; one small gate on the clock bank
 xmnb1 ckbb ck_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; one small gate on the clock bank
 xmpb2 clockb ckbb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 10 flip-flops, about 20 fF
-xmnb2 clockb ckbb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges near 40 ps at the flip-flops
+xmnb2 clockb ckbb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 60 to 90 ps at the flip-flops
 
 * CLOCK BUFFER C
 xmpc1 ckcb ck_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; one small gate on the clock bank
 xmnc1 ckcb ck_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; one small gate on the clock bank
 xmpc2 clockc ckcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 18 flip-flops, about 35 fF
-xmnc2 clockc ckcb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges near 40 ps at the flip-flops
+xmnc2 clockc ckcb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 60 to 90 ps at the flip-flops
 
 * CAPTURE A
 xa0 d0 clocka word0 vdd vss flipflop

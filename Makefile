@@ -1,0 +1,57 @@
+# ikadem receiver slice: benches, tests and sign-off.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= typical
+
+.PHONY: all setup build test pytest signoff lane channel blocks plots behavioural clean
+
+all: build
+
+# SETUP
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# BUILD
+build: benches/flex_channel.sp
+	$(PYTHON) benches/make_channel.py --check
+
+benches/flex_channel.sp: ikadem/channel.py benches/make_channel.py
+	$(PYTHON) benches/make_channel.py
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+# BENCHES
+lane:
+	signoff sim signoff/ikadem.toml lane --corner $(CORNER)
+
+channel:
+	signoff sim signoff/ikadem.toml channel --corner $(CORNER)
+
+blocks:
+	@set -e; for bench in champ strongarm gatepulse clkbuf retimer ring edpd cp bias sampler_ac input_rl frontend_tran; do \
+	  signoff sim signoff/ikadem.toml $$bench --corner $(CORNER); done
+
+behavioural:
+	benches/behavioural/close_lane.sh
+
+# PLOTS
+plots: channel lane
+	cp build/signoff/ikadem.sim.channel/spec/channel/typical/channel.png doc/plots/channel.png
+	cp build/signoff/ikadem.sim.lane/spec/lane/typical/eye.png doc/plots/lane_eye.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each note names the bench that showed the failure, its cause and the fix now in the design. Figures
+are schematic simulations at typical unless a corner is named.
+
+Front end
+---------
+
+- ``sampler_ac`` at slow and -40 C: the operating point did not converge and ngspice fell back to a
+  transient operating point with the termination's centre tap at 0.055 V, which read as 10 GHz of
+  bandwidth. The 30 hold nodes float with almost no leakage at -40 C. Every front-end bench and the
+  lane decks now set ``.option rshunt=1e12``. The true figure is 6.85 GHz.
+- ``input_rl``: the differential input read 107.5 ohm because the two 3.8 ohm pad straps add to the
+  2 x 50 ohm. The rppd length went from 0.5 to 0.44 um (46 ohm each), giving 99.8 ohm.
+- ``input_rl``: the minimum over the band missed the 1.6 GHz end, because the log sweep has no point
+  there. The sweep now runs to 2 GHz and the figure includes the value at 1.6 GHz.
+- ``frontend_tran``: the hold common mode drops 0.14 V on charge injection, not the 0.1 V planned.
+  With no complementary clock the half-size dummies can cancel feedthrough but not injected charge,
+  and a smaller switch loses about 1 GHz of bandwidth per 20 mV. The drop is kept, and the amplifier
+  was checked at an input common mode of 0.26 V (gain 5.4).
+
+Amplifier
+---------
+
+- ``champ``: a plain PMOS pair into resistor loads gave a gain of about 4.0 and 42 fF of input
+  capacitance. The output level fixes the load drop at about 0.4 V, and gm/Id is only about 12. The
+  fix is a vss-gated PMOS cascode and NMOS bleed sinks that allow loads twice as large, for a gain of
+  5.7 to 6.1 and 14.4 fF.
+- ``champ``: the first offset DAC stepped 1.51 mV, over the 1.5 mV bound. The unit went from 0.5 to
+  0.45 um wide, for 1.36 mV and a range of +-21 mV.
+- ``champ`` with mismatch: the output common mode spread with a sigma of 39 mV because the bleed's
+  small NMOS diode doubled its current error at the output. A diode twice as wide brought it to
+  20 mV.
+
+Clocking
+--------
+
+- ``gatepulse``: the first driver (NOR with a series PMOS stack and two inverters) gave a 526 ps
+  pulse and a 33 ps sampling edge, because the rising path through the PMOS stack was about 100 ps
+  slower than the falling one. The NOR is now input inverters and a NAND with one skewed driver, for
+  615 ps and 25.7 ps.
+- ``retimer`` bench: its checks failed because ``linearize`` ran after the vectors were made and
+  dropped them. It now runs right after the transient.
+
+Charge pump and bias
+--------------------
+
+- ``cp``: the sink's switch-on diode sat its node at 0.03 V, so the down current ran from 25 to
+  34 nA with the summing node voltage. A weaker diode puts the node at 0.22 V.
+- ``cp``: with the dummy drains at the rails, barrier lowering moved the shared source node by 25 to
+  30 mV per vote and injected up to 20% of the vote's charge. The dummies now drain into the switch
+  on-voltages, the switches are 0.3/1 um, and the on-voltages carry 216 fF each, for 0.0065 fC.
+- ``cp``: its bias diode sat at 0.24 V, below the range the bias block's source is built for. A
+  2/16 um diode puts it at 0.50 V.
+- ``cp``: up and down currents differed by 20 to 28% at slow and fast, from a narrow single-finger
+  sink mirrored in weak inversion. Source and sink are now each one finger of an 11-finger diode,
+  for 0.8% at typical and 3.4% at slow.
+- ``bias``: the channel sinks moved 5.3% over their voltage range at L = 4 um. L = 8 um gives 3.5%
+  (4.55% at slow).
+- ``edpd`` bench at slow: two wrong votes, because the bench sampled 280 ps after the B inputs
+  changed while the slow propagation delay is 390 ps. The bench now waits 480 ps. The circuit did
+  not change.
+
+Lane
+----
+
+- ``channel``: the first check of the pulse response against the FFT of S21 was off by a factor
+  of two, because the bench drove 0.4 V open circuit where the comparison assumed 0.8 V. The source
+  now swings 0.8 V differential open circuit, and the two agree within 0.01% rms.
+- ``lane`` on behavioural blocks: 192 errors in 384 bits, every decision 0. The AC-coupled source
+  sat at its first bit's level during the operating point, so the coupling capacitors stored that
+  level and the data arrived shifted by half its swing. The source now rests at its mean until the
+  first bit.
+- ``lane`` with the first transistor blocks: the run was stopped by signoff after 30 minutes. The
+  transient was held to a 10 ps step, which doubled the time points, and the bench had signoff's
+  default time-out. The step limit is now 50 ps, and the bench has ``minutes = 150``.

@@ -51,7 +51,7 @@ behavioural:
 # PLOTS
 plots: channel lane
 	cp build/signoff/ikadem.sim.channel/spec/channel/typical/channel.png doc/plots/channel.png
-	cp build/signoff/ikadem.sim.lane/spec/lane/typical/eye.png doc/plots/lane_eye.png
+	cp build/signoff/ikadem.sim.lane/spec/lane/typical/lane.png doc/plots/lane.png
 
 clean:
 	rm -rf build

@@ -58,8 +58,10 @@ First review (R1 to R11)
        the starved current at code 0 at slow stops the ring.
      - high
      - Reset forcing one wavefront, fixed ring current so code 0 still oscillates at slow.
-     - Bench ``ring``: three-wavefront start before and after a reset pulse, frequency at code 0 at
-       slow. The logic's run-length check is pending with the logic.
+     - Bench ``ring_three``: started with three wavefronts the ring ran at 602.7 MHz over its first
+       three periods and at 196.1 MHz after the reset pulse (typical). Whether the harmonic mode
+       persists without reset in the final sizing was not rechecked. Bench ``ring`` at slow: 125.8 MHz
+       at code 0. The logic's run-length check is pending with the logic.
    * - R6
      - With no fixed current a coarse step is 2.9 to 3.3% and code 0 stalls the ring.
      - medium
@@ -91,7 +93,9 @@ First review (R1 to R11)
      - medium
      - The lane bench starts the source at the phase predicted from its own clock-path run and the
        trace model, settles 128 UI and compares 384 bits.
-     - Lane bench; the README records CI's run time.
+     - Lane bench (0 errors in 384 bits at typical). The lane costs 4373 CPU seconds at typical, about
+       11 CPU seconds a bit against the one planned, so CI runs the three corners' lanes in parallel
+       and takes over an hour. The README records CI's run time.
 
 Second review (C1 to C5)
 ------------------------

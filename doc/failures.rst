@@ -62,6 +62,27 @@ Charge pump and bias
   changed while the slow propagation delay is 390 ps. The bench now waits 480 ps. The circuit did
   not change.
 
+Ring
+----
+
+- ``ring``: starving only the NMOS side left 3.5 ns of a 5.9 ns period independent of current,
+  because the rising edges came from unstarved PMOS whose gates followed the slow starved ramp. Both
+  sides are now starved, with a local PMOS bias in each stage.
+- ``ring``: with 0.5/1 um inverters and narrow starving devices the ring ran at 95 to 110 MHz and
+  barely tuned. The inverters were limited by their own overdrive on slow input edges and the
+  starving devices sat in triode. The inverters are now 3/6 um and the starving devices about 6/12 um.
+- ``ring``: keepers of 2/1 um stopped the ring at 70 uA. They are capped at 1/0.5 um.
+- ``ring``: a starving diode at 7 uA a unit put the stage current in weak inversion and the ring at
+  279 MHz. The diode stays at 14 uA a unit, and the mirror ratio is set by finger width.
+- ``ring`` bench: ``alterparam`` did not reach the code sources, so every code gave one frequency.
+  The bench now uses ``alter`` on each source and keeps results in shell variables.
+- ``ring`` bench: the operating point did not converge with the three-wavefront ``.ic`` and rst
+  high in one deck. The three-wavefront start moved to its own bench, ``ring_three``.
+- ``ring``: the coarse range is -22% to +16% around mid code, not +-30%. Frequency grows about as
+  the 0.6 power of current because the unstarved limit of the loop is only about 430 MHz with 28 fF
+  taps. Code 63 gives 231 MHz at typical (250 MHz wanted) and 180 MHz at slow (200 MHz wanted), so the
+  slow lane cannot reach the data rate. This stays open (``ring_range`` in pending).
+
 Lane
 ----
 
@@ -75,3 +96,14 @@ Lane
 - ``lane`` with the first transistor blocks: the run was stopped by signoff after 30 minutes. The
   transient was held to a 10 ps step, which doubled the time points, and the bench had signoff's
   default time-out. The step limit is now 50 ps, and the bench has ``minutes = 150``.
+- ``lane`` on transistors at typical: 0 errors in 384 bits, but 4373 CPU seconds, about 11 CPU
+  seconds a bit against the one second planned. Each time point costs about 45 ms to load some 3000
+  PSP transistors, with four or five Newton iterations a point. KLU and looser tolerances did not
+  help on the clock-path deck. This stays open (``lane_cpu_time`` in pending): the static retimer
+  flops and the edge network are nearly a third of the devices.
+- ``lane`` at typical: after its last run the search moved the fine code again (149 to 152) without
+  simulating it, so the predicted phase came from another code. The search now returns the last code it
+  simulated.
+- ``lane``: the clock-path parent carried 10 fF of tap wire on top of the 10 fF that the ring parent
+  already holds, so the ring ran at 172 MHz at mid code in the lane and the search needed coarse 59.
+  The duplicate was taken out of ``clocks``.

@@ -243,6 +243,7 @@ def main():
     energy = measure.supply_energy(wave["time"], -wave["ivdd"], vdd, *window)
     edges = clk_rise[(clk_rise > window[0]) & (clk_rise < window[1] + 2 * period)]
     excursion, mean_phase = measure.phase_excursion_ui(edges, PERIOD_S, UI_S)
+    lane_error = measure.frequency_error_ppm(edges, PERIOD_S)
     votes_up = int(measure.crossings(wave["time"], wave["up"], vdd / 2).size)
     votes_dn = int(measure.crossings(wave["time"], wave["dn"], vdd / 2).size)
 
@@ -258,6 +259,7 @@ def main():
     print(f"energy_pj_per_bit = {energy / received.size * 1e12:.4f}")
     print(f"power_mw = {energy / (window[1] - window[0]) * 1e3:.4f}")
     print(f"phase_excursion_ui = {excursion:.4f}")
+    print(f"clk200_error_ppm = {lane_error:.1f}")
     print(f"up_edges = {votes_up}")
     print(f"dn_edges = {votes_dn}")
     print(f"sim_cpu_s = {usage.children_user + usage.children_system:.0f}")

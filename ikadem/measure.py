@@ -77,6 +77,18 @@ def phase_excursion_ui(edges_s, period_s, ui_s):
     return float((error.max() - error.min()) / ui_s), float(np.mean(error) / ui_s)
 
 
+def frequency_error_ppm(edges_s, period_s):
+    """Frequency of a clock against the nominal period, in ppm, from a straight-line fit to its edges."""
+    edges = np.asarray(edges_s, float)
+    if edges.size < 3:
+        raise MeasureError("fewer than three clock edges")
+    count = np.round((edges - edges[0]) / period_s)
+    if np.any(np.diff(count) != 1):
+        raise MeasureError("clock edges are missing or doubled against the period")
+    slope = np.polyfit(count, edges, 1)[0]
+    return float((period_s / slope - 1) * 1e6)
+
+
 def pulse_from_s21(freq_hz, s21, pulse_s, edge_s, amplitude, step_s, length_s):
     """Response of a network with transfer s21 (uniform grid from its first point) to a trapezoid pulse."""
     freq_hz = np.asarray(freq_hz, float)

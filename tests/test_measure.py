@@ -42,6 +42,16 @@ def test_phase_excursion_of_a_known_wander():
     assert excursion_reversed == pytest.approx(excursion)
 
 
+def test_frequency_error_of_fast_and_slow_clocks():
+    period = 5e-9
+    fast = np.arange(20) * period * (1 - 500e-6)
+    slow = np.arange(20) * period * (1 + 250e-6)
+    assert measure.frequency_error_ppm(fast, period) == pytest.approx(500.25, rel=1e-3)
+    assert measure.frequency_error_ppm(slow, period) == pytest.approx(-249.94, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_error_ppm(fast[[0, 1, 3, 4]], period)
+
+
 def test_phase_excursion_refuses_a_missing_edge():
     edges = 1e-9 + np.array([0, 1, 3, 4]) * 5e-9
     with pytest.raises(measure.MeasureError):

@@ -32,11 +32,12 @@ it; `signoff sim signoff/ikadem.toml BENCH --corner CORNER` runs it again.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors at 3.2 GBd, typical | 0 | 0 | `lane`, typical |
-| bits compared | 384 | at least 381 | `lane`, typical |
-| energy, whole slice | 2.43 pJ/bit (7.79 mW) | at most 8 pJ/bit | `lane`, typical |
-| clk200 phase excursion over the compared words | 0.15 UI peak to peak | | `lane`, typical |
-| ring codes found by the bench's search | coarse 59, fine 152, 200.0 MHz | | `lane`, typical |
+| PRBS7 errors at 3.2 GBd, typical / slow / fast | 0 / 0 / 0 | 0 | `lane` at each corner |
+| bits compared at each corner | 384 | at least 381 | `lane` at each corner |
+| energy, whole slice, typical / slow / fast | 2.43 / 2.04 / 2.66 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner |
+| clk200 phase excursion over the compared words, typical / slow / fast | 0.15 / 0.27 / 0.05 UI | | `lane` at each corner |
+| ring codes found by the bench's search, typical / slow / fast | 59 and 152 / 63 and 208 / 0 and 79 | | `lane` at each corner |
+| lane CPU time, typical / slow / fast | 4373 / 3864 / 5093 s | | `lane` at each corner |
 | sample-mode bandwidth, worst | 6.85 GHz (slow, -40 C) | at least 6.4 GHz | `sampler_ac`, every corner at -40 and 95 C |
 | differential return loss to 1.6 GHz, worst | 18.4 dB (slow, -40 C) | at least 12 dB | `input_rl`, every corner at -40 and 95 C |
 | hold common-mode drop on charge injection | 140 mV | about 100 mV planned | `frontend_tran`, typical |
@@ -54,10 +55,17 @@ it; `signoff sim signoff/ikadem.toml BENCH --corner CORNER` runs it again.
 | early/late network | 0 errors in 64 cases | | `edpd`, typical |
 | pump vote current, up / down | 45.7 / 45.9 nA | | `cp`, typical |
 
-Every figure is from the schematic. The lane figures come from a run whose clock path carried an
-extra 10 fF of estimated wire on each ring tap (since taken out, because the ring parent already
-holds that wire), which is why its search landed at coarse 59. The block figures are from the
-block benches as they are committed.
+Every figure is from the schematic. The slow and fast lanes ran on the committed design. The
+typical lane ran on a clock path that carried an extra 10 fF of estimated wire on each ring tap
+(since taken out, because the ring parent already holds that wire), which is why its search landed
+at coarse 59; CI's run gives the typical figures of the committed design. The block figures are from
+the block benches as they are committed.
+
+In every lane clk200 walks steadily against the data grid, by 0.27 UI over the compared words at
+slow. The ring runs faster in the lane than its clock-path run predicts (637 ppm fast at slow,
+against -164 ppm predicted), and the proportional path alone cannot take up that much. The eye is
+wide enough that no bit is lost, but the offset stays open in `signoff/pending` until the integral
+path of the logic carries it.
 
 A transient run proves no low error rate: ngspice's devices are silent in transient, and the lane
 compares 384 bits. No rate is estimated yet, because the model that would do it is not built.

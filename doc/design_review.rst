@@ -93,8 +93,8 @@ First review (R1 to R11)
      - medium
      - The lane bench starts the source at the phase predicted from its own clock-path run and the
        trace model, settles 128 UI and compares 384 bits.
-     - Lane bench (0 errors in 384 bits at typical). The lane costs 4373 CPU seconds at typical, about
-       11 CPU seconds a bit against the one planned, so CI runs the three corners' lanes in parallel
+     - Lane bench (0 errors in 384 bits at typical). The lane costs 4477 CPU seconds at typical in the CI run,
+       about 12 CPU seconds a bit against the one planned, so CI runs the three corners' lanes in parallel
        and takes over an hour. The README records CI's run time.
 
 Second review (C1 to C5)

@@ -34,10 +34,10 @@ it; `signoff sim signoff/ikadem.toml BENCH --corner CORNER` runs it again.
 |---|---|---|---|
 | PRBS7 errors at 3.2 GBd, typical / slow / fast | 0 / 0 / 0 | 0 | `lane` at each corner |
 | bits compared at each corner | 384 | at least 381 | `lane` at each corner |
-| energy, whole slice, typical / slow / fast | 2.43 / 2.04 / 2.66 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner |
-| clk200 phase excursion over the compared words, typical / slow / fast | 0.15 / 0.27 / 0.05 UI | | `lane` at each corner |
-| ring codes found by the bench's search, typical / slow / fast | 59 and 152 / 63 and 208 / 0 and 79 | | `lane` at each corner |
-| lane CPU time, typical / slow / fast | 4373 / 3864 / 5093 s | | `lane` at each corner |
+| energy, whole slice, typical / slow / fast | 2.29 / 2.04 / 2.66 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner |
+| clk200 phase excursion over the compared words, typical / slow / fast | 0.09 / 0.27 / 0.05 UI | | `lane` at each corner |
+| ring codes found by the bench's search, typical / slow / fast | 18 and 174 / 63 and 208 / 0 and 79 | | `lane` at each corner |
+| lane CPU time, typical / slow / fast | 4477 / 3864 / 5093 s | | `lane` at each corner |
 | sample-mode bandwidth, worst | 6.85 GHz (slow, -40 C) | at least 6.4 GHz | `sampler_ac`, every corner at -40 and 95 C |
 | differential return loss to 1.6 GHz, worst | 18.4 dB (slow, -40 C) | at least 12 dB | `input_rl`, every corner at -40 and 95 C |
 | hold common-mode drop on charge injection | 140 mV | about 100 mV planned | `frontend_tran`, typical |
@@ -55,11 +55,9 @@ it; `signoff sim signoff/ikadem.toml BENCH --corner CORNER` runs it again.
 | early/late network | 0 errors in 64 cases | | `edpd`, typical |
 | pump vote current, up / down | 45.7 / 45.9 nA | | `cp`, typical |
 
-Every figure is from the schematic. The slow and fast lanes ran on the committed design. The
-typical lane ran on a clock path that carried an extra 10 fF of estimated wire on each ring tap
-(since taken out, because the ring parent already holds that wire), which is why its search landed
-at coarse 59; CI's run gives the typical figures of the committed design. The block figures are from
-the block benches as they are committed.
+Every figure is from the schematic. The typical lane figures are from the clean-clone run of
+`.ci/run` whose time is given below, and the slow and fast ones from `signoff sim` runs of the same
+design. The block figures are from the block benches as they are committed.
 
 In every lane clk200 walks steadily against the data grid, by 0.27 UI over the compared words at
 slow. The ring runs faster in the lane than its clock-path run predicts (637 ppm fast at slow,
@@ -85,7 +83,7 @@ On a fresh machine, two commands set everything up and run it:
 
 `make test` runs pytest on the project's own measurements and `signoff run` on every configuration
 in `signoff/`. `.ci/run` installs what it uses, rebuilds the trace netlist from its generator, runs
-`make test` and prints `signoff/pending`. Its last run on this machine (8 cores) took {CI_TIME}.
+`make test` and prints `signoff/pending`. Its last run on this machine (8 cores) took 4797 s (79 minutes).
 
 Other targets: `make blocks` runs every block bench at `CORNER` (default typical), `make channel`
 the trace check, and `make behavioural` the lane on the behavioural stand-ins of

@@ -32,7 +32,6 @@ CHAR_FROM_S = 15e-9
 VERIFY_RUNS = 3
 START_CODES = [(32, 128), (44, 128), (32, 0)]
 
-CHANNEL_TAPS = [2 * k for k in range(16)] + [15, 31]     # sampling phase of each channel, in half UI
 
 
 def supply_lines():
@@ -209,7 +208,6 @@ def main():
     if not np.isfinite(vdd):
         raise measure.MeasureError("SIGNOFF_VDD is not set: run this bench through signoff")
     log = {}
-    clock = time.process_time()
 
     coarse, fine, period, instants = choose_codes(folder, vdd, log)
     offset, _ = grid_offset(period, instants)
@@ -242,7 +240,7 @@ def main():
     window = (reads[0] - 2 * period - period / 2, reads[0] - 2 * period - period / 2 + WORDS * period)
     energy = measure.supply_energy(wave["time"], -wave["ivdd"], vdd, *window)
     edges = clk_rise[(clk_rise > window[0]) & (clk_rise < window[1] + 2 * period)]
-    excursion, mean_phase = measure.phase_excursion_ui(edges, PERIOD_S, UI_S)
+    excursion, _ = measure.phase_excursion_ui(edges, PERIOD_S, UI_S)
     lane_error = measure.frequency_error_ppm(edges, PERIOD_S)
     votes_up = int(measure.crossings(wave["time"], wave["up"], vdd / 2).size)
     votes_dn = int(measure.crossings(wave["time"], wave["dn"], vdd / 2).size)
@@ -264,11 +262,11 @@ def main():
     print(f"dn_edges = {votes_dn}")
     print(f"sim_cpu_s = {usage.children_user + usage.children_system:.0f}")
     print(f"sim_wall_s = {time.time() - children:.0f}")
-    plot(folder / "lane.png", wave, start, compare_from, edges, instants, offset, period)
+    plot(folder / "lane.png", wave, start, compare_from, edges)
     (folder / "lane.json").write_text(json.dumps(log | {"coarse": coarse, "fine": fine, "period_s": period}, indent=1))
 
 
-def plot(path, wave, start, compare_from, edges, instants, offset, period):
+def plot(path, wave, start, compare_from, edges):
     """Eye at the pads over the compared window, and the recovered clock's phase against the data grid."""
     import matplotlib
     matplotlib.use("Agg")
@@ -281,8 +279,7 @@ def plot(path, wave, start, compare_from, edges, instants, offset, period):
     eye.plot(folded[order], (wave["rxp"] - wave["rxn"])[keep][order] * 1e3, ",", alpha=0.4)
     eye.set(xlabel="UI", ylabel="mV differential", title="eye at the pads")
     eye.grid(alpha=0.3)
-    error = (edges - edges[0] - np.round((edges - edges[0]) / PERIOD_S) * PERIOD_S) / UI_S
-    phase.plot((edges - edges[0]) * 1e9, error - error[0], "o-", ms=3)
+    phase.plot((edges - edges[0]) * 1e9, measure.edge_phase_ui(edges, PERIOD_S, UI_S), "o-", ms=3)
     phase.set(xlabel="time from first compared word (ns)", ylabel="clk200 phase (UI)", title="proportional path")
     phase.grid(alpha=0.3)
     figure.tight_layout()

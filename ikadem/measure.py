@@ -65,27 +65,33 @@ def supply_energy(time, current, volts, start, stop):
     return volts * float(np.sum((flow[1:] + flow[:-1]) / 2 * np.diff(grid)))
 
 
-def phase_excursion_ui(edges_s, period_s, ui_s):
-    """Peak-to-peak wander of clock edges against an ideal grid of the data's period, in UI."""
-    edges = np.asarray(edges_s, float)
-    if edges.size < 3:
-        raise MeasureError("fewer than three clock edges")
-    count = np.round((edges - edges[0]) / period_s)
-    if np.any(np.diff(count) != 1):
-        raise MeasureError("clock edges are missing or doubled against the data period")
-    error = edges - (edges[0] + count * period_s)
-    return float((error.max() - error.min()) / ui_s), float(np.mean(error) / ui_s)
-
-
-def frequency_error_ppm(edges_s, period_s):
-    """Frequency of a clock against the nominal period, in ppm, from a straight-line fit to its edges."""
-    edges = np.asarray(edges_s, float)
+def _edge_counts(edges, period_s):
+    """Whole periods from the first edge to each edge; refuses a missing or doubled edge."""
     if edges.size < 3:
         raise MeasureError("fewer than three clock edges")
     count = np.round((edges - edges[0]) / period_s)
     if np.any(np.diff(count) != 1):
         raise MeasureError("clock edges are missing or doubled against the period")
-    slope = np.polyfit(count, edges, 1)[0]
+    return count
+
+
+def edge_phase_ui(edges_s, period_s, ui_s):
+    """Each clock edge's offset from an ideal grid of the given period through the first edge, in UI."""
+    edges = np.asarray(edges_s, float)
+    count = _edge_counts(edges, period_s)
+    return (edges - (edges[0] + count * period_s)) / ui_s
+
+
+def phase_excursion_ui(edges_s, period_s, ui_s):
+    """Peak-to-peak wander of clock edges against an ideal grid of the data's period, in UI, and its mean."""
+    error = edge_phase_ui(edges_s, period_s, ui_s)
+    return float(error.max() - error.min()), float(np.mean(error))
+
+
+def frequency_error_ppm(edges_s, period_s):
+    """Frequency of a clock against the nominal period, in ppm, from a straight-line fit to its edges."""
+    edges = np.asarray(edges_s, float)
+    slope = np.polyfit(_edge_counts(edges, period_s), edges, 1)[0]
     return float((period_s / slope - 1) * 1e6)
 
 

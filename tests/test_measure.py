@@ -42,6 +42,12 @@ def test_phase_excursion_of_a_known_wander():
     assert excursion_reversed == pytest.approx(excursion)
 
 
+def test_edge_phase_follows_each_edge():
+    period, ui = 5e-9, 312.5e-12
+    wander = np.array([0, 31.25, -62.5]) * 1e-12
+    assert measure.edge_phase_ui(np.arange(3) * period + wander, period, ui) == pytest.approx([0, 0.1, -0.2])
+
+
 def test_frequency_error_of_fast_and_slow_clocks():
     period = 5e-9
     fast = np.arange(20) * period * (1 - 500e-6)

@@ -6,7 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all setup build test pytest signoff lane channel blocks plots behavioural clean
+.PHONY: all setup build test pytest signoff lane channel blocks plots clean
+.PHONY: rtl logic_reset
 
 all: build
 
@@ -45,8 +46,27 @@ blocks:
 	@set -e; for bench in champ strongarm gatepulse clkbuf retimer ring edpd cp bias sampler_ac input_rl frontend_tran; do \
 	  signoff sim signoff/ikadem.toml $$bench --corner $(CORNER); done
 
-behavioural:
-	benches/behavioural/close_lane.sh
+# CROSSED CORNERS
+CROSSED_BENCHES := champ strongarm gatepulse clkbuf cp bias sampler_ac input_rl frontend_tran
+CROSSED_CORNERS := slow_cold fast_hot slow_mos_fast_rc fast_mos_slow_rc
+
+.PHONY: crossed
+
+crossed:
+	@failed=""; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner || failed="$$failed $$bench/$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossed corners failed:$$failed"; exit 1; fi
+
+# LOGIC
+RTL := $(sort $(wildcard rtl/*.sv))
+
+rtl:
+	TMPDIR=/tmp yosys -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; stat"
+
+logic_reset:
+	signoff sim signoff/ikadem.toml logic_reset --corner typical
 
 # PLOTS
 plots: channel lane

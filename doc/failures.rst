@@ -107,3 +107,10 @@ Lane
 - ``lane``: the clock-path parent carried 10 fF of tap wire on top of the 10 fF that the ring parent
   already holds, so the ring ran at 172 MHz at mid code in the lane and the search needed coarse 59.
   The duplicate was taken out of ``clocks``.
+- ``lane`` cost, first measured attempt (typical, 96 UI from the operating point, codes 18 and 174,
+  ``rusage all``): 371 s of transient, 2783 time points, 11276 iterations, 33 ms of device loading
+  an iteration, so 3.9 CPU seconds a simulated UI. KLU gave the same transient time (107 against
+  106 s over 32 UI) and took 113 s more for the operating point. ``reltol=3e-3`` cut the transient
+  by 32% and ``reltol=2e-3`` by 20%, but they moved clk200 by 35 and 24 ps after 25 ns and the held
+  voltages by 46 and 38 mV, far past the 1 mV allowed, because the ring's phase error grows with the
+  step. The lane keeps the default tolerances, and the cost is cut by devices and by run length.

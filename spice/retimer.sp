@@ -1,52 +1,44 @@
 .subckt retimer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 ck_a ck_b ck_c qa0 qa1 qa2 qb0 qb1 qb2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 vdd vss
 
-* STATIC FLIP-FLOP
-* Static rather than TSPC, so a word is held while the ring is stopped or crawling in coarse tuning.
+* DYNAMIC FLIP-FLOP
+* precharge floats while ck is high and qb while ck is low. They must hold for up to 10 ns (the 2 ns ring
+* reset and the slowest 120 MHz clock at slow), and drift by less than 10 mV in a 20 ns stop at 95 C.
 .subckt flipflop d ck q vdd vss
-* CLOCK PHASES
-xmpc ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     ; clock load about 1.5 fF
-xmnc ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; clock load about 1.5 fF
-xmpd ckd ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; ckd trails ckb by about 35 ps
-xmnd ckd ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; ckd trails ckb by about 35 ps
+* INPUT STAGE
+xmp1 stack1 d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1            ; data load about 1 fF
+xmp2 dbar ck stack1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; minimum, d settles 4 UI before ck
+xmn1 dbar d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1              ; minimum, d settles 4 UI before ck
 
-* MASTER LATCH
-xmn1 d ckb master vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; open while ck is low
-xmp1 d ckd master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; passes a full high
-xmp2 masterb master vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; 2:1 for a balanced master
-xmn2 masterb master vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; 2:1 for a balanced master
-xmp3 masterf masterb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; keeper, no speed needed
-xmn3 masterf masterb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1   ; keeper, no speed needed
-xmn4 masterf ckd master vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; closes the loop while ck is high
-xmp4 masterf ckb master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; closes the loop while ck is high
+* PRECHARGE STAGE
+xmp3 precharge ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; minimum, half a period to recharge
+xmn2 precharge dbar stack2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; falls fast, so qb dips to 0.8 V only
+xmn3 stack2 ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1           ; falls fast, so qb dips to 0.8 V only
 
-* SLAVE LATCH
-xmn5 masterb ckd slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; open while ck is high
-xmp5 masterb ckb slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; passes a full high
-xmp6 q slave vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; edges 70 to 110 ps into 10 fF
-xmn6 q slave vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; edges 70 to 110 ps into 10 fF
-xmp7 slavef q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; keeper, no speed needed
-xmn7 slavef q vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1   ; keeper, no speed needed
-xmn8 slavef ckb slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; closes the loop while ck is low
-xmp8 slavef ckd slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; closes the loop while ck is low
+* OUTPUT STAGE
+xmp4 qb precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        ; q falls 140 ps after ck at typical
+xmn4 qb ck stack3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; q rises 100 ps after ck at typical
+xmn5 stack3 precharge vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; q rises 100 ps after ck at typical
+xmp6 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                  ; edges 70 to 110 ps into 10 fF
+xmn6 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; edges 70 to 110 ps into 10 fF
 .ends flipflop
 
 * CLOCK BUFFER A
 xmpa1 ckab ck_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; one small gate on the clock bank
 xmna1 ckab ck_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; one small gate on the clock bank
-xmpa2 clocka ckab vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 10 flip-flops, about 20 fF
-xmna2 clocka ckab vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 60 to 90 ps at the flip-flops
+xmpa2 clocka ckab vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 10 flip-flops at 2.2 fF each
+xmna2 clocka ckab vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 60 to 70 ps at the flip-flops
 
 * CLOCK BUFFER B
 xmpb1 ckbb ck_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; one small gate on the clock bank
 xmnb1 ckbb ck_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; one small gate on the clock bank
-xmpb2 clockb ckbb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 10 flip-flops, about 20 fF
-xmnb2 clockb ckbb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 60 to 90 ps at the flip-flops
+xmpb2 clockb ckbb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 9 flip-flops at 2.2 fF each
+xmnb2 clockb ckbb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 60 to 70 ps at the flip-flops
 
 * CLOCK BUFFER C
 xmpc1 ckcb ck_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; one small gate on the clock bank
 xmnc1 ckcb ck_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; one small gate on the clock bank
-xmpc2 clockc ckcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 18 flip-flops, about 35 fF
-xmnc2 clockc ckcb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 60 to 90 ps at the flip-flops
+xmpc2 clockc ckcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 18 flip-flops at 2.2 fF each
+xmnc2 clockc ckcb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; edges 85 to 100 ps at the flip-flops
 
 * CAPTURE A
 xa0 d0 clocka word0 vdd vss flipflop
@@ -61,7 +53,6 @@ xa8 d8 clocka qa2 vdd vss flipflop
 xa16 d16 clocka qa1 vdd vss flipflop
 
 * CAPTURE B
-xb8 d8 clockb spare8 vdd vss flipflop   ; output unused, d8 carries two loads like d0
 xb9 d9 clockb word9 vdd vss flipflop
 xb10 d10 clockb word10 vdd vss flipflop
 xb11 d11 clockb word11 vdd vss flipflop

@@ -1,0 +1,244 @@
+// Receiver slice logic: sequencer, trim, ring control, demux and PRBS check.
+module rx_logic (
+  input  logic        clk200,
+  input  logic        rst_n,
+  input  logic        idle,
+  input  logic [17:0] d200,
+  input  logic        mode_flag,
+  output logic        ring_req,
+  output logic [89:0] trim,
+  output logic [5:0]  coarse,
+  output logic [7:0]  fine,
+  output logic        clk100,
+  output logic [31:0] word,
+  output logic        word_valid,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata
+);
+
+  // RESET AND SYNCHRONISERS
+  logic rst_core_n;
+  logic idle_sync, mode_flag_sync;
+
+  rx_reset_sync u_reset_sync (
+    .clk_i  (clk200),
+    .rst_ni (rst_n),
+    .rst_no (rst_core_n)
+  );
+
+  rx_sync #(.Width(2)) u_sync (
+    .clk_i   (clk200),
+    .rst_ni  (rst_core_n),
+    .async_i ({mode_flag, idle}),
+    .sync_o  ({mode_flag_sync, idle_sync})
+  );
+
+  // DEMUX
+  logic [17:0] samples, previous;
+  logic        phase, word_strobe, data_valid;
+  logic [4:0]  slip;
+  logic [3:0]  edges;
+
+  rx_demux u_demux (
+    .clk_i         (clk200),
+    .rst_ni        (rst_core_n),
+    .d200_i        (d200),
+    .slip_i        (slip),
+    .valid_i       (data_valid),
+    .samples_o     (samples),
+    .previous_o    (previous),
+    .phase_o       (phase),
+    .clk100_o      (clk100),
+    .word_o        (word),
+    .word_valid_o  (word_valid),
+    .word_strobe_o (word_strobe),
+    .edges_o       (edges)
+  );
+
+  // PATTERN AND MEASUREMENT
+  logic [4:0]         transition_count;
+  logic [3:0]         first_position, rise_position;
+  logic               rise, short_run, pattern_phase;
+  logic               measure_start, measure_done, measure_bad;
+  logic [8:0]         measure_periods;
+  logic signed [17:0] measure_error;
+
+  rx_pattern u_pattern (
+    .clk_i      (clk200),
+    .rst_ni     (rst_core_n),
+    .data_i     (samples[15:0]),
+    .last_i     (previous[15]),
+    .phase_i    (phase),
+    .count_o    (transition_count),
+    .first_o    (first_position),
+    .rise_o     (rise),
+    .rise_pos_o (rise_position),
+    .short_o    (short_run),
+    .phase_o    (pattern_phase)
+  );
+
+  rx_measure u_measure (
+    .clk_i      (clk200),
+    .rst_ni     (rst_core_n),
+    .start_i    (measure_start),
+    .periods_i  (measure_periods),
+    .rise_i     (rise),
+    .rise_pos_i (rise_position),
+    .short_i    (short_run),
+    .done_o     (measure_done),
+    .bad_o      (measure_bad),
+    .error_o    (measure_error)
+  );
+
+  // OFFSET TRIM
+  logic        trim_start, trim_abort, trim_done, trim_busy;
+  logic        trim_write, trim_write_override;
+  logic [4:0]  trim_channel, trim_code;
+  logic [17:0] trim_fail, trim_override;
+
+  rx_trim u_trim (
+    .clk_i            (clk200),
+    .rst_ni           (rst_core_n),
+    .start_i          (trim_start),
+    .abort_i          (trim_abort),
+    .decisions_i      (samples),
+    .write_i          (trim_write),
+    .write_channel_i  (trim_channel),
+    .write_code_i     (trim_code),
+    .write_override_i (trim_write_override),
+    .codes_o          (trim),
+    .override_o       (trim_override),
+    .fail_o           (trim_fail),
+    .busy_o           (trim_busy),
+    .done_o           (trim_done)
+  );
+
+  // INTEGRAL PATH
+  logic integral_enable, integral_clear, step_up, step_down, active;
+
+  rx_integral u_integral (
+    .clk_i       (clk200),
+    .rst_ni      (rst_core_n),
+    .enable_i    (integral_enable),
+    .clear_i     (integral_clear),
+    .samples_i   (samples),
+    .previous_i  (previous),
+    .step_up_o   (step_up),
+    .step_down_o (step_down),
+    .active_o    (active)
+  );
+
+  // PRBS CHECKER
+  logic        prbs_locked, clear_errors;
+  logic [15:0] errors;
+
+  rx_prbs u_prbs (
+    .clk_i    (clk200),
+    .rst_ni   (rst_core_n),
+    .word_i   (word),
+    .strobe_i (word_strobe),
+    .enable_i (word_valid),
+    .clear_i  (clear_errors),
+    .locked_o (prbs_locked),
+    .errors_o (errors)
+  );
+
+  // SEQUENCER
+  logic [5:0]  coarse_code, coarse_start, coarse_override;
+  logic [7:0]  fine_code, fine_override;
+  logic        coarse_override_en, fine_override_en;
+  logic        restart;
+  logic [3:0]  state, timeout_state;
+  logic        locked, frozen, trim_skipped, mode_seen, timeout_seen, coarse_end, fine_end;
+  logic [7:0]  restarts;
+  logic [15:0] last_error;
+
+  rx_sequencer u_sequencer (
+    .clk_i             (clk200),
+    .rst_ni            (rst_core_n),
+    .idle_i            (idle_sync),
+    .mode_flag_i       (mode_flag_sync),
+    .restart_i         (restart),
+    .coarse_start_i    (coarse_start),
+    .count_i           (transition_count),
+    .first_i           (first_position),
+    .rise_i            (rise),
+    .rise_pos_i        (rise_position),
+    .pattern_phase_i   (pattern_phase),
+    .measure_start_o   (measure_start),
+    .measure_periods_o (measure_periods),
+    .measure_done_i    (measure_done),
+    .measure_bad_i     (measure_bad),
+    .measure_error_i   (measure_error),
+    .trim_start_o      (trim_start),
+    .trim_abort_o      (trim_abort),
+    .trim_done_i       (trim_done),
+    .word_i            (word),
+    .word_strobe_i     (word_strobe),
+    .slip_o            (slip),
+    .valid_o           (data_valid),
+    .integral_enable_o (integral_enable),
+    .integral_clear_o  (integral_clear),
+    .step_up_i         (step_up),
+    .step_down_i       (step_down),
+    .active_i          (active),
+    .ring_req_o        (ring_req),
+    .coarse_o          (coarse_code),
+    .fine_o            (fine_code),
+    .state_o           (state),
+    .locked_o          (locked),
+    .frozen_o          (frozen),
+    .trim_skipped_o    (trim_skipped),
+    .mode_seen_o       (mode_seen),
+    .timeout_seen_o    (timeout_seen),
+    .timeout_state_o   (timeout_state),
+    .restarts_o        (restarts),
+    .coarse_end_o      (coarse_end),
+    .fine_end_o        (fine_end),
+    .last_error_o      (last_error)
+  );
+
+  assign coarse = coarse_override_en ? coarse_override : coarse_code;
+  assign fine   = fine_override_en ? fine_override : fine_code;
+
+  // REGISTERS
+  logic [15:0] status;
+
+  assign status = {1'b0, word_valid, active, fine_end, coarse_end, frozen, mode_seen, timeout_seen,
+                   prbs_locked, locked, trim_skipped, |trim_fail, state};
+
+  rx_regs u_regs (
+    .clk_i                (clk200),
+    .rst_ni               (rst_core_n),
+    .addr_i               (reg_addr),
+    .wdata_i              (reg_wdata),
+    .we_i                 (reg_we),
+    .rdata_o              (reg_rdata),
+    .status_i             (status),
+    .trim_fail_i          (trim_fail),
+    .trim_codes_i         (trim),
+    .trim_override_i      (trim_override),
+    .errors_i             (errors),
+    .coarse_i             (coarse),
+    .fine_i               (fine),
+    .measure_i            (last_error),
+    .timeout_state_i      (timeout_state),
+    .restarts_i           (restarts),
+    .slip_i               (slip),
+    .edges_i              (edges),
+    .coarse_override_o    (coarse_override),
+    .coarse_override_en_o (coarse_override_en),
+    .fine_override_o      (fine_override),
+    .fine_override_en_o   (fine_override_en),
+    .trim_write_o         (trim_write),
+    .trim_channel_o       (trim_channel),
+    .trim_code_o          (trim_code),
+    .trim_override_o      (trim_write_override),
+    .coarse_start_o       (coarse_start),
+    .restart_o            (restart),
+    .clear_errors_o       (clear_errors)
+  );
+
+endmodule

@@ -1,0 +1,94 @@
+// Run-length counter that times a number of training-pattern periods in samples.
+module rx_measure #(
+  parameter int SpanWidth = 17
+) (
+  input  logic                        clk_i,
+  input  logic                        rst_ni,
+  input  logic                        start_i,
+  input  logic [8:0]                  periods_i,
+  input  logic                        rise_i,
+  input  logic [3:0]                  rise_pos_i,
+  input  logic                        short_i,
+  output logic                        done_o,
+  output logic                        bad_o,
+  output logic signed [SpanWidth:0]   error_o   // samples over 32 per period, positive when the ring is fast
+);
+
+  logic                      active_q, active_d;
+  logic                      started_q, started_d;
+  logic [8:0]                periods_q, periods_d;
+  logic [SpanWidth-1:0]      span_q, span_d;
+  logic                      done_q, done_d;
+  logic                      bad_q, bad_d;
+  logic signed [SpanWidth:0] error_q, error_d;
+  logic [SpanWidth-1:0]      span_end;
+  logic                      span_full;
+
+  assign span_end  = span_q + SpanWidth'(rise_pos_i);
+  assign span_full = span_q[SpanWidth-1];
+
+  always_comb begin
+    active_d  = active_q;
+    started_d = started_q;
+    periods_d = periods_q;
+    span_d    = span_q;
+    done_d    = 1'b0;
+    bad_d     = bad_q;
+    error_d   = error_q;
+
+    if (start_i) begin
+      active_d  = 1'b1;
+      started_d = 1'b0;
+      periods_d = '0;
+      span_d    = '0;
+      bad_d     = 1'b0;
+    end else if (active_q) begin
+      // Anything shorter than MinRun is not the training pattern, so the count is dropped.
+      if (short_i || (started_q && span_full)) begin
+        active_d = 1'b0;
+        done_d   = 1'b1;
+        bad_d    = 1'b1;
+      end else if (!started_q) begin
+        if (rise_i) begin
+          started_d = 1'b1;
+          span_d    = SpanWidth'(16) - SpanWidth'(rise_pos_i);
+        end
+      end else begin
+        span_d = span_q + SpanWidth'(16);
+        if (rise_i) begin
+          periods_d = periods_q + 9'd1;
+          if (periods_q + 9'd1 == periods_i) begin
+            active_d = 1'b0;
+            done_d   = 1'b1;
+            error_d  = $signed({1'b0, span_end}) - $signed({1'b0, SpanWidth'(periods_i) << 5});
+          end
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      active_q  <= 1'b0;
+      started_q <= 1'b0;
+      periods_q <= '0;
+      span_q    <= '0;
+      done_q    <= 1'b0;
+      bad_q     <= 1'b0;
+      error_q   <= '0;
+    end else begin
+      active_q  <= active_d;
+      started_q <= started_d;
+      periods_q <= periods_d;
+      span_q    <= span_d;
+      done_q    <= done_d;
+      bad_q     <= bad_d;
+      error_q   <= error_d;
+    end
+  end
+
+  assign done_o  = done_q;
+  assign bad_o   = bad_q;
+  assign error_o = error_q;
+
+endmodule

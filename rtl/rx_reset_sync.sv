@@ -1,0 +1,20 @@
+// Reset that asserts asynchronously and releases on the second clk200 edge.
+module rx_reset_sync (
+  input  logic clk_i,
+  input  logic rst_ni,
+  output logic rst_no
+);
+
+  logic [1:0] release_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      release_q <= 2'b00;
+    end else begin
+      release_q <= {release_q[0], 1'b1};
+    end
+  end
+
+  assign rst_no = release_q[1];
+
+endmodule

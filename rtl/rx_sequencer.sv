@@ -1,0 +1,590 @@
+// Start-up sequencer and owner of the ring codes.
+module rx_sequencer #(
+  parameter int StartCycles       = 16,    // after reset, before the first state decision
+  parameter int RingRequestCycles = 4,     // ring_req high time
+  parameter int RingSettleCycles  = 64,    // after the ring reset pulse
+  parameter int SettleCycles      = 16,    // after a code change, before measuring
+  parameter int CheckPeriods      = 8,     // pattern periods in the ring mode check
+  parameter int CoarsePeriods     = 64,    // in each coarse measurement, 1/2048 a sample
+  parameter int FinePeriods       = 256,   // in each fine measurement, 1/8192 a sample
+  parameter int CoarseTolerance   = 6,     // half a coarse step, in 1/2048
+  parameter int CoarseShift       = 4,     // error over 16 is the coarse step in codes
+  parameter int CoarseMaxSteps    = 12,
+  parameter int FineGain          = 5,     // error times 5/8 is the fine step in LSBs
+  parameter int FineShift         = 3,
+  parameter int FineTolerance     = 1,
+  parameter int FinePasses        = 3,
+  parameter int FineLow           = 16,    // fine set outside FineLow..FineHigh repeats the coarse search
+  parameter int FineHigh          = 239,
+  parameter int ParkOffset        = 8,
+  parameter int ParkWords         = 4,
+  parameter int LockWords         = 64,
+  parameter int AlignSkipWords    = 2,
+  parameter int AlignWords        = 4,
+  parameter int TrimTimeout       = 2048,
+  parameter int CheckTimeout      = 1024,
+  parameter int CoarseTimeout     = 4096,
+  parameter int FineTimeout       = 4096,
+  parameter int ParkTimeout       = 2048,
+  parameter int LockTimeout       = 1024,
+  parameter int AlignTimeout      = 512,
+  parameter int TimerWidth        = 13,
+  parameter int CountWidth        = 8,
+  parameter int ErrorWidth        = 18
+) (
+  input  logic                         clk_i,
+  input  logic                         rst_ni,
+  input  logic                         idle_i,
+  input  logic                         mode_flag_i,
+  input  logic                         restart_i,
+  input  logic [5:0]                   coarse_start_i,
+  input  logic [4:0]                   count_i,
+  input  logic [3:0]                   first_i,
+  input  logic                         rise_i,
+  input  logic [3:0]                   rise_pos_i,
+  input  logic                         pattern_phase_i,
+  output logic                         measure_start_o,
+  output logic [8:0]                   measure_periods_o,
+  input  logic                         measure_done_i,
+  input  logic                         measure_bad_i,
+  input  logic signed [ErrorWidth-1:0] measure_error_i,
+  output logic                         trim_start_o,
+  output logic                         trim_abort_o,
+  input  logic                         trim_done_i,
+  input  logic [31:0]                  word_i,
+  input  logic                         word_strobe_i,
+  output logic [4:0]                   slip_o,
+  output logic                         valid_o,
+  output logic                         integral_enable_o,
+  output logic                         integral_clear_o,
+  input  logic                         step_up_i,
+  input  logic                         step_down_i,
+  input  logic                         active_i,
+  output logic                         ring_req_o,
+  output logic [5:0]                   coarse_o,
+  output logic [7:0]                   fine_o,
+  output logic [3:0]                   state_o,
+  output logic                         locked_o,
+  output logic                         frozen_o,
+  output logic                         trim_skipped_o,
+  output logic                         mode_seen_o,
+  output logic                         timeout_seen_o,
+  output logic [3:0]                   timeout_state_o,
+  output logic [7:0]                   restarts_o,
+  output logic                         coarse_end_o,
+  output logic                         fine_end_o,
+  output logic [15:0]                  last_error_o
+);
+
+  typedef enum logic [3:0] {
+    StReset     = 4'd0,
+    StTrim      = 4'd1,
+    StRingCheck = 4'd2,
+    StCoarse    = 4'd3,
+    StFine      = 4'd4,
+    StPark      = 4'd5,
+    StLock      = 4'd6,
+    StAlign     = 4'd7,
+    StData      = 4'd8,
+    StRingPulse = 4'd9,
+    StHold      = 4'd10
+  } state_e;
+
+  localparam logic [7:0]  FineMid       = 8'd128;
+  localparam int          WaitWidth     = $clog2(SettleCycles + 1);
+  localparam int          PassWidth     = $clog2(CoarseMaxSteps + FinePasses + 1);
+  localparam logic [31:0] AlignPattern  = 32'h0000_ffff;
+  localparam int          HarmonicLimit = CheckPeriods * 16;  // an error above +50%
+  localparam logic signed [9:0] FineLowLimit  = 10'(FineLow);
+  localparam logic signed [9:0] FineHighLimit = 10'(FineHigh);
+
+  // STATE
+  state_e                  state_q, state_d, resume_q, resume_d;
+  logic [TimerWidth-1:0]   timer_q, timer_d;
+  logic [WaitWidth-1:0]    wait_q, wait_d;
+  logic                    armed_q, armed_d;
+  logic [PassWidth-1:0]    passes_q, passes_d;
+  logic [CountWidth-1:0]   count_q, count_d;
+  logic                    move_unit_q, move_unit_d;  // last coarse move was one code
+  logic                    move_up_q, move_up_d;
+
+  // CODES
+  logic [5:0]              coarse_q, coarse_d;
+  logic [7:0]              fine_q, fine_d;
+  logic [7:0]              base_q, base_d;       // fine code the park offset returns to
+  logic                    offset_q, offset_d;
+  logic                    coarse_valid_q, coarse_valid_d;
+
+  // LOCK AND ALIGNMENT
+  logic [3:0]              lock_position_q, lock_position_d;
+  logic                    locked_q, locked_d;
+  logic [4:0]              slip_q, slip_d;
+  logic                    aligned_q, aligned_d;
+  logic [1:0]              skip_q, skip_d;
+
+  // RING REQUEST AND FLAGS
+  logic                    ring_req_q, ring_req_d;
+  logic                    trim_skipped_q, trim_skipped_d;
+  logic                    mode_seen_q, mode_seen_d;
+  logic                    timeout_seen_q, timeout_seen_d;
+  logic [3:0]              timeout_state_q, timeout_state_d;
+  logic [7:0]              restarts_q, restarts_d;
+  logic                    coarse_end_q, coarse_end_d;
+  logic [15:0]             last_error_q, last_error_d;
+
+  logic                    measuring, result, timeout, discard, integral_enable;
+  logic [TimerWidth-1:0]   timeout_cycles;
+  logic                    timed;
+  logic                    fast;
+  logic [ErrorWidth-1:0]   error_size;
+  logic [ErrorWidth-1:0]   coarse_step_raw;
+  logic [5:0]              coarse_step;
+  logic [ErrorWidth+3:0]   fine_step_raw;
+  logic [7:0]              fine_step;
+  logic signed [9:0]       fine_next;
+  logic [7:0]              fine_next_code;
+  logic [15:0]             error_low;
+  logic                    at_edge_channel, walk_up;
+
+  // MEASUREMENT ARITHMETIC
+  assign measuring = (state_q == StRingCheck) || (state_q == StCoarse) || (state_q == StFine);
+  assign result    = measuring && armed_q && measure_done_i && !measure_bad_i;
+  assign fast      = measure_error_i > 0;
+  assign error_size = fast ? ErrorWidth'(measure_error_i) : ErrorWidth'(-measure_error_i);
+
+  assign coarse_step_raw = (error_size + ErrorWidth'(1 << (CoarseShift - 1))) >> CoarseShift;
+  assign coarse_step = (coarse_step_raw == '0) ? 6'd1 :
+                       (coarse_step_raw > ErrorWidth'(63)) ? 6'd63 : coarse_step_raw[5:0];
+
+  assign fine_step_raw = ((ErrorWidth+4)'(error_size) * (ErrorWidth+4)'(FineGain) +
+                          (ErrorWidth+4)'(1 << (FineShift - 1))) >> FineShift;
+  assign fine_step = (fine_step_raw > (ErrorWidth+4)'(255)) ? 8'd255 : fine_step_raw[7:0];
+  assign fine_next = fast ? $signed({2'b00, fine_q}) - $signed({2'b00, fine_step}) :
+                            $signed({2'b00, fine_q}) + $signed({2'b00, fine_step});
+
+  assign fine_next_code = fine_next[7:0];
+  assign error_low      = measure_error_i[15:0];
+
+  // Position 0 is E1 and position 8 is E0
+  assign at_edge_channel = first_i[2:0] == 3'd0;
+  assign walk_up         = first_i[2];
+
+  always_comb begin
+    case (state_q)
+      StRingCheck: measure_periods_o = 9'(CheckPeriods);
+      StCoarse:    measure_periods_o = 9'(CoarsePeriods);
+      default:     measure_periods_o = 9'(FinePeriods);
+    endcase
+  end
+
+  // TIME-OUTS
+  always_comb begin
+    timed = 1'b1;
+    case (state_q)
+      StTrim:      timeout_cycles = TimerWidth'(TrimTimeout);
+      StRingCheck: timeout_cycles = TimerWidth'(CheckTimeout);
+      StCoarse:    timeout_cycles = TimerWidth'(CoarseTimeout);
+      StFine:      timeout_cycles = TimerWidth'(FineTimeout);
+      StPark:      timeout_cycles = TimerWidth'(ParkTimeout);
+      StLock:      timeout_cycles = TimerWidth'(LockTimeout);
+      StAlign:     timeout_cycles = TimerWidth'(AlignTimeout);
+      default: begin
+        timeout_cycles = '0;
+        timed          = 1'b0;
+      end
+    endcase
+  end
+
+  assign timeout = timed && (timer_q == timeout_cycles);
+
+  // INTEGRAL PATH GATE
+  // Idle or a quiet edge pair would run the fine code away, so the integral path holds instead.
+  assign integral_enable = locked_q && ((state_q == StAlign) || (state_q == StData)) && !idle_i && active_i;
+
+  // NEXT STATE
+  always_comb begin
+    state_d         = state_q;
+    resume_d        = resume_q;
+    wait_d          = wait_q;
+    armed_d         = armed_q;
+    passes_d        = passes_q;
+    count_d         = count_q;
+    move_unit_d     = move_unit_q;
+    move_up_d       = move_up_q;
+    coarse_d        = coarse_q;
+    fine_d          = fine_q;
+    base_d          = base_q;
+    offset_d        = offset_q;
+    coarse_valid_d  = coarse_valid_q;
+    lock_position_d = lock_position_q;
+    locked_d        = locked_q;
+    slip_d          = slip_q;
+    aligned_d       = aligned_q;
+    skip_d          = skip_q;
+    ring_req_d      = 1'b0;
+    trim_skipped_d  = trim_skipped_q;
+    mode_seen_d     = mode_seen_q;
+    timeout_seen_d  = timeout_seen_q;
+    timeout_state_d = timeout_state_q;
+    restarts_d      = restarts_q;
+    coarse_end_d    = coarse_end_q;
+    last_error_d    = last_error_q;
+    measure_start_o = 1'b0;
+    trim_start_o    = 1'b0;
+    trim_abort_o    = 1'b0;
+    discard         = 1'b0;
+
+    // Shared measurement steps
+    if (measuring) begin
+      if (wait_q != '0) begin
+        wait_d = wait_q - WaitWidth'(1);
+      end else if (!armed_q) begin
+        measure_start_o = 1'b1;
+        armed_d = 1'b1;
+      end else if (measure_done_i) begin
+        armed_d = 1'b0;
+      end
+    end
+
+    if (result) begin
+      if (measure_error_i > ErrorWidth'(32767)) begin
+        last_error_d = 16'h7fff;
+      end else if (measure_error_i < -ErrorWidth'(32768)) begin
+        last_error_d = 16'h8000;
+      end else begin
+        last_error_d = error_low;
+      end
+    end
+
+    case (state_q)
+      StReset: begin
+        if (timer_q == TimerWidth'(StartCycles - 1)) begin
+          if (idle_i) begin
+            state_d      = StTrim;
+            trim_start_o = 1'b1;
+          end else begin
+            state_d        = StRingCheck;
+            trim_skipped_d = 1'b1;
+          end
+        end
+      end
+
+      // OFFSET TRIM
+      StTrim: begin
+        if (!idle_i) begin
+          trim_abort_o   = 1'b1;
+          trim_skipped_d = 1'b1;
+          state_d        = StRingCheck;
+        end else if (trim_done_i) begin
+          trim_skipped_d = 1'b0;
+          state_d        = StRingCheck;
+        end
+      end
+
+      // RING MODE CHECK
+      StRingCheck: begin
+        if (result) begin
+          if (measure_error_i > ErrorWidth'(HarmonicLimit)) begin
+            mode_seen_d = 1'b1;
+            resume_d    = StRingCheck;
+            state_d     = StRingPulse;
+            ring_req_d  = 1'b1;
+            restarts_d  = restarts_q + 8'(restarts_q != 8'hff);
+            discard     = 1'b1;
+          end else begin
+            state_d      = StCoarse;
+            coarse_d     = coarse_start_i;
+            fine_d       = FineMid;
+            move_unit_d  = 1'b0;
+            coarse_end_d = 1'b0;
+          end
+        end
+      end
+
+      // COARSE SEARCH
+      StCoarse: begin
+        if (result) begin
+          if (error_size <= ErrorWidth'(CoarseTolerance)) begin
+            state_d        = StFine;
+            coarse_valid_d = 1'b1;
+          end else if (fast ? (coarse_q == 6'd0) : (coarse_q == 6'd63)) begin
+            state_d        = StFine;
+            coarse_valid_d = 1'b1;
+            coarse_end_d   = 1'b1;
+          end else if ((coarse_step == 6'd1 && move_unit_q && move_up_q == fast) ||
+                       passes_q == PassWidth'(CoarseMaxSteps - 1)) begin
+            // One code either way is as close as the coarse DAC gets.
+            state_d        = StFine;
+            coarse_valid_d = 1'b1;
+          end else begin
+            if (fast) begin
+              coarse_d = (coarse_q > coarse_step) ? coarse_q - coarse_step : 6'd0;
+            end else begin
+              coarse_d = (7'(coarse_q) + 7'(coarse_step) > 7'd63) ? 6'd63 : coarse_q + coarse_step;
+            end
+            move_unit_d = coarse_step == 6'd1;
+            move_up_d   = !fast;
+            passes_d = passes_q + PassWidth'(1);
+            wait_d   = WaitWidth'(SettleCycles);
+          end
+        end
+      end
+
+      // FINE SET
+      StFine: begin
+        if (result) begin
+          if (fine_next < FineLowLimit || fine_next > FineHighLimit) begin
+            state_d        = StCoarse;
+            coarse_valid_d = 1'b0;
+            fine_d         = FineMid;
+            move_unit_d    = 1'b0;
+          end else begin
+            fine_d = fine_next_code;
+            if (fine_step <= 8'(FineTolerance) || passes_q == PassWidth'(FinePasses - 1)) begin
+              state_d = StPark;
+              base_d  = fine_next_code;
+            end else begin
+              passes_d = passes_q + PassWidth'(1);
+              wait_d   = WaitWidth'(SettleCycles);
+            end
+          end
+        end
+      end
+
+      // PARK THE TRANSITION ON E0 OR E1
+      // The loop has no votes unless the pattern's transition falls at an edge channel, so a
+      // transition between them is walked there by a fine offset that is removed once it arrives.
+      StPark: begin
+        if (wait_q != '0) begin
+          wait_d = wait_q - WaitWidth'(1);
+        end else if (count_i == 5'd1) begin
+          if (at_edge_channel) begin
+            if (count_q == CountWidth'(ParkWords - 1)) begin
+              fine_d  = base_q;
+              state_d = StLock;
+            end else begin
+              count_d = count_q + CountWidth'(1);
+            end
+          end else begin
+            count_d = '0;
+            if (!offset_q) begin
+              offset_d = 1'b1;
+              fine_d   = walk_up ? base_q + 8'(ParkOffset) : base_q - 8'(ParkOffset);
+            end
+          end
+        end
+      end
+
+      // LOCK CHECK
+      StLock: begin
+        if (wait_q != '0) begin
+          wait_d = wait_q - WaitWidth'(1);
+        end else if (count_i == 5'd1 && at_edge_channel &&
+                     (count_q == '0 || first_i == lock_position_q)) begin
+          lock_position_d = first_i;
+          if (count_q == CountWidth'(LockWords - 1)) begin
+            locked_d = 1'b1;
+            state_d  = StAlign;
+          end else begin
+            count_d = count_q + CountWidth'(1);
+          end
+        end else begin
+          count_d = '0;
+        end
+      end
+
+      // WORD ALIGNMENT
+      StAlign: begin
+        if (!aligned_q) begin
+          if (rise_i) begin
+            slip_d    = {pattern_phase_i, rise_pos_i};
+            aligned_d = 1'b1;
+            skip_d    = 2'(AlignSkipWords);
+            count_d   = '0;
+          end
+        end else if (word_strobe_i) begin
+          if (skip_q != '0) begin
+            skip_d = skip_q - 2'd1;
+          end else if (word_i == AlignPattern) begin
+            if (count_q == CountWidth'(AlignWords - 1)) begin
+              state_d = StData;
+            end else begin
+              count_d = count_q + CountWidth'(1);
+            end
+          end else begin
+            aligned_d = 1'b0;
+          end
+        end
+      end
+
+      StData: ;
+
+      // RING RESET REQUEST
+      StRingPulse: begin
+        if (timer_q < TimerWidth'(RingRequestCycles - 1)) begin
+          ring_req_d = 1'b1;
+        end
+        if (timer_q == TimerWidth'(RingRequestCycles + RingSettleCycles - 1)) begin
+          state_d = resume_q;
+        end
+      end
+
+      StHold: begin
+        if (!idle_i) begin
+          if (coarse_valid_q) begin
+            state_d = StFine;
+          end else begin
+            state_d = StRingCheck;
+          end
+        end
+      end
+
+      default: begin
+        state_d = StRingCheck;
+        discard = 1'b1;
+      end
+    endcase
+
+    // INTEGRAL STEPS
+    if (integral_enable) begin
+      if (step_up_i && fine_q != 8'hff) fine_d = fine_q + 8'd1;
+      if (step_down_i && fine_q != 8'h00) fine_d = fine_q - 8'd1;
+    end
+
+    // HARMONIC MODE, TIME-OUT AND IDLE
+    // A set flag means the ring may have run in a harmonic mode since it was last cleared, so
+    // everything measured in that time is dropped along with the state.
+    if (mode_flag_i && state_q != StRingPulse) begin
+      mode_seen_d  = 1'b1;
+      trim_abort_o = (state_q == StTrim);
+      if (state_q == StReset || state_q == StTrim) begin
+        resume_d = StReset;
+      end else begin
+        resume_d = StRingCheck;
+      end
+      state_d      = StRingPulse;
+      ring_req_d   = 1'b1;
+      restarts_d   = restarts_q + 8'(restarts_q != 8'hff);
+      discard      = 1'b1;
+    end else if (timeout) begin
+      timeout_seen_d  = 1'b1;
+      timeout_state_d = state_q;
+      trim_abort_o    = (state_q == StTrim);
+      resume_d        = StRingCheck;
+      state_d         = StRingPulse;
+      ring_req_d      = 1'b1;
+      restarts_d      = restarts_q + 8'(restarts_q != 8'hff);
+      discard         = 1'b1;
+    end else if (idle_i && state_q != StReset && state_q != StTrim && state_q != StRingPulse &&
+                 state_q != StHold) begin
+      state_d  = StHold;
+      locked_d = 1'b0;
+    end
+
+    if (restart_i) begin
+      state_d        = StReset;
+      trim_abort_o   = (state_q == StTrim);
+      discard        = 1'b1;
+    end
+
+    if (discard) begin
+      coarse_d       = coarse_start_i;
+      fine_d         = FineMid;
+      coarse_valid_d = 1'b0;
+      coarse_end_d   = 1'b0;
+      locked_d       = 1'b0;
+    end
+
+    // STATE ENTRY
+    if (state_d != state_q) begin
+      wait_d    = WaitWidth'(SettleCycles);
+      armed_d   = 1'b0;
+      count_d   = '0;
+      offset_d  = 1'b0;
+      aligned_d = 1'b0;
+      skip_d    = '0;
+      passes_d  = '0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q         <= StReset;
+      resume_q        <= StReset;
+      timer_q         <= '0;
+      wait_q          <= '0;
+      armed_q         <= 1'b0;
+      passes_q        <= '0;
+      count_q         <= '0;
+      move_unit_q     <= 1'b0;
+      move_up_q       <= 1'b0;
+      coarse_q        <= 6'd32;
+      fine_q          <= FineMid;
+      base_q          <= FineMid;
+      offset_q        <= 1'b0;
+      coarse_valid_q  <= 1'b0;
+      lock_position_q <= '0;
+      locked_q        <= 1'b0;
+      slip_q          <= '0;
+      aligned_q       <= 1'b0;
+      skip_q          <= '0;
+      ring_req_q      <= 1'b0;
+      trim_skipped_q  <= 1'b0;
+      mode_seen_q     <= 1'b0;
+      timeout_seen_q  <= 1'b0;
+      timeout_state_q <= '0;
+      restarts_q      <= '0;
+      coarse_end_q    <= 1'b0;
+      last_error_q    <= '0;
+    end else begin
+      state_q         <= state_d;
+      resume_q        <= resume_d;
+      timer_q         <= (state_d != state_q) ? '0 :
+                         (timer_q == '1) ? timer_q : timer_q + TimerWidth'(1);
+      wait_q          <= wait_d;
+      armed_q         <= armed_d;
+      passes_q        <= passes_d;
+      count_q         <= count_d;
+      move_unit_q     <= move_unit_d;
+      move_up_q       <= move_up_d;
+      coarse_q        <= coarse_d;
+      fine_q          <= fine_d;
+      base_q          <= base_d;
+      offset_q        <= offset_d;
+      coarse_valid_q  <= coarse_valid_d;
+      lock_position_q <= lock_position_d;
+      locked_q        <= locked_d;
+      slip_q          <= slip_d;
+      aligned_q       <= aligned_d;
+      skip_q          <= skip_d;
+      ring_req_q      <= ring_req_d;
+      trim_skipped_q  <= trim_skipped_d;
+      mode_seen_q     <= mode_seen_d;
+      timeout_seen_q  <= timeout_seen_d;
+      timeout_state_q <= timeout_state_d;
+      restarts_q      <= restarts_d;
+      coarse_end_q    <= coarse_end_d;
+      last_error_q    <= last_error_d;
+    end
+  end
+
+  assign integral_enable_o = integral_enable;
+  assign integral_clear_o  = discard;
+  assign slip_o            = slip_q;
+  assign valid_o           = state_q == StData;
+  assign ring_req_o        = ring_req_q;
+  assign coarse_o          = coarse_q;
+  assign fine_o            = fine_q;
+  assign state_o           = state_q;
+  assign locked_o          = locked_q;
+  assign frozen_o          = locked_q && !integral_enable;
+  assign trim_skipped_o    = trim_skipped_q;
+  assign mode_seen_o       = mode_seen_q;
+  assign timeout_seen_o    = timeout_seen_q;
+  assign timeout_state_o   = timeout_state_q;
+  assign restarts_o        = restarts_q;
+  assign coarse_end_o      = coarse_end_q;
+  assign fine_end_o        = (fine_q == 8'h00) || (fine_q == 8'hff);
+  assign last_error_o      = last_error_q;
+
+endmodule

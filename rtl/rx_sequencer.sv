@@ -8,7 +8,7 @@ module rx_sequencer #(
   parameter int CoarsePeriods     = 64,    // in each coarse measurement, 1/2048 a sample
   parameter int FinePeriods       = 256,   // in each fine measurement, 1/8192 a sample
   parameter int CoarseTolerance   = 6,     // half a coarse step, in 1/2048
-  parameter int CoarseShift       = 4,     // error over 16 is the coarse step in codes
+  parameter int CoarseShift       = 5,     // error over 32 is the coarse step in codes, because the ring steps up to 2.1% a code near code 0
   parameter int CoarseMaxSteps    = 12,
   parameter int FineGain          = 5,     // error times 5/8 is the fine step in LSBs
   parameter int FineShift         = 3,

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Logic bench: rx_logic in Icarus with its loops closed around the plant, one named case after another."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic")]
+
+from cases import logic_cases  # noqa: E402
+from runner import LogicBenchError, run  # noqa: E402
+
+
+def main():
+    work_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    specs = logic_cases()
+    start = time.process_time()
+    try:
+        results = run(specs, work_dir, log_file=work_dir / "simulation.log")
+    except LogicBenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    for line in summary(results):
+        print(line)
+    print(f"cpu_s = {time.process_time() - start + child_cpu_s():.1f}")
+    return 0
+
+
+def summary(results):
+    """Each case's verdict and failed checks, the lock times, then failures and cases."""
+    lines = []
+    for result in results:
+        lines.append(f"case {result['name']}: {'pass' if result['passed'] else 'FAIL'}")
+        lines += [f"  failed: {item['check']} ({item['detail']})" for item in result["checks"] if not item["passed"]]
+    for result in results:
+        for figure in ("lock_us", "relock_us"):
+            if result.get(figure) is not None:
+                lines.append(f"{figure}_{result['name']} = {result[figure]:.3f}")
+    lines.append(f"failures = {sum(not result['passed'] for result in results)}")
+    lines.append(f"cases = {len(results)}")
+    return lines
+
+
+def child_cpu_s():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+import numpy as np
+
+from model.plant import default_offsets_mv
+from model.ring_table import COARSE_CODES, FIRST_RING_TYPICAL, RingTable
+
+from runner import table_entry
+
+SLOW_SPREAD = 0.84
+FAST_SPREAD = 1.27
+BAD_CHANNEL = 5
+BAD_OFFSET_MV = 30.0
+
+# The first ring tops out at 199.1 MHz at the slow spread, so the cases run on the redesigned ring's
+# law instead: 28 fixed and 63 coarse units, frequency as the 0.6 power of current, 130 MHz at code 0.
+PLANNED_RING = RingTable(np.arange(COARSE_CODES), 130e6 * ((28 + np.arange(COARSE_CODES)) / 28) ** 0.6,
+                         FIRST_RING_TYPICAL.fine_step_ppm)
+
+
+def offsets_with_bad_channel(seed):
+    offsets = default_offsets_mv(seed)
+    offsets[BAD_CHANNEL] = BAD_OFFSET_MV
+    return offsets.tolist()
+
+
+def logic_cases(table=PLANNED_RING):
+    base = {"table": table_entry(table)}
+    cases = []
+
+    def case(name, **settings):
+        cases.append({**base, "name": name, **settings})
+
+    # COARSE SEARCH FROM THE ENDS (R7)
+    for spread_name, spread in (("slow", SLOW_SPREAD), ("fast", FAST_SPREAD)):
+        for start in (0, 32, 63):
+            case(f"{spread_name}_c{start}", spread=spread, start_coarse=start, seed=start + 1)
+
+    # RESIDUAL ERROR AND PRBS7 (R8)
+    case("residual_plus1", residual=0.01, start_phase_ui=3.2, seed=11)
+    case("residual_minus1", residual=-0.01, start_phase_ui=9.7, seed=12)
+    # The ring starts at 128/127 of the rate, where a bang-bang loop on PRBS7 can settle.
+    case("prbs_start", prbs_us=10, start_coarse=32, start_error=128 / 127 - 1, seed=13)
+
+    # IDLE AND DRIFT (R10, C2)
+    case("idle_after_lock", idle_us=10, seed=14)
+    case("idle_drift", idle_us=10, idle_drift=0.011, seed=15)
+
+    # PARKED TRANSITION (C3)
+    case("parked", park=True, seed=16)
+
+    # HARMONIC MODE (C5, C1)
+    case("harmonic_start", harmonic_start=True, seed=17)
+    case("harmonic_search", harmonic_after_us=1.0, seed=18)
+
+    # TRACKING
+    case("track_plus300", track_ppm=300, seed=19)
+    case("track_minus300", track_ppm=-300, seed=20)
+
+    # TRIM FAILURE
+    case("trim_failure", offsets_mv=offsets_with_bad_channel(21), bad_channels=[BAD_CHANNEL], seed=21)
+    return cases
+
+
+def training_cases(table):
+    """Coarse starts at both ends, start phases on either side of the word and both residual errors, the nominal run first."""
+    base = {"table": table_entry(table)}
+    return [
+        {**base, "name": "nominal", "trace_every": 8, "seed": 31},
+        {**base, "name": "start_c0", "start_coarse": 0, "start_phase_ui": 6.1, "seed": 32},
+        {**base, "name": "start_c63", "start_coarse": 63, "start_phase_ui": 13.4, "seed": 33},
+        {**base, "name": "residual_plus1", "residual": 0.01, "start_phase_ui": 3.2, "seed": 34},
+        {**base, "name": "residual_minus1", "residual": -0.01, "start_phase_ui": 9.7, "seed": 35},
+        {**base, "name": "parked", "park": True, "seed": 36},
+    ]

@@ -1,0 +1,45 @@
+from dataclasses import dataclass
+
+# ADDRESSES
+STATUS = 0
+TRIM_FAILURES = 1                        # channels 0 to 15
+TRIM_FAILURES_EDGE = 2                   # E0 and E1 in bits 1:0
+CODES = 4
+START_COARSE = 7
+
+# STATUS FIELDS
+STATE_MASK = 0xF
+TRIM_FAILED_BIT = 4
+LOCKED_BIT = 6
+MODE_SEEN_BIT = 9
+
+# SEQUENCER STATES
+RESET, TRIM, RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, RING_PULSE, HOLD = range(11)
+TRIMMED_STATES = (RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, HOLD)
+
+
+@dataclass
+class Status:
+    state: int
+    locked: bool
+    trim_done: bool
+    after_search: bool
+    trim_failed: bool
+
+    @classmethod
+    def unknown(cls):
+        return cls(-1, False, False, False, False)
+
+    @classmethod
+    def decode(cls, value):
+        if value is None:
+            return cls.unknown()
+        state = value & STATE_MASK
+        return cls(state, bool(value >> LOCKED_BIT & 1), state in TRIMMED_STATES, state == FINE,
+                   bool(value >> TRIM_FAILED_BIT & 1))
+
+
+async def read_trim_failures(bench):
+    low = await bench.read(TRIM_FAILURES)
+    high = await bench.read(TRIM_FAILURES_EDGE)
+    return low | (high & 0x3) << 16

@@ -1,0 +1,288 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from model import plant as plant_model  # noqa: E402
+from model.ring_table import RingTable  # noqa: E402
+
+import registers  # noqa: E402
+from harness import REQUEST_HOLD_CYCLES, Bench  # noqa: E402
+
+# LIMITS
+TRIM_LIMIT_S = 10e-6
+LOCK_LIMIT_US = 20.0
+LOCK_WAIT_S = 25e-6
+HOLD_PERIODS = 256
+SLIP_UI = 0.5
+EDGE_DISTANCE_UI = 0.3
+LOCKED_ERROR_PPM = 1000
+TRIM_RESIDUAL_LSB = 2
+IDLE_SYNC_CYCLES = 16                    # idle passes a synchroniser before the codes freeze
+TRACK_PERIODS = 4000                     # 20 us at 200 MHz
+DATA_SKIP_WORDS = 4                      # words that straddle the switch to PRBS7
+DATA_WORDS = 64
+DATA_WAIT_S = 2e-6
+TRACK_FINE_STEPS = 1.5                   # the integral path dithers one fine step about the data rate
+
+
+class Checks:
+    def __init__(self):
+        self.items = []
+
+    def add(self, name, passed, detail=""):
+        self.items.append({"check": name, "passed": bool(passed), "detail": detail})
+        return bool(passed)
+
+    @property
+    def passed(self):
+        return bool(self.items) and all(item["passed"] for item in self.items)
+
+
+def table_from(spec):
+    entry = spec["table"]
+    return RingTable(entry["coarse_codes"], entry["frequencies_hz"], entry["fine_step_ppm"]).scaled(spec.get("spread", 1.0))
+
+
+def build_plant(spec):
+    return plant_model.Plant(
+        table_from(spec),
+        start_phase_ui=spec.get("start_phase_ui", 0.5),
+        data_ppm=spec.get("data_ppm", 0.0),
+        offsets_mv=spec.get("offsets_mv"),
+        seed=spec.get("seed", 1),
+        harmonic_start=spec.get("harmonic_start", False),
+        pattern="idle",
+    )
+
+
+# SCENARIO PIECES
+def set_error(plant, coarse, fine, error):
+    """Drift the ring so that it runs error away from the data rate at these codes."""
+    nominal_hz = 1 / (plant_model.SAMPLES_PER_PERIOD * plant.ui_s)
+    plant.set_drift((1 + error) * nominal_hz / plant.table.frequency_hz(coarse, fine) - 1)
+
+
+def on_search_end(spec):
+    """Watcher that sets the case's residual error, and parks the transition, when the coarse search ends."""
+    def watcher(bench):
+        if not bench.status.after_search:
+            return False
+        if "residual" in spec or spec.get("park"):
+            set_error(bench.plant, bench.coarse, bench.fine, spec.get("residual", 0.0))
+        if spec.get("park"):
+            # Transition at sample 3.5, four samples from both E0 (7.5) and E1 (15.5).
+            bench.plant.phase_ui += bench.plant.transition_position_ui() - 3.5
+        bench.search_end = (bench.plant.time_s, bench.coarse, bench.fine)
+        return True
+    return watcher
+
+
+def check_park(bench, checks):
+    if bench.search_end is None:
+        checks.add("parked: transition placed between E0 and E1", False, "the coarse search never ended")
+        return
+    end_s, _, base = bench.search_end
+    moved = max((abs(fine - base) for time_s, _, fine in bench.code_changes if time_s > end_s), default=0)
+    checks.add("parked: fine offset walks the transition to an edge channel", moved >= 4,
+               f"fine moved {moved} LSB at most from {base}")
+
+
+def harmonic_at(fire_s):
+    def watcher(bench):
+        if bench.plant.time_s < fire_s:
+            return False
+        bench.plant.enter_harmonic()
+        return True
+    return watcher
+
+
+async def hold(bench, checks, label, periods=HOLD_PERIODS, data_ppm=None):
+    plant = bench.plant
+    start_phase_ui, start_periods, start_pulses = plant.phase_ui, plant.periods, plant.pulses
+    start_changes, start_coarse = len(bench.code_changes), bench.coarse
+    extremes = {"slip": 0.0, "edge": 0.0, "unlocked": 0}
+
+    def watcher(bench):
+        slip = plant.phase_ui - start_phase_ui - 16 * (plant.periods - start_periods)
+        extremes["slip"] = max(extremes["slip"], abs(slip))
+        extremes["edge"] = max(extremes["edge"], plant.distance_to_edge_channel_ui())
+        extremes["unlocked"] += int(not bench.status.locked)
+        return False
+
+    if data_ppm is not None:
+        plant.data_ppm = data_ppm
+    bench.watchers.append(watcher)
+    target = plant.periods + periods
+    await bench.until(lambda bench: plant.periods >= target, float("inf"))
+    bench.watchers.remove(watcher)
+
+    error_ppm = plant.frequency_error(bench.coarse, bench.fine) * 1e6
+    checks.add(f"{label}: no slip", extremes["slip"] < SLIP_UI, f"{extremes['slip']:.3f} UI")
+    checks.add(f"{label}: transition on an edge channel", extremes["edge"] <= EDGE_DISTANCE_UI,
+               f"{extremes['edge']:.3f} UI at most")
+    checks.add(f"{label}: lock held", extremes["unlocked"] == 0, f"{extremes['unlocked']} cycles unlocked")
+    checks.add(f"{label}: no ring reset", plant.pulses == start_pulses, f"{plant.pulses - start_pulses} pulses")
+    coarse_moves = sum(coarse != start_coarse for _, coarse, _ in bench.code_changes[start_changes:])
+    checks.add(f"{label}: coarse frozen", coarse_moves == 0, f"{coarse_moves} coarse changes")
+    checks.add(f"{label}: ring within {LOCKED_ERROR_PPM} ppm", abs(error_ppm) < LOCKED_ERROR_PPM, f"{error_ppm:.0f} ppm")
+
+
+async def acquire(bench, checks, label):
+    start_s = bench.plant.time_s
+    locked = await bench.until(lambda bench: bench.status.locked, LOCK_WAIT_S)
+    lock_us = (bench.plant.time_s - start_s) * 1e6
+    checks.add(f"{label}: lock within {LOCK_LIMIT_US:g} us", locked and lock_us < LOCK_LIMIT_US,
+               f"{lock_us:.2f} us" if locked else "no lock")
+    if not locked:
+        return None
+    await hold(bench, checks, label)
+    return lock_us
+
+
+async def check_data(bench, checks):
+    """PRBS7 from the host after lock: the words must continue the sequence with no bit out of place."""
+    bench.plant.pattern = "prbs7"
+    bench.words = []
+    needed = DATA_SKIP_WORDS + DATA_WORDS
+    await bench.until(lambda bench: len(bench.words) >= needed, DATA_WAIT_S)
+    words = bench.words[DATA_SKIP_WORDS:needed]
+    bench.words = None
+    bench.plant.pattern = "training"
+
+    complete = len(words) == DATA_WORDS and None not in words
+    checks.add(f"data: {DATA_WORDS} valid words", complete, f"{len(words)} words")
+    if complete:
+        violations = plant_model.prbs7_violations([word >> k & 1 for word in words for k in range(32)])
+        checks.add("data: PRBS7 words without error", violations == 0, f"{violations} bits break the sequence")
+
+
+async def check_trim(bench, checks, bad_channels):
+    residual_mv = bench.plant.residual_offsets_mv(bench.trims)
+    limit_mv = TRIM_RESIDUAL_LSB * plant_model.TRIM_LSB_MV
+    good = [k for k in range(plant_model.CHANNELS) if k not in bad_channels]
+    worst = max(abs(residual_mv[k]) for k in good)
+    checks.add(f"trim: residual within {TRIM_RESIDUAL_LSB} LSB", worst <= limit_mv, f"{worst:.2f} mV worst")
+    mask = await registers.read_trim_failures(bench)
+    expected = sum(1 << k for k in bad_channels)
+    checks.add("trim: failure flags", mask == expected, f"mask {mask:05x}, expected {expected:05x}")
+
+
+# CASE
+async def run_case(dut, spec):
+    plant = build_plant(spec)
+    bench = Bench(dut, plant, trace_every=spec.get("trace_every", 0))
+    bench.search_end = None
+    if "start_error" in spec:
+        set_error(plant, spec.get("start_coarse", 32), 128, spec["start_error"])
+    checks = Checks()
+    result = {"name": spec["name"], "checks": checks.items}
+    await bench.assert_reset()
+    clock = cocotb.start_soon(bench.clock())
+    try:
+        await bench.release_reset()
+        release_s = plant.time_s
+        if spec.get("start_coarse") is not None:
+            await bench.write(registers.START_COARSE, spec["start_coarse"])
+
+        # TRIM
+        trimmed = await bench.until(lambda bench: bench.status.trim_done, TRIM_LIMIT_S)
+        checks.add("trim ends", trimmed, f"{(plant.time_s - release_s) * 1e6:.2f} us")
+        await check_trim(bench, checks, spec.get("bad_channels", []))
+        result["trim_us"] = (plant.time_s - release_s) * 1e6
+
+        # ACQUISITION
+        bench.watchers.append(on_search_end(spec))
+        if spec.get("harmonic_after_us") is not None:
+            bench.watchers.append(harmonic_at(plant.time_s + spec["harmonic_after_us"] * 1e-6))
+
+        if spec.get("prbs_us"):
+            # PRBS7 from the host first: the logic must not call that lock.
+            bench.set_idle(False)
+            plant.pattern = "prbs7"
+            false_locks = await bench.until(lambda bench: bench.status.locked, spec["prbs_us"] * 1e-6)
+            checks.add("no lock on PRBS7", not false_locks,
+                       f"lock status after {(plant.time_s - release_s) * 1e6:.2f} us" if false_locks else "")
+        bench.set_idle(False)
+        result["lock_us"] = await acquire(bench, checks, "lock")
+        if spec.get("park"):
+            check_park(bench, checks)
+        if result["lock_us"] is not None:
+            await check_data(bench, checks)
+
+        # AFTER LOCK
+        if result["lock_us"] is not None and spec.get("idle_us"):
+            result["relock_us"] = await idle_and_return(bench, checks, spec)
+        if result["lock_us"] is not None and spec.get("track_ppm"):
+            await hold(bench, checks, f"track {spec['track_ppm']:+g} ppm", periods=TRACK_PERIODS,
+                       data_ppm=spec["track_ppm"])
+            limit_ppm = TRACK_FINE_STEPS * plant.table.fine_step_ppm
+            error_ppm = plant.frequency_error(bench.coarse, bench.fine) * 1e6
+            checks.add(f"track: ring within {TRACK_FINE_STEPS} fine steps of the data", abs(error_ppm) <= limit_ppm,
+                       f"{error_ppm:.0f} ppm")
+
+        # RING GUARD
+        if spec.get("harmonic_start") or spec.get("harmonic_after_us") is not None:
+            checks.add("mode_flag seen by the logic", bench.requests_with_flag >= 1,
+                       f"{bench.requests_with_flag} requests with the flag set")
+            checks.add("mode_flag cleared", not plant.mode_flag)
+        checks.add("ring_req is an edge, not a held level", bench.longest_request_cycles <= REQUEST_HOLD_CYCLES,
+                   f"high for {bench.longest_request_cycles} cycles at most")
+    finally:
+        clock.cancel()
+
+    result["passed"] = checks.passed
+    result["search_end"] = bench.search_end
+    result["final_codes"] = [bench.coarse, bench.fine]
+    result["trace"] = bench.trace
+    result["states"] = bench.state_log
+    return result
+
+
+async def idle_and_return(bench, checks, spec):
+    plant = bench.plant
+    idle_s = spec["idle_us"] * 1e-6
+    dropped = {"seen": False}
+
+    def watch_drop(bench):
+        dropped["seen"] = not bench.status.locked
+        return dropped["seen"]
+
+    bench.watchers.append(watch_drop)
+
+    bench.set_idle(True)
+    if spec.get("idle_drift"):
+        plant.ramp_drift(plant.drift + spec["idle_drift"], idle_s)
+    await bench.cycles_pass(IDLE_SYNC_CYCLES)
+    frozen_from = len(bench.code_changes)
+    codes = (bench.coarse, bench.fine)
+    await bench.time_passes(idle_s)
+    changes = len(bench.code_changes) - frozen_from
+    checks.add("idle: codes frozen", changes == 0 and codes == (bench.coarse, bench.fine),
+               f"{changes} changes, {codes} to {(bench.coarse, bench.fine)}")
+
+    bench.set_idle(False)
+    await bench.until(lambda bench: dropped["seen"], 2e-6)
+    checks.add("idle: lock check repeated", dropped["seen"])
+    return await acquire(bench, checks, "relock")
+
+
+@cocotb.test()
+async def cases(dut):
+    specs = json.loads(Path(os.environ["LOGIC_CASES"]).read_text())
+    results_path = Path(os.environ["LOGIC_RESULTS"])
+    results = []
+    for spec in specs:
+        try:
+            result = await run_case(dut, spec)
+        except Exception as error:  # a crashed case is reported as failed and the rest still run
+            result = {"name": spec["name"], "passed": False,
+                      "checks": [{"check": "case ran", "passed": False, "detail": repr(error)}]}
+        results.append(result)
+        dut._log.info("%s: %s", spec["name"], "pass" if result["passed"] else "FAIL")
+        results_path.write_text(json.dumps(results, indent=1, default=float))
+    assert all(result["passed"] for result in results), "some cases failed"

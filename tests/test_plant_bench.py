@@ -1,0 +1,93 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ikadem import prbs
+from model import plant, training
+from model.ring_table import FIRST_RING_TYPICAL
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES / "logic"))
+
+import runner  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_bench", BENCHES / "logic.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+SPECS = [{"name": "slow_c0"}, {"name": "parked"}]
+
+
+def result(name, passed, lock_us=None):
+    return {"name": name, "passed": passed, "lock_us": lock_us,
+            "checks": [{"check": "lock: lock within 20 us", "passed": passed, "detail": "x"}]}
+
+
+# REPORTS
+def test_every_case_must_report_in_order():
+    results = [result("slow_c0", True, 8.0), result("parked", False)]
+    assert runner.check_reports(SPECS, results) == results
+    with pytest.raises(runner.LogicBenchError, match="parked"):
+        runner.check_reports(SPECS, results[:1])
+    with pytest.raises(runner.LogicBenchError, match="out of order"):
+        runner.check_reports(SPECS, results[::-1])
+    with pytest.raises(runner.LogicBenchError, match="no verdict"):
+        runner.check_reports(SPECS, [results[0], {"name": "parked", "checks": []}])
+
+
+def test_summary_counts_failed_cases_and_prints_lock_times():
+    lines = logic_bench.summary([result("slow_c0", True, 8.25), result("parked", False)])
+    assert "lock_us_slow_c0 = 8.250" in lines
+    assert not any(line.startswith("lock_us_parked") for line in lines)
+    assert lines[-2:] == ["failures = 1", "cases = 2"]
+    assert "  failed: lock: lock within 20 us (x)" in lines
+
+
+# WORST LOCK TIME
+def test_worst_lock_time_in_either_order():
+    assert training.worst_lock_us({"a": 7.5, "b": 12.25}) == 12.25
+    assert training.worst_lock_us({"b": 12.25, "a": 7.5}) == 12.25
+    assert training.worst_lock_us({"a": 7.5, "b": None}) == math.inf
+    with pytest.raises(training.TrainingError):
+        training.worst_lock_us({})
+
+
+# TRANSITION POSITION
+@pytest.mark.parametrize("position, distance", [(7.5, 0.0), (3.5, 4.0), (15.4, 0.1), (0.2, 0.7), (11.0, 3.5)])
+def test_distance_to_the_nearest_edge_channel(position, distance):
+    ring = plant.Plant(FIRST_RING_TYPICAL, start_phase_ui=16 - position)
+    assert ring.transition_position_ui() == pytest.approx(position)
+    assert ring.distance_to_edge_channel_ui() == pytest.approx(distance)
+
+
+def test_default_offsets_stay_inside_the_dac():
+    offsets = np.concatenate([plant.default_offsets_mv(seed) for seed in range(50)])
+    assert np.all(np.abs(offsets) <= 15.0)
+    assert 3.5 < offsets.std() < 5.5
+
+
+# PRBS7 CHECK
+def test_prbs7_check_counts_three_per_flipped_bit():
+    bits = prbs.prbs7(300, seed=0x35)
+    assert plant.prbs7_violations(bits) == 0
+    assert plant.prbs7_violations(plant.PRBS7_SEQUENCE) == 0
+    bits[150] ^= 1
+    assert plant.prbs7_violations(bits) == 3
+    assert plant.prbs7_violations(1 - prbs.prbs7(300)) == 293
+
+
+def test_prbs7_check_sees_words_in_the_wrong_bit_order():
+    words = prbs.prbs7(320).reshape(10, 32)
+    assert plant.prbs7_violations(words.ravel()) == 0
+    assert plant.prbs7_violations(words[:, ::-1].ravel()) > 100
+
+
+def test_prbs7_check_rejects_garbled_bits():
+    with pytest.raises(plant.PlantError):
+        plant.prbs7_violations([0, 1, 2, 1, 0, 1, 1, 0, 1])
+    with pytest.raises(plant.PlantError):
+        plant.prbs7_violations([1, 0, 1])

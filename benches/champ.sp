@@ -37,6 +37,23 @@ cloadp outp 0 10f                                     ; one StrongARM input gate
 cloadn outn 0 10f                                     ; one StrongARM input gate
 
 .control
+* GAIN AT THE HOLD COMMON MODE
+* The hold common mode falls to 0.244 V after charge injection at worst, so the gain is also taken at 0.24 V.
+alterparam vcm=0.24
+reset
+op
+let outcm_cm240_v = (v(outp)+v(outn))/2
+echo "outcm_cm240_v = $&outcm_cm240_v"
+ac dec 50 1e6 1e10
+let vout = mag(v(outp)-v(outn))
+let gain_cm240 = -1
+meas ac gain_cm240 find vout at=1e6
+if gain_cm240 > 0
+  echo "gain_cm240 = $&gain_cm240"
+else
+  echo "champ bench: gain_cm240 not found"
+end
+
 * GAIN, OUTPUT LEVEL AND BANDWIDTH
 alterparam vcm=0.3
 reset

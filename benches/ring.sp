@@ -17,7 +17,7 @@ vc3 cs3 0 0
 rc3 cs3 coarse3 1k
 vc4 cs4 0 0
 rc4 cs4 coarse4 1k
-vc5 cs5 0 {vdd}
+vc5 cs5 0 0
 rc5 cs5 coarse5 1k
 vf0 fs0 0 0
 rf0 fs0 fine0 1k
@@ -33,7 +33,7 @@ vf5 fs5 0 0
 rf5 fs5 fine5 1k
 vf6 fs6 0 0
 rf6 fs6 fine6 1k
-vf7 fs7 0 {vdd}
+vf7 fs7 0 0
 rf7 fs7 fine7 1k
 
 * RESET
@@ -45,46 +45,60 @@ xring coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fi
 cprop iprop 0 20f   ; charge pump output drains, idle
 
 * TAP LOADS
-* Three CMOS inputs of Wn=1u Wp=2u L=0.13u on every tap, 6 fF each measured with a full-swing ramp.
-cl0 ph0 0 18f
-cl1 ph1 0 18f
-cl2 ph2 0 18f
-cl3 ph3 0 18f
-cl4 ph4 0 18f
-cl5 ph5 0 18f
-cl6 ph6 0 18f
-cl7 ph7 0 18f
-cl8 ph8 0 18f
-cl9 ph9 0 18f
-cl10 ph10 0 18f
-cl11 ph11 0 18f
-cl12 ph12 0 18f
-cl13 ph13 0 18f
-cl14 ph14 0 18f
-cl15 ph15 0 18f
-cl16 ph16 0 18f
-cl17 ph17 0 18f
-cl18 ph18 0 18f
-cl19 ph19 0 18f
-cl20 ph20 0 18f
-cl21 ph21 0 18f
-cl22 ph22 0 18f
-cl23 ph23 0 18f
-cl24 ph24 0 18f
-cl25 ph25 0 18f
-cl26 ph26 0 18f
-cl27 ph27 0 18f
-cl28 ph28 0 18f
-cl29 ph29 0 18f
-cl30 ph30 0 18f
-cl31 ph31 0 18f
+* Three buffer inputs on every tap, 18 fF over a full swing.
+xcl0 ph0 0 cap_cmim w=3.46u l=3.46u
+xcl1 ph1 0 cap_cmim w=3.46u l=3.46u
+xcl2 ph2 0 cap_cmim w=3.46u l=3.46u
+xcl3 ph3 0 cap_cmim w=3.46u l=3.46u
+xcl4 ph4 0 cap_cmim w=3.46u l=3.46u
+xcl5 ph5 0 cap_cmim w=3.46u l=3.46u
+xcl6 ph6 0 cap_cmim w=3.46u l=3.46u
+xcl7 ph7 0 cap_cmim w=3.46u l=3.46u
+xcl8 ph8 0 cap_cmim w=3.46u l=3.46u
+xcl9 ph9 0 cap_cmim w=3.46u l=3.46u
+xcl10 ph10 0 cap_cmim w=3.46u l=3.46u
+xcl11 ph11 0 cap_cmim w=3.46u l=3.46u
+xcl12 ph12 0 cap_cmim w=3.46u l=3.46u
+xcl13 ph13 0 cap_cmim w=3.46u l=3.46u
+xcl14 ph14 0 cap_cmim w=3.46u l=3.46u
+xcl15 ph15 0 cap_cmim w=3.46u l=3.46u
+xcl16 ph16 0 cap_cmim w=3.46u l=3.46u
+xcl17 ph17 0 cap_cmim w=3.46u l=3.46u
+xcl18 ph18 0 cap_cmim w=3.46u l=3.46u
+xcl19 ph19 0 cap_cmim w=3.46u l=3.46u
+xcl20 ph20 0 cap_cmim w=3.46u l=3.46u
+xcl21 ph21 0 cap_cmim w=3.46u l=3.46u
+xcl22 ph22 0 cap_cmim w=3.46u l=3.46u
+xcl23 ph23 0 cap_cmim w=3.46u l=3.46u
+xcl24 ph24 0 cap_cmim w=3.46u l=3.46u
+xcl25 ph25 0 cap_cmim w=3.46u l=3.46u
+xcl26 ph26 0 cap_cmim w=3.46u l=3.46u
+xcl27 ph27 0 cap_cmim w=3.46u l=3.46u
+xcl28 ph28 0 cap_cmim w=3.46u l=3.46u
+xcl29 ph29 0 cap_cmim w=3.46u l=3.46u
+xcl30 ph30 0 cap_cmim w=3.46u l=3.46u
+xcl31 ph31 0 cap_cmim w=3.46u l=3.46u
 
-* DAC ALONE AT MID CODE
-* A copy of the starving diode outside the DAC, its drain held at the diode's voltage, reads the DAC current.
+* DAC ALONE
+* A second DAC steps through all 64 coarse codes in a DC sweep. A copy of its starving diode, with the
+* drain held at the diode's voltage, reads the current.
 ibref vdd brefn {0.4*iref}
+vcode code 0 0
+bcode0 bsrc0 0 v={vdd}*(floor((v(code)+0.25)/1)-2*floor((v(code)+0.25)/2))
+rbc0 bsrc0 bc0 1k
+bcode1 bsrc1 0 v={vdd}*(floor((v(code)+0.25)/2)-2*floor((v(code)+0.25)/4))
+rbc1 bsrc1 bc1 1k
+bcode2 bsrc2 0 v={vdd}*(floor((v(code)+0.25)/4)-2*floor((v(code)+0.25)/8))
+rbc2 bsrc2 bc2 1k
+bcode3 bsrc3 0 v={vdd}*(floor((v(code)+0.25)/8)-2*floor((v(code)+0.25)/16))
+rbc3 bsrc3 bc3 1k
+bcode4 bsrc4 0 v={vdd}*(floor((v(code)+0.25)/16)-2*floor((v(code)+0.25)/32))
+rbc4 bsrc4 bc4 1k
+bcode5 bsrc5 0 v={vdd}*(floor((v(code)+0.25)/32)-2*floor((v(code)+0.25)/64))
+rbc5 bsrc5 bc5 1k
 vbhi bhi 0 {vdd}
 rbhi bhi bhic 1k
-xdacm 0 0 0 0 0 bhic 0 0 0 0 0 0 0 bhic bprop brefn bstarve vdd 0 ring_dac
+xdacm bc0 bc1 bc2 bc3 bc4 bc5 0 0 0 0 0 0 0 bhic bprop brefn bstarve vdd 0 ring_dac
 ebcopy bcopy 0 bstarve 0 1
 vbamm bcopy bdrain 0
 xmcopy bdrain bstarve 0 0 sg13_lv_nmos w=6u l=0.5u m=8
@@ -92,7 +106,86 @@ xmcopy bdrain bstarve 0 0 sg13_lv_nmos w=6u l=0.5u m=8
 .control
 let vv = @vsup[dc]
 
-* MID CODE
+* DAC STEPS
+dc vcode 0 63 1
+let idac = abs(i(vbamm))
+let lsb = (idac[63]-idac[0])/63
+let smin = 100
+let smax = -100
+let k = 1
+while k < 64
+  let km = k-1
+  let step = (idac[$&k]-idac[$&km])/lsb
+  if step < smin
+    let smin = step
+  end
+  if step > smax
+    let smax = step
+  end
+  let k = k+1
+end
+let ispan = idac[63]/idac[0]
+echo dac_step_min_lsb = $&smin
+echo dac_step_max_lsb = $&smax
+echo dac_span_ratio = $&ispan
+
+* CODE 63
+alter vc0 dc=$&vv
+alter vc1 dc=$&vv
+alter vc2 dc=$&vv
+alter vc3 dc=$&vv
+alter vc4 dc=$&vv
+alter vc5 dc=$&vv
+alter vf0 dc=0
+alter vf1 dc=0
+alter vf2 dc=0
+alter vf3 dc=0
+alter vf4 dc=0
+alter vf5 dc=0
+alter vf6 dc=0
+alter vf7 dc=$&vv
+tran 10p 12n
+let vh = v(vdd)[0]/2
+let ta = 0
+let tb = 0
+meas tran ta when v(ph0)=$&vh rise=2
+meas tran tb when v(ph0)=$&vh rise=3
+let fc63 = 0
+if ta > 0 & tb > ta
+  let fc63 = 1/(tb-ta)/1e6
+end
+set fc63_keep = "$&fc63"
+echo f_c63_mhz = $&fc63
+
+* CODE 59
+alter vc0 dc=$&vv
+alter vc1 dc=$&vv
+alter vc2 dc=0
+alter vc3 dc=$&vv
+alter vc4 dc=$&vv
+alter vc5 dc=$&vv
+alter vf0 dc=0
+alter vf1 dc=0
+alter vf2 dc=0
+alter vf3 dc=0
+alter vf4 dc=0
+alter vf5 dc=0
+alter vf6 dc=0
+alter vf7 dc=$&vv
+tran 10p 12n
+let vh = v(vdd)[0]/2
+let ta = 0
+let tb = 0
+meas tran ta when v(ph0)=$&vh rise=2
+meas tran tb when v(ph0)=$&vh rise=3
+let fc59 = 0
+if ta > 0 & tb > ta
+  let fc59 = 1/(tb-ta)/1e6
+end
+set fc59_keep = "$&fc59"
+echo f_c59_mhz = $&fc59
+
+* CODE 32
 alter vc0 dc=0
 alter vc1 dc=0
 alter vc2 dc=0
@@ -107,33 +200,23 @@ alter vf4 dc=0
 alter vf5 dc=0
 alter vf6 dc=0
 alter vf7 dc=$&vv
-tran 5p 30n
+tran 10p 15n
 let vh = v(vdd)[0]/2
 let ta = 0
 let tb = 0
-meas tran ta when v(ph0)=$&vh rise=2 td=0
-meas tran tb when v(ph0)=$&vh rise=5 td=0
-let f32 = 0
+meas tran ta when v(ph0)=$&vh rise=2
+meas tran tb when v(ph0)=$&vh rise=3
+let fc32 = 0
 if ta > 0 & tb > ta
-  let f32 = 3/(tb-ta)/1e6
+  let fc32 = 1/(tb-ta)/1e6
 end
-set f32_keep = "$&f32"
-echo f_code32_mhz = $&f32
-let period = (tb-ta)/3
+set fc32_keep = "$&fc32"
+echo f_c32_mhz = $&fc32
+let period = tb-ta
 let iavg = 0
 meas tran iavg avg i(vsup) from=$&ta to=$&tb
 let pring = -iavg*v(vdd)[0]*1e3
-if iavg = 0
-  let pring = 0
-end
 echo p_ring_mw = $&pring
-let idac = 0
-meas tran idac find i(vbamm) at=$&ta
-let idac = idac*1e6
-echo i_dac_ua = $&idac
-let vprop = 0
-meas tran vprop avg v(iprop) from=$&ta to=$&tb
-echo v_iprop_v = $&vprop
 let swmin = 0
 let swmax = 0
 meas tran swmin min v(ph7) from=$&ta to=$&tb
@@ -182,6 +265,34 @@ if trel > 0 & tfirst > trel
 end
 echo t_start_ps = $&tstart
 
+* CODE 4
+alter vc0 dc=0
+alter vc1 dc=0
+alter vc2 dc=$&vv
+alter vc3 dc=0
+alter vc4 dc=0
+alter vc5 dc=0
+alter vf0 dc=0
+alter vf1 dc=0
+alter vf2 dc=0
+alter vf3 dc=0
+alter vf4 dc=0
+alter vf5 dc=0
+alter vf6 dc=0
+alter vf7 dc=$&vv
+tran 10p 27n
+let vh = v(vdd)[0]/2
+let ta = 0
+let tb = 0
+meas tran ta when v(ph0)=$&vh rise=2
+meas tran tb when v(ph0)=$&vh rise=3
+let fc4 = 0
+if ta > 0 & tb > ta
+  let fc4 = 1/(tb-ta)/1e6
+end
+set fc4_keep = "$&fc4"
+echo f_c4_mhz = $&fc4
+
 * CODE 0
 alter vc0 dc=0
 alter vc1 dc=0
@@ -197,100 +308,18 @@ alter vf4 dc=0
 alter vf5 dc=0
 alter vf6 dc=0
 alter vf7 dc=$&vv
-tran 5p 36n
+tran 10p 32n
 let vh = v(vdd)[0]/2
 let ta = 0
 let tb = 0
-meas tran ta when v(ph0)=$&vh rise=2 td=0
-meas tran tb when v(ph0)=$&vh rise=4 td=0
-let fcode0 = 0
+meas tran ta when v(ph0)=$&vh rise=2
+meas tran tb when v(ph0)=$&vh rise=3
+let fc0 = 0
 if ta > 0 & tb > ta
-  let fcode0 = 2/(tb-ta)/1e6
+  let fc0 = 1/(tb-ta)/1e6
 end
-set fcode0_keep = "$&fcode0"
-echo f_code0_mhz = $&fcode0
-
-* CODE 63
-alter vc0 dc=$&vv
-alter vc1 dc=$&vv
-alter vc2 dc=$&vv
-alter vc3 dc=$&vv
-alter vc4 dc=$&vv
-alter vc5 dc=$&vv
-alter vf0 dc=0
-alter vf1 dc=0
-alter vf2 dc=0
-alter vf3 dc=0
-alter vf4 dc=0
-alter vf5 dc=0
-alter vf6 dc=0
-alter vf7 dc=$&vv
-tran 5p 30n
-let vh = v(vdd)[0]/2
-let ta = 0
-let tb = 0
-meas tran ta when v(ph0)=$&vh rise=2 td=0
-meas tran tb when v(ph0)=$&vh rise=5 td=0
-let fcode63 = 0
-if ta > 0 & tb > ta
-  let fcode63 = 3/(tb-ta)/1e6
-end
-set fcode63_keep = "$&fcode63"
-echo f_code63_mhz = $&fcode63
-
-* CODE 30
-alter vc0 dc=0
-alter vc1 dc=$&vv
-alter vc2 dc=$&vv
-alter vc3 dc=$&vv
-alter vc4 dc=$&vv
-alter vc5 dc=0
-alter vf0 dc=0
-alter vf1 dc=0
-alter vf2 dc=0
-alter vf3 dc=0
-alter vf4 dc=0
-alter vf5 dc=0
-alter vf6 dc=0
-alter vf7 dc=$&vv
-tran 5p 30n
-let vh = v(vdd)[0]/2
-let ta = 0
-let tb = 0
-meas tran ta when v(ph0)=$&vh rise=2 td=0
-meas tran tb when v(ph0)=$&vh rise=5 td=0
-let f30 = 0
-if ta > 0 & tb > ta
-  let f30 = 3/(tb-ta)/1e6
-end
-set f30_keep = "$&f30"
-
-* CODE 34
-alter vc0 dc=0
-alter vc1 dc=$&vv
-alter vc2 dc=0
-alter vc3 dc=0
-alter vc4 dc=0
-alter vc5 dc=$&vv
-alter vf0 dc=0
-alter vf1 dc=0
-alter vf2 dc=0
-alter vf3 dc=0
-alter vf4 dc=0
-alter vf5 dc=0
-alter vf6 dc=0
-alter vf7 dc=$&vv
-tran 5p 30n
-let vh = v(vdd)[0]/2
-let ta = 0
-let tb = 0
-meas tran ta when v(ph0)=$&vh rise=2 td=0
-meas tran tb when v(ph0)=$&vh rise=5 td=0
-let f34 = 0
-if ta > 0 & tb > ta
-  let f34 = 3/(tb-ta)/1e6
-end
-set f34_keep = "$&f34"
+set fc0_keep = "$&fc0"
+echo f_c0_mhz = $&fc0
 
 * FINE 0
 alter vc0 dc=0
@@ -307,15 +336,15 @@ alter vf4 dc=0
 alter vf5 dc=0
 alter vf6 dc=0
 alter vf7 dc=0
-tran 5p 30n
+tran 10p 15n
 let vh = v(vdd)[0]/2
 let ta = 0
 let tb = 0
-meas tran ta when v(ph0)=$&vh rise=2 td=0
-meas tran tb when v(ph0)=$&vh rise=5 td=0
+meas tran ta when v(ph0)=$&vh rise=2
+meas tran tb when v(ph0)=$&vh rise=3
 let ffine0 = 0
 if ta > 0 & tb > ta
-  let ffine0 = 3/(tb-ta)/1e6
+  let ffine0 = 1/(tb-ta)/1e6
 end
 set ffine0_keep = "$&ffine0"
 echo f_fine0_mhz = $&ffine0
@@ -335,42 +364,38 @@ alter vf4 dc=$&vv
 alter vf5 dc=$&vv
 alter vf6 dc=$&vv
 alter vf7 dc=$&vv
-tran 5p 30n
+tran 10p 15n
 let vh = v(vdd)[0]/2
 let ta = 0
 let tb = 0
-meas tran ta when v(ph0)=$&vh rise=2 td=0
-meas tran tb when v(ph0)=$&vh rise=5 td=0
+meas tran ta when v(ph0)=$&vh rise=2
+meas tran tb when v(ph0)=$&vh rise=3
 let ffine255 = 0
 if ta > 0 & tb > ta
-  let ffine255 = 3/(tb-ta)/1e6
+  let ffine255 = 1/(tb-ta)/1e6
 end
 set ffine255_keep = "$&ffine255"
 echo f_fine255_mhz = $&ffine255
 
 * STEPS
-let f32 = $f32_keep
-let f30 = $f30_keep
-let f34 = $f34_keep
+let fc4 = $fc4_keep
+let fc32 = $fc32_keep
+let fc59 = $fc59_keep
 let ffine0 = $ffine0_keep
 let ffine255 = $ffine255_keep
-let coarsestep = 0
-let coarselsb = 0
-if f30 > 0 & f34 > 0
-  let coarsestep = ((f34/f30)^0.25-1)*100
-  let coarselsb = (f34-f30)/4
-end
-echo coarse_step_pct = $&coarsestep
-echo f_per_coarse_lsb_mhz = $&coarselsb
 let finerange = 0
 let finelsb = 0
-if ffine0 > 0 & ffine255 > 0
-  let finerange = (ffine255-ffine0)/f32*100
-  let finelsb = (ffine255-ffine0)/255*1e3
+if ffine0 > 0 & ffine255 > 0 & fc32 > 0
+  let finerange = (ffine255-ffine0)/fc32*100
+  let finelsb = (ffine255-ffine0)/fc32/255*1e6
 end
 echo fine_range_pct = $&finerange
-echo f_per_fine_lsb_khz = $&finelsb
-
+echo fine_lsb_ppm = $&finelsb
+let coarsestep = 0
+if fc4 > 0 & fc59 > 0
+  let coarsestep = ((fc59/fc4)^(1/55)-1)*100
+end
+echo coarse_step_pct = $&coarsestep
 .endc
 
 .end

@@ -123,4 +123,36 @@ xcbd29 cb29 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
 xcbd30 cb30 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
 xcbd31 cb31 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
 
+* GUARD LOAD PADDING
+* ring_guard sits on cb0, cb6 and cb12 beside this parent and draws 4.55 fF on each over a full swing.
+xcgd1 cb1 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd2 cb2 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd3 cb3 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd4 cb4 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd5 cb5 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd7 cb7 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd8 cb8 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd9 cb9 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd10 cb10 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd11 cb11 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd13 cb13 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd14 cb14 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd15 cb15 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd16 cb16 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd17 cb17 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd18 cb18 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd19 cb19 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd20 cb20 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd21 cb21 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd22 cb22 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd23 cb23 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd24 cb24 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd25 cb25 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd26 cb26 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd27 cb27 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd28 cb28 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd29 cb29 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd30 cb30 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+xcgd31 cb31 vss cap_cmim w=1.74u l=1.74u   ; 4.55 fF, ring_guard input, measured in the ring_guard bench
+
 .ends clocks

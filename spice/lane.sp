@@ -1,4 +1,4 @@
-.subckt lane rxp rxn vdd vss iref ring_rst trim0 trim1 trim2 trim3 trim4 trim5
+.subckt lane rxp rxn vdd vss iref rst_n ring_req mode_flag trim0 trim1 trim2 trim3 trim4 trim5
 + trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23
 + trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41
 + trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
@@ -97,6 +97,9 @@ xclocks coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 
 + ck14 ck15 ck16 ck17 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13
 + cb14 cb15 cb16 cb17 cb18 cb19 cb20 cb21 cb22 cb23 cb24 cb25 cb26 cb27 cb28 cb29 cb30 cb31
 + clk200 vdd vss clocks
+
+* RING GUARD
+xguard cb0 cb6 cb12 rst_n ring_req ring_rst mode_flag vdd vss ring_guard
 
 * SECOND BANK PADDING
 xpsa1 cb1 vss cap_cmim w=4.2u l=4.2u   ; 26 fF, one StrongARM clock input

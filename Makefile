@@ -20,7 +20,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # BUILD
-build: benches/flex_channel.sp
+build: benches/flex_channel.sp rtl
 	$(PYTHON) benches/make_channel.py --check
 
 benches/flex_channel.sp: ikadem/channel.py benches/make_channel.py

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Lane bench: characterise the clock path, pick ring codes, then PRBS7 through source, trace and every block."""
+"""Lane bench: the ring table and rx_logic on the plant give the codes, then PRBS7 through source, trace and every block."""
 
-import json
 import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,24 +14,24 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ikadem import channel, measure, prbs, spice  # noqa: E402
+from model import agreement, clock_path, front_end, ring_cells, training  # noqa: E402
 
 UI_S = 312.5e-12
 PERIOD_S = 16 * UI_S
 EDGE_S = 30e-12
 OPEN_VOLTS = 0.8           # far end, differential, open circuit
-SETTLE_UI = 128
-WORDS = 24                 # 384 bits, three PRBS7 periods
+SETTLE_UI = 48
+SEGMENT_WORDS = 8          # 128 bits a segment
+SEGMENT_STARTS = [0, 42, 85]   # each segment's first bit in the PRBS7 sequence, a third of its period apart
 CODE_OHM = 1e3
 RESET_END_S = 1e-9
 TRIM_CODE = 16
 PRBS_SEED = 0x7F
 
-# CHARACTERISATION
-CHAR_STOP_S = 40e-9
-CHAR_FROM_S = 15e-9
-VERIFY_RUNS = 3
-START_CODES = [(32, 128), (44, 128), (32, 0)]
-
+# The bench reads a held voltage this long after its gate falls, once the switch is off.
+HOLD_READ_S = 20e-12
+WAVE_NAMES = [f"d{k}" for k in range(16)] + ["clk200", "ivdd", "up", "dn", "rxp", "rxn"] + \
+    [f"{node}{k}" for k in range(16) for node in ("ck", "hp", "hn")]
 
 
 def supply_lines():
@@ -41,8 +41,10 @@ def supply_lines():
         "vdd vdd 0 {vdd}",
         "vcode vcode 0 {vdd}",
         "iiref 0 iref {iref}",
-        f"vrst rst_drive 0 pwl(0 {{vdd}} {RESET_END_S:.4g} {{vdd}} {RESET_END_S + 50e-12:.4g} 0)",
-        f"rrst rst_drive ring_rst {CODE_OHM:g}",
+        f"vrstn rstn_drive 0 pwl(0 0 {RESET_END_S:.4g} 0 {RESET_END_S + 50e-12:.4g} {{vdd}})",
+        f"rrstn rstn_drive rst_n {CODE_OHM:g}",
+        f"rreq ring_req 0 {CODE_OHM:g}",
+        "cflag mode_flag 0 5f",
     ]
 
 
@@ -58,103 +60,6 @@ def code_ties(coarse, fine, trims):
     return lines
 
 
-def write_char_deck(folder, coarse, fine):
-    """Clock path alone: bias, idle pump, ring, both banks and the sampler switches they drive."""
-    folder.mkdir(parents=True, exist_ok=True)
-    ck = " ".join(f"ck{k}" for k in range(18))
-    lines = [
-        f"clock path at coarse {coarse} fine {fine}",
-        *spice.header_lines(),
-        f".include {ROOT}/spice/ring.sp",
-        f".include {ROOT}/spice/clocks.sp",
-        *supply_lines(),
-        *code_ties(coarse, fine, []),
-        "xbias iref " + " ".join(f"ich{k}" for k in range(18)) + " iring icp vdd 0 bias",
-        *[f"vich{k} vdd ich{k} 0.6" for k in range(18)],
-        "xcp 0 0 iprop icp vdd 0 cp",
-        "xclocks " + " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(8)])
-        + f" iprop iring ring_rst {ck} " + " ".join(f"cb{p}" for p in range(32)) + " clk200 vdd 0 clocks",
-        "vcm cm 0 0.4",
-        "xsampler cm cm " + ck + " " + " ".join(f"hp{k}" for k in range(18)) + " " + " ".join(f"hn{k}" for k in range(18)) + " 0 sampler_array",
-        *[f"chp{k} hp{k} 0 15f" for k in range(18)],
-        *[f"chn{k} hn{k} 0 15f" for k in range(18)],
-        *[f"ccb{p} cb{p} 0 29f" for p in range(32)],   # StrongARM clock and retimer clock input
-        ".control",
-        "save " + " ".join(f"v(ck{k})" for k in range(18)),
-        f"tran 2p {CHAR_STOP_S:.4g} 0 50p",
-        "wrdata char.txt " + " ".join(f"v(ck{k})" for k in range(18)),
-        ".endc",
-        ".end",
-    ]
-    path = folder / "char.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def read_char(folder, vdd):
-    wave = measure.read_wrdata(folder / "char.txt", [f"ck{k}" for k in range(18)])
-    instants = []
-    for k in range(18):
-        falls = measure.crossings(wave["time"], wave[f"ck{k}"], vdd / 2, rising=False)
-        falls = falls[falls > CHAR_FROM_S]
-        if falls.size < 4:
-            raise measure.MeasureError(f"{folder}: channel {k} gate has {falls.size} sampling edges after {CHAR_FROM_S * 1e9:g} ns")
-        instants.append(falls)
-    periods = np.concatenate([np.diff(falls) for falls in instants])
-    period = float(np.mean(periods))
-    if np.ptp(periods) > 0.05 * period:
-        raise measure.MeasureError(f"{folder}: ring period varies by {np.ptp(periods) * 1e12:.0f} ps, so it has not settled")
-    return period, instants
-
-
-def characterise(folder, points, vdd):
-    """Run the clock deck at each (coarse, fine) in parallel, one ngspice each; returns {code: (period, instants)}."""
-    runs = {}
-    for coarse, fine in points:
-        place = folder / f"char_c{coarse}_f{fine}"
-        deck = write_char_deck(place, coarse, fine)
-        runs[(coarse, fine)] = (place, subprocess.Popen(["ngspice", "-b", deck.name], cwd=place, stdout=open(place / "char.log", "w"), stderr=subprocess.STDOUT))
-    results = {}
-    for code, (place, process) in runs.items():
-        process.wait()
-        text = (place / "char.log").read_text()
-        if process.returncode or spice.ERROR.search(text):
-            raise spice.SimulationError(f"ngspice failed on {place / 'char.sp'}; see {place / 'char.log'}")
-        results[code] = read_char(place, vdd)
-    return results
-
-
-def choose_codes(folder, vdd, log):
-    found = characterise(folder, START_CODES, vdd)
-    frequency = {code: 1 / period for code, (period, _) in found.items()}
-    base = frequency[START_CODES[0]]
-    per_coarse = (frequency[START_CODES[1]] - base) / (START_CODES[1][0] - START_CODES[0][0])
-    per_fine = (base - frequency[START_CODES[2]]) / (START_CODES[0][1] - START_CODES[2][1])
-    if per_coarse <= 0 or per_fine <= 0:
-        raise measure.MeasureError(f"ring frequency does not rise with code ({per_coarse:.4g} Hz per coarse, {per_fine:.4g} Hz per fine step)")
-    target = 1 / PERIOD_S
-    coarse = int(np.clip(round(START_CODES[0][0] + (target - base) / per_coarse), 0, 63))
-    fine = int(np.clip(round(128 + (target - base - per_coarse * (coarse - START_CODES[0][0])) / per_fine), 0, 255))
-    log.update(per_coarse_mhz=per_coarse / 1e6, per_fine_khz=per_fine / 1e3, base_mhz=base / 1e6)
-    for attempt in range(VERIFY_RUNS):
-        period, instants = characterise(folder, [(coarse, fine)], vdd)[(coarse, fine)]
-        step = int(round((target - 1 / period) / per_fine))
-        if step == 0 or not 0 <= fine + step <= 255 or attempt == VERIFY_RUNS - 1:
-            return coarse, fine, period, instants
-        fine += step
-
-
-def grid_offset(period, instants):
-    """Time of the data grid that the data channels sample on: D_k at offset + k UI + n period."""
-    first = min(falls[0] for falls in instants[:16])
-    offsets = []
-    for k in range(16):
-        falls = instants[k]
-        count = np.round((falls - first - k * UI_S) / period)
-        offsets.append(np.mean(falls - count * period - k * UI_S))
-    return float(np.mean(offsets)), [float(o) for o in offsets]
-
-
 def cursor_delay():
     """Bit start at the far end to the peak of the pulse response at the pads, from the trace's own model."""
     skin = channel.fit_skin()
@@ -168,6 +73,7 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
     positive = " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
     negative = " ".join(f"{t:.5g} {-v:.4g}" for t, v in points)
     save = [f"v(d{k})" for k in range(16)] + ["v(clk200)", "i(vdd)", "v(xlane.up)", "v(xlane.dn)", "v(rxp)", "v(rxn)"]
+    save += [f"v(xlane.{node}{k})" for k in range(16) for node in ("ck", "hp", "hn")]
     lines = [
         "lane: PRBS7 through the trace into the slice",
         *spice.header_lines(),
@@ -185,7 +91,7 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
         "cacp acp chp 100n",
         "cacn acn chn 100n",
         "xtrace chp chn rxp rxn 0 flex_channel",
-        "xlane rxp rxn vdd 0 iref ring_rst " + " ".join(f"trim{i}" for i in range(90)) + " "
+        "xlane rxp rxn vdd 0 iref rst_n ring_req mode_flag " + " ".join(f"trim{i}" for i in range(90)) + " "
         + " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(8)]) + " "
         + " ".join(f"d{k}" for k in range(18)) + " clk200 lane",
         *[f"cd{k} d{k} 0 5f" for k in range(18)],
@@ -202,68 +108,171 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
     return path
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise measure.MeasureError("SIGNOFF_VDD is not set: run this bench through signoff")
-    log = {}
+def run_decks(decks):
+    """One ngspice process a deck, all at once; raises if any failed."""
+    runs = [(deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=open(deck.with_suffix(".log"), "w"), stderr=subprocess.STDOUT))
+            for deck in decks]
+    for deck, process in runs:
+        process.wait()
+    for deck, process in runs:
+        text = deck.with_suffix(".log").read_text()
+        if process.returncode or spice.ERROR.search(text):
+            raise spice.SimulationError(f"ngspice failed on {deck}; see {deck.with_suffix('.log')}")
 
-    coarse, fine, period, instants = choose_codes(folder, vdd, log)
-    offset, _ = grid_offset(period, instants)
-    delay = cursor_delay()
 
-    # Source timing: bit 0 peaks at the pads when D0 samples, in the first period that starts after the reset.
+def segment_plan(offset, period, delay, first_bit):
+    """Source start, compare start, stop and bits of one segment that starts first_bit into the PRBS7 sequence."""
+    # Bit 0 of the segment peaks at the pads when D0 samples, in the first period that starts after the reset.
     first_sample = offset - np.floor((offset - delay - RESET_END_S) / period) * period
-    start = first_sample - delay
-    compare_from = first_sample + SETTLE_UI * UI_S
-    total_bits = SETTLE_UI + (WORDS + 3) * 16
-    stop = first_sample + total_bits * UI_S
-    bits = prbs.prbs7(total_bits + 64, PRBS_SEED)
-    deck = write_lane_deck(folder, coarse, fine, start, bits, stop)
-    children = time.time()
-    spice.run(deck, folder / "lane.log")
-    usage = os.times()
+    total_bits = SETTLE_UI + (SEGMENT_WORDS + 3) * 16
+    sequence = prbs.prbs7(first_bit + total_bits + 64, PRBS_SEED)[first_bit:]
+    return {
+        "start": first_sample - delay,
+        "compare_from": first_sample + SETTLE_UI * UI_S,
+        "stop": first_sample + total_bits * UI_S,
+        "bits": sequence,
+    }
 
-    names = [f"d{k}" for k in range(16)] + ["clk200", "ivdd", "up", "dn", "rxp", "rxn"]
-    wave = measure.read_wrdata(folder / "lane.txt", names)
+
+def held_comparison(wave, plan, vdd, delay, pulse, stop):
+    """Smallest held voltage on the right side over the compared bits, from the model and from the transistors, in mV."""
+    pulse_time, pulse_hold = pulse
+    model_worst, lane_worst = np.inf, np.inf
+    for k in range(16):
+        instants, held = measure.held_samples(wave["time"], wave[f"ck{k}"], wave[f"hp{k}"] - wave[f"hn{k}"], vdd / 2,
+                                              plan["compare_from"], stop, HOLD_READ_S)
+        bit = np.round((instants - plan["start"] - delay) / UI_S).astype(int)
+        if bit.max() >= plan["bits"].size:
+            raise measure.MeasureError(f"channel {k} sampled past the bits sent")
+        sent = plan["bits"][bit]
+        # The pulse response's time runs from the start of its rising edge, and the source's edges are centred on the bit boundary.
+        phase = float(np.mean(instants - (plan["start"] + bit * UI_S - EDGE_S / 2)))
+        predicted = agreement.held_voltages_mv(pulse_time, pulse_hold, plan["bits"][:bit.max() + 1], phase)[bit]
+        lane_worst = min(lane_worst, agreement.smallest_held_from_lane_mv(held * 1e3, sent))
+        model_worst = min(model_worst, float(np.min(predicted * (2.0 * sent - 1))))
+    return model_worst, lane_worst
+
+
+def measure_segment(folder, plan, period, vdd, delay, pulse):
+    """Errors, bits, energy, phase, votes and held voltages of one segment's compared words."""
+    wave = measure.read_wrdata(folder / "lane.txt", WAVE_NAMES)
     clk_rise = measure.crossings(wave["time"], wave["clk200"], vdd / 2, rising=True)
     # A word is read half a period after each clk200 rising edge; its bits were sampled before compare_from + 2 periods at the latest.
-    reads = clk_rise[clk_rise > compare_from + 2 * period] + period / 2
-    reads = reads[:WORDS]
-    if reads.size < WORDS or reads[-1] > wave["time"][-1]:
-        raise measure.MeasureError(f"only {reads.size} words of {WORDS} were read before the run ended")
+    reads = clk_rise[clk_rise > plan["compare_from"] + 2 * period] + period / 2
+    reads = reads[:SEGMENT_WORDS]
+    if reads.size < SEGMENT_WORDS or reads[-1] > wave["time"][-1]:
+        raise measure.MeasureError(f"{folder}: only {reads.size} words of {SEGMENT_WORDS} were read before the run ended")
     words = np.array([measure.sample(wave["time"], wave[f"d{k}"], reads, vdd / 2) for k in range(16)]).T
     received = words.reshape(-1)
-    lag, errors = prbs.align(received, bits)
+    lag, errors = prbs.align(received, plan["bits"])
 
-    window = (reads[0] - 2 * period - period / 2, reads[0] - 2 * period - period / 2 + WORDS * period)
+    window = (reads[0] - 2.5 * period, reads[0] - 2.5 * period + SEGMENT_WORDS * period)
     energy = measure.supply_energy(wave["time"], -wave["ivdd"], vdd, *window)
     edges = clk_rise[(clk_rise > window[0]) & (clk_rise < window[1] + 2 * period)]
     excursion, _ = measure.phase_excursion_ui(edges, PERIOD_S, UI_S)
-    lane_error = measure.frequency_error_ppm(edges, PERIOD_S)
-    votes_up = int(measure.crossings(wave["time"], wave["up"], vdd / 2).size)
-    votes_dn = int(measure.crossings(wave["time"], wave["dn"], vdd / 2).size)
+    model_mv, lane_mv = held_comparison(wave, plan, vdd, delay, pulse, window[1])
+    return {
+        "wave": wave, "edges": edges, "lag": lag, "errors": errors, "bits": received.size,
+        "energy": energy, "window_s": window[1] - window[0], "excursion": excursion,
+        "clk200_ppm": measure.frequency_error_ppm(edges, PERIOD_S),
+        "up_share": measure.high_fraction(wave["time"], wave["up"], vdd / 2, *window),
+        "dn_share": measure.high_fraction(wave["time"], wave["dn"], vdd / 2, *window),
+        "model_held_mv": model_mv, "lane_held_mv": lane_mv,
+    }
 
+
+def train_codes(folder, temp_c):
+    """The corner's ring table from the clock path, then the codes that rx_logic finds on the plant with it.
+
+    Also returns the table's settled anchor run, whose sampling edges place the source."""
+    table, anchor = clock_path.anchored_table(folder / "table", temp_c)
+    trained = training.train(table, folder / "training")
+    if not np.isfinite(trained.lock_time_us) or trained.failed:
+        raise measure.MeasureError(f"rx_logic did not lock on the plant (runs failed: {trained.failed or 'none'})")
+    return table, anchor, trained
+
+
+def pump_gain_ppm(folder, table, coarse, fine):
+    """Ring frequency change, in ppm, with the pump's up and its down vote held on."""
+    cells = ring_cells.ring_cells(folder / "ring_cells", coarse, fine)
+    dac = ring_cells.fine_dac(folder / "fine_dac", min(coarse, 62))
+    gain = ring_cells.ring_gain_per_a(table, min(coarse, 62), dac.coarse_per_a)
+    return cells.pump_up_a * gain * 1e6, cells.pump_dn_a * gain * 1e6
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError("SIGNOFF_VDD and SIGNOFF_TEMP are not set: run this bench through signoff") from None
+
+    # CODES FROM THE LOGIC ON THE MODEL
+    table, anchor, trained = train_codes(folder, temp)
+    coarse, fine = trained.coarse, trained.fine
+    # The anchor run sits within a few fine steps of the logic's codes, so its sampling phase holds and the table gives the period.
+    period, offset = 1 / table.frequency_hz(coarse, fine), anchor.origin_s
+    predicted_ppm = (table.frequency_hz(coarse, fine) * PERIOD_S - 1) * 1e6
+    delay = cursor_delay()
+
+    # TRANSISTOR LANE IN SEGMENTS
+    plans, decks = [], []
+    for index, first_bit in enumerate(SEGMENT_STARTS):
+        plan = segment_plan(offset, period, delay, first_bit)
+        place = folder / f"segment{index}"
+        place.mkdir(exist_ok=True)
+        decks.append(write_lane_deck(place, coarse, fine, plan["start"], plan["bits"], plan["stop"]))
+        plans.append(plan)
+    children = time.time()
+    with ThreadPoolExecutor(2) as pool:
+        pulse_job = pool.submit(front_end.pulse_response, folder / "pulse", temp)
+        gain_job = pool.submit(pump_gain_ppm, folder, table, coarse, fine)
+        run_decks(decks)
+        pulse_time, pulse_hold, _ = pulse_job.result()
+        gain_up_ppm, gain_dn_ppm = gain_job.result()
+    usage = os.times()
+    results = [measure_segment(deck.parent, plan, period, vdd, delay, (pulse_time, pulse_hold))
+               for deck, plan in zip(decks, plans)]
+
+    # FIGURES
+    bits = sum(result["bits"] for result in results)
+    energy = sum(result["energy"] for result in results)
+    window = sum(result["window_s"] for result in results)
+    clk200_ppm = sum(result["clk200_ppm"] * result["window_s"] for result in results) / window
+    up_share = sum(result["up_share"] * result["window_s"] for result in results) / window
+    dn_share = sum(result["dn_share"] * result["window_s"] for result in results) / window
+    free_ppm = clk200_ppm - (up_share * gain_up_ppm - dn_share * gain_dn_ppm)
+    model_mv = min(result["model_held_mv"] for result in results)
+    lane_mv = min(result["lane_held_mv"] for result in results)
     print(f"coarse = {coarse}")
     print(f"fine = {fine}")
+    print(f"trained_lock_us = {trained.lock_time_us:.3f}")
     print(f"ring_mhz = {1 / period / 1e6:.4f}")
-    print(f"ring_error_ppm = {(1 / period * PERIOD_S - 1) * 1e6:.1f}")
+    print(f"table_ppm = {predicted_ppm:.1f}")
     print(f"cursor_delay_ps = {delay * 1e12:.2f}")
-    print(f"source_start_ns = {start * 1e9:.4f}")
-    print(f"lag = {lag}")
-    print(f"errors = {errors}")
-    print(f"bits = {received.size}")
-    print(f"energy_pj_per_bit = {energy / received.size * 1e12:.4f}")
-    print(f"power_mw = {energy / (window[1] - window[0]) * 1e3:.4f}")
-    print(f"phase_excursion_ui = {excursion:.4f}")
-    print(f"clk200_error_ppm = {lane_error:.1f}")
-    print(f"up_edges = {votes_up}")
-    print(f"dn_edges = {votes_dn}")
-    print(f"sim_cpu_s = {usage.children_user + usage.children_system:.0f}")
-    print(f"sim_wall_s = {time.time() - children:.0f}")
-    plot(folder / "lane.png", wave, start, compare_from, edges)
-    (folder / "lane.json").write_text(json.dumps(log | {"coarse": coarse, "fine": fine, "period_s": period}, indent=1))
+    for index, result in enumerate(results):
+        print(f"segment{index}_lag = {result['lag']}")
+        print(f"segment{index}_errors = {result['errors']}")
+        print(f"segment{index}_clk200_error_ppm = {result['clk200_ppm']:.1f}")
+    print(f"errors = {sum(result['errors'] for result in results)}")
+    print(f"bits = {bits}")
+    print(f"energy_pj_per_bit = {energy / bits * 1e12:.4f}")
+    print(f"power_mw = {energy / window * 1e3:.4f}")
+    print(f"phase_excursion_ui = {max(result['excursion'] for result in results):.4f}")
+    print(f"clk200_error_ppm = {clk200_ppm:.1f}")
+    print(f"up_share = {up_share:.4f}")
+    print(f"dn_share = {dn_share:.4f}")
+    print(f"pump_up_ppm = {gain_up_ppm:.1f}")
+    print(f"pump_dn_ppm = {gain_dn_ppm:.1f}")
+    print(f"free_running_ppm = {free_ppm:.1f}")
+    print(f"table_error_ppm = {abs(free_ppm - predicted_ppm):.1f}")
+    print(f"model_held_mv = {model_mv:.2f}")
+    print(f"lane_held_mv = {lane_mv:.2f}")
+    print(f"margin_error_pct = {agreement.margin_error_pct(model_mv, lane_mv):.2f}")
+    print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system + clock_path.cpu_seconds():.0f}")
+    print(f"segments_wall_s = {time.time() - children:.0f}")
+    plot(folder / "lane.png", results[0]["wave"], plans[0]["start"], plans[0]["compare_from"], results[0]["edges"])
 
 
 def plot(path, wave, start, compare_from, edges):

@@ -51,43 +51,53 @@ First review (R1 to R11)
      - high
      - ``edpd`` votes from captures A (D7, E0, D8) and B (D15, E1, next D0). ``cp`` steers about
        46 nA per vote into the 100 uA summing node, about 0.0075 UI per vote held for a period.
-     - Lane bench prints ``phase_excursion_ui``. Rows ``ramp_margin_early`` and ``ramp_margin_late``
-       need the model (pending).
+     - The pump's vote current was doubled to 91 nA when the model showed 0.003 UI a vote. The model
+       bench's loop runs with the real vote latency and rx_integral's arithmetic (rows ``tracking``,
+       ``ramp_margin_early``, ``ramp_margin_late``), and the lane bench holds ``phase_excursion_ui``
+       to 0.1 UI (own row ``lane_phase_excursion``).
    * - R5
      - A keeper ring started with three wavefronts stays in that mode, and a keeper stronger than
        the starved current at code 0 at slow stops the ring.
      - high
      - Reset forcing one wavefront, fixed ring current so code 0 still oscillates at slow.
-     - Bench ``ring_three``: started with three wavefronts the ring ran at 602.7 MHz over its first
-       three periods and at 196.1 MHz after the reset pulse (typical). Whether the harmonic mode
-       persists without reset in the final sizing was not rechecked. Bench ``ring`` at slow: 125.8 MHz
-       at code 0. The logic's run-length check is pending with the logic.
+     - Bench ``ring_three`` starts the ring in its three-, five- and seven-wavefront states with
+       nothing driven after time zero, and ``ring_guard`` restores the fundamental in 2.7 to 5.3 ns at
+       every corner (own rows ``ring_three_*``). Row ``ring_c0_runs``: 84.1 MHz at code 0 at slow and
+       -40 C. Logic case ``harmonic_start``.
    * - R6
      - With no fixed current a coarse step is 2.9 to 3.3% and code 0 stalls the ring.
      - medium
-     - Ifixed of about 64 coarse units and a unary 63-unit coarse DAC.
-     - Bench ``ring`` prints frequency at codes 0, 32 and 63. Row ``lock_time`` pending (model).
+     - Ifixed of 14 units of 2.5 uA, a binary coarse DAC shown monotonic on four mismatch seeds at
+       every corner, and half the unit current from a reference that falls with temperature.
+     - Own rows ``ring_c4_below_200``, ``ring_c59_above_200``, ``ring_c0_runs``, ``ring_fine_range``
+       and ``ring_dac_monotonic`` at both temperature ends; row ``lock_time``.
    * - R7
      - The walk-rate coarse search aliases outside -33% to +50%.
      - high
      - Run-length count of the 16-ones, 16-zeros pattern.
-     - Logic not built (``ikadem:spec:logic_bench`` pending).
+     - Logic cases ``slow_c0`` to ``fast_c63`` start the search from codes 0, 32 and 63 with the
+       plant's table scaled to 0.84 and 1.27 (row ``logic_bench``).
    * - R8
      - Residual error after the coarse search is beyond bang-bang pull-in, and PRBS7 false-locks at
        128/127.
      - high
      - Fine set from the walk rate, lock declared only with the transition at E0 or E1 for 64 words.
-     - Logic not built (``ikadem:spec:logic_bench``, ``ikadem:spec:lock_time`` pending).
+     - Logic cases ``residual_plus1``, ``residual_minus1`` and ``prbs_start`` (no lock at 128/127
+       over 10 us), row ``logic_bench``; row ``lock_time`` from rx_logic on the plant.
    * - R9
      - A coarse/fine hand-off during the temperature ramp slips by 0.12 to 0.51 UI.
      - high
      - Coarse code frozen after lock, fine range covering half a coarse step plus drift.
-     - Bench ``ring`` prints the fine range. Ramp rows pending (model).
+     - Own row ``ring_fine_range`` (5.65 to 7.49%); rows ``ramp_margin_early`` and
+       ``ramp_margin_late`` hold the coarse code frozen through the ramp. At fast the drift at the lock
+       code plus half a coarse step is 5.7% of a 6.6% range, over the four fifths wanted
+       (``ring_fine_half_step`` in pending).
    * - R10
      - With no input after lock the fine code runs to an end within 3 to 6 us.
      - medium
      - Integral path and coarse code frozen on idle or too few transitions.
-     - Logic not built (``ikadem:spec:logic_bench`` pending).
+     - Logic case ``idle_after_lock`` (codes frozen through 10 us of idle, relock after), row
+       ``logic_bench``.
    * - R11
      - Pull-in from an arbitrary phase costs 1300 to 3900 CPU seconds a lane.
      - medium
@@ -100,8 +110,8 @@ First review (R1 to R11)
 Second review (C1 to C5)
 ------------------------
 
-These cases came from a reading of the plan after the first review. None of them can be shown on a
-block that exists yet, because each one runs through the logic or the model.
+These cases came from a reading of the plan after the first review. Each runs through the logic or
+the model, so each is covered by a logic case or a model row.
 
 .. list-table::
    :header-rows: 1
@@ -118,37 +128,117 @@ block that exists yet, because each one runs through the logic or the model.
      - high
      - The ring reset must be a self-timed pulse made in the analog slice from the release of rst_n
        or a logic request, and the logic bench's plant must stop clk200 while ring_rst is asserted.
-     - Not built (``review_c1_ring_reset_clock`` pending). The ``ring`` bench shows that the taps
-       are static while rst is asserted.
+     - ``ring_guard`` makes the pulse from the release of rst_n, a ring_req edge or its detector
+       (own rows ``ring_guard_*``), and the lane drives rst_n and ring_req only. The logic bench's plant
+       stops clk200 during the pulse, and rx_logic never holds the ring in reset (every case).
    * - C2
      - Idle freezes the codes at 0 C, the die warms to 60 C, and on exit the ring is about 1.1% off,
        beyond bang-bang pull-in, so it slips or falls into the 128/127 false lock.
      - high
      - On every exit from idle, measure the frequency error on the training pattern and repeat the
        fine set and lock check.
-     - Not built (``review_c2_idle_drift`` pending), a logic case with drift during idle.
+     - Logic case ``idle_drift``: 1.1% of drift during idle, relock in 9.2 us (row ``logic_bench``).
    * - C3
      - An accurate fine set parks the training transition between edge channels, so no votes arrive
        and lock takes 44 us or never comes.
      - high
      - Offset the fine code until the transition reaches E0 or E1, then restore it; sweep starting
        phase and residual error in ``lock_time``.
-     - Not built (``review_c3_parked_transition`` pending).
+     - Logic case ``parked`` (an exact fine set with the transition between the edge channels, lock in
+       6.2 us), and ``lock_time`` from rx_logic on the plant over start codes and residual errors.
    * - C4
      - The timing margin deducts the 0.03 UI phase target once, while edge and data channel errors
        of opposite sign add, so the real margin can be 0.17 UI where the budget reports 0.26 UI.
      - high
      - The model reads all 18 instants from ``ring_sampler`` and deducts the worst data-to-edge
        error on each side.
-     - Not built (``review_c4_edge_instants`` pending).
+     - The model bench reads all 18 instants from the clock path at both temperature ends and deducts
+       the larger of the measured edge-to-data difference and the 0.03 UI bound once on each side. The
+       bound's own row on ``ring_sampler`` comes with the drawn sampler (``sampling_instant`` pending).
    * - C5
      - In a three-wavefront mode the logic runs at three times its rated clock and sees runs of 16
        samples or more, not about 5.
      - high
      - Detect multiple wavefronts from the ring taps with a small transistor circuit that resets the
        ring without the logic, and constrain the logic to the fastest single-wavefront frequency.
-     - Not built (``review_c5_harmonic_mode`` pending). The ``ring`` bench shows the mode and its
-       clearing by reset.
+     - ``ring_guard``'s two dynamic flip-flops on phases 6 and 12 (``ring_three`` from three-, five-
+       and seven-wavefront starts), and logic cases ``harmonic_start`` and ``harmonic_search``. The
+       logic's timing at the fastest single-wavefront clock waits for the flow (pending).
+
+Review of the first transistor lane (L1 to L5, P1 to P5)
+--------------------------------------------------------
+
+The first transistor lane was read as a design review and its typical deck profiled, and the revised
+plan was read again for faults. The findings and what now covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The coarse range was -22% to +16% around mid code, so slow needed code 63 and fast code 0.
+     - high
+     - Smaller fixed current, larger unit, half the unit from a reference that falls with
+       temperature, weaker keepers.
+     - Own ring rows at both temperature ends of every corner: 200 MHz lies between codes 4 and 59,
+       code 0 runs at 84.1 MHz at slow.
+   * - L2
+     - The slow lane's ring ran 637 ppm fast against -164 ppm predicted.
+     - high
+     - The cause was ngspice's time-step error in the ring period, about 260 ppm per unit of
+       ``trtol``, which differs between a sparse clock deck and the busy lane. The clock path now runs
+       at ``trtol=0.7`` with the lane's own clock loads and settles to 20 ppm.
+     - Own row ``lane_table_error``. It stays open: at the lane's default tolerance the lane's own
+       ring carries several hundred ppm of time-step error (``ikadem:spec:lane_table_error``).
+   * - L3
+     - The lane cost 3900 to 5100 CPU seconds a corner and CI 80 minutes on 8 cores.
+     - medium
+     - Three segments of 128 bits, 48 UI of settling, a dynamic retimer and a smaller early/late
+       network (389 of 2886 transistors). KLU and looser tolerances were measured and rejected.
+     - ``.ci/run``'s CPU sum and the README; ``lane_cpu_time`` in pending while CI misses its
+       budget.
+   * - L4
+     - A held reset stops clk200 and so the logic that would release it; a harmonic mode overclocks
+       the logic.
+     - high
+     - ``ring_guard``.
+     - As C1 and C5 above.
+   * - L5
+     - The behavioural lane gave 71 errors in 384 bits.
+     - low
+     - Removed with its make target, because every block now has a transistor bench.
+     - Its absence.
+   * - P1
+     - Phase 6 alone misses the seven-wavefront mode.
+     - high
+     - Two flip-flops on phases 6 and 12, ORed.
+     - ``ring_three`` from three-, five- and seven-wavefront starts.
+   * - P2
+     - Deducting the model's instants on top of the 0.06 UI limit leaves the ramp rows no margin.
+     - high
+     - The model deducts the 0.03 UI edge-to-data bound once.
+     - Rows ``ramp_margin_early`` and ``ramp_margin_late``; the bound's row waits for ``ring_sampler``.
+   * - P3
+     - The CPU budget did not close.
+     - medium
+     - Budget re-based on measured cost.
+     - ``.ci/run``'s CPU sum.
+   * - P4
+     - A clk200 frequency row measures the loop, not the ring table.
+     - medium
+     - The lane infers the free-running error from the share of time each vote is high and the pump's
+       measured frequency step.
+     - Own row ``lane_table_error``.
+   * - P5
+     - A fixed current of 32 units puts 200 MHz below code 8 at fast and -40 C.
+     - medium
+     - 14 fixed units and a temperature-falling unit.
+     - Own rows ``ring_c4_below_200`` and ``ring_c59_above_200``: 200 MHz sits near code 6 at fast.
 
 Open deviation
 --------------

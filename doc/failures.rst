@@ -32,6 +32,19 @@ Amplifier
 - ``champ`` with mismatch: the output common mode spread with a sigma of 39 mV because the bleed's
   small NMOS diode doubled its current error at the output. A diode twice as wide brought it to
   20 mV.
+- ``champ`` at the crossed corners (``make crossed``): at ff, 1.14 V and 95 C with bcs passives the
+  gain was 4.08 at an input of 0.3 V and 2.99 at the 0.24 V hold level, because the vss-gated
+  cascode had only 0.12 V across it while the output level followed iref times R up to 0.44 to
+  0.50 V. At ss with bcs passives the low loads cut the gain to 4.25 to 4.83. The output level now
+  comes from a replica of one output node on the bleed diode, the pair's wells go to vdd (40 mV
+  more vsg) and the cascode is 6 um. Gain is 5.28 or more at every locked and crossed corner.
+- ``champ``: a cascode gate biased 50 to 80 mV above vss from the replica lowered the gain at every
+  corner, because it squeezed the pair. The gate stays at vss.
+- ``champ`` with mismatch (30 seeds at typical): the first replica diode of 0.5/0.5 um raised the
+  output common-mode sigma from 20.7 to 31.3 mV. The diode and sinks at L = 0.75 um give 23.3 mV.
+- ``champ``: the current DAC's step goes as unit current over pair gm, 1.06 to 1.68 mV over the
+  locked and crossed corners. No unit size meets both the 1.5 mV step at ff, 1.14 V, 95 C and the
+  span at ss, -40 C, so this stays open (``champ_dac_range``).
 
 Clocking
 --------
@@ -42,6 +55,11 @@ Clocking
   615 ps and 25.7 ps.
 - ``retimer`` bench: its checks failed because ``linearize`` ran after the vectors were made and
   dropped them. It now runs right after the transient.
+- ``retimer``: a dynamic flip-flop holding 0 saw its output node dip to 0.69 V at slow on every
+  rising clock, because a 0.4 um output stack conducted before the precharge node fell. The stack is
+  0.3 um and the pull-down 0.5 um, for a worst dip to 0.78 V and under 17 mV on q.
+- ``retimer`` bench: the drift loop stopped with "flop.: no such variable", because ngspice reads
+  ``$flop.precharge`` as a variable named ``flop.``. The loop runs over full node names.
 
 Charge pump and bias
 --------------------
@@ -61,6 +79,12 @@ Charge pump and bias
 - ``edpd`` bench at slow: two wrong votes, because the bench sampled 280 ps after the B inputs
   changed while the slow propagation delay is 390 ps. The bench now waits 480 ps. The circuit did
   not change.
+- ``cp`` at twice the vote current: doubling only the source and sink gave 90 nA, but the slow
+  mismatch reached 4.2% and the 0.3/1 um switches moved towards moderate inversion. The switches and
+  dummies are 0.6/1 um.
+- ``cp`` at 90 nA: the injected charge rose fourfold to 0.024 fC, because each vote moved the
+  on-level diodes' current by 18% and their 216 fF nodes took about 17 ns to settle. The on-levels
+  run at 1 uA, for 0.016 fC at typical and 0.026 fC at slow.
 
 Ring
 ----
@@ -82,6 +106,23 @@ Ring
   the 0.6 power of current because the unstarved limit of the loop is only about 430 MHz with 28 fF
   taps. Code 63 gives 231 MHz at typical (250 MHz wanted) and 180 MHz at slow (200 MHz wanted), so the
   slow lane cannot reach the data rate. This stays open (``ring_range`` in pending).
+- ``ring`` at every corner: at a frozen code the first ring spread from 136 MHz (slow, -40 C) to
+  268 MHz (fast, 95 C) and ran 9 to 15% faster hot, because starved stages switch near threshold, so
+  200 MHz needed coarse 63 at slow and coarse 0 at fast. Halving or removing the keepers left the drift
+  unchanged. The fixed current went from 64 to 14 units, a unit from 1 to 2.5 uA, and half of the
+  DAC reference now comes from a gate-voltage-over-rppd loop whose current falls with temperature.
+  Three attempts on the drift at coarse 32 (typical, slow, fast): +12, +15 and +8.5% as found; +0.3,
+  +4 and -6.4% with two thirds of the reference from the loop; +1.5, +3.6 and -2.7% with half.
+  200 MHz now lies between coarse 4 and 59 at both temperature ends of every corner.
+- ``ring_three``: ``alterparam`` takes one name a line, so only the first stage's start was set,
+  the ring started near the fundamental and the guard never fired. One ``alterparam`` a parameter.
+- ``ring`` at slow and -40 C: the code 0 and code 4 runs ended before the third ph0 rise, so the
+  measure failed. The runs are 27 and 32 ns long.
+- ``ring_guard`` at slow: the detection pulse's fall was measured from a fixed time and caught the
+  end of the rst_n pulse. Each fall is measured after its own rise.
+- ``model`` on the new ring: the fine DAC fell by 5.5 LSB at its major carry, because every fine
+  switch was 0.3 um wide and the large bits lost current in them. The switches of bits 4 to 7 now
+  scale with their weight.
 
 Lane
 ----
@@ -114,3 +155,45 @@ Lane
   by 32% and ``reltol=2e-3`` by 20%, but they moved clk200 by 35 and 24 ps after 25 ns and the held
   voltages by 46 and 38 mV, far past the 1 mV allowed, because the ring's phase error grows with the
   step. The lane keeps the default tolerances, and the cost is cut by devices and by run length.
+- ``lane`` at slow, first lane: clk200 ran 637 ppm fast against -164 ppm predicted. The cause was
+  ngspice's time-step error in the ring period, about 260 ppm per unit of ``trtol`` in the clock
+  deck. At the default of 7 the sparse clock deck read 5002.1 ps and the busy lane, whose own edges
+  force short steps, 4996.4 ps, while both converge on 4993 ps at ``trtol`` 0.2 (slow, coarse 63,
+  fine 208, pump cut). The 40 ns stop added about 250 ppm and the linear clock loads under 100 ppm;
+  the bias nodes were flat and equal in both decks from 30 ns. The clock path now carries the lane's
+  clock loads, runs at ``trtol=0.7`` and settles to 20 ppm, and its quick runs for the table's shape
+  use the default step. The lane keeps the default step, so its ring still runs several hundred ppm
+  from the table (``lane_table_error`` in pending).
+- ``lane`` clock path with ring_guard at slow and 95 C: the operating point failed in dynamic and
+  true gmin stepping (74 s) because the guard's dynamic flip-flop nodes float at DC, and ngspice
+  found it only by source stepping. The run is slower but correct. No DC path has been
+  added to those nodes yet.
+
+Logic
+-----
+
+- ``logic`` at the fast spread, coarse starts 0, 32 and 63: the coarse search swung between codes 0
+  and 22 until its 12 moves were spent, then the fine set found the code out of range and the search
+  restarted, so the ring never locked. Each move was the error over 16 in codes, which assumes 0.78%
+  a code, while the ring steps 1.5 to 2.1% a code near code 0. The move is now the error over 32
+  (``CoarseShift`` 5), and all 17 cases lock within 12.3 us.
+- ``logic`` bench: each case began from the previous case's codes for its first period, which moved
+  the start phase by up to 0.16 UI and lock times by 3.2 us. rst_n is now asserted 1 ns before
+  clk200 starts.
+- ``logic`` bench with the integral path's vote sign flipped: the locked status stayed set through a
+  56 UI slip, because rx_logic has no loss-of-lock detection. The bench's own slip check catches it.
+- Register writes in the first two clk200 edges after rst_n rises were lost, because the core reset
+  is released there. Benches write registers at least 5 cycles after rst_n rises.
+- Icarus 13 rejected a conditional operator between two enum values without a cast, and printed
+  notices for constant part-selects inside ``always_comb``. Both were rewritten, and Icarus compiles
+  the RTL with no messages.
+
+Model
+-----
+
+- ``model``, every corner: the fine DAC was not monotonic. Code 127 to 128 fell by 5.5 LSB, and 63
+  to 64 and 191 to 192 fell too, because every fine switch was 0.3 um wide and the large bits lost
+  current in their switches. The ramp slipped at -27 C.
+- ``model``, every corner: each vote moved the phase only 0.0029 to 0.0038 UI, against 0.005 to 0.01
+  planned, which holds less than the two fine steps the integral path can leave, so tracking read
+  293 ppm at fast. The pump's vote current was doubled to 91 nA.

@@ -119,3 +119,24 @@ def trapezoid(time, width_s, edge_s, amplitude):
     rise = np.clip(time / edge_s, 0, 1)
     fall = np.clip((time - width_s) / edge_s, 0, 1)
     return amplitude * (rise - fall)
+
+
+def held_samples(time, gate, held, level, start, stop, read_after_s):
+    """Falling crossings of a switch gate through level between start and stop, and the held value read_after_s later."""
+    time = np.asarray(time, float)
+    falls = crossings(time, gate, level, rising=False)
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if falls.size == 0:
+        raise MeasureError(f"no sampling edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    if falls[-1] + read_after_s > time[-1]:
+        raise MeasureError("a held value would be read after the simulated time")
+    return falls, np.interp(falls + read_after_s, time, np.asarray(held, float))
+
+
+def high_fraction(time, values, level, start, stop):
+    """Share of the time between start and stop that values spend above level, by linear interpolation."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the simulated {time[0]:g} to {time[-1]:g} s")
+    grid = np.linspace(start, stop, max(2, int(np.ceil((stop - start) / 1e-12)) + 1))
+    return float(np.mean(np.interp(grid, time, values) > level))

@@ -6,14 +6,16 @@ module rx_sequencer #(
   parameter int SettleCycles      = 16,    // after a code change, before measuring
   parameter int CheckPeriods      = 8,     // pattern periods in the ring mode check
   parameter int CoarsePeriods     = 64,    // in each coarse measurement, 1/2048 a sample
-  parameter int FinePeriods       = 256,   // in each fine measurement, 1/8192 a sample
+  parameter int FinePeriods       = 256,   // in each long fine measurement, 1/8192 a sample
+  parameter int FineShortPeriods  = 64,    // in each of the first fine measurements, 1/2048 a sample
+  parameter int FineShortPasses   = 3,
   parameter int CoarseTolerance   = 6,     // half a coarse step, in 1/2048
-  parameter int CoarseShift       = 5,     // error over 32 is the coarse step in codes, because the ring steps up to 2.1% a code near code 0
-  parameter int CoarseMaxSteps    = 12,
-  parameter int FineGain          = 5,     // error times 5/8 is the fine step in LSBs
-  parameter int FineShift         = 3,
-  parameter int FineTolerance     = 1,
-  parameter int FinePasses        = 3,
+  parameter int CoarseShift       = 6,     // error over 64 is the coarse step in codes, because the ring steps up to 4% a code near code 0 at fast
+  parameter int CoarseMaxSteps    = 16,
+  parameter int FineGain          = 3,     // error times 3/8 is the fine step in LSBs, a loop gain of 0.5 to 1.3 for LSBs of 170 to 430 ppm
+  parameter int FineShift         = 3,     // two less on a short pass, whose count is four times as large
+  parameter int FineTolerance     = 0,
+  parameter int FinePasses        = 6,
   parameter int FineLow           = 16,    // fine set outside FineLow..FineHigh repeats the coarse search
   parameter int FineHigh          = 239,
   parameter int ParkOffset        = 8,
@@ -94,7 +96,7 @@ module rx_sequencer #(
   localparam int          WaitWidth     = $clog2(SettleCycles + 1);
   localparam int          PassWidth     = $clog2(CoarseMaxSteps + FinePasses + 1);
   localparam logic [31:0] AlignPattern  = 32'h0000_ffff;
-  localparam int          HarmonicLimit = CheckPeriods * 16;  // an error above +50%
+  localparam int          HarmonicLimit = CheckPeriods * 32;  // an error above +100%, because code 32 runs 65% fast at fast and -40 C
   localparam logic signed [9:0] FineLowLimit  = 10'(FineLow);
   localparam logic signed [9:0] FineHighLimit = 10'(FineHigh);
 
@@ -139,6 +141,7 @@ module rx_sequencer #(
   logic [ErrorWidth-1:0]   error_size;
   logic [ErrorWidth-1:0]   coarse_step_raw;
   logic [5:0]              coarse_step;
+  logic                    fine_short;           // an early fine pass, measured over fewer periods
   logic [ErrorWidth+3:0]   fine_step_raw;
   logic [7:0]              fine_step;
   logic signed [9:0]       fine_next;
@@ -156,8 +159,10 @@ module rx_sequencer #(
   assign coarse_step = (coarse_step_raw == '0) ? 6'd1 :
                        (coarse_step_raw > ErrorWidth'(63)) ? 6'd63 : coarse_step_raw[5:0];
 
-  assign fine_step_raw = ((ErrorWidth+4)'(error_size) * (ErrorWidth+4)'(FineGain) +
-                          (ErrorWidth+4)'(1 << (FineShift - 1))) >> FineShift;
+  assign fine_short    = passes_q < PassWidth'(FineShortPasses);
+  assign fine_step_raw = fine_short ?
+      ((ErrorWidth+4)'(error_size) * (ErrorWidth+4)'(FineGain) + (ErrorWidth+4)'(1 << (FineShift - 3))) >> (FineShift - 2) :
+      ((ErrorWidth+4)'(error_size) * (ErrorWidth+4)'(FineGain) + (ErrorWidth+4)'(1 << (FineShift - 1))) >> FineShift;
   assign fine_step = (fine_step_raw > (ErrorWidth+4)'(255)) ? 8'd255 : fine_step_raw[7:0];
   assign fine_next = fast ? $signed({2'b00, fine_q}) - $signed({2'b00, fine_step}) :
                             $signed({2'b00, fine_q}) + $signed({2'b00, fine_step});
@@ -173,7 +178,7 @@ module rx_sequencer #(
     case (state_q)
       StRingCheck: measure_periods_o = 9'(CheckPeriods);
       StCoarse:    measure_periods_o = 9'(CoarsePeriods);
-      default:     measure_periods_o = 9'(FinePeriods);
+      default:     measure_periods_o = fine_short ? 9'(FineShortPeriods) : 9'(FinePeriods);
     endcase
   end
 
@@ -307,15 +312,18 @@ module rx_sequencer #(
           if (error_size <= ErrorWidth'(CoarseTolerance)) begin
             state_d        = StFine;
             coarse_valid_d = 1'b1;
+            passes_d       = '0;
           end else if (fast ? (coarse_q == 6'd0) : (coarse_q == 6'd63)) begin
             state_d        = StFine;
             coarse_valid_d = 1'b1;
             coarse_end_d   = 1'b1;
+            passes_d       = '0;
           end else if ((coarse_step == 6'd1 && move_unit_q && move_up_q == fast) ||
                        passes_q == PassWidth'(CoarseMaxSteps - 1)) begin
             // One code either way is as close as the coarse DAC gets.
             state_d        = StFine;
             coarse_valid_d = 1'b1;
+            passes_d       = '0;
           end else begin
             if (fast) begin
               coarse_d = (coarse_q > coarse_step) ? coarse_q - coarse_step : 6'd0;
@@ -340,7 +348,7 @@ module rx_sequencer #(
             move_unit_d    = 1'b0;
           end else begin
             fine_d = fine_next_code;
-            if (fine_step <= 8'(FineTolerance) || passes_q == PassWidth'(FinePasses - 1)) begin
+            if ((!fine_short && fine_step <= 8'(FineTolerance)) || passes_q == PassWidth'(FinePasses - 1)) begin
               state_d = StPark;
               base_d  = fine_next_code;
             end else begin
@@ -432,7 +440,8 @@ module rx_sequencer #(
       StHold: begin
         if (!idle_i) begin
           if (coarse_valid_q) begin
-            state_d = StFine;
+            state_d  = StFine;
+            passes_d = '0;
           end else begin
             state_d = StRingCheck;
           end

@@ -103,3 +103,43 @@ def test_read_wrdata_refuses_garbled_and_missing_files(tmp_path):
     empty.write_text("")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(empty, ["a"])
+
+
+# HELD SAMPLES
+
+def test_held_samples_reads_after_each_falling_gate_edge():
+    time = np.linspace(0, 10e-9, 10001)
+    gate = np.where((time % 2e-9) < 1e-9, 1.2, 0.0)
+    held = time * 1e6                               # 1 mV a ns, so a read is its own time
+    falls, values = measure.held_samples(time, gate, held, 0.6, 1.5e-9, 8e-9, 0.1e-9)
+    assert np.allclose(falls, [3e-9, 5e-9, 7e-9], atol=2e-12)
+    assert np.allclose(values, (falls + 0.1e-9) * 1e6, rtol=1e-6)
+
+
+def test_held_samples_empty_window_fails():
+    time = np.linspace(0, 4e-9, 401)
+    gate = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.held_samples(time, gate, time, 0.6, 0, 4e-9, 0)
+
+
+def test_held_samples_read_past_the_end_fails():
+    time = np.linspace(0, 4e-9, 4001)
+    gate = np.where(time < 3.99e-9, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.held_samples(time, gate, time, 0.6, 0, 4e-9, 0.1e-9)
+
+
+# HIGH FRACTION
+
+def test_high_fraction_of_a_quarter_duty_wave():
+    time = np.linspace(0, 8e-9, 8001)
+    wave = np.where((time % 2e-9) < 0.5e-9, 1.2, 0.0)
+    assert measure.high_fraction(time, wave, 0.6, 0, 8e-9) == pytest.approx(0.25, abs=0.005)
+    assert measure.high_fraction(time, 1.2 - wave, 0.6, 0, 8e-9) == pytest.approx(0.75, abs=0.005)
+
+
+def test_high_fraction_window_outside_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.high_fraction(time, time, 0.5, 0, 2e-9)

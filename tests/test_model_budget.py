@@ -1,0 +1,105 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ikadem.measure import MeasureError
+from model import budget, front_end, ring_cells
+
+CASES = Path(__file__).parent / "cases"
+UI = 312.5e-12
+
+
+def test_timing_margin_deducts_each_item_once():
+    assert budget.timing_margin_ui(0.40, 0.03, 0.03, 0.01) == pytest.approx(0.27)
+    with pytest.raises(MeasureError):
+        budget.timing_margin_ui(0.40, 0.03, -0.03, 0.01)
+
+
+def test_offset_and_threshold_through_the_ramp():
+    assert budget.offset_mv(-40) == pytest.approx(2.0)
+    assert budget.offset_mv(95) == pytest.approx(5.0)
+    assert budget.decision_threshold_mv(-5.0) == pytest.approx(12.0)
+    assert budget.eye_height_net_mv(170.0, 5.0) == pytest.approx(146.0)
+    with pytest.raises(MeasureError):
+        budget.offset_mv(125)
+
+
+def grid(shift_ui):
+    instants = np.concatenate([np.arange(16), [7.5, 15.5]]) * UI + 1e-9
+    for channel, shift in shift_ui.items():
+        instants[channel] += shift * UI
+    return instants
+
+
+def test_edge_to_data_error_in_both_orders():
+    assert budget.edge_data_error_ui(grid({16: 0.02, 3: -0.01})) == pytest.approx(0.03)
+    assert budget.edge_data_error_ui(grid({17: -0.02, 3: 0.01})) == pytest.approx(0.03)
+    assert budget.edge_data_error_ui(grid({3: 0.01, 16: 0.04})) == pytest.approx(0.04)
+    wrapped = grid({16: 0.02, 3: -0.01})
+    wrapped[0] += 16 * UI
+    assert budget.edge_data_error_ui(wrapped) == pytest.approx(0.03)
+    with pytest.raises(MeasureError):
+        budget.edge_data_error_ui(grid({})[:17])
+
+
+def test_ring_jitter_accumulates_as_a_random_walk():
+    stage = ring_cells.stage_jitter_s(1e-3, 1e10)
+    assert stage == pytest.approx(100e-15)
+    assert ring_cells.period_jitter_s(stage) == pytest.approx(100e-15 * np.sqrt(32))
+    assert ring_cells.tracking_periods(0.001, 0.004, 2.0) == pytest.approx(2.0)
+    assert ring_cells.tracking_periods(0.02, 0.004, 2.0) == pytest.approx(25.0)
+    assert ring_cells.jitter_rms_ui(0.001, 4.0) == pytest.approx(0.002)
+    with pytest.raises(MeasureError):
+        ring_cells.stage_jitter_s(1e-3, 0.0)
+
+
+def test_ring_cell_figures_and_a_missing_one():
+    text = (CASES / "model_ring_cells_no_slope.log").read_text()
+    with pytest.raises(MeasureError, match="slope_v_per_s"):
+        ring_cells.read_figures(text)
+    cells = ring_cells.read_figures(text + "slope_v_per_s = 1.28244E+10\n")
+    assert cells.pump_up_a == pytest.approx(45.6758e-9)
+    assert cells.stage_jitter_s == pytest.approx(0.000754334 / 1.28244e10)
+    with pytest.raises(MeasureError):
+        ring_cells.read_figures(text.replace("4.56758e-08", "4.56758e-02") + "slope_v_per_s = 1e10\n")
+
+
+def test_front_end_refuses_a_garbled_pulse_or_a_wrong_temperature():
+    with pytest.raises(MeasureError):
+        front_end.read_pulse(CASES / "model_pulse_garbled.txt")
+    with pytest.raises(MeasureError):
+        front_end.read_pulse(CASES / "no_such_pulse.txt")
+    assert front_end.read_temperature("v(temp_probe) = -4.000000e+01\n", -40) == pytest.approx(-40)
+    with pytest.raises(MeasureError):
+        front_end.read_temperature("v(temp_probe) = 2.700000e+01\n", -40)
+    with pytest.raises(MeasureError):
+        front_end.read_temperature("no temperature here\n", -40)
+
+
+def test_fine_dac_transfer_and_its_worst_step():
+    units = ring_cells.read_dac(CASES / "model_fine_dac_short_msb.txt")
+    lsb = 255 / (255 * 100 - 600)
+    assert units[1] == pytest.approx(100 * lsb)
+    assert units[255] == pytest.approx(255)
+    assert ring_cells.fine_dnl_lsb(units) == pytest.approx((100 - 600) * lsb - 1, rel=1e-6)
+    assert ring_cells.fine_dnl_lsb(np.arange(256.0)) == pytest.approx(0)
+    rising = np.arange(256.0)
+    rising[64:] += 3
+    assert ring_cells.fine_dnl_lsb(rising) == pytest.approx(3)
+
+
+def test_fine_dac_refuses_a_garbled_or_short_sweep():
+    with pytest.raises(MeasureError):
+        ring_cells.read_dac(CASES / "model_fine_dac_garbled.txt")
+    with pytest.raises(MeasureError):
+        ring_cells.fine_lsb(np.arange(100.0))
+    with pytest.raises(MeasureError):
+        ring_cells.fine_lsb(np.full(256, 1e-4))
+
+
+def test_pump_weight_against_a_coarse_step():
+    assert ring_cells.read_coarse_fraction("op\ncoarse_fraction = 8.72e-02\n") == pytest.approx(0.0872)
+    for text in ("coarse_fraction = -0.1\n", "coarse_fraction = nan-ish\n", "no figure\n"):
+        with pytest.raises(MeasureError):
+            ring_cells.read_coarse_fraction(text)

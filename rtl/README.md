@@ -46,7 +46,7 @@ periods, the coarse search 64 and the fine set 256, which gives 1/256, 1/2048 an
 Any run shorter than 8 samples voids the measurement, because it is not the training pattern, and
 the measurement is repeated.
 
-- The coarse search moves the code by the error over 16, rounded, and at least one code, towards a
+- The coarse search moves the code by the error over 32, rounded, and at least one code, towards a
   zero error. The fine code is held at 128 meanwhile.
 - The fine set moves the fine code by 5/8 of the error (one count is about 0.6 of a 200 ppm LSB).
 - A transition between the edge channels is walked to the nearer one by a fine offset of 8 LSBs,

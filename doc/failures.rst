@@ -177,6 +177,16 @@ Logic
   restarted, so the ring never locked. Each move was the error over 16 in codes, which assumes 0.78%
   a code, while the ring steps 1.5 to 2.1% a code near code 0. The move is now the error over 32
   (``CoarseShift`` 5), and all 17 cases lock within 12.3 us.
+- ``lane`` training at typical and fast on the clock path's tables: rx_logic did not lock. The
+  real ring's fine LSB is 170 ppm at slow, 320 ppm at typical and 430 ppm at fast, where the fine set
+  assumed 200 ppm, so at typical it overshot by 60% a pass and ran out of its three passes. At fast,
+  code 32 runs 63% fast, over the ring mode check's +50% harmonic limit, so the logic requested ring
+  resets without end, and the coarse search's step (error over 32 codes) overshot where the ring
+  steps 3.5% a code near code 5. The fine set now runs three short passes (64 periods) and up to
+  three long ones (256 periods) at 3/8 of the error, the pass counter is cleared on entry (it carried
+  the coarse search's moves before), the harmonic limit is +100% and the coarse step is the error
+  over 64 with 16 moves. Worst lock is 12.6, 16.2 and 14.6 us on the typical, slow and fast tables
+  and 17.8 us in the logic bench.
 - ``logic`` bench: each case began from the previous case's codes for its first period, which moved
   the start phase by up to 0.16 UI and lock times by 3.2 us. rst_n is now asserted 1 ns before
   clk200 starts.

@@ -21,9 +21,9 @@ time-out expires.
 |---|---|---|---|
 | 0 | reset | 16 cycles | |
 | 1 | trim | all five code bits decided, or idle released (trim abandoned, codes back to 16) | 2048 |
-| 2 | ring mode check | 8 pattern periods measured; above +50% error a ring request | 1024 |
-| 3 | coarse search | error within 6/2048 (about 0.3%), a code at the end of its range, a one-code reversal or 12 moves | 4096 |
-| 4 | fine set | step of at most one LSB, or 3 passes; a code outside 16 to 239 returns to the coarse search | 4096 |
+| 2 | ring mode check | 8 pattern periods measured; above +100% error a ring request | 1024 |
+| 3 | coarse search | error within 6/2048 (about 0.3%), a code at the end of its range, a one-code reversal or 16 moves | 4096 |
+| 4 | fine set | a long pass whose step rounds to zero, or 6 passes; a code outside 16 to 239 returns to the coarse search | 4096 |
 | 5 | park | transition at E0 or E1 for 4 words, then the fine code restored | 2048 |
 | 6 | lock | one transition a word at E0 or E1, at the same channel, for 64 words | 1024 |
 | 7 | word alignment | four words equal to 0x0000ffff | 512 |
@@ -42,13 +42,16 @@ states 2 to 8 moves the sequencer to hold with both codes frozen.
 The run-length counter times a number of periods of the training pattern (sixteen ones, sixteen
 zeros) between rising transitions, in samples across words. A period reads 32(1+e) samples for a
 ring frequency error e, so the error in samples over N periods is 32Ne. The ring mode check uses 8
-periods, the coarse search 64 and the fine set 256, which gives 1/256, 1/2048 and 1/8192 a count.
+periods, the coarse search 64 and the fine set 64 in its first three passes and 256 after, which gives
+1/256, 1/2048, 1/2048 and 1/8192 a count.
 Any run shorter than 8 samples voids the measurement, because it is not the training pattern, and
 the measurement is repeated.
 
-- The coarse search moves the code by the error over 32, rounded, and at least one code, towards a
+- The coarse search moves the code by the error over 64, rounded, and at least one code, towards a
   zero error. The fine code is held at 128 meanwhile.
-- The fine set moves the fine code by 5/8 of the error (one count is about 0.6 of a 200 ppm LSB).
+- The fine set moves the fine code by 3/8 of the error in long-pass counts (122 ppm each). The ring's
+  fine LSB is 170 to 430 ppm over the corners, so the loop gain of a pass is 0.5 to 1.3 and the error
+  shrinks by at least half a pass.
 - A transition between the edge channels is walked to the nearer one by a fine offset of 8 LSBs,
   up when it sits at positions 4 to 7 or 12 to 15, and the offset is removed when it arrives.
 

@@ -185,10 +185,12 @@ def train_codes(folder, temp_c):
     """The corner's ring table from the clock path, then the codes that rx_logic finds on the plant with it.
 
     Also returns the table's settled anchor run, whose sampling edges place the source."""
-    table, anchor = clock_path.anchored_table(folder / "table", temp_c)
+    table, anchor, anchor_codes = clock_path.anchored_table(folder / "table", temp_c)
     trained = training.train(table, folder / "training")
     if not np.isfinite(trained.lock_time_us) or trained.failed:
         raise measure.MeasureError(f"rx_logic did not lock on the plant (runs failed: {trained.failed or 'none'})")
+    if (trained.coarse, trained.fine) != anchor_codes:
+        anchor = clock_path.settled_run(folder / "codes", trained.coarse, trained.fine)
     return table, anchor, trained
 
 
@@ -211,8 +213,7 @@ def main():
     # CODES FROM THE LOGIC ON THE MODEL
     table, anchor, trained = train_codes(folder, temp)
     coarse, fine = trained.coarse, trained.fine
-    # The anchor run sits within a few fine steps of the logic's codes, so its sampling phase holds and the table gives the period.
-    period, offset = 1 / table.frequency_hz(coarse, fine), anchor.origin_s
+    period, offset = anchor.period_s, anchor.origin_s
     predicted_ppm = (table.frequency_hz(coarse, fine) * PERIOD_S - 1) * 1e6
     delay = cursor_delay()
 

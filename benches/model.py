@@ -31,7 +31,7 @@ def ring_tables(folder, temp_c, notes):
     """The corner's table from the clock path, and the same table scaled to -40 and 95 C by runs at its 200 MHz code.
 
     Returns the tables, the coarse code that the ramp freezes, and the 18 sampling instants at both temperature ends."""
-    own, _ = clock_path.anchored_table(folder / "table", temp_c)
+    own, _, _ = clock_path.anchored_table(folder / "table", temp_c)
     coarse, fine = own.codes_for(TARGET_HZ)
     # Quick runs carry about the same time-step error at every temperature, so their ratios scale the table.
     temps = sorted({budget.COLD_C, budget.HOT_C, float(temp_c)})

@@ -32,9 +32,10 @@ First review (R1 to R11)
      - With the hold common mode at 0.25 V and the amplifier output at 0.55 to 0.75 V, the PMOS pair
        leaves saturation and gain falls to 1.2 to 4.3 at ss.
      - high
-     - PMOS-input StrongARM, amplifier output common mode 0.36 to 0.42 V over corners with rppd
-       loads, vss-gated cascodes and NMOS bleed. Gain 5.7 and 6.1 at input common modes of 0.3 and
-       0.4 V (typical), 5.4 and 5.7 at slow.
+     - PMOS-input StrongARM, amplifier with rppd loads, vss-gated cascodes, NMOS bleed and an output
+       level set by a replica of the output node, 0.30 to 0.33 V at typical. Gain 6.44, 6.61 and 6.73
+       at input common modes of 0.24, 0.3 and 0.4 V (typical), 6.08 to 6.28 at slow, and 5.28 or more
+       at the crossed corners.
      - Bench ``champ`` prints gain and output common mode at 0.3 and 0.4 V. The charge-injection drop
        measured by ``frontend_tran`` is 0.14 V, not 0.1 V (see below). Row ``offset_trimmed`` is
        pending until the channel trim bench exists.
@@ -101,11 +102,10 @@ First review (R1 to R11)
    * - R11
      - Pull-in from an arbitrary phase costs 1300 to 3900 CPU seconds a lane.
      - medium
-     - The lane bench starts the source at the phase predicted from its own clock-path run and the
-       trace model, settles 128 UI and compares 384 bits.
-     - Lane bench (0 errors in 384 bits at typical). The lane costs 4477 CPU seconds at typical in the CI run,
-       about 12 CPU seconds a bit against the one planned, so CI runs the three corners' lanes in parallel
-       and takes over an hour. The README records CI's run time.
+     - The lane bench starts the source at the phase of the clock path's settled anchor run and the
+       trace model, and each of three segments settles 48 UI and compares 128 bits.
+     - Lane bench, rows ``prbs_every_corner`` and own row ``lane_phase_excursion``. CI's CPU and wall
+       time are in the README.
 
 Second review (C1 to C5)
 ------------------------
@@ -247,5 +247,5 @@ The hold common mode after charge injection is 0.26 V at typical (0.14 V drop), 
 asked for about 0.1 V. The sampler has no complementary clock, so its half-size dummies are
 cross-coupled and cancel hold-mode feedthrough, not injected charge. A smaller switch lowers the drop
 by about 20 mV per GHz of bandwidth lost and would miss ``sample_bw`` at slow and -40 C. The amplifier
-still gives a gain of 5.4 with its output at 0.40 V when the ``champ`` bench is rerun at an input
-common mode of 0.26 V (typical), so the StrongARM sees the same levels.
+is measured at an input common mode of 0.24 V as well as 0.3 and 0.4 V, and gives a gain of 6.44 there
+with its output at 0.32 V (``champ``, typical), 5.28 or more at every locked and crossed corner.

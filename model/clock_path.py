@@ -460,7 +460,7 @@ def _run_points(folder, points, parallel, quick=False):
 
 
 def anchored_table(folder, temp_c, codes=TABLE_COARSE, parallel=4):
-    """A RingTable at one temperature, and the settled run at the fine code expected to reach 200 MHz.
+    """A RingTable at one temperature, the settled run at the fine code expected to reach 200 MHz, and its codes.
 
     The coarse shape comes from quick runs at the given codes (fine mid). Two settled runs at the coarse
     code nearest 200 MHz, at fine mid and at the fine code expected to reach it, anchor the table, so it is
@@ -479,7 +479,7 @@ def anchored_table(folder, temp_c, codes=TABLE_COARSE, parallel=4):
     coarse_hz[coarse] = 1 / anchors[(temp_c, coarse, FINE_MID)].period_s
     table = table_from_runs({code: coarse_hz[code] for code in sorted(set(codes) | {coarse})},
                             (coarse, fine, 1 / anchors[(temp_c, coarse, fine)].period_s))
-    return table, anchors[(temp_c, coarse, fine)]
+    return table, anchors[(temp_c, coarse, fine)], (coarse, fine)
 
 
 def ring_tables(folder, temps_c, codes=TABLE_COARSE, parallel=4):

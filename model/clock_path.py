@@ -290,8 +290,7 @@ def write_deck(folder, coarse, fine, temp_c=None, quick=False):
         "xclk200 clk200 0 cap_cmim w=3.65u l=3.65u   ; 20 fF, the logic's clock input and wire",
         "",
         "* SAMPLERS",
-        "xpadp rxp inp vdd 0 pad_esd",
-        "xpadn rxn inn vdd 0 pad_esd",
+        "* The pads carry no clock load, and their ESD diodes stop the operating point at ss and -40 C, so they are left out.",
         "xterm inp inn vdd 0 term",
         "xsampler inp inn " + ck + " " + " ".join(f"hp{k}" for k in range(18)) + " " + " ".join(f"hn{k}" for k in range(18)) + " 0 sampler_array",
         *[f"xhp{k} hp{k} 0 cap_cmim w=3.3u l=3.3u   ; 16 fF, amplifier input and wire" for k in range(18)],
@@ -497,6 +496,13 @@ def sampling_instants_s(folder, coarse, fine, temp_c=None, parallel=1, quick=Fal
     point = (own_c if temp_c is None else float(temp_c), int(coarse), int(fine))
     run = _run_points(folder, [point], parallel, quick)[point]
     return run.instants_s, run.period_s
+
+
+def settled_run(folder, coarse, fine, temp_c=None):
+    """One settled run at the given codes: its period, 18 instants against the grid and the grid's origin in time."""
+    _, own_c = _corner()
+    point = (own_c if temp_c is None else float(temp_c), int(coarse), int(fine))
+    return _run_points(folder, [point], 1)[point]
 
 
 def main(argv=None):

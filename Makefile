@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all setup build test pytest signoff lane channel blocks plots clean
+.PHONY: all setup build test pytest signoff lane channel model blocks plots clean
 .PHONY: rtl logic_reset
 
 all: build
@@ -68,10 +68,15 @@ rtl:
 logic_reset:
 	signoff sim signoff/ikadem.toml logic_reset --corner typical
 
+model:
+	signoff sim signoff/ikadem.toml model --corner $(CORNER)
+
 # PLOTS
-plots: channel lane
+plots: channel lane model
 	cp build/signoff/ikadem.sim.channel/spec/channel/typical/channel.png doc/plots/channel.png
-	cp build/signoff/ikadem.sim.lane/spec/lane/typical/lane.png doc/plots/lane.png
+	cp build/signoff/ikadem.sim.lane/spec/lane/$(CORNER)/lane.png doc/plots/lane.png
+	cp build/signoff/ikadem.sim.model/spec/model/$(CORNER)/model_margin.png doc/plots/model_margin.png
+	cp build/signoff/ikadem.sim.model/spec/model/$(CORNER)/model_trace.png doc/plots/model_trace.png
 
 clean:
 	rm -rf build

@@ -206,4 +206,9 @@ Model
   current in their switches. The ramp slipped at -27 C.
 - ``model``, every corner: each vote moved the phase only 0.0029 to 0.0038 UI, against 0.005 to 0.01
   planned, which holds less than the two fine steps the integral path can leave, so tracking read
-  293 ppm at fast. The pump's vote current was doubled to 91 nA.
+  293 ppm at fast. The pump's vote current was doubled to 91 nA, and tracking reads 518 ppm at
+  typical and 830 ppm at fast.
+- ``model`` at typical, ramp: the margin holds about 0.33 UI from -40 to 95 C but dips to -0.06 UI
+  near 78 C, where the fine code crosses 128 and the fine DAC's major carry, with scaled switches,
+  still steps 2.12 LSB. At fast the ring drifts -4.9% at the frozen coarse code 5, the fine code
+  reaches 255 and the loop slips. Both stay open (``ramp_margin_early``, ``ramp_margin_late``).

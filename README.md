@@ -30,7 +30,57 @@ Figures are from schematic simulations in ngspice 45 (no block is drawn or extra
 the Python model, as each row says. Each names the bench that made it, and
 `signoff sim signoff/ikadem.toml BENCH --corner CORNER` runs it again.
 
-@@RESULTS@@
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 errors at 3.2 GBd, typical / slow / fast | @@ERR@@ | 0 | `lane` at each corner, schematic |
+| bits compared at each corner | 384 (three segments of 128) | at least 381 | `lane` at each corner, schematic |
+| energy, whole slice, typical / slow / fast | @@EN@@ pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, schematic |
+| codes found by rx_logic on the model, typical / slow / fast | @@CODES@@ | | `lane` at each corner, RTL on the model's plant |
+| clk200 phase excursion over the compared words, typical / slow / fast | @@EXC@@ UI | at most 0.1 UI (own row) | `lane` at each corner, schematic |
+| free-running ring from the votes against the table, typical / slow / fast | @@TAB@@ ppm | at most 100 ppm (own row, pending) | `lane` at each corner, schematic and model |
+| smallest held voltage, model against transistors, typical / slow / fast | @@AGR@@ | at most 20% | `lane` at each corner, model and schematic |
+| lane CPU time, typical / slow / fast | @@CPU@@ s | | `lane` at each corner |
+| lock time, worst of six training runs, typical / slow / fast | @@LOCK@@ us | at most 20 us | `model` at each corner, RTL on the model's plant |
+| frequency offset held after lock, typical / slow / fast | @@TRK@@ ppm | at least 300 ppm | `model` at each corner, model |
+| ramp margin early / late through -40 to 95 C in 10 ms, typical | -0.059 / -0.046 UI | at least 0.2 UI (pending) | `model`, typical, model |
+| ramp margin early / late, fast | -0.140 / -0.281 UI, the fine code runs out at 255 | at least 0.2 UI (pending) | `model`, fast, model |
+| eye height at the lock point, worst of -40 and 95 C, typical | 169.8 mVppd | at least 150 mVppd budgeted | `model`, typical, model |
+| vote step, dither early / late, typical | 0.0096 UI, 0.043 / 0.056 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
+| ring jitter assumed, typical / fast | 0.0027 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |
+| sample-mode bandwidth, worst | 6.85 GHz (slow, -40 C) | at least 6.4 GHz | `sampler_ac`, every corner at -40 and 95 C, schematic |
+| differential return loss to 1.6 GHz, worst | 18.4 dB (slow, -40 C) | at least 12 dB | `input_rl`, every corner at -40 and 95 C, schematic |
+| hold common-mode drop on charge injection | 140 mV | about 100 mV planned | `frontend_tran`, typical, schematic |
+| amplifier gain at input common mode 0.24 / 0.3 / 0.4 V | 6.44 / 6.61 / 6.73 | at least 5 | `champ`, typical, schematic |
+| amplifier gain, worst of the locked and crossed corners | 5.28 (ss, bcs passives, 0.24 V) | at least 5 | `champ` and `make crossed`, schematic |
+| amplifier output common mode at 0.24 / 0.4 V | 0.323 / 0.302 V | | `champ`, typical, schematic |
+| offset DAC step and span, input-referred | 1.34 mV, 41.6 mV | step at most 1.5 mV | `champ`, typical, schematic |
+| amplifier settling to 1% | 1210 ps | about 1200 ps | `champ`, typical, schematic |
+| StrongARM decision at 10 mV / 1 mV | 341 / 424 ps | | `strongarm`, typical, schematic |
+| gate pulse width and sampling fall | 615 ps, 25.7 ps | | `gatepulse`, typical, schematic |
+| retimer errors, clock to q | 0 of 168 bits, 273 ps | | `retimer`, typical, schematic |
+| retimer held through two 20 ns clock stops, worst drift | 0 errors in 74, 8.8 mV | | `retimer`, slow, schematic |
+| early/late network | 0 errors in 64 cases, 221 ps | | `edpd`, typical, schematic |
+| pump vote current, up / down | 91.4 / 91.2 nA | | `cp`, typical, schematic |
+| ring at coarse 0 / 32 / 63, fine 128, -40 / 95 C | 118.5 / 123.3, 235.4 / 238.8, 299.7 / 296.4 MHz | | `ring`, typical, schematic |
+| ring at coarse 4 and 59 against 200 MHz, every corner and both ends | 200 MHz lies between them | own rows | `ring`, schematic |
+| ring at coarse 0, slow, -40 C | 84.1 MHz | oscillates | `ring`, schematic |
+| ring fine range, power, typical | 6.01 to 6.25%, 2.12 to 2.26 mW | | `ring`, schematic |
+| three-, five- and seven-wavefront starts | fundamental restored in 3.5 to 4.1 ns, 188.5 to 190.4 MHz at coarse 16 | | `ring_three`, typical, schematic |
+| ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, schematic |
+| logic bench | 0 failures in 17 cases, worst lock 17.8 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant |
+| outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
+| logic synthesised | 5324 generic cells, 582 flip-flops, no latch | | `make rtl`, Yosys |
+
+The lane and model figures at slow are from the clean-clone run of `.ci/run` named below. The lane at
+typical and fast and the model at slow are from `signoff sim` runs of the same commit after two fixes
+that run needed (see Using it). The block figures are from the block benches as they are committed.
+
+The lane's ring runs several hundred ppm slower than the table predicts, because at ngspice's default
+time step its own period carries that much error (doc/failures.rst, Lane), so the pump is up most of
+the time and the proportional path holds the phase. The own row on the table's prediction stays
+pending. A transient run proves no low error rate: ngspice's devices are silent in transient, and
+each lane compares 384 bits. The model's margins deduct seven times the rms jitter and noise it
+states, as an estimate for an error rate of 1e-12.
 
 ## Using it
 
@@ -50,7 +100,16 @@ On a fresh machine, two commands set everything up and run it:
 in `signoff/`. `.ci/run` installs what it uses, rebuilds the trace netlist from its generator and
 synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
-@@CI@@
+
+The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) was on commit cc42c44 and
+took 2654 s. It ended with SIGNOFF FAIL, because the lane at typical and fast called a clock-path
+function that an edit had dropped, and the model at slow could not find the clock path's operating
+point at -40 C. Both were mended in the next commit and those three runs were repeated with
+`signoff sim`; its time lines had a parsing error and printed no CPU sum, which is mended too. From
+the benches' own `cpu_s` figures a whole run costs about 6000 CPU seconds for each lane, about 5000
+for each model run and about 3000 for the rest, some 600 CPU minutes in all. That is about 75 minutes
+on 8 cores and past CI's 120 minutes on 2, three times the 200 CPU minutes budgeted
+(`lane_cpu_time` in pending).
 
 Other targets: `make blocks` runs every block bench at `CORNER` (default typical), `make channel`
 the trace check, `make rtl` synthesises rx_logic in Yosys and fails on any latch, `make logic_reset`
@@ -90,7 +149,11 @@ its transient pulse response against an FFT of its AC S21 through scikit-rf.
 
 ![trace loss and pulse response](doc/plots/channel.png)
 
-The plot is written by `benches/channel.py` into its run folder and copied here by `make plots`.
+![lane eye at the pads and clk200 phase, slow](doc/plots/lane.png)
+
+The plots are written by `benches/channel.py` and `benches/lane.py` into their run folders and
+copied here by `make plots` (`CORNER=slow` for the lane plot, which is from the slow lane of the
+clean-clone CI run).
 
 ## Logic
 
@@ -115,7 +178,12 @@ loop with the real vote latency and rx_integral's arithmetic gives the dither, t
 and the margins through a -40 to 95 C ramp in 10 ms with offsets held at the cold trim. The timing
 budget deducts, on each side, the larger of the measured edge-to-data difference and its 0.03 UI
 bound, the loop's peak dither and seven times the ring's rms jitter (a 1e-12 estimate). The model
-bench writes a training trace and a margin scan into its run folder.
+bench writes a training trace and a margin scan into its run folder, and the two below were copied
+from the model's typical run in the clean-clone CI run named above.
+
+![rx_logic training on the plant and margins through the ramp](doc/plots/model_trace.png)
+
+![peak-distortion margin scan at both temperature ends](doc/plots/model_margin.png)
 
 ## Layout of the project
 

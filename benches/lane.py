@@ -271,7 +271,7 @@ def main():
     print(f"model_held_mv = {model_mv:.2f}")
     print(f"lane_held_mv = {lane_mv:.2f}")
     print(f"margin_error_pct = {agreement.margin_error_pct(model_mv, lane_mv):.2f}")
-    print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system + clock_path.cpu_seconds():.0f}")
+    print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system:.0f}")
     print(f"segments_wall_s = {time.time() - children:.0f}")
     plot(folder / "lane.png", results[0]["wave"], plans[0]["start"], plans[0]["compare_from"], results[0]["edges"])
 

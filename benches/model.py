@@ -202,7 +202,7 @@ def main():
         figures["lock_time_us"] = training.lock_time_us
         figures["trained_coarse"] = training.coarse
         figures["trained_fine"] = training.fine
-    figures["cpu_s"] = usage.user + usage.system + usage.children_user + usage.children_system + clock_path.cpu_seconds()
+    figures["cpu_s"] = usage.user + usage.system + usage.children_user + usage.children_system
 
     for note in notes:
         print(f"note: {note}")

@@ -106,10 +106,11 @@ took 2654 s. It ended with SIGNOFF FAIL, because the lane at typical and fast ca
 function that an edit had dropped, and the model at slow could not find the clock path's operating
 point at -40 C. Both were mended in the next commit and those three runs were repeated with
 `signoff sim`; its time lines had a parsing error and printed no CPU sum, which is mended too. From
-the benches' own `cpu_s` figures a whole run costs about 6000 CPU seconds for each lane, about 5000
-for each model run and about 3000 for the rest, some 600 CPU minutes in all. That is about 75 minutes
-on 8 cores and past CI's 120 minutes on 2, three times the 200 CPU minutes budgeted
-(`lane_cpu_time` in pending).
+the benches' own `cpu_s` figures, less the clock-path runs that those figures counted twice in that
+run, a whole run costs about 4100 CPU seconds for each lane, about 2700 for each model run and about
+2700 for the rest, some 385 CPU minutes in all. That is about 70 minutes on 8 cores, because the
+lanes' stages run one after another, and past CI's 120 minutes on 2, twice the 200 CPU minutes
+budgeted (`lane_cpu_time` in pending).
 
 Other targets: `make blocks` runs every block bench at `CORNER` (default typical), `make channel`
 the trace check, `make rtl` synthesises rx_logic in Yosys and fails on any latch, `make logic_reset`

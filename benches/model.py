@@ -34,9 +34,10 @@ def ring_tables(folder, temp_c, notes):
     own, _, _ = clock_path.anchored_table(folder / "table", temp_c)
     coarse, fine = own.codes_for(TARGET_HZ)
     # Quick runs carry about the same time-step error at every temperature, so their ratios scale the table.
+    # They leave the pads out, because the pads' ESD diodes stop the operating point at ss and -40 C.
     temps = sorted({budget.COLD_C, budget.HOT_C, float(temp_c)})
     with ThreadPoolExecutor(len(temps)) as pool:
-        jobs = {t: pool.submit(clock_path.sampling_instants_s, folder / f"quick{t:g}", coarse, fine, t, 1, True) for t in temps}
+        jobs = {t: pool.submit(clock_path.sampling_instants_s, folder / f"quick{t:g}", coarse, fine, t, 1, True, False) for t in temps}
         quick = {t: job.result() for t, job in jobs.items()}
     tables = {t: own.scaled(quick[float(temp_c)][1] / period) for t, (_, period) in quick.items()}
     tables[float(temp_c)] = own

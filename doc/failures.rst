@@ -168,6 +168,10 @@ Lane
   true gmin stepping (74 s) because the guard's dynamic flip-flop nodes float at DC, and ngspice
   found it only by source stepping. The run is slower but correct. No DC path has been
   added to those nodes yet.
+- ``model`` at slow, -40 C end of the ramp: the clock path's operating point failed in every method,
+  stopping at the pads' ESD diodes at ss and -40 C, a temperature the slow lane never visits. The
+  model's quick runs at the temperature ends leave the pads out, which carry no clock load, and
+  find it by gmin stepping.
 
 Logic
 -----

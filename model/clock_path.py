@@ -251,7 +251,7 @@ def _reset_lines():
     ]
 
 
-def write_deck(folder, coarse, fine, temp_c=None, quick=False):
+def write_deck(folder, coarse, fine, temp_c=None, quick=False, pads=True):
     """The lane's clock path with the lane's own clock loads, at one code and optionally its own temperature."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -290,7 +290,7 @@ def write_deck(folder, coarse, fine, temp_c=None, quick=False):
         "xclk200 clk200 0 cap_cmim w=3.65u l=3.65u   ; 20 fF, the logic's clock input and wire",
         "",
         "* SAMPLERS",
-        "* The pads carry no clock load, and their ESD diodes stop the operating point at ss and -40 C, so they are left out.",
+        *([] if not pads else ["xpadp rxp inp vdd 0 pad_esd", "xpadn rxn inn vdd 0 pad_esd"]),
         "xterm inp inn vdd 0 term",
         "xsampler inp inn " + ck + " " + " ".join(f"hp{k}" for k in range(18)) + " " + " ".join(f"hn{k}" for k in range(18)) + " 0 sampler_array",
         *[f"xhp{k} hp{k} 0 cap_cmim w=3.3u l=3.3u   ; 16 fF, amplifier input and wire" for k in range(18)],
@@ -446,13 +446,13 @@ def _corner():
         raise ClockPathError("SIGNOFF_VDD and SIGNOFF_TEMP must be set: run this through signoff") from None
 
 
-def _run_points(folder, points, parallel, quick=False):
+def _run_points(folder, points, parallel, quick=False, pads=True):
     """points: [(temp_c, coarse, fine)]; returns {point: Run}."""
     vdd, _ = _corner()
     jobs = []
     for temp_c, coarse, fine in points:
         place = Path(folder) / f"clock_t{temp_c:g}_c{coarse}_f{fine}{'_quick' if quick else ''}"
-        jobs.append((place, write_deck(place, coarse, fine, temp_c, quick), vdd, temp_c, quick))
+        jobs.append((place, write_deck(place, coarse, fine, temp_c, quick, pads), vdd, temp_c, quick))
     runs = run_decks(jobs, parallel)
     _spent["cpu_s"] += sum(run.cpu_s for run in runs)
     return dict(zip(points, runs))
@@ -486,15 +486,16 @@ def ring_tables(folder, temps_c, codes=TABLE_COARSE, parallel=4):
     return {float(temp_c): anchored_table(Path(folder) / f"t{temp_c:g}", temp_c, codes, parallel)[0] for temp_c in temps_c}
 
 
-def sampling_instants_s(folder, coarse, fine, temp_c=None, parallel=1, quick=False):
+def sampling_instants_s(folder, coarse, fine, temp_c=None, parallel=1, quick=False, pads=True):
     """The 18 sampling instants of one period at the given codes, in seconds from the data grid.
 
     An instant is the falling vdd/2 crossing of a channel's switch gate. Data channel k sits near k UI
-    and the edge channels near 7.5 and 15.5 UI. Also returns the period.
+    and the edge channels near 7.5 and 15.5 UI. Also returns the period. Without pads the deck finds
+    its operating point at ss and -40 C, where the pads' ESD diodes stop it; they carry no clock load.
     """
     _, own_c = _corner()
     point = (own_c if temp_c is None else float(temp_c), int(coarse), int(fine))
-    run = _run_points(folder, [point], parallel, quick)[point]
+    run = _run_points(folder, [point], parallel, quick, pads)[point]
     return run.instants_s, run.period_s
 
 

@@ -40,10 +40,10 @@ the Python model, as each row says. Each names the bench that made it, and
 | free-running ring from the votes against the table, typical / slow / fast | @@TAB@@ ppm | at most 100 ppm (own row, pending) | `lane` at each corner, schematic and model |
 | smallest held voltage, model against transistors, typical / slow / fast | @@AGR@@ | at most 20% | `lane` at each corner, model and schematic |
 | lane CPU time, typical / slow / fast | @@CPU@@ s | | `lane` at each corner |
-| lock time, worst of six training runs, typical / slow / fast | @@LOCK@@ us | at most 20 us | `model` at each corner, RTL on the model's plant |
-| frequency offset held after lock, typical / slow / fast | @@TRK@@ ppm | at least 300 ppm | `model` at each corner, model |
+| lock time, worst of six training runs, typical / slow / fast | 12.6 / 16.1 / 14.6 us | at most 20 us | `model` at each corner, RTL on the model's plant |
+| frequency offset held after lock, typical / slow / fast | 518 / 420 / 830 ppm | at least 300 ppm | `model` at each corner, model |
 | ramp margin early / late through -40 to 95 C in 10 ms, typical | -0.059 / -0.046 UI | at least 0.2 UI (pending) | `model`, typical, model |
-| ramp margin early / late, fast | -0.140 / -0.281 UI, the fine code runs out at 255 | at least 0.2 UI (pending) | `model`, fast, model |
+| ramp margin early / late, slow / fast | 0.043 / -0.500 UI (the loop slips), -0.140 / -0.281 UI (the fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
 | eye height at the lock point, worst of -40 and 95 C, typical | 169.8 mVppd | at least 150 mVppd budgeted | `model`, typical, model |
 | vote step, dither early / late, typical | 0.0096 UI, 0.043 / 0.056 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / fast | 0.0027 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |

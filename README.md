@@ -32,14 +32,14 @@ the Python model, as each row says. Each names the bench that made it, and
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors at 3.2 GBd, typical / slow / fast | @@ERR@@ | 0 | `lane` at each corner, schematic |
+| PRBS7 errors at 3.2 GBd, typical / slow / fast | 0 / 0 / fast not run to the end | 0 | `lane` at each corner, schematic |
 | bits compared at each corner | 384 (three segments of 128) | at least 381 | `lane` at each corner, schematic |
-| energy, whole slice, typical / slow / fast | @@EN@@ pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, schematic |
-| codes found by rx_logic on the model, typical / slow / fast | @@CODES@@ | | `lane` at each corner, RTL on the model's plant |
-| clk200 phase excursion over the compared words, typical / slow / fast | @@EXC@@ UI | at most 0.1 UI (own row) | `lane` at each corner, schematic |
-| free-running ring from the votes against the table, typical / slow / fast | @@TAB@@ ppm | at most 100 ppm (own row, pending) | `lane` at each corner, schematic and model |
-| smallest held voltage, model against transistors, typical / slow / fast | @@AGR@@ | at most 20% | `lane` at each corner, model and schematic |
-| lane CPU time, typical / slow / fast | @@CPU@@ s | | `lane` at each corner |
+| energy, whole slice, typical / slow / fast | 2.24 / 2.00 / - pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, schematic |
+| codes found by rx_logic on the model, typical / slow / fast | 13 and 144 / 30 and 144 / 5 and 167 | | `lane` at each corner, RTL on the model's plant |
+| clk200 phase excursion over the compared words, typical / slow / fast | 0.190 / 0.068 / - UI | at most 0.1 UI (own row) | `lane` at each corner, schematic |
+| free-running ring from the votes against the table, typical / slow / fast | 782 / 691 / - ppm | at most 100 ppm (own row, pending) | `lane` at each corner, schematic and model |
+| smallest held voltage, model against transistors, typical / slow / fast | 53% (100.3 against 65.6 mV) / 15.4% (102.8 against 89.0 mV) / - | at most 20% | `lane` at each corner, model and schematic |
+| lane CPU time, typical / slow / fast | 5985 / 5724 / - s | | `lane` at each corner |
 | lock time, worst of six training runs, typical / slow / fast | 12.6 / 16.1 / 14.6 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 518 / 420 / 830 ppm | at least 300 ppm | `model` at each corner, model |
 | ramp margin early / late through -40 to 95 C in 10 ms, typical | -0.059 / -0.046 UI | at least 0.2 UI (pending) | `model`, typical, model |
@@ -71,14 +71,20 @@ the Python model, as each row says. Each names the bench that made it, and
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
 | logic synthesised | 5324 generic cells, 582 flip-flops, no latch | | `make rtl`, Yosys |
 
-The lane and model figures at slow are from the clean-clone run of `.ci/run` named below. The lane at
-typical and fast and the model at slow are from `signoff sim` runs of the same commit after two fixes
-that run needed (see Using it). The block figures are from the block benches as they are committed.
+The lane at slow and the model at typical and fast are from the clean-clone run of `.ci/run` named
+below. The lane at typical is from a `signoff sim` run after the fixes that run needed, with the pads
+left out of the clock-path deck, which the committed deck keeps except at the model's temperature
+ends; the model at slow is from a `signoff sim` run of that kind too. The lane at fast and the codes
+at fast come from the clean-clone run's training only, because its segments did not run there. The
+lane CPU figures count the clock-path runs twice and are about 1600 s high. The block figures are
+from the block benches as they are committed.
 
-The lane's ring runs several hundred ppm slower than the table predicts, because at ngspice's default
-time step its own period carries that much error (doc/failures.rst, Lane), so the pump is up most of
-the time and the proportional path holds the phase. The own row on the table's prediction stays
-pending. A transient run proves no low error rate: ngspice's devices are silent in transient, and
+The lane's ring runs several hundred ppm away from the table's prediction (691 ppm slow at slow,
+782 ppm fast at typical), because at ngspice's default time step its own period carries that much
+error (doc/failures.rst, Lane). At slow the pump is up most of the time and holds the phase within
+0.068 UI. At typical it also votes up against a ring that runs fast, the phase walks 0.19 UI and the
+held voltages fall to 65.6 mV where the model predicts 100.3 mV; that vote sign is not yet
+understood, and the rows stay pending. A transient run proves no low error rate: ngspice's devices are silent in transient, and
 each lane compares 384 bits. The model's margins deduct seven times the rms jitter and noise it
 states, as an estimate for an error rate of 1e-12.
 

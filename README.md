@@ -40,10 +40,10 @@ the Python model, as each row says. Each names the bench that made it, and
 | free-running ring from the votes against the table, typical / slow / fast | 782 / 691 / - ppm | at most 100 ppm (own row, pending) | `lane` at each corner, schematic and model |
 | smallest held voltage, model against transistors, typical / slow / fast | 53% (100.3 against 65.6 mV) / 15.4% (102.8 against 89.0 mV) / - | at most 20% | `lane` at each corner, model and schematic |
 | lane CPU time, typical / slow / fast | 5985 / 5724 / - s | | `lane` at each corner |
-| lock time, worst of six training runs, typical / slow / fast | 12.6 / 16.1 / 14.6 us | at most 20 us | `model` at each corner, RTL on the model's plant |
-| frequency offset held after lock, typical / slow / fast | 518 / 420 / 830 ppm | at least 300 ppm | `model` at each corner, model |
+| lock time, worst of six training runs, typical / slow / fast | 12.6 / 16.2 / 14.6 us | at most 20 us | `model` at each corner, RTL on the model's plant |
+| frequency offset held after lock, typical / slow / fast | 518 / 415 / 830 ppm | at least 300 ppm | `model` at each corner, model |
 | ramp margin early / late through -40 to 95 C in 10 ms, typical | -0.059 / -0.046 UI | at least 0.2 UI (pending) | `model`, typical, model |
-| ramp margin early / late, slow / fast | 0.043 / -0.500 UI (the loop slips), -0.140 / -0.281 UI (the fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
+| ramp margin early / late, slow / fast | 0.042 / -0.501 UI (the loop slips), -0.140 / -0.281 UI (the fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
 | eye height at the lock point, worst of -40 and 95 C, typical | 169.8 mVppd | at least 150 mVppd budgeted | `model`, typical, model |
 | vote step, dither early / late, typical | 0.0096 UI, 0.043 / 0.056 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / fast | 0.0027 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |
@@ -74,7 +74,7 @@ the Python model, as each row says. Each names the bench that made it, and
 The lane at slow and the model at typical and fast are from the clean-clone run of `.ci/run` named
 below. The lane at typical is from a `signoff sim` run after the fixes that run needed, with the pads
 left out of the clock-path deck, which the committed deck keeps except at the model's temperature
-ends; the model at slow is from a `signoff sim` run of that kind too. The lane at fast and the codes
+ends; the model at slow is from a `signoff sim` run of the last commit. The lane at fast and the codes
 at fast come from the clean-clone run's training only, because its segments did not run there. The
 lane CPU figures count the clock-path runs twice and are about 1600 s high. The block figures are
 from the block benches as they are committed.

@@ -34,10 +34,15 @@ WAVE_NAMES = [f"d{k}" for k in range(16)] + ["clk200", "ivdd", "up", "dn", "rxp"
     [f"{node}{k}" for k in range(16) for node in ("ck", "hp", "hn")]
 
 
+OPTIONS = ".option rshunt=1e12"
+STALL_OPTIONS = "xmu=0.45"
+TIMESTEP_STALL = "Timestep too small"
+
+
 def supply_lines():
     # The hold nodes float between samples, so the operating point at -40 C needs a path to ground.
     return [
-        ".option rshunt=1e12",
+        OPTIONS,
         "vdd vdd 0 {vdd}",
         "vcode vcode 0 {vdd}",
         "iiref 0 iref {iref}",
@@ -91,6 +96,9 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
         "cacp acp chp 100n",
         "cacn acn chn 100n",
         "xtrace chp chn rxp rxn 0 flex_channel",
+        "* From a zero start the pads' ESD diodes stop every operating-point method at ff and -40 C, so the",
+        "* input nodes start at the termination's common mode.",
+        ".nodeset v(rxp)=0.4 v(rxn)=0.4 v(chp)=0.4 v(chn)=0.4 v(xlane.inp)=0.4 v(xlane.inn)=0.4",
         "xlane rxp rxn vdd 0 iref rst_n ring_req mode_flag " + " ".join(f"trim{i}" for i in range(90)) + " "
         + " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(8)]) + " "
         + " ".join(f"d{k}" for k in range(18)) + " clk200 lane",
@@ -109,15 +117,28 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
 
 
 def run_decks(decks):
-    """One ngspice process a deck, all at once; raises if any failed."""
-    runs = [(deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=open(deck.with_suffix(".log"), "w"), stderr=subprocess.STDOUT))
-            for deck in decks]
-    for deck, process in runs:
-        process.wait()
-    for deck, process in runs:
-        text = deck.with_suffix(".log").read_text()
-        if process.returncode or spice.ERROR.search(text):
+    """One ngspice process a deck, all at once; raises if any failed. Returns the decks run a second time.
+
+    A segment whose transient stops on a collapsed time step is run once more with the trapezoidal rule
+    damped a little (xmu 0.45), which carried the typical segment that stopped at 46 ns on the pads' ESD
+    diode past that point."""
+    def launch(batch):
+        runs = [(deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=open(deck.with_suffix(".log"), "w"),
+                                        stderr=subprocess.STDOUT)) for deck in batch]
+        for _, process in runs:
+            process.wait()
+        return [(deck, process.returncode, deck.with_suffix(".log").read_text()) for deck, process in runs]
+
+    results = launch(decks)
+    stalled = [deck for deck, code, text in results if TIMESTEP_STALL in text]
+    if stalled:
+        for deck in stalled:
+            deck.write_text(deck.read_text().replace(f"{OPTIONS}\n", f"{OPTIONS} {STALL_OPTIONS}\n", 1))
+        results = [result for result in results if result[0] not in stalled] + launch(stalled)
+    for deck, code, text in results:
+        if code or spice.ERROR.search(text):
             raise spice.SimulationError(f"ngspice failed on {deck}; see {deck.with_suffix('.log')}")
+    return stalled
 
 
 def segment_plan(offset, period, delay, first_bit):
@@ -135,7 +156,9 @@ def segment_plan(offset, period, delay, first_bit):
 
 
 def held_comparison(wave, plan, vdd, delay, pulse, stop):
-    """Smallest held voltage on the right side over the compared bits, from the model and from the transistors, in mV."""
+    """Smallest held voltage on the right side over the compared bits, from the model and from the transistors, in mV.
+
+    The model takes every bit at the instant that the transistors sampled it."""
     pulse_time, pulse_hold = pulse
     model_worst, lane_worst = np.inf, np.inf
     for k in range(16):
@@ -146,8 +169,8 @@ def held_comparison(wave, plan, vdd, delay, pulse, stop):
             raise measure.MeasureError(f"channel {k} sampled past the bits sent")
         sent = plan["bits"][bit]
         # The pulse response's time runs from the start of its rising edge, and the source's edges are centred on the bit boundary.
-        phase = float(np.mean(instants - (plan["start"] + bit * UI_S - EDGE_S / 2)))
-        predicted = agreement.held_voltages_mv(pulse_time, pulse_hold, plan["bits"][:bit.max() + 1], phase)[bit]
+        phases = instants - (plan["start"] + bit * UI_S - EDGE_S / 2)
+        predicted = agreement.held_at_instants_mv(pulse_time, pulse_hold, plan["bits"], bit, phases)
         lane_worst = min(lane_worst, agreement.smallest_held_from_lane_mv(held * 1e3, sent))
         model_worst = min(model_worst, float(np.min(predicted * (2.0 * sent - 1))))
     return model_worst, lane_worst
@@ -184,12 +207,16 @@ def measure_segment(folder, plan, period, vdd, delay, pulse):
 def train_codes(folder, temp_c):
     """The corner's ring table from the clock path, then the codes that rx_logic finds on the plant with it.
 
-    Also returns the table's settled anchor run, whose sampling edges place the source."""
-    table, anchor, anchor_codes = clock_path.anchored_table(folder / "table", temp_c)
+    Also returns the table's settled anchor run, whose sampling edges place the source. The anchor is
+    repeated at the trained codes only when the logic left the three coarse codes that the table measured."""
+    def fine_per_coarse(code):
+        return ring_cells.fine_dac(folder / "table_dac", code).fine_per_coarse
+
+    table, anchor, centre = clock_path.local_table(folder / "table", temp_c, fine_per_coarse)
     trained = training.train(table, folder / "training")
     if not np.isfinite(trained.lock_time_us) or trained.failed:
         raise measure.MeasureError(f"rx_logic did not lock on the plant (runs failed: {trained.failed or 'none'})")
-    if (trained.coarse, trained.fine) != anchor_codes:
+    if abs(trained.coarse - centre) > 1:
         anchor = clock_path.settled_run(folder / "codes", trained.coarse, trained.fine)
     return table, anchor, trained
 
@@ -213,7 +240,11 @@ def main():
     # CODES FROM THE LOGIC ON THE MODEL
     table, anchor, trained = train_codes(folder, temp)
     coarse, fine = trained.coarse, trained.fine
-    period, offset = anchor.period_s, anchor.origin_s
+    # The anchor's timeline is stretched about the ring's reset release to the period that the table gives at the
+    # trained codes, so the source meets the lane's first samples when the anchor ran a coarse step away.
+    scale = 1 / (table.frequency_hz(coarse, fine) * anchor.period_s)
+    period = anchor.period_s * scale
+    offset = anchor.release_s + (anchor.origin_s - anchor.release_s) * scale
     predicted_ppm = (table.frequency_hz(coarse, fine) * PERIOD_S - 1) * 1e6
     delay = cursor_delay()
 
@@ -226,14 +257,17 @@ def main():
         decks.append(write_lane_deck(place, coarse, fine, plan["start"], plan["bits"], plan["stop"]))
         plans.append(plan)
     children = time.time()
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         pulse_job = pool.submit(front_end.pulse_response, folder / "pulse", temp)
+        hold_job = pool.submit(front_end.hold_gain, folder / "hold", temp)
         gain_job = pool.submit(pump_gain_ppm, folder, table, coarse, fine)
-        run_decks(decks)
+        stalled = run_decks(decks)
         pulse_time, pulse_hold, _ = pulse_job.result()
+        pulse_hold = pulse_hold * hold_job.result()
         gain_up_ppm, gain_dn_ppm = gain_job.result()
     usage = os.times()
-    results = [measure_segment(deck.parent, plan, period, vdd, delay, (pulse_time, pulse_hold))
+    # clk200 follows the data, so the words are read on the data's own period.
+    results = [measure_segment(deck.parent, plan, PERIOD_S, vdd, delay, (pulse_time, pulse_hold))
                for deck, plan in zip(decks, plans)]
 
     # FIGURES
@@ -249,13 +283,15 @@ def main():
     print(f"coarse = {coarse}")
     print(f"fine = {fine}")
     print(f"trained_lock_us = {trained.lock_time_us:.3f}")
-    print(f"ring_mhz = {1 / period / 1e6:.4f}")
+    print(f"ring_mhz = {table.frequency_hz(coarse, fine) / 1e6:.4f}")
+    print(f"anchor_mhz = {1 / anchor.period_s / 1e6:.4f}")
     print(f"table_ppm = {predicted_ppm:.1f}")
     print(f"cursor_delay_ps = {delay * 1e12:.2f}")
     for index, result in enumerate(results):
         print(f"segment{index}_lag = {result['lag']}")
         print(f"segment{index}_errors = {result['errors']}")
         print(f"segment{index}_clk200_error_ppm = {result['clk200_ppm']:.1f}")
+    print(f"segments_run_twice = {len(stalled)}")
     print(f"errors = {sum(result['errors'] for result in results)}")
     print(f"bits = {bits}")
     print(f"energy_pj_per_bit = {energy / bits * 1e12:.4f}")

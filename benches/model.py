@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from ikadem import measure, prbs, spice  # noqa: E402
 from model import budget, clock_path, front_end, loop, peak_distortion, ring_cells, tracking  # noqa: E402
+from model.ring_table import FINE_MID, RingTable  # noqa: E402
 
 TARGET_HZ = 1 / (16 * budget.UI_S)
 
@@ -28,21 +29,27 @@ def corner_settings():
 
 
 def ring_tables(folder, temp_c, notes):
-    """The corner's table from the clock path, and the same table scaled to -40 and 95 C by runs at its 200 MHz code.
+    """The corner's ring table and the same table scaled to -40 and 95 C, the sampling instants at both ends and the other decks' results.
 
-    Returns the tables, the coarse code that the ramp freezes, and the 18 sampling instants at both temperature ends."""
-    own, _, _ = clock_path.anchored_table(folder / "table", temp_c)
-    coarse, fine = own.codes_for(TARGET_HZ)
-    # Quick runs carry about the same time-step error at every temperature, so their ratios scale the table.
-    # They leave the pads out, because the pads' ESD diodes stop the operating point at ss and -40 C.
-    temps = sorted({budget.COLD_C, budget.HOT_C, float(temp_c)})
-    with ThreadPoolExecutor(len(temps)) as pool:
-        jobs = {t: pool.submit(clock_path.sampling_instants_s, folder / f"quick{t:g}", coarse, fine, t, 1, True, False) for t in temps}
-        quick = {t: job.result() for t, job in jobs.items()}
-    tables = {t: own.scaled(quick[float(temp_c)][1] / period) for t, (_, period) in quick.items()}
+    Quick clock-path runs at coarse 0, 32 and 63 give the table's shape, and three more at the code
+    nearest 200 MHz (-40 C, the corner's temperature, 95 C) scale it and give the sampling instants at both
+    ends. The fine step comes from the DAC deck. Every quick run carries about the same time-step error,
+    so the table's ratios hold while its absolute frequency may sit a few tenths of a percent low.
+    """
+    every = clock_path.quick_coarse_hz(folder / "table", temp_c)
+    coarse, fine = RingTable(np.arange(64), every, clock_path.NOMINAL_FINE_PPM).codes_for(TARGET_HZ)
+    found = run_decks(folder, temp_c, coarse, fine)
+    dac = found["dac"]
+    own_hz = 1 / found[f"quick{temp_c:g}"][1]
+    shape_step = ring_cells.fine_step_ppm(every, min(coarse, 62), dac.fine_per_coarse)
+    every = every * own_hz / (every[coarse] * (1 + shape_step * 1e-6 * (fine - FINE_MID)))
+    own = RingTable(np.arange(64), every, ring_cells.fine_step_ppm(every, min(coarse, 62), dac.fine_per_coarse))
+    tables = {t: own.scaled(1 / (own_hz * found[f"quick{t:g}"][1])) for t in (budget.COLD_C, budget.HOT_C)}
     tables[float(temp_c)] = own
-    notes.append(f"ring table: clock-path decks at the corner's temperature, scaled to -40 and 95 C by runs at coarse {coarse}, fine {fine}")
-    return tables, coarse, [quick[budget.COLD_C], quick[budget.HOT_C]]
+    temps = ", ".join(f"{t:g} C" for t in sorted({budget.COLD_C, float(temp_c), budget.HOT_C}))
+    notes.append(f"ring table: quick clock-path runs at coarse 0, 32 and 63, scaled to {temps} by runs "
+                 f"at coarse {coarse}, fine {fine}, fine step {own.fine_step_ppm:.1f} ppm from the DAC deck")
+    return tables, [found[f"quick{budget.COLD_C:g}"], found[f"quick{budget.HOT_C:g}"]], found
 
 
 def sampling_error_ui(instants, notes):
@@ -65,13 +72,19 @@ def fine_for(ring_hz, target_hz):
     return int(np.argmin([abs(ring_hz(code) - target_hz) for code in range(ring_cells.FINE_CODES)]))
 
 
-def run_decks(folder, coarse, fine):
+def run_decks(folder, temp_c, coarse, fine):
+    # The quick runs at the temperature ends leave the pads out, because their ESD diodes stop the operating point at ss and -40 C.
     jobs = {
         "cold": lambda: front_end.pulse_response(folder / "pulse_cold", budget.COLD_C),
         "hot": lambda: front_end.pulse_response(folder / "pulse_hot", budget.HOT_C),
+        "hold_cold": lambda: front_end.hold_gain(folder / "hold_cold", budget.COLD_C),
+        "hold_hot": lambda: front_end.hold_gain(folder / "hold_hot", budget.HOT_C),
         "cells": lambda: ring_cells.ring_cells(folder / "ring_cells", coarse, fine),
         "dac": lambda: ring_cells.fine_dac(folder / "fine_dac", min(coarse, 62)),
     }
+    for temp in sorted({budget.COLD_C, budget.HOT_C, float(temp_c)}):
+        jobs[f"quick{temp:g}"] = lambda temp=temp: clock_path.sampling_instants_s(folder / f"quick{temp:g}", coarse, fine, temp,
+                                                                                  1, True, False)
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -99,13 +112,12 @@ def main():
     bits = prbs.prbs7(prbs.PERIOD)
 
     # RING AND CODES
-    tables, ramp_coarse, instants = ring_tables(folder, temp, notes)
+    tables, instants, found = ring_tables(folder, temp, notes)
     cold_table, hot_table, table = tables[budget.COLD_C], tables[budget.HOT_C], tables[temp]
-    coarse, table_fine = table.codes_for(TARGET_HZ)
+    coarse, _ = table.codes_for(TARGET_HZ)
+    # The ramp starts from a lock at -40 C, where the trim was taken, and freezes that coarse code.
+    ramp_coarse, _ = cold_table.codes_for(TARGET_HZ)
     drift = hot_table.frequency_hz(ramp_coarse, 128) / cold_table.frequency_hz(ramp_coarse, 128) - 1
-
-    # DECKS
-    found = run_decks(folder, coarse, table_fine)
     cells = found["cells"]
     dac = found["dac"]
     fine_lsb = dac.lsb
@@ -128,8 +140,12 @@ def main():
                  f"{cells.slope_v_per_s / 1e9:.2f} V/ns), 32 transitions a period, accumulated over {periods:.1f} periods")
 
     # EYES
+    # The pulse decks track continuously; the switch's input-dependent channel charge takes a little off the held signal.
     time_cold, hold_cold, _ = found["cold"]
     time_hot, hold_hot, _ = found["hot"]
+    hold_cold, hold_hot = hold_cold * found["hold_cold"], hold_hot * found["hold_hot"]
+    notes.append(f"hold gain: one channel opened by its gate-pulse driver, {found['hold_cold']:.3f} at -40 C and "
+                 f"{found['hold_hot']:.3f} at 95 C, applied to both pulse responses")
     cold = tracking.eye_at(parameters, ring_ramp, ramp_fine, budget.COLD_C, time_cold, hold_cold, bits)
     hot = tracking.on_grid(tracking.eye_at(parameters, ring_ramp, ramp_fine, budget.HOT_C, time_hot, hold_hot, bits), cold)
     eyes = []

@@ -190,11 +190,13 @@ plan was read again for faults. The findings and what now covers them:
    * - L2
      - The slow lane's ring ran 637 ppm fast against -164 ppm predicted.
      - high
-     - The cause was ngspice's time-step error in the ring period, about 260 ppm per unit of
-       ``trtol``, which differs between a sparse clock deck and the busy lane. The clock path now runs
-       at ``trtol=0.7`` with the lane's own clock loads and settles to 20 ppm.
-     - Own row ``lane_table_error``. It stays open: at the lane's default tolerance the lane's own
-       ring carries several hundred ppm of time-step error (``ikadem:spec:lane_table_error``).
+     - Two causes were found. ngspice's time-step error in the ring period, about 260 ppm per unit
+       of ``trtol``, differs between a sparse clock deck and the busy lane, so the clock path runs at
+       ``trtol=0.7`` with the lane's own clock loads and settles to 20 ppm. And a table anchored at one
+       coarse code missed the next code, which the logic chose at typical, by 880 ppm, so the table now
+       measures the steps either side of its anchor as quick-run ratios and takes the fine step from
+       the DAC deck.
+     - Own row ``lane_table_error`` at every corner.
    * - L3
      - The lane cost 3900 to 5100 CPU seconds a corner and CI 80 minutes on 8 cores.
      - medium

@@ -123,6 +123,10 @@ Ring
 - ``model`` on the new ring: the fine DAC fell by 5.5 LSB at its major carry, because every fine
   switch was 0.3 um wide and the large bits lost current in them. The switches of bits 4 to 7 now
   scale with their weight.
+- ``model`` DAC deck with scaled switches: the major carry then rose 2.12, 2.35 and 1.94 LSB at
+  typical, slow and fast, so the MSB's 128 units gave about 0.9% more than the 127 below them, and
+  the ramp lost 0.3 UI where the fine code crossed 128. The MSB now has 127 units. The carry steps
+  1.15, 1.37 and 0.96 LSB, and the worst step is +0.42, +0.57 and +0.29 LSB at bit 6's carries.
 
 Lane
 ----
@@ -168,6 +172,19 @@ Lane
   true gmin stepping (74 s) because the guard's dynamic flip-flop nodes float at DC, and ngspice
   found it only by source stepping. The run is slower but correct. No DC path has been
   added to those nodes yet.
+- ``lane`` at typical, table error: the table was exact only at its anchor's coarse code (12). The
+  logic chose coarse 13 at fine 145, where the power law through coarse 0, 32 and 63 read +166 ppm and
+  a settled clock-path run +1050 ppm. The lane's ring then ran about 1100 ppm fast, past the 594 ppm
+  that the pump holds, and its data samples walked from 1214 to 1154 ps on the pulse's time axis
+  (0.19 UI) through the compared words while the down vote saturated. The free-running frequency
+  inferred from the votes, +1125 ppm, lay within 75 ppm of the settled clock-path run, so the
+  lane's own time step was not the main cause at typical. The table now takes quick runs either
+  side of the anchor as ratios and the fine step from the DAC deck's share of that local step, and
+  the source is placed on the anchor's timeline stretched about the ring's reset release to the
+  period that the table gives at the trained codes.
+- ``lane`` clock path, operating point: ``noopiter gminsteps=0`` took the clock deck straight to
+  source stepping (4 s against 28 s, the same edges within 0.1 ps at typical), but source stepping
+  alone failed at slow and -40 C, where gmin stepping finds the point. The option was taken out.
 - ``model`` at slow, -40 C end of the ramp: the clock path's operating point failed in every method,
   stopping at the pads' ESD diodes at ss and -40 C, a temperature the slow lane never visits. The
   model's quick runs at the temperature ends leave the pads out, which carry no clock load, and
@@ -214,5 +231,16 @@ Model
   typical and 830 ppm at fast.
 - ``model`` at typical, ramp: the margin holds about 0.33 UI from -40 to 95 C but dips to -0.06 UI
   near 78 C, where the fine code crosses 128 and the fine DAC's major carry, with scaled switches,
-  still steps 2.12 LSB. At fast the ring drifts -4.9% at the frozen coarse code 5, the fine code
-  reaches 255 and the loop slips. Both stay open (``ramp_margin_early``, ``ramp_margin_late``).
+  still steps 2.12 LSB. Mended by the 127-unit MSB (Ring above).
+- ``model`` with quick-run tables: the ramp froze the coarse code that the corner's own temperature
+  gives. At typical that was coarse 12 at fine 174, which needs fine 255 at -40 C, and the ramp
+  slipped 14337 times. The ramp now starts from the lock that the -40 C table gives, because the
+  trim and the ramp start cold.
+- ``model`` cost: the table's two settled clock-path runs at ``trtol=0.7`` took about 750 CPU
+  seconds each, and the model's rows do not need a table within 20 ppm. The model now builds its
+  table from six quick runs and takes the fine step from the DAC deck (1201 CPU s at typical against
+  about 2700).
+- ``model`` at fast, ramp: the ring drifts -6.1% from -40 to 95 C at the frozen code, the fine code
+  runs from 157 to 255 (4.3% of range above the lock code) and the loop slips from 59 C. An 8-bit
+  fine DAC at 434 ppm a step spans 11%, so it cannot hold a drift of 6% from a lock near mid code
+  plus half a coarse step either way. This stays open (``ramp_margin_early``, ``ramp_margin_late``).

@@ -33,6 +33,32 @@ def held_voltages_mv(time_s, pulse_v, bits, phase_s):
     return held * 1e3
 
 
+def held_at_instants_mv(time_s, pulse_v, bits, sampled, phases_s):
+    """Held level of each sampled bit at its own sampling phase, by superposition over the whole sequence.
+
+    Bit sampled[i] is taken at phases_s[i] + sampled[i] UI on the pulse's time axis, so a clock that
+    walks is followed sample by sample rather than at one mean phase."""
+    bits = np.asarray(bits)
+    sampled, phases_s = np.asarray(sampled), np.asarray(phases_s, float)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("the bit sequence must be a non-empty sequence of 0 and 1")
+    if sampled.shape != phases_s.shape or sampled.ndim != 1 or not np.all(np.isfinite(phases_s)):
+        raise MeasureError("every sampled bit needs one finite phase")
+    if sampled.size and (sampled.min() < 0 or sampled.max() >= bits.size):
+        raise MeasureError(f"a sampled bit lies outside the {bits.size} bits sent")
+    time_s, pulse_v = np.asarray(time_s, float), np.asarray(pulse_v, float)
+    if time_s.shape != pulse_v.shape or time_s.size < 2 or np.any(np.diff(time_s) <= 0):
+        raise MeasureError("the pulse response needs matching time and voltage arrays with rising time")
+    levels = 2.0 * bits - 1
+    held = np.zeros(sampled.size)
+    for index, (bit, phase) in enumerate(zip(sampled, phases_s)):
+        k, cursor = peak_distortion.cursors_v(time_s, pulse_v, phase)
+        source = bit - k
+        inside = (source >= 0) & (source < bits.size)
+        held[index] = np.sum(cursor[inside] * levels[source[inside]])
+    return held * 1e3
+
+
 def smallest_held_mv(time_s, pulse_v, bits, phase_s, compare_from=0):
     """Least held voltage on the right side of the threshold over the compared bits (negative: a wrong bit)."""
     bits = np.asarray(bits)

@@ -36,9 +36,7 @@ POLL_S = 0.2
 
 # TABLE
 TABLE_COARSE = (0, 32, 63)
-TEMPS_END_C = (-40.0, 95.0)
 NOMINAL_FINE_PPM = 210.0     # first ring at typical, 5.38% over 256 codes
-FINE_CHECK_MIN = 16          # LSB from mid, so the step is not lost in the settling tolerance
 
 # CHANNEL TAPS
 # Data channel k is clocked by second-bank tap 2k + 10 (mod 32), and E0 and E1 by taps 25 and 9,
@@ -63,6 +61,14 @@ def ring_edges_s(time_s, plus, minus):
 def read_ring_edges(path):
     wave = measure.read_wrdata(path, ["ph0", "ph16"])
     return ring_edges_s(wave["time"], wave["ph0"], wave["ph16"])
+
+
+def reset_release_s(time_s, ring_rst, vdd):
+    """The last fall of the ring's reset through vdd/2, where the ring starts its single wavefront."""
+    falls = measure.crossings(time_s, ring_rst, vdd / 2, rising=False)
+    if falls.size == 0:
+        raise ClockPathError("the ring's reset never fell through vdd/2")
+    return float(falls[-1])
 
 
 def thermometer_c(volts):
@@ -135,6 +141,7 @@ class Run:
         self.periods_s = None
         self.instants_s = None
         self.origin_s = None
+        self.release_s = None
         self.cpu_s = 0.0
 
     def _send(self, process, *commands):
@@ -207,11 +214,12 @@ class Run:
         start_s = edges[used - WINDOW_PERIODS]
         gates = " ".join(f"v(ck{k})" for k in range(18))
         marker = self.folder / "gates.done"
-        self._send(process, f"wrdata gates.txt v(thermo) {gates}", f"shell touch {marker.name}")
+        self._send(process, f"wrdata gates.txt v(thermo) v(ring_rst) {gates}", f"shell touch {marker.name}")
         self._wait_for(process, marker)
         self._send(process, "quit")
-        wave = measure.read_wrdata(self.folder / "gates.txt", ["thermo"] + [f"ck{k}" for k in range(18)])
+        wave = measure.read_wrdata(self.folder / "gates.txt", ["thermo", "ring_rst"] + [f"ck{k}" for k in range(18)])
         self._check_temperature(wave["thermo"][0])
+        self.release_s = reset_release_s(wave["time"], wave["ring_rst"], self.vdd)
         self.instants_s, self.origin_s = instants_from_gates(wave["time"], [wave[f"ck{k}"] for k in range(18)], self.period_s,
                                               self.vdd, start_s)
 
@@ -305,7 +313,7 @@ def write_deck(folder, coarse, fine, temp_c=None, quick=False, pads=True):
         "* SECOND BANK PADDING",
         *_padding_lines(),
         "",
-        ".save v(xclocks.ph0) v(xclocks.ph16) v(thermo) " + " ".join(f"v(ck{k})" for k in range(18)),
+        ".save v(xclocks.ph0) v(xclocks.ph16) v(thermo) v(ring_rst) " + " ".join(f"v(ck{k})" for k in range(18)),
         ".end",
     ]
     path = folder / "clock.sp"
@@ -395,40 +403,6 @@ def coarse_frequencies_hz(codes, frequencies_hz):
     return a * (np.arange(64) + c0) ** power
 
 
-def fine_check_code(coarse_hz, target_hz=1 / PERIOD_S):
-    """The coarse code whose fitted frequency lies nearest the target, and the fine code expected to reach it.
-
-    The fine step is not constant: at slow it was 199.6 ppm at coarse 32 and 175.2 ppm at coarse 63, and it
-    grows along the fine range, so a chord to fine 255 missed fine 208 by 270 ppm. The fine run therefore
-    sits where the lane is expected to run, guessed with the first ring's step.
-    """
-    every = coarse_frequencies_hz(sorted(coarse_hz), [coarse_hz[code] for code in sorted(coarse_hz)])
-    coarse = int(np.argmin(np.abs(every - target_hz)))
-    fine = FINE_MID + round((target_hz / every[coarse] - 1) / (NOMINAL_FINE_PPM * 1e-6))
-    fine = int(min(max(fine, 0), FINE_CODES - 1))
-    if abs(fine - FINE_MID) < FINE_CHECK_MIN:
-        fine = FINE_MID + (FINE_CHECK_MIN if fine >= FINE_MID else -FINE_CHECK_MIN)
-    return coarse, fine
-
-
-def table_from_runs(coarse_hz, fine_check):
-    """A RingTable at every coarse code from {coarse: f at fine mid} and one run (coarse, fine, f) at another fine code.
-
-    The fitted curve is scaled to pass through the run at fine mid on the fine run's coarse code. Without that
-    run, a power law through coarse 0, 32 and 63 and a fine run at 255 missed the typical ring at 18/174 by 900 ppm.
-    """
-    coarse, fine, frequency_hz = fine_check
-    if fine == FINE_MID:
-        raise ClockPathError(f"the fine step needs a run at a fine code other than {FINE_MID}")
-    if coarse not in coarse_hz:
-        raise ClockPathError(f"the fine run's coarse code {coarse} has no run at fine mid")
-    codes = sorted(coarse_hz)
-    every = coarse_frequencies_hz(codes, [coarse_hz[code] for code in codes])
-    every = every * coarse_hz[coarse] / every[coarse]
-    step_ppm = (frequency_hz / coarse_hz[coarse] - 1) / (fine - FINE_MID) * 1e6
-    return RingTable(np.arange(64), every, step_ppm)
-
-
 # INTERFACE
 
 _spent = {"cpu_s": 0.0}
@@ -458,32 +432,55 @@ def _run_points(folder, points, parallel, quick=False, pads=True):
     return dict(zip(points, runs))
 
 
-def anchored_table(folder, temp_c, codes=TABLE_COARSE, parallel=4):
-    """A RingTable at one temperature, the settled run at the fine code expected to reach 200 MHz, and its codes.
-
-    The coarse shape comes from quick runs at the given codes (fine mid). Two settled runs at the coarse
-    code nearest 200 MHz, at fine mid and at the fine code expected to reach it, anchor the table, so it is
-    exact where the lane runs.
-    """
+def quick_coarse_hz(folder, temp_c, codes=TABLE_COARSE, parallel=4, pads=True):
+    """Frequency at fine mid for all 64 coarse codes, from the power-law fit through quick runs at the given codes."""
     codes = sorted({int(code) for code in codes})
     if len(codes) < 3 or codes[0] < 0 or codes[-1] > 63:
         raise ClockPathError(f"the table needs at least three coarse codes from 0 to 63, got {codes}")
     temp_c = float(temp_c)
-    shape = _run_points(folder, [(temp_c, code, FINE_MID) for code in codes], parallel, quick=True)
-    coarse_hz = {code: 1 / shape[(temp_c, code, FINE_MID)].period_s for code in codes}
-    coarse, fine = fine_check_code(coarse_hz)
-    anchors = _run_points(folder, [(temp_c, coarse, FINE_MID), (temp_c, coarse, fine)], parallel)
-    every = coarse_frequencies_hz(codes, [coarse_hz[code] for code in codes])
-    coarse_hz = {code: float(every[code]) for code in range(64)}
-    coarse_hz[coarse] = 1 / anchors[(temp_c, coarse, FINE_MID)].period_s
-    table = table_from_runs({code: coarse_hz[code] for code in sorted(set(codes) | {coarse})},
-                            (coarse, fine, 1 / anchors[(temp_c, coarse, fine)].period_s))
-    return table, anchors[(temp_c, coarse, fine)], (coarse, fine)
+    shape = _run_points(folder, [(temp_c, code, FINE_MID) for code in codes], parallel, quick=True, pads=pads)
+    return coarse_frequencies_hz(codes, [1 / shape[(temp_c, code, FINE_MID)].period_s for code in codes])
 
 
-def ring_tables(folder, temps_c, codes=TABLE_COARSE, parallel=4):
-    """{temp_c: RingTable}, each from anchored_table."""
-    return {float(temp_c): anchored_table(Path(folder) / f"t{temp_c:g}", temp_c, codes, parallel)[0] for temp_c in temps_c}
+def local_table(folder, temp_c, fine_per_coarse, codes=TABLE_COARSE, parallel=4):
+    """A RingTable exact about the code nearest 200 MHz, its settled anchor run there, and that coarse code.
+
+    fine_per_coarse is a function of the coarse code that gives one fine LSB in coarse steps (the DAC deck).
+    Quick runs at coarse 0, 32 and 63 give the shape and pick the code nearest 200 MHz. Quick runs at that
+    code and either side of it give the local coarse steps as ratios, whose time-step error cancels, and a
+    settled run at it fixes the scale. The fine step is the local coarse step times the DAC's share. A
+    power law through 0, 32 and 63 alone missed the step next to the anchor by 1000 ppm at typical.
+    """
+    every = quick_coarse_hz(Path(folder) / "shape", temp_c, codes, parallel)
+    centre = int(min(max(np.argmin(np.abs(every - 1 / PERIOD_S)), 1), 62))
+    temp_c = float(temp_c)
+    local = [(temp_c, code, FINE_MID) for code in (centre - 1, centre, centre + 1)]
+    with ThreadPoolExecutor(2) as pool:
+        quick_job = pool.submit(_run_points, folder, local, parallel, True)
+        anchor = _run_points(folder, [(temp_c, centre, FINE_MID)], 1)[(temp_c, centre, FINE_MID)]
+        quick = quick_job.result()
+    periods = [quick[(temp_c, code, FINE_MID)].period_s for code in (centre - 1, centre, centre + 1)]
+    table = table_about(every, centre, anchor.period_s, periods, fine_per_coarse(centre))
+    return table, anchor, centre
+
+
+def table_about(every_hz, centre, anchor_period_s, quick_periods_s, fine_per_coarse):
+    """RingTable from the fitted shape, rescaled to a settled period at centre, with centre - 1 and centre + 1
+    set by the quick runs' period ratios and the fine step from the local coarse step and the DAC's share."""
+    every = np.asarray(every_hz, float)
+    quick = np.asarray(quick_periods_s, float)
+    if every.shape != (64,) or not 1 <= centre <= 62:
+        raise ClockPathError(f"a local table needs 64 fitted codes and a centre from 1 to 62, got {every.shape} and {centre}")
+    if quick.shape != (3,) or not np.all(np.isfinite(quick)) or np.any(quick <= 0) or not anchor_period_s > 0:
+        raise ClockPathError("a local table needs a positive settled period and three positive quick periods")
+    if not 0 < fine_per_coarse < 1:
+        raise ClockPathError(f"one fine LSB must be a share of a coarse step, got {fine_per_coarse}")
+    every = every / every[centre] / anchor_period_s
+    every[centre - 1:centre + 2] = quick[1] / quick / anchor_period_s
+    if not np.all(np.diff(every) > 0):
+        raise ClockPathError(f"the ring table does not rise with code about coarse {centre}: {every[centre - 2:centre + 3]}")
+    step_ppm = float(np.log(every[centre + 1] / every[centre]) * fine_per_coarse * 1e6)
+    return RingTable(np.arange(64), every, step_ppm)
 
 
 def sampling_instants_s(folder, coarse, fine, temp_c=None, parallel=1, quick=False, pads=True):
@@ -510,29 +507,21 @@ def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python -m model.clock_path", description="ring table and sampling instants from the lane's clock path")
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
-    parser.add_argument("--temps", type=float, nargs="+", help="temperatures in C (default: the corner's own)")
-    parser.add_argument("--ends", action="store_true", help="add -40 and 95 C to the temperatures")
+    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's own)")
     parser.add_argument("--codes", type=int, nargs="+", default=list(TABLE_COARSE), help="coarse codes run at fine mid")
-    parser.add_argument("--at", type=int, nargs=2, metavar=("COARSE", "FINE"), help="also the sampling instants at these codes")
+    parser.add_argument("--at", type=int, nargs=2, metavar=("COARSE", "FINE"), help="also a settled run at these codes")
     parser.add_argument("--parallel", type=int, default=4)
     args = parser.parse_args(argv)
     _, own_c = _corner()
-    temps = args.temps or [own_c]
-    if args.ends:
-        temps = sorted(set(temps) | set(TEMPS_END_C))
-    tables = ring_tables(args.folder, temps, args.codes, args.parallel)
-    for temp_c, table in tables.items():
-        label = f"{temp_c:g}".replace("-", "m")
-        for code in args.codes:
-            print(f"ring_mhz_t{label}_c{code} = {table.frequency_hz(code, FINE_MID) / 1e6:.4f}")
-        print(f"fine_step_ppm_t{label} = {table.fine_step_ppm:.3f}")
-        if args.at:
-            print(f"ring_mhz_t{label}_at = {table.frequency_hz(*args.at) / 1e6:.5f}")
+    temp_c = own_c if args.temp is None else args.temp
+    every = quick_coarse_hz(args.folder, temp_c, args.codes, args.parallel)
+    for code in args.codes:
+        print(f"ring_mhz_c{code} = {every[code] / 1e6:.4f}")
     if args.at:
-        instants, period = sampling_instants_s(args.folder, *args.at)
-        print(f"ring_mhz_at = {1 / period / 1e6:.5f}")
-        for k, instant in enumerate(instants):
-            print(f"instant_ui_{k} = {instant / (period / 16):.4f}")
+        run = settled_run(args.folder, *args.at, temp_c)
+        print(f"ring_mhz_at = {1 / run.period_s / 1e6:.5f}")
+        for k, instant in enumerate(run.instants_s):
+            print(f"instant_ui_{k} = {instant / (run.period_s / 16):.4f}")
     print(f"clock_path_cpu_s = {cpu_seconds():.0f}")
 
 

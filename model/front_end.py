@@ -19,6 +19,10 @@ CODE_OHM = 1e3
 TRIM_MID = 16
 TRACKING = (0, 1, 2)           # at most three channels load the pads at once
 PROBE = 0
+HOLD_STEP_V = 0.1              # differential input either way for the hold gain
+HOLD_READ_S = 20e-12           # after the gate's vdd/2 fall, as the lane bench reads a held value
+SOURCE_OHM = 25                # each side of a terminated 50 ohm line seen from the pads
+TAP_EDGE_S = 90e-12            # ring tap rise into the gate-pulse driver
 
 
 def source_pwl(amplitude):
@@ -98,6 +102,104 @@ def write_deck(folder, temp_c):
     path = folder / "pulse.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_hold_deck(folder, temp_c):
+    """One channel opened by a real gate-pulse driver on a DC differential input, at both signs of the input.
+
+    The switch's channel charge depends on the input, so the held difference is a little smaller than
+    the tracked one; the pulse deck tracks continuously and cannot show it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ck = " ".join(["ck0"] + [f"ckoff{k}" for k in range(1, 18)])
+    hp = " ".join(f"hp{k}" for k in range(18))
+    hn = " ".join(f"hn{k}" for k in range(18))
+    trims = []
+    lines = [
+        f"hold gain of one channel at {temp_c:g} C",
+        *spice.header_lines(),
+        f".temp {temp_c:g}",
+        f".include {ROOT}/spice/channel.sp",
+        ".option rshunt=1e12",
+        "",
+        "* SUPPLY, REFERENCE AND INPUT",
+        "vdd vdd 0 {vdd}",
+        "vcode vcode 0 {vdd}",
+        "iiref 0 iref {iref}",
+        "xbias iref " + " ".join(f"ich{k}" for k in range(18)) + " vdd vdd vdd 0 bias",
+        f"vinp srcp 0 {0.4 + HOLD_STEP_V / 2:g}",
+        f"vinn srcn 0 {0.4 - HOLD_STEP_V / 2:g}",
+        f"rinp srcp inp {SOURCE_OHM}",
+        f"rinn srcn inn {SOURCE_OHM}",
+        "",
+        "* GATE PULSE",
+        "* The switch tracks once early has fallen and samples on the rise of late, as in the clock bank.",
+        f"vearly early 0 pwl(0 {{vdd}} 0.2n {{vdd}} {0.2e-9 + TAP_EDGE_S:.4g} 0)",
+        f"vlate late 0 pwl(0 0 0.8n 0 {0.8e-9 + TAP_EDGE_S:.4g} {{vdd}})",
+        "xgp early late ck0 vdd 0 gatepulse",
+        *[f"rckoff{k} ckoff{k} 0 {CODE_OHM:g}" for k in range(1, 18)],
+        f"xsampler inp inn {ck} {hp} {hn} 0 sampler_array",
+        "cwhp0 hp0 0 2f",
+        "cwhn0 hn0 0 2f",
+        "",
+        "* CHANNEL",
+    ]
+    for bit in range(5):
+        lines.append(f"rtrim{bit} {'vcode' if TRIM_MID >> bit & 1 else '0'} trim{bit} {CODE_OHM:g}")
+        trims.append(f"trim{bit}")
+    lines += [
+        f"rclk 0 clk {CODE_OHM:g}",
+        f"xch hp0 hn0 {' '.join(trims)} clk q qb ich0 vdd 0 channel",
+        "cq q 0 5f",
+        "cqb qb 0 5f",
+        "",
+        ".control",
+        "save v(ck0) v(hp0) v(hn0) v(inp) v(inn) v(vdd)",
+        "op",
+        "let level = v(vdd) / 2",
+        "set level_keep = $&level",
+        "tran 1p 1.2n 0 2p",
+        "meas tran fall_plus when v(ck0)=$level_keep fall=1",
+        f"let read = fall_plus + {HOLD_READ_S:g}",
+        "set read_keep = $&read",
+        "let held = v(hp0) - v(hn0)",
+        "meas tran held_plus find held at=$read_keep",
+        "set held_keep = $&held_plus",
+        f"alter vinp dc = {0.4 - HOLD_STEP_V / 2:g}",
+        f"alter vinn dc = {0.4 + HOLD_STEP_V / 2:g}",
+        "tran 1p 1.2n 0 2p",
+        "meas tran fall_minus when v(ck0)=$level_keep fall=1",
+        f"let read = fall_minus + {HOLD_READ_S:g}",
+        "set read_keep = $&read",
+        "let held = v(hp0) - v(hn0)",
+        "meas tran held_minus find held at=$read_keep",
+        f"let hold_gain = ($held_keep - held_minus) / {2 * HOLD_STEP_V:g}",
+        "echo hold_gain = $&hold_gain",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "hold.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_hold_gain(log_text):
+    """The held difference over the input difference; a figure outside 0.5 to 1.1 means the deck is broken."""
+    found = [line.split("=")[1] for line in log_text.splitlines() if line.strip().startswith("hold_gain =")]
+    if not found:
+        raise measure.MeasureError("the hold deck printed no hold_gain")
+    try:
+        gain = float(found[-1])
+    except ValueError:
+        raise measure.MeasureError(f"the hold deck printed hold_gain = {found[-1].strip()!r}") from None
+    if not 0.5 < gain < 1.1:
+        raise measure.MeasureError(f"a hold gain of {gain:g} is not a sampled input")
+    return gain
+
+
+def hold_gain(folder, temp_c):
+    """Held over tracked differential input of one channel at temp_c, with the real gate-pulse edge."""
+    return read_hold_gain(spice.run(write_hold_deck(folder, temp_c)))
 
 
 def read_temperature(log_text, temp_c):

@@ -13,6 +13,7 @@ CODE_OHM = 1e3
 TAP_LOAD_F = 18e-15            # three CMOS clock inputs on every tap, as in the ring bench
 PUMP_BIAS_A = 2e-6             # the bias block's icp
 TEST_CURRENT_A = 100e-9        # into iprop, against one coarse step at the starving node
+FINE_PROBE = 64                # fine codes above mid, about two thirds of a coarse step
 NOISE_FROM_HZ = 1e6
 NOISE_TO_HZ = 1e11
 STAGES_PER_PERIOD = 32         # 16 differential stages, each switching twice a period
@@ -99,6 +100,7 @@ def code_ties(coarse, fine=None):
 class FineDac:
     lsb: np.ndarray            # output at every fine code in LSBs of its own average step
     coarse_per_a: float        # coarse steps that one amp into iprop is worth at the starving node
+    fine_per_coarse: float     # one fine LSB about mid code, in coarse steps at the starving node
 
 
 def write_dac_deck(folder, coarse):
@@ -108,6 +110,7 @@ def write_dac_deck(folder, coarse):
     folder.mkdir(parents=True, exist_ok=True)
     codes = " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(FINE_BITS)])
     step_up = [f"alter vcoarse{index} dc = {'$vdd_keep' if (coarse + 1) >> index & 1 else '0'}" for index in range(6)]
+    step_back = [f"alter vcoarse{index} dc = {'$vdd_keep' if coarse >> index & 1 else '0'}" for index in range(6)]
     lines = [
         f"ring dac fine sweep and pump weight at coarse {coarse}",
         *spice.header_lines(),
@@ -135,8 +138,15 @@ def write_dac_deck(folder, coarse):
         "alter itest dc = 0",
         *step_up,
         "op",
-        "let coarse_fraction = ($test_keep - $base_keep) / (v(istarve) - $base_keep)",
+        "let v_coarse = v(istarve)",
+        "set coarse_keep = $&v_coarse",
+        "let coarse_fraction = ($test_keep - $base_keep) / ($coarse_keep - $base_keep)",
         "echo coarse_fraction = $&coarse_fraction",
+        *step_back,
+        f"alter vcount dc = {FINE_CODES // 2 + FINE_PROBE}",
+        "op",
+        f"let fine_fraction = (v(istarve) - $base_keep) / ($coarse_keep - $base_keep) / {FINE_PROBE}",
+        "echo fine_fraction = $&fine_fraction",
         ".endc",
         ".end",
     ]
@@ -153,18 +163,23 @@ def read_dac(path):
     return fine_lsb(table["supply"])
 
 
-def read_coarse_fraction(text):
-    """Share of one coarse step that the test current gives at the starving node."""
-    match = re.findall(r"^coarse_fraction = (\S+)", text, re.M)
+def read_fraction(text, name="coarse_fraction"):
+    """A share of one coarse step at the starving node, printed by the DAC deck: the test current's or one fine LSB's."""
+    match = re.findall(rf"^{name} = (\S+)", text, re.M)
     if not match:
-        raise MeasureError("the DAC deck printed no coarse_fraction")
+        raise MeasureError(f"the DAC deck printed no {name}")
     try:
         fraction = float(match[-1])
     except ValueError:
-        raise MeasureError(f"the DAC deck printed coarse_fraction = {match[-1]!r}") from None
+        raise MeasureError(f"the DAC deck printed {name} = {match[-1]!r}") from None
     if not 0 < fraction < 1:
-        raise MeasureError(f"{TEST_CURRENT_A * 1e9:g} nA into iprop gave {fraction:g} of a coarse step")
+        raise MeasureError(f"the DAC deck gave {name} = {fraction:g} of a coarse step")
     return fraction
+
+
+def read_coarse_fraction(text):
+    """Share of one coarse step that the test current gives at the starving node."""
+    return read_fraction(text, "coarse_fraction")
 
 
 def fine_dac(folder, coarse):
@@ -173,7 +188,8 @@ def fine_dac(folder, coarse):
         raise MeasureError(f"the DAC deck needs a coarse code with one above it, not {coarse}")
     deck = write_dac_deck(folder, coarse)
     text = spice.run(deck)
-    return FineDac(read_dac(Path(folder) / "dac.txt"), read_coarse_fraction(text) / TEST_CURRENT_A)
+    return FineDac(read_dac(Path(folder) / "dac.txt"), read_coarse_fraction(text) / TEST_CURRENT_A,
+                   read_fraction(text, "fine_fraction"))
 
 
 def write_deck(folder, coarse, fine):
@@ -289,6 +305,14 @@ def read_figures(text):
 def ring_cells(folder, coarse, fine):
     deck = write_deck(folder, coarse, fine)
     return read_figures(spice.run(deck))
+
+
+def fine_step_ppm(coarse_hz, coarse, fine_per_coarse):
+    """Ring frequency step of one fine LSB: the coarse step from coarse to coarse + 1 times the LSB's share of it."""
+    low, high = float(coarse_hz[coarse]), float(coarse_hz[coarse + 1])
+    if not high > low > 0:
+        raise MeasureError(f"the ring frequency falls from coarse {coarse} to {coarse + 1}")
+    return float(np.log(high / low) * fine_per_coarse * 1e6)
 
 
 def ring_gain_per_a(table, coarse, coarse_per_a):

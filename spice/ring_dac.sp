@@ -58,7 +58,7 @@ xmf5 nf5 fref vss vss sg13_lv_nmos w=1u l=2u m=32
 xsf5 sum fine5 nf5 vss sg13_lv_nmos w=1.2u l=0.13u
 xmf6 nf6 fref vss vss sg13_lv_nmos w=1u l=2u m=64
 xsf6 sum fine6 nf6 vss sg13_lv_nmos w=2.4u l=0.13u
-xmf7 nf7 fref vss vss sg13_lv_nmos w=1u l=2u m=128
+xmf7 nf7 fref vss vss sg13_lv_nmos w=1u l=2u m=127   ; one unit short: at 128 units the major carry stepped 2.1 to 2.4 LSB
 xsf7 sum fine7 nf7 vss sg13_lv_nmos w=4.8u l=0.13u
 
 * STARVING DIODE

@@ -119,54 +119,9 @@ def test_power_law_fit_recovers_a_known_curve():
     assert (a, c0, power) == pytest.approx((3.1e6, 28.0, 0.62), rel=1e-4)
 
 
-def test_table_has_every_code_and_the_fine_step():
-    coarse_hz = {code: 3.1e6 * (code + 28.0) ** 0.62 for code in (0, 32, 63)}
-    # 250 ppm a step, 127 steps up at coarse 32
-    fine_hz = coarse_hz[32] * (1 + 127 * 250e-6)
-    table = clock_path.table_from_runs(coarse_hz, (32, 255, fine_hz))
-    assert table.fine_step_ppm == pytest.approx(250, rel=1e-6)
-    assert table.frequency_hz(16, 128) == pytest.approx(3.1e6 * 44.0 ** 0.62, rel=1e-6)
-    assert table.frequency_hz(32, 0) < table.frequency_hz(32, 128) < table.frequency_hz(32, 255)
-
-
-def test_table_passes_through_the_run_at_the_fine_codes_coarse():
-    coarse_hz = {code: 3.1e6 * (code + 28.0) ** 0.62 for code in (0, 32, 63)}
-    # The ring at coarse 20 runs 600 ppm above the power law, as the typical ring did.
-    coarse_hz[20] = 3.1e6 * 48.0 ** 0.62 * (1 + 600e-6)
-    table = clock_path.table_from_runs(coarse_hz, (20, 176, coarse_hz[20] * (1 + 48 * 230e-6)))
-    assert table.frequency_hz(20, 128) == pytest.approx(coarse_hz[20], rel=1e-9)
-    assert table.frequency_hz(20, 176) == pytest.approx(coarse_hz[20] * (1 + 48 * 230e-6), rel=1e-9)
-    assert table.fine_step_ppm == pytest.approx(230, rel=1e-6)
-
-
-def test_table_refuses_a_falling_ring_or_a_missing_fine_run():
+def test_table_refuses_a_falling_ring():
     with pytest.raises(ClockPathError, match="rise"):
         clock_path.fit_coarse([0, 32, 63], [200e6, 190e6, 230e6])
-    coarse_hz = {0: 150e6, 32: 200e6, 63: 230e6}
-    with pytest.raises(ClockPathError, match="fine"):
-        clock_path.table_from_runs(coarse_hz, (32, 128, 200e6))
-    with pytest.raises(ClockPathError, match="no run at fine mid"):
-        clock_path.table_from_runs(coarse_hz, (40, 176, 205e6))
-
-
-def test_fine_run_goes_where_the_target_is_expected():
-    # 158 MHz at coarse 0 to 328 MHz at 63
-    coarse_hz = {code: 20e6 * (code + 28.0) ** 0.62 for code in (0, 32, 63)}
-    every = 20e6 * (np.arange(64) + 28.0) ** 0.62
-    nearest = int(np.argmin(np.abs(every - 200e6)))
-    # The nearest code is within a step of 200 MHz, so the run keeps its minimum distance from mid code.
-    side = 1 if every[nearest] < 200e6 else -1
-    assert clock_path.fine_check_code(coarse_hz) == (nearest, 128 + side * clock_path.FINE_CHECK_MIN)
-    # A ring that is fast everywhere runs its check at coarse 0 towards fine 0, and a slow one at 63 towards 255.
-    assert clock_path.fine_check_code({code: f * 2 for code, f in coarse_hz.items()}) == (0, 0)
-    assert clock_path.fine_check_code({code: f / 2 for code, f in coarse_hz.items()}) == (63, 255)
-    # 1% low at coarse 63 needs about 48 steps up
-    assert clock_path.fine_check_code({0: 150e6, 32: 180e6, 63: 198e6}) == (63, 128 + round((200 / 198 - 1) / 210e-6))
-
-
-def test_fine_run_keeps_clear_of_mid_code():
-    code, fine = clock_path.fine_check_code({0: 160e6, 32: 199.9e6, 63: 230e6})
-    assert code == 32 and fine == 128 + clock_path.FINE_CHECK_MIN
 
 
 def test_thermometer_reads_its_own_coefficient():
@@ -179,31 +134,75 @@ def test_runs_need_a_positive_count():
         clock_path.run_decks([], 0)
 
 
-def test_ring_tables_anchor_two_settled_runs_where_the_lane_will_run(monkeypatch):
+def test_local_table_runs_quick_steps_about_the_settled_anchor(monkeypatch):
     def ring_hz(coarse, fine):
         return 20e6 * (coarse + 28.0) ** 0.62 * (1 + 200e-6 * (fine - 128))
 
     asked = []
 
-    def fake_runs(folder, points, parallel, quick=False):
+    def fake_runs(folder, points, parallel, quick=False, pads=True):
         asked.append((list(points), quick))
         # Quick runs read 0.2% slow, as the default time step makes them.
         scale = 0.998 if quick else 1.0
         return {point: type("Run", (), {"period_s": 1 / (scale * ring_hz(*point[1:]))})() for point in points}
 
     monkeypatch.setattr(clock_path, "_run_points", fake_runs)
-    tables = clock_path.ring_tables("unused", [95, -40])
-    assert sorted(tables) == [-40.0, 95.0]
-    coarse, fine = clock_path.fine_check_code({code: 0.998 * ring_hz(code, 128) for code in (0, 32, 63)})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    share = {}
+
+    def fine_per_coarse(code):
+        share["code"] = code
+        return 200e-6 / np.log(ring_hz(code + 1, 128) / ring_hz(code, 128))
+
+    table, anchor, centre = clock_path.local_table("unused", 95, fine_per_coarse)
+    every = 20e6 * (np.arange(64) + 28.0) ** 0.62
+    assert centre == int(np.argmin(np.abs(every - 200e6))) and share["code"] == centre
     settled = [points for points, quick in asked if not quick]
-    assert len(asked) == 4 and [quick for _, quick in asked] == [True, False, True, False]
-    assert (95.0, coarse, fine) in settled[0] and (95.0, coarse, 128) in settled[0]
-    assert tables[95.0].frequency_hz(coarse, fine) == pytest.approx(ring_hz(coarse, fine), rel=1e-9)
-    assert tables[95.0].frequency_hz(coarse, 128) == pytest.approx(ring_hz(coarse, 128), rel=1e-9)
-    assert tables[95.0].fine_step_ppm == pytest.approx(200, rel=1e-6)
+    assert settled == [[(95.0, centre, 128)]]
+    assert anchor.period_s == pytest.approx(1 / ring_hz(centre, 128), rel=1e-12)
+    for code in (centre - 1, centre, centre + 1):
+        assert table.frequency_hz(code, 128) == pytest.approx(ring_hz(code, 128), rel=1e-9)
+    assert table.fine_step_ppm == pytest.approx(200, rel=1e-6)
 
 
 def test_quick_period_takes_the_last_periods_once_enough_are_seen():
     periods = [5.2e-9, 5.1e-9, 5.0e-9, 5.0e-9, 4.9e-9, 5.1e-9]
     assert clock_path.quick_period(periods, count=4, skip=2) == (pytest.approx(5.0e-9), 6)
     assert clock_path.quick_period(periods[:5], count=4, skip=2) is None
+
+
+# LOCAL TABLE
+
+def test_local_table_takes_the_anchor_and_the_quick_ratios():
+    every = 150e6 * 1.02 ** np.arange(64)
+    # quick runs read 0.2% long at every code and their steps are 2.1%, not the fit's 2%; the ratios win
+    quick = np.array([5000e-12 * 1.021, 5000e-12, 5000e-12 / 1.021]) * 1.002
+    table = clock_path.table_about(every, 20, 5000e-12, quick, 0.01)
+    assert table.frequency_hz(20, 128) == pytest.approx(200e6, rel=1e-12)
+    assert table.frequency_hz(21, 128) == pytest.approx(200e6 * 1.021, rel=1e-12)
+    assert table.frequency_hz(19, 128) == pytest.approx(200e6 / 1.021, rel=1e-12)
+    # codes away from the centre follow the fitted shape, scaled to the anchor
+    assert table.frequency_hz(40, 128) == pytest.approx(200e6 * 1.02 ** 20, rel=1e-12)
+    assert table.fine_step_ppm == pytest.approx(np.log(1.021) * 0.01 * 1e6, rel=1e-9)
+
+
+def test_local_table_refuses_swapped_or_broken_runs():
+    every = 150e6 * 1.02 ** np.arange(64)
+    with pytest.raises(ClockPathError, match="rise"):
+        clock_path.table_about(every, 20, 5000e-12, [4902e-12, 5000e-12, 5100e-12], 0.01)
+    with pytest.raises(ClockPathError):
+        clock_path.table_about(every, 20, 5000e-12, [5100e-12, np.nan, 4902e-12], 0.01)
+    with pytest.raises(ClockPathError):
+        clock_path.table_about(every, 63, 5000e-12, [5100e-12, 5000e-12, 4902e-12], 0.01)
+    with pytest.raises(ClockPathError):
+        clock_path.table_about(every, 20, 5000e-12, [5100e-12, 5000e-12, 4902e-12], 1.5)
+
+
+def test_reset_release_is_the_last_fall():
+    time = np.linspace(0, 10e-9, 10001)
+    # a glitch at 1 ns and the real release at 3 ns
+    ring_rst = np.where((time > 0.5e-9) & (time < 1e-9) | (time > 1.2e-9) & (time < 3e-9), 1.2, 0.0)
+    assert clock_path.reset_release_s(time, ring_rst, 1.2) == pytest.approx(3e-9, abs=2e-12)
+    with pytest.raises(ClockPathError):
+        clock_path.reset_release_s(time, np.zeros_like(time), 1.2)

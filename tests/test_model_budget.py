@@ -103,3 +103,27 @@ def test_pump_weight_against_a_coarse_step():
     for text in ("coarse_fraction = -0.1\n", "coarse_fraction = nan-ish\n", "no figure\n"):
         with pytest.raises(MeasureError):
             ring_cells.read_coarse_fraction(text)
+
+
+def test_fine_step_is_the_coarse_step_times_the_lsb_share():
+    coarse_hz = np.array([100e6, 101e6, 103e6])
+    assert ring_cells.fine_step_ppm(coarse_hz, 0, 0.01) == pytest.approx(np.log(1.01) * 1e4, rel=1e-9)
+    assert ring_cells.fine_step_ppm(coarse_hz, 1, 0.01) == pytest.approx(np.log(103 / 101) * 1e4, rel=1e-9)
+    with pytest.raises(ring_cells.MeasureError):
+        ring_cells.fine_step_ppm(coarse_hz[::-1], 0, 0.01)
+
+
+def test_the_fine_share_is_read_by_its_own_name():
+    text = "coarse_fraction = 8.72e-02\nfine_fraction = 1.15e-02\n"
+    assert ring_cells.read_fraction(text, "fine_fraction") == pytest.approx(0.0115)
+    assert ring_cells.read_coarse_fraction(text) == pytest.approx(0.0872)
+    for broken in ("coarse_fraction = 8.72e-02\n", "fine_fraction = 1.2\n", "fine_fraction = x\n"):
+        with pytest.raises(ring_cells.MeasureError):
+            ring_cells.read_fraction(broken, "fine_fraction")
+
+
+def test_hold_gain_is_read_and_checked():
+    assert front_end.read_hold_gain("fall_plus = 9.7e-10\nhold_gain = 0.967816\n") == pytest.approx(0.967816)
+    for text in ("no figure\n", "hold_gain = \n", "hold_gain = 2.1\n", "hold_gain = 0.2\n"):
+        with pytest.raises(MeasureError):
+            front_end.read_hold_gain(text)

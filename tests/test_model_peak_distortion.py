@@ -83,3 +83,19 @@ def test_agreement_against_the_lane():
         agreement.smallest_held_from_lane_mv([1.0, 2.0], bits)
     with pytest.raises(MeasureError):
         agreement.held_voltages_mv(*two_cursor_pulse(), np.array([1, 0, 3]), PEAK)
+
+
+def test_held_voltages_follow_each_sample_own_phase():
+    time, pulse = two_cursor_pulse()
+    bits = np.array([1, 1, 0, 1, 0, 0])
+    sampled = np.array([1, 2, 4])
+    # at one common phase the result is the sequence's own held levels
+    same = agreement.held_at_instants_mv(time, pulse, bits, sampled, np.full(3, PEAK))
+    assert same == pytest.approx(agreement.held_voltages_mv(time, pulse, bits, PEAK)[sampled], abs=0.01)
+    # bit 2 (a zero) taken a whole UI late holds its own post-cursor (-20) and the next bit's peak (+100)
+    late = agreement.held_at_instants_mv(time, pulse, bits, sampled, np.array([PEAK, PEAK + UI, PEAK]))
+    assert late == pytest.approx([120, 80, -80], abs=0.01)
+    with pytest.raises(MeasureError):
+        agreement.held_at_instants_mv(time, pulse, bits, np.array([6]), np.array([PEAK]))
+    with pytest.raises(MeasureError):
+        agreement.held_at_instants_mv(time, pulse, bits, sampled, np.array([PEAK, np.nan, PEAK]))

@@ -129,12 +129,14 @@ process, supply, temperature and passives outside CI (`benches/crossed.toml`,
 `benches/lane.py` is a command bench that signoff runs once per corner with every leaf block in its
 cell list. It first builds the corner's ring table from the clock path (`model/clock_path.py`):
 the ring, ring_guard, both clock banks, the sampler array and equivalents of every clock input of
-the lane, three quick runs at coarse 0, 32 and 63 for the table's shape, then two runs at the code
-nearest 200 MHz that settle to 20 ppm at `trtol=0.7` and anchor it. rx_logic then trains on the
-model's plant with that table in Icarus (`model/training.py`), from coarse start codes 0, 32 and
-63 and residual errors of plus and minus 1%, and its nominal run gives the coarse and fine codes.
-The anchor run's sampling edges and the trace's own pulse response place the PRBS7 source so that
-bit 0 peaks at the pads when D0 samples.
+the lane. Quick runs at coarse 0, 32 and 63 give the table's shape and the code nearest 200 MHz,
+quick runs at that code and either side of it give the local coarse steps as ratios, one run there
+that settles to 20 ppm at `trtol=0.7` fixes the scale, and the DAC deck gives a fine LSB as a share
+of the local coarse step. rx_logic then trains on the model's plant with that table in Icarus
+(`model/training.py`), from coarse start codes 0, 32 and 63 and residual errors of plus and minus
+1%, and its nominal run gives the coarse and fine codes. The settled run's sampling edges, stretched
+about the ring's reset release to the period that the table gives at those codes, and the trace's
+own pulse response place the PRBS7 source so that bit 0 peaks at the pads when D0 samples.
 
 The transistor lane runs as three ngspice processes at once, each a segment that starts at its own
 offset in the PRBS7 sequence (bits 0, 42 and 85), settles for 48 UI and compares 8 words (128 bits)
@@ -143,8 +145,9 @@ supply over the compared words), the peak-to-peak excursion of clk200 against th
 ring's free-running error inferred from the share of time each vote is high and the pump's
 measured frequency step, and the table's prediction at the same codes. It also reads the held
 differential voltage of every data channel at each sampling edge and compares the smallest, over
-the compared bits, with the model's superposition of the pulse response for the same bits and
-phase (`margin_error_pct`). It exits non-zero when any simulation fails, and it writes nothing that
+the compared bits, with the model's superposition of the pulse response, times the channel's hold
+gain, for the same bits, each taken at the instant that the transistors sampled it
+(`margin_error_pct`). It exits non-zero when any simulation fails, and it writes nothing that
 another bench reads.
 
 The far end is a bench model of the module's limiting amplifier: 0.8 V differential open circuit
@@ -177,10 +180,12 @@ reset from an all-X power-up.
 ## Model
 
 The model (`model/`) runs its own short decks at each corner through signoff's header and netlist:
-the clock-path table at the corner's temperature, quick runs of the clock path at -40 and 95 C at
-the 200 MHz code for the drift, the pulse response from the far end to the hold node with the whole
-front end at both temperature ends, the pump's vote currents, one ring stage's noise and the fine
-DAC's transfer. Peak-distortion analysis of the pulse responses gives the eye, and a word-by-word
+quick clock-path runs at coarse 0, 32 and 63 for the table's shape and at the 200 MHz code at -40 C,
+the corner's temperature and 95 C for its scale and drift, the pulse response from the far end to
+the hold node with the whole front end at both temperature ends, the held over tracked gain of one
+channel opened by its own gate-pulse driver, the pump's vote currents, one ring stage's noise and the
+fine DAC's transfer, which also gives the fine step. The ramp starts from the lock that the -40 C
+table gives, because the offsets are trimmed cold. Peak-distortion analysis of the pulse responses gives the eye, and a word-by-word
 loop with the real vote latency and rx_integral's arithmetic gives the dither, the tracking range
 and the margins through a -40 to 95 C ramp in 10 ms with offsets held at the cold trim. The timing
 budget deducts, on each side, the larger of the measured edge-to-data difference and its 0.03 UI

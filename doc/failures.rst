@@ -185,6 +185,32 @@ Lane
 - ``lane`` clock path, operating point: ``noopiter gminsteps=0`` took the clock deck straight to
   source stepping (4 s against 28 s, the same edges within 0.1 ps at typical), but source stepping
   alone failed at slow and -40 C, where gmin stepping finds the point. The option was taken out.
+- ``lane`` at fast: the operating point failed in every method (gmin and source stepping, then the
+  transient start) at ff and -40 C, stopping at a pad's ESD diode, at codes 5 and 168, where an earlier
+  run at 5 and 167 had converged. The lane deck now starts the input nodes at the
+  termination's common mode with ``.nodeset`` (see the cost note below for which nodes).
+- ``lane`` at typical: one segment stopped at 46 ns on a time step of 6e-23 s at a pad's ESD diode,
+  with trapezoidal ringing of a few microvolts on quiet nodes. A segment that stops so is run once
+  more with the trapezoidal rule damped (``xmu=0.45``), which carried the same deck past 50 ns in
+  662 s; gear integration had not reached 50 ns after 750 s.
+- ``lane`` at typical with the local table: the ring's free-running error from the votes was about
+  +30 ppm, but the data samples began 50 to 65 ps later than the eye centre in the first periods and
+  were pulled earlier at the pump's full rate through the compared words (up vote 85 to 100% of the
+  time). They reached 1196 ps on the pulse's time axis against 1213.5 ps at the eye centre with the
+  up vote still on, so the transistors' bang-bang balance lies at least 17 ps earlier than the
+  model's lock point, and the excursion read 0.094 and 0.099 UI in two segments. Not yet explained.
+- ``lane`` model against transistors, with each sample taken at its own instant: the transistors
+  held 0.91 of the model's prediction with 7 mV rms scatter (128 samples, typical). The model's hold
+  deck shows 0.968 of it to come from the switch's input-dependent channel charge, and the model now
+  applies that gain; the rest is not yet explained.
+- ``lane`` at fast, cost: the clean-clone CI run's fast lane took 18835 CPU seconds (5652 s of
+  wall time for its three segments) against 6225 at typical. A hand run of its first segment took
+  20 time points to 0.1 ns and 42 to 1.04 ns, but did not reach 1.15 ns in four minutes, so the
+  transient crawls just after rst_n rises at 1 ns and ring_guard fires. That operating point came
+  from dynamic gmin stepping with the core side of the pads set by ``.nodeset`` as well. With only the
+  pads and the trace's ends set, source stepping finds the point and the same deck runs its first
+  3 ns in 116 time points, as do the core side alone and ``.ic``; the lane keeps the pads' nodeset
+  only. The whole fast lane has not been run again with it.
 - ``model`` at slow, -40 C end of the ramp: the clock path's operating point failed in every method,
   stopping at the pads' ESD diodes at ss and -40 C, a temperature the slow lane never visits. The
   model's quick runs at the temperature ends leave the pads out, which carry no clock load, and

@@ -35,17 +35,20 @@ the Python model, as each row says. Each names the bench that made it, and
 | PRBS7 errors at 3.2 GBd, typical / slow / fast | 0 / 0 / 0 | 0 | `lane` at each corner, schematic |
 | bits compared at each corner | 384 (three segments of 128) | at least 381 | `lane` at each corner, schematic |
 | energy, whole slice, typical / slow / fast | 2.24 / 2.00 / 2.60 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, schematic |
-| codes found by rx_logic on the model, typical / slow / fast | 13 and 144 / 30 and 144 / 5 and 167 | | `lane` at each corner, RTL on the model's plant |
-| clk200 phase excursion over the compared words, typical / slow / fast | 0.190 / 0.068 / 0.169 UI | at most 0.1 UI (own row) | `lane` at each corner, schematic |
-| free-running ring from the votes against the table, typical / slow / fast | 782 / 691 / 49 ppm | at most 100 ppm (own row, pending) | `lane` at each corner, schematic and model |
-| smallest held voltage, model against transistors, typical / slow / fast | 53% (100.3 against 65.6 mV) / 15.4% (102.8 against 89.0 mV) / 49% (97.1 against 65.1 mV) | at most 20% | `lane` at each corner, model and schematic |
-| lane CPU time, typical / slow / fast | 5985 / 5724 / - s | | `lane` at each corner |
-| lock time, worst of six training runs, typical / slow / fast | 12.6 / 16.2 / 14.6 us | at most 20 us | `model` at each corner, RTL on the model's plant |
-| frequency offset held after lock, typical / slow / fast | 518 / 415 / 830 ppm | at least 300 ppm | `model` at each corner, model |
-| ramp margin early / late through -40 to 95 C in 10 ms, typical | -0.059 / -0.046 UI | at least 0.2 UI (pending) | `model`, typical, model |
-| ramp margin early / late, slow / fast | 0.042 / -0.501 UI (the loop slips), -0.140 / -0.281 UI (the fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
-| eye height at the lock point, worst of -40 and 95 C, typical | 169.8 mVppd | at least 150 mVppd budgeted | `model`, typical, model |
-| vote step, dither early / late, typical | 0.0096 UI, 0.043 / 0.056 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
+| codes found by rx_logic on the model, typical / slow / fast | 13 and 143 / 30 and 145 / 5 and 168 | | `lane` at each corner, RTL on the model's plant |
+| clk200 phase excursion over the compared words, typical / slow / fast | 0.0996 / 0.0667 / 0.156 UI | at most 0.1 UI (own row, pending at fast) | `lane` at each corner, schematic |
+| free-running ring from the votes against the table, typical / slow / fast | 56.9 / 715.5 / 71.6 ppm | at most 100 ppm (own row, pending at slow) | `lane` at each corner, schematic and model |
+| smallest held voltage, model against transistors, typical / slow / fast | 16.1% (100.2 against 86.3 mV) / 5.6% (92.4 against 87.6 mV) / 22.9% (53.3 against 69.2 mV) | at most 20% (pending at fast) | `lane` at each corner, model and schematic |
+| lane CPU time, typical / slow / fast | 6225 / 4792 / 18835 s | | `lane` at each corner |
+| lock time, worst of six training runs, typical / slow / fast | 11.8 / 19.7 / 14.7 us | at most 20 us | `model` at each corner, RTL on the model's plant |
+| frequency offset held after lock, typical / slow / fast | 527 / 444 / 820 ppm | at least 300 ppm | `model` at each corner, model |
+| ramp margin early / late through -40 to 95 C in 10 ms, typical | 0.324 / 0.334 UI, no slip | at least 0.2 UI | `model`, typical, model |
+| ramp margin early / late, slow / fast | -0.362 / -0.156 UI (fine code runs out at 0), -0.121 / -0.390 UI (fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
+| fine DAC, largest step less one LSB, typical / slow / fast | +0.42 / +0.55 / +0.29 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
+| hold gain of one channel, -40 / 95 C, typical | 0.975 / 0.959 | | `model`, typical, schematic |
+| model CPU time, typical / slow / fast | 1296 / 991 / 1217 s | | `model` at each corner |
+| eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 162.7 / 167.7 / 156.8 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
+| vote step, dither early / late, typical | 0.0093 UI, 0.042 / 0.049 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / fast | 0.0027 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |
 | sample-mode bandwidth, worst | 6.85 GHz (slow, -40 C) | at least 6.4 GHz | `sampler_ac`, every corner at -40 and 95 C, schematic |
 | differential return loss to 1.6 GHz, worst | 18.4 dB (slow, -40 C) | at least 12 dB | `input_rl`, every corner at -40 and 95 C, schematic |
@@ -64,29 +67,27 @@ the Python model, as each row says. Each names the bench that made it, and
 | ring at coarse 0 / 32 / 63, fine 128, -40 / 95 C | 118.5 / 123.3, 235.4 / 238.8, 299.7 / 296.4 MHz | | `ring`, typical, schematic |
 | ring at coarse 4 and 59 against 200 MHz, every corner and both ends | 200 MHz lies between them | own rows | `ring`, schematic |
 | ring at coarse 0, slow, -40 C | 84.1 MHz | oscillates | `ring`, schematic |
-| ring fine range, power, typical | 6.01 to 6.25%, 2.12 to 2.26 mW | | `ring`, schematic |
+| ring fine range, power, typical | 6.59 to 6.77%, 2.13 to 2.28 mW | | `ring`, typical, schematic |
 | three-, five- and seven-wavefront starts | fundamental restored in 3.5 to 4.1 ns, 188.5 to 190.4 MHz at coarse 16 | | `ring_three`, typical, schematic |
 | ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, schematic |
 | logic bench | 0 failures in 17 cases, worst lock 17.8 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
 | logic synthesised | 5324 generic cells, 582 flip-flops, no latch | | `make rtl`, Yosys |
 
-The lane at slow and the model at typical and fast are from the clean-clone run of `.ci/run` named
-below. The lane at typical is from a `signoff sim` run after the fixes that run needed, with the pads
-left out of the clock-path deck, which the committed deck keeps except at the model's temperature
-ends; the model at slow is from a `signoff sim` run of the last commit. The lane at fast is from a `signoff sim`
-run of the last commit. The
-lane CPU figures count the clock-path runs twice and are about 1600 s high. The block figures are
-from the block benches as they are committed.
+The lane and model figures are from the clean-clone run of `.ci/run` named below, on commit
+9d76776. The block figures are from the block benches as they are committed, the ring's at typical
+from a `signoff sim` run of that commit.
 
-The lane's ring runs several hundred ppm away from the table's prediction (691 ppm slow at slow,
-782 ppm fast at typical), because at ngspice's default time step its own period carries that much
-error (doc/failures.rst, Lane). At slow the pump is up most of the time and holds the phase within
-0.068 UI. At typical it also votes up against a ring that runs fast, the phase walks 0.19 UI and the
-held voltages fall to 65.6 mV where the model predicts 100.3 mV; that vote sign is not yet
-understood, and the rows stay pending. A transient run proves no low error rate: ngspice's devices are silent in transient, and
-each lane compares 384 bits. The model's margins deduct seven times the rms jitter and noise it
-states, as an estimate for an error rate of 1e-12.
+The ring table is now exact about the code that the logic chooses, so at typical the lane's ring runs
+within 57 ppm of the table's prediction and the phase holds within 0.0996 UI. At slow the lane's
+own ring runs 715 ppm slower than the table, which is the time-step error of the lane's default
+tolerance (doc/failures.rst, Lane), so the pump is up 75% of the time and the phase walks 0.067 UI
+through the compared words. At fast the table holds within 72 ppm, but the phase is still being pulled in through the compared words, so the excursion reads 0.156 UI and the model's smallest held voltage 22.9% below the transistors' (pending). A transient run proves no low error rate:
+ngspice's devices are silent in transient, and each lane compares 384 bits. The model's margins
+deduct seven times the rms jitter and noise it states, as an estimate for an error rate of 1e-12.
+The ramp holds at typical with 0.32 UI to spare on each side and misses at slow and fast, where the
+ring's drift at a frozen coarse code is larger than the fine range left on one side of the lock code
+(`ramp_margin_early` and `ramp_margin_late` in pending).
 
 ## Using it
 
@@ -107,16 +108,14 @@ in `signoff/`. `.ci/run` installs what it uses, rebuilds the trace netlist from 
 synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
-The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) was on commit cc42c44 and
-took 2654 s. It ended with SIGNOFF FAIL, because the lane at typical and fast called a clock-path
-function that an edit had dropped, and the model at slow could not find the clock path's operating
-point at -40 C. Both were mended in the next commit and those three runs were repeated with
-`signoff sim`; its time lines had a parsing error and printed no CPU sum, which is mended too. From
-the benches' own `cpu_s` figures, less the clock-path runs that those figures counted twice in that
-run, a whole run costs about 4100 CPU seconds for each lane, about 2700 for each model run and about
-2700 for the rest, some 385 CPU minutes in all. That is about 70 minutes on 8 cores, because the
-lanes' stages run one after another, and past CI's 120 minutes on 2, twice the 200 CPU minutes
-budgeted (`lane_cpu_time` in pending).
+The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) was on commit 9d76776.
+It ended with SIGNOFF OPEN (every failure on the pending list, both faults caught, 117 tests
+passed), cost 39354 CPU seconds (655 CPU minutes against the 200 budgeted) and took 8319 s, past
+CI's 120 minutes. The fast lane alone took 18835 CPU seconds, because its transient crawled after
+rst_n rose from the operating point that its first nodeset gave; the next commit narrows the nodeset,
+which carried the same deck's first 3 ns in 116 time points, but the whole CI has not been run on it
+(`lane_cpu_time` in pending). The lane and model benches print their own `cpu_s`; the block decks
+do not, and CI's sum counts them.
 
 Other targets: `make blocks` runs every block bench at `CORNER` (default typical), `make channel`
 the trace check, `make rtl` synthesises rx_logic in Yosys and fails on any latch, `make logic_reset`

@@ -97,9 +97,9 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
         "cacn acn chn 100n",
         "xtrace chp chn rxp rxn 0 flex_channel",
         "* From a zero start the pads' ESD diodes stop every operating-point method at ff and -40 C, so the",
-        "* pads start at the termination's common mode. Setting the core side too gave an operating point",
-        "* from which the fast transient crawled after rst_n rose.",
-        ".nodeset v(rxp)=0.4 v(rxn)=0.4 v(chp)=0.4 v(chn)=0.4",
+        "* pads are held at the termination's common mode for the operating point and released at time zero.",
+        "* A nodeset found points from which the transient crawled after rst_n rose (fast, or typical when narrowed).",
+        ".ic v(rxp)=0.4 v(rxn)=0.4 v(chp)=0.4 v(chn)=0.4 v(xlane.inp)=0.4 v(xlane.inn)=0.4",
         "xlane rxp rxn vdd 0 iref rst_n ring_req mode_flag " + " ".join(f"trim{i}" for i in range(90)) + " "
         + " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(8)]) + " "
         + " ".join(f"d{k}" for k in range(18)) + " clk200 lane",

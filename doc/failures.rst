@@ -208,9 +208,10 @@ Lane
   20 time points to 0.1 ns and 42 to 1.04 ns, but did not reach 1.15 ns in four minutes, so the
   transient crawls just after rst_n rises at 1 ns and ring_guard fires. That operating point came
   from dynamic gmin stepping with the core side of the pads set by ``.nodeset`` as well. With only the
-  pads and the trace's ends set, source stepping finds the point and the same deck runs its first
-  3 ns in 116 time points, as do the core side alone and ``.ic``; the lane keeps the pads' nodeset
-  only. The whole fast lane has not been run again with it.
+  pads and the trace's ends set, the fast deck ran its first 3 ns in 116 time points, but the typical
+  deck then crawled the same way (3 ns not reached in 400 s). With the same six nodes held by ``.ic``
+  for the operating point and released at time zero, the first 3 ns took 126, 91 and 129 time points
+  at typical, slow and fast, and the lane now uses that. The whole lanes have not been run again.
 - ``model`` at slow, -40 C end of the ramp: the clock path's operating point failed in every method,
   stopping at the pads' ESD diodes at ss and -40 C, a temperature the slow lane never visits. The
   model's quick runs at the temperature ends leave the pads out, which carry no clock load, and

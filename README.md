@@ -112,9 +112,9 @@ The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) was 
 It ended with SIGNOFF OPEN (every failure on the pending list, both faults caught, 117 tests
 passed), cost 39354 CPU seconds (655 CPU minutes against the 200 budgeted) and took 8319 s, past
 CI's 120 minutes. The fast lane alone took 18835 CPU seconds, because its transient crawled after
-rst_n rose from the operating point that its first nodeset gave; the next commit narrows the nodeset,
-which carried the same deck's first 3 ns in 116 time points, but the whole CI has not been run on it
-(`lane_cpu_time` in pending). The lane and model benches print their own `cpu_s`; the block decks
+rst_n rose from the operating point that its nodeset gave. The lane now holds the pads by `.ic` for
+the operating point instead, which ran the first 3 ns of each corner's first segment in 91 to 129
+time points, but the whole CI has not been run on it (`lane_cpu_time` in pending). The lane and model benches print their own `cpu_s`; the block decks
 do not, and CI's sum counts them.
 
 Other targets: `make blocks` runs every block bench at `CORNER` (default typical), `make channel`

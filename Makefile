@@ -47,7 +47,7 @@ blocks:
 	  signoff sim signoff/ikadem.toml $$bench --corner $(CORNER); done
 
 # CROSSED CORNERS
-CROSSED_BENCHES := champ strongarm gatepulse clkbuf cp bias sampler_ac input_rl frontend_tran
+CROSSED_BENCHES := champ strongarm gatepulse clkbuf cp bias sampler_ac input_rl frontend_tran ring ring_three retimer edpd
 CROSSED_CORNERS := slow_cold fast_hot slow_mos_fast_rc fast_mos_slow_rc
 
 .PHONY: crossed

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ikadem import channel, measure, prbs, spice  # noqa: E402
-from model import agreement, clock_path, front_end, ring_cells, training  # noqa: E402
+from model import agreement, clock_path, front_end, loop, ring_cells, tracking, training  # noqa: E402
 
 UI_S = 312.5e-12
 PERIOD_S = 16 * UI_S
@@ -143,8 +143,10 @@ def run_decks(decks):
 
 
 def segment_plan(offset, period, delay, first_bit):
-    """Source start, compare start, stop and bits of one segment that starts first_bit into the PRBS7 sequence."""
-    # Bit 0 of the segment peaks at the pads when D0 samples, in the first period that starts after the reset.
+    """Source start, compare start, stop and bits of one segment that starts first_bit into the PRBS7 sequence.
+
+    delay is the time from a bit's start at the source to the instant at which its data channel should sample it."""
+    # D0 samples bit 0 of the segment after delay, in the first period that starts after the reset.
     first_sample = offset - np.floor((offset - delay - RESET_END_S) / period) * period
     total_bits = SETTLE_UI + (SEGMENT_WORDS + 3) * 16
     sequence = prbs.prbs7(first_bit + total_bits + 64, PRBS_SEED)[first_bit:]
@@ -209,9 +211,13 @@ def train_codes(folder, temp_c):
     """The corner's ring table from the clock path, then the codes that rx_logic finds on the plant with it.
 
     Also returns the table's settled anchor run, whose sampling edges place the source. The anchor is
-    repeated at the trained codes only when the logic left the three coarse codes that the table measured."""
+    repeated at the trained codes only when the logic left the three coarse codes that the table measured.
+    The fine DAC's runs are returned by coarse code, so the pump's weight reuses the one at the trained code."""
+    dacs = {}
+
     def fine_per_coarse(code):
-        return ring_cells.fine_dac(folder / "table_dac", code).fine_per_coarse
+        dacs[code] = ring_cells.fine_dac(folder / "table_dac", code)
+        return dacs[code].fine_per_coarse
 
     table, anchor, centre = clock_path.local_table(folder / "table", temp_c, fine_per_coarse)
     trained = training.train(table, folder / "training")
@@ -219,13 +225,25 @@ def train_codes(folder, temp_c):
         raise measure.MeasureError(f"rx_logic did not lock on the plant (runs failed: {trained.failed or 'none'})")
     if abs(trained.coarse - centre) > 1:
         anchor = clock_path.settled_run(folder / "codes", trained.coarse, trained.fine)
-    return table, anchor, trained
+    return table, anchor, trained, dacs
 
 
-def pump_gain_ppm(folder, table, coarse, fine):
+def lock_delay_s(pulse, table, coarse, fine, gain_up_ppm, gain_dn_ppm):
+    """Bit boundary at the source to the data sample at the model's lock point: the mean edge phase of the loop
+    settled on the corner's held pulse, less half a UI. The pulse's axis starts half an edge before the boundary."""
+    pulse_time, pulse_hold = pulse
+    parameters = loop.LoopParameters(gain_up_ppm * 1e-6, gain_dn_ppm * 1e-6)
+    edge, locked = tracking.lock_point_s(parameters, lambda code: table.frequency_hz(coarse, code), fine, pulse_time,
+                                         pulse_hold, prbs.prbs7(prbs.PERIOD))
+    if not locked:
+        raise measure.MeasureError("the model's loop does not hold lock on the corner's pulse, so no lock point can be printed")
+    return edge - UI_S / 2 - EDGE_S / 2
+
+
+def pump_gain_ppm(folder, table, coarse, fine, dacs):
     """Ring frequency change, in ppm, with the pump's up and its down vote held on."""
     cells = ring_cells.ring_cells(folder / "ring_cells", coarse, fine)
-    dac = ring_cells.fine_dac(folder / "fine_dac", min(coarse, 62))
+    dac = dacs.get(min(coarse, 62)) or ring_cells.fine_dac(folder / "fine_dac", min(coarse, 62))
     gain = ring_cells.ring_gain_per_a(table, min(coarse, 62), dac.coarse_per_a)
     return cells.pump_up_a * gain * 1e6, cells.pump_dn_a * gain * 1e6
 
@@ -239,7 +257,7 @@ def main():
         raise measure.MeasureError("SIGNOFF_VDD and SIGNOFF_TEMP are not set: run this bench through signoff") from None
 
     # CODES FROM THE LOGIC ON THE MODEL
-    table, anchor, trained = train_codes(folder, temp)
+    table, anchor, trained, dacs = train_codes(folder, temp)
     coarse, fine = trained.coarse, trained.fine
     # The anchor's timeline is stretched about the ring's reset release to the period that the table gives at the
     # trained codes, so the source meets the lane's first samples when the anchor ran a coarse step away.
@@ -250,6 +268,9 @@ def main():
     delay = cursor_delay()
 
     # TRANSISTOR LANE IN SEGMENTS
+    # D0 samples each segment's bit 0 at the peak of the trace's pulse at the pads. The model's loop locks
+    # 60 to 70 ps earlier, and a source placed there left the transistors pulling the other way and the
+    # model's held voltages 40% off at typical (doc/failures.rst, Lane), so the lock point is printed only.
     plans, decks = [], []
     for index, first_bit in enumerate(SEGMENT_STARTS):
         plan = segment_plan(offset, period, delay, first_bit)
@@ -261,11 +282,12 @@ def main():
     with ThreadPoolExecutor(3) as pool:
         pulse_job = pool.submit(front_end.pulse_response, folder / "pulse", temp)
         hold_job = pool.submit(front_end.hold_gain, folder / "hold", temp)
-        gain_job = pool.submit(pump_gain_ppm, folder, table, coarse, fine)
+        gain_job = pool.submit(pump_gain_ppm, folder, table, coarse, fine, dacs)
         stalled = run_decks(decks)
         pulse_time, pulse_hold, _ = pulse_job.result()
         pulse_hold = pulse_hold * hold_job.result()
         gain_up_ppm, gain_dn_ppm = gain_job.result()
+    lock_delay = lock_delay_s((pulse_time, pulse_hold), table, coarse, fine, gain_up_ppm, gain_dn_ppm)
     usage = os.times()
     # clk200 follows the data, so the words are read on the data's own period.
     results = [measure_segment(deck.parent, plan, PERIOD_S, vdd, delay, (pulse_time, pulse_hold))
@@ -288,6 +310,7 @@ def main():
     print(f"anchor_mhz = {1 / anchor.period_s / 1e6:.4f}")
     print(f"table_ppm = {predicted_ppm:.1f}")
     print(f"cursor_delay_ps = {delay * 1e12:.2f}")
+    print(f"lock_delay_ps = {lock_delay * 1e12:.2f}")
     for index, result in enumerate(results):
         print(f"segment{index}_lag = {result['lag']}")
         print(f"segment{index}_errors = {result['errors']}")

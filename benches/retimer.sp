@@ -93,6 +93,9 @@ cqb1 qb1 0 5f   ; early-late gates and wire
 cqb2 qb2 0 5f   ; early-late gates and wire
 
 * A 20 ps step limit keeps the stopped stretches cheap. Clock to q moves by 1.5 ps against a 10 ps limit.
+* The dynamic flip-flops' floating nodes have no DC path, and at ss, 1.14 V and -40 C every operating-point
+* method failed; a 1 Tohm shunt on each node gives them one (doc/crossed_corners.rst).
+.option rshunt=1e12
 .tran 10p 80500p 0 20p
 
 .control

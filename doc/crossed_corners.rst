@@ -6,7 +6,8 @@ transistors with high supply, cold and fast passives. The specification allows a
 1.26 V and a junction of -40 to 95 C, so it also allows corners where these pull against each other.
 The settled block benches were run once at four such crossings. These runs are not part of CI and
 judge no row. The configuration is ``benches/crossed.toml``, and ``make crossed`` runs every bench at every
-crossing (about 6 CPU minutes on one core, more than half of it ``strongarm``).
+crossing (about 6 CPU minutes on one core for the first nine benches, more than half of it
+``strongarm``; the ring, ring_three, retimer and edpd runs added below take several minutes each).
 
 .. list-table::
    :header-rows: 1
@@ -597,10 +598,149 @@ The front end meets its rows at every crossing (worst 6.85 GHz and 18.37 dB). Th
 mismatch is larger at the temperature crossings (7.05% at ``slow_cold`` and 8.92% at ``fast_hot``,
 against 3.42% at worst at the locked corners), and no limit is set for it yet.
 
+Ring, retimer and early/late network
+-----------------------------------
+
+These four benches were run later, on the committed design, at the same four crossings
+(``make crossed``; one ``signoff sim`` run each, 2026-12-20). The ring bench runs at one
+temperature here, the crossing's own; ``slow_cold`` is the same simulation as the slow corner's
+-40 C end, whose figures are repeated from the clean-clone CI run of 9d76776.
+
+.. list-table:: ring (``benches/ring.sp``), fine code 128 unless named
+   :header-rows: 1
+
+   * - Figure
+     - slow, 95 C
+     - slow_cold
+     - slow_mos_fast_rc
+     - fast, -40 C
+     - fast_hot
+     - fast_mos_slow_rc
+   * - coarse 0 (MHz)
+     - 93.8
+     - 84.5
+     - 111.1
+     - 156.4
+     - 145.7
+     - 129.0
+   * - coarse 4 (MHz), below 200
+     - 108.6
+     - 99.0
+     - 127.4
+     - 186.9
+     - 171.9
+     - 156.3
+   * - coarse 59 (MHz), above 200
+     - 214.3
+     - 214.0
+     - 240.3
+     - 397.1
+     - 342.2
+     - 350.5
+   * - fine range at coarse 32 (%), at least 5
+     - 6.23
+     - 6.28
+     - 5.73
+     - 7.09
+     - 7.13
+     - 7.65
+   * - ring power at coarse 32 (mW)
+     - 1.67
+     - 1.76
+     - 1.85
+     - 2.95
+     - 2.16
+     - 2.71
+
+200 MHz lies between coarse 4 and 59, code 0 oscillates, the taps are in order and the fine range
+is above 5% at every crossing.
+
+.. list-table:: ring_three, coarse 16, three-, five- and seven-wavefront starts
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - slow_cold
+     - slow_mos_fast_rc
+     - fast
+     - fast_hot
+     - fast_mos_slow_rc
+   * - slowest recovery (ns)
+     - 5.32
+     - 5.49
+     - 4.45 (three and five only)
+     - 3.14
+     - 3.49
+     - 3.88
+   * - final frequency (MHz)
+     - 142.2 to 143.1
+     - 134.5 to 134.8
+     - 164.0 to 164.8 (three and five)
+     - 248.3 to 252.1
+     - 222.4 to 226.4
+     - 213.9 to 216.7
+   * - mode flag set
+     - every start
+     - every start
+     - three and five
+     - every start
+     - every start
+     - every start
+
+.. list-table:: retimer and early/late network
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - slow_cold
+     - slow_mos_fast_rc
+     - fast
+     - fast_hot
+     - fast_mos_slow_rc
+   * - retimer errors, clock to q (ps)
+     - 0 of 168, 383.9
+     - 0 of 168, 381.7
+     - 0 of 168, 383.9
+     - 0 of 168, 199.1
+     - 0 of 168, 246.3
+     - 0 of 168, 199.1
+   * - retimer held through two 20 ns stops, worst drift (mV)
+     - 0 errors in 74, 8.8
+     - 0 errors in 74, 5.1
+     - 0 errors in 74, 8.8
+     - 0 errors in 74, 6.7
+     - 0 errors in 74, 72.6
+     - 0 errors in 74, 6.7
+   * - early/late network errors, delay (ps)
+     - 0 of 64, 310.1
+     - 0 of 64, 297.5
+     - 0 of 64, 310.1
+     - 0 of 64, 158.4
+     - 0 of 64, 199.9
+     - 0 of 64, 158.4
+
+The retimer and the early/late network use no kit resistors or capacitors, so the two passive
+crossings repeat the locked figures.
+
+What failed, and what was mended:
+
+- ``retimer`` at ``slow_cold``: the operating point failed in every method (dynamic and true gmin
+  stepping, source stepping, then the transient's own), stopping at a clock tap, because the dynamic
+  flip-flops' floating nodes have no DC path. The bench now sets ``.option rshunt=1e12``, a 1 Tohm
+  shunt on each node; the run then gave 0 errors in 168 bits. The same option left clock to q and
+  the drift at typical and slow unchanged to the printed digit (273.26 ps and 8.18 mV typical,
+  383.86 ps and 8.84 mV slow).
+- ``retimer`` at ``fast_hot``: no error, but the floating nodes drift 72.6 mV in a 20 ns clock stop,
+  against 8.8 mV at worst at the locked corners, because ff leaks most at 95 C. The ring stops only
+  for ring_guard's 2 ns pulse in use, so this is listed, not mended.
+- ``ring_three`` at ``slow_mos_fast_rc``: the seven-wavefront start fell back to one wavefront by
+  itself before ring_guard's detector saw a harmonic (a rerun of that case read ph0's period as 5.85,
+  6.27, 6.15 and 6.10 ns, the single-wavefront period of 164 MHz, with ring_rst never above 3 mV), so
+  no reset pulse fired and no flag was set. The bench measures recovery and the final frequency from
+  the reset pulse, so it printed 0 for that case. The ring ends in its fundamental; the bench has no
+  figure for a start that recovers without a pulse, and this is listed.
+
 Not run
 -------
 
-The ring (``ring``, ``ring_three``), the retimer (``retimer``) and the early/late network
-(``edpd``) were being changed while these runs were made, so their figures would not describe the
-committed design. They are left for a later run. The lane and model benches were not run at the
-crossings.
+The lane and model benches were not run at the crossings.

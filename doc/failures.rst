@@ -60,6 +60,10 @@ Clocking
   0.3 um and the pull-down 0.5 um, for a worst dip to 0.78 V and under 17 mV on q.
 - ``retimer`` bench: the drift loop stopped with "flop.: no such variable", because ngspice reads
   ``$flop.precharge`` as a variable named ``flop.``. The loop runs over full node names.
+- ``retimer`` bench at the ``slow_cold`` crossing (ss, 1.14 V, -40 C): the operating point failed in
+  every method, stopping at a clock tap, because the dynamic flip-flops' floating nodes have no DC
+  path. The bench sets ``.option rshunt=1e12`` (1 Tohm on each node), which found the point, and the
+  figures at typical and slow did not move.
 
 Charge pump and bias
 --------------------
@@ -197,8 +201,24 @@ Lane
   +30 ppm, but the data samples began 50 to 65 ps later than the eye centre in the first periods and
   were pulled earlier at the pump's full rate through the compared words (up vote 85 to 100% of the
   time). They reached 1196 ps on the pulse's time axis against 1213.5 ps at the eye centre with the
-  up vote still on, so the transistors' bang-bang balance lies at least 17 ps earlier than the
-  model's lock point, and the excursion read 0.094 and 0.099 UI in two segments. Not yet explained.
+  up vote still on, and the excursion read 0.094 and 0.099 UI in two segments. The source is placed
+  for the data channels to sample at the pulse's peak, but the bang-bang loop balances where the edge
+  channels meet the mean crossing: the model's loop, settled on each corner's held pulse from the
+  clean-clone CI run of 9d76776, locks with the data samples at 1143.7 ps (typical) and 1140.3 ps
+  (fast), 60 to 70 ps before the peak.
+- ``lane``, source at the model's lock point (third attempt at the fast excursion and agreement; one
+  ``signoff sim`` run a corner): the excursion fell to 0.0586 / 0.0977 / 0.1086 UI (typical / slow /
+  fast), but the model's smallest held voltage rose to 40% / 22% / 55% above the transistors' (90.0
+  against 64.3, 93.2 against 76.2 and 91.3 against 58.9 mV), and the free-running error inferred from
+  the votes moved to 89 / 685 / 421 ppm from the table. At typical the down vote was high 70% of the
+  time, so the transistors' balance lies later than the model's lock point. Off the pulse's peak the
+  held voltages sit on the pulse's slope, and the transistors' scatter about the model (0.935 of it
+  with 8 mV rms, 384 samples at typical) reaches the smallest sample; shifting the model's instants by
+  -30 to +30 ps left 9 to 15 mV rms, so it is not a sampling-instant offset, and the previous sample on
+  the same channel explains none of it. The source was put back at the pulse's peak, and the bench
+  prints the model's lock point (``lock_delay_ps``) beside the peak (``cursor_delay_ps``). The CPU
+  time of these runs, with the pads held by ``.ic``, was 6763, 5900 and 7472 s: the fast lane no longer
+  crawls.
 - ``lane`` model against transistors, with each sample taken at its own instant: the transistors
   held 0.91 of the model's prediction with 7 mV rms scatter (128 samples, typical). The model's hold
   deck shows 0.968 of it to come from the switch's input-dependent channel charge, and the model now
@@ -271,3 +291,14 @@ Model
   runs from 157 to 255 (4.3% of range above the lock code) and the loop slips from 59 C. An 8-bit
   fine DAC at 434 ppm a step spans 11%, so it cannot hold a drift of 6% from a lock near mid code
   plus half a coarse step either way. This stays open (``ramp_margin_early``, ``ramp_margin_late``).
+- ``model``, ramp, third attempt: the fine unit doubled (the fine reference's diode 15 units, not 30),
+  with the logic's fine-set gain halved (error times 3/16) and the logic bench's planned ring at twice
+  the step. The logic bench passed (17 cases, worst lock 15.4 us), and the fine code stayed inside its
+  range through the ramp (139 to 90 typical, 132 to 40 slow, 119 to 204 fast), but the loop slipped
+  18, 70 and 63 times, and the margins read -0.108/-0.127, -0.191/-0.146 and -0.125/-0.129 UI (early/late,
+  typical/slow/fast, one ``signoff sim`` run of the model at each corner). One fine step (about 640,
+  340 and 870 ppm) was now as large as the frequency error that the proportional path holds (tracking
+  479, 347 and 845 ppm), so each step of the integral path threw the phase past the eye (late dither
+  0.19 UI at slow, 0.34 UI at fast). The change was taken out. A wider fine range needs a finer step
+  too (a ninth fine bit), or a ring whose drift at a frozen code is far smaller than the +3.7% to
+  -6.1% that the corners give now.

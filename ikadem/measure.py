@@ -1,10 +1,26 @@
 """Measurements on simulated waveforms: edges, sampled bits, supply energy, phase excursion, pulse response."""
 
+import re
+
 import numpy as np
 
 
 class MeasureError(ValueError):
     """A waveform or table that the measurement cannot use."""
+
+
+def read_printed(text, name, deck, low=-np.inf, high=np.inf):
+    """The last "name = value" line that a deck printed, as a number strictly between low and high."""
+    found = re.findall(rf"^\s*{re.escape(name)} = (\S+)", text, re.M)
+    if not found:
+        raise MeasureError(f"the {deck} printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"the {deck} printed {name} = {found[-1]!r}") from None
+    if not low < value < high:
+        raise MeasureError(f"the {deck} gave {name} = {value:g}, outside {low:g} to {high:g}")
+    return value
 
 
 def read_wrdata(path, names):

@@ -31,6 +31,28 @@ def source_pwl(amplitude):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in corners) + ")"
 
 
+def supply_lines():
+    """Supply, code level, reference current and the bias block that feeds all 18 channels."""
+    return [
+        "vdd vdd 0 {vdd}",
+        "vcode vcode 0 {vdd}",
+        "iiref 0 iref {iref}",
+        "xbias iref " + " ".join(f"ich{k}" for k in range(18)) + " vdd vdd vdd 0 bias",
+    ]
+
+
+def channel_lines(k):
+    """Channel k's amplifier and latch on its hold pair, trim at mid code and clock held low, outputs loaded."""
+    lines = [f"rtrim{k}_{bit} {'vcode' if TRIM_MID >> bit & 1 else '0'} trim{k}_{bit} {CODE_OHM:g}" for bit in range(5)]
+    trims = " ".join(f"trim{k}_{bit}" for bit in range(5))
+    return lines + [
+        f"rclk{k} 0 clk{k} {CODE_OHM:g}",
+        f"xch{k} hp{k} hn{k} {trims} clk{k} q{k} qb{k} ich{k} vdd 0 channel",
+        f"cq{k} q{k} 0 5f",
+        f"cqb{k} qb{k} 0 5f",
+    ]
+
+
 def write_deck(folder, temp_c):
     """D0, D1 and D2 track continuously (gates held on through the driver resistance), the other 15 hold."""
     folder = Path(folder)
@@ -47,10 +69,7 @@ def write_deck(folder, temp_c):
         ".option rshunt=1e12",
         "",
         "* SUPPLY AND REFERENCE",
-        "vdd vdd 0 {vdd}",
-        "vcode vcode 0 {vdd}",
-        "iiref 0 iref {iref}",
-        "xbias iref " + " ".join(f"ich{k}" for k in range(18)) + " vdd vdd vdd 0 bias",
+        *supply_lines(),
         "btemp temp_probe 0 v=temper",
         "",
         "* FAR END",
@@ -77,17 +96,7 @@ def write_deck(folder, temp_c):
         "",
         "* CHANNELS",
         "* Only the tracking channels carry their amplifier and latch, because an open switch isolates the others from the pads.",
-    ]
-    for k in TRACKING:
-        trims = []
-        for bit in range(5):
-            lines.append(f"rtrim{k}_{bit} {'vcode' if TRIM_MID >> bit & 1 else '0'} trim{k}_{bit} {CODE_OHM:g}")
-            trims.append(f"trim{k}_{bit}")
-        lines.append(f"rclk{k} 0 clk{k} {CODE_OHM:g}")
-        lines.append(f"xch{k} hp{k} hn{k} {' '.join(trims)} clk{k} q{k} qb{k} ich{k} vdd 0 channel")
-        lines.append(f"cq{k} q{k} 0 5f")
-        lines.append(f"cqb{k} qb{k} 0 5f")
-    lines += [
+        *[line for k in TRACKING for line in channel_lines(k)],
         "",
         ".control",
         "op",
@@ -114,7 +123,6 @@ def write_hold_deck(folder, temp_c):
     ck = " ".join(["ck0"] + [f"ckoff{k}" for k in range(1, 18)])
     hp = " ".join(f"hp{k}" for k in range(18))
     hn = " ".join(f"hn{k}" for k in range(18))
-    trims = []
     lines = [
         f"hold gain of one channel at {temp_c:g} C",
         *spice.header_lines(),
@@ -123,10 +131,7 @@ def write_hold_deck(folder, temp_c):
         ".option rshunt=1e12",
         "",
         "* SUPPLY, REFERENCE AND INPUT",
-        "vdd vdd 0 {vdd}",
-        "vcode vcode 0 {vdd}",
-        "iiref 0 iref {iref}",
-        "xbias iref " + " ".join(f"ich{k}" for k in range(18)) + " vdd vdd vdd 0 bias",
+        *supply_lines(),
         f"vinp srcp 0 {0.4 + HOLD_STEP_V / 2:g}",
         f"vinn srcn 0 {0.4 - HOLD_STEP_V / 2:g}",
         f"rinp srcp inp {SOURCE_OHM}",
@@ -143,15 +148,7 @@ def write_hold_deck(folder, temp_c):
         "cwhn0 hn0 0 2f",
         "",
         "* CHANNEL",
-    ]
-    for bit in range(5):
-        lines.append(f"rtrim{bit} {'vcode' if TRIM_MID >> bit & 1 else '0'} trim{bit} {CODE_OHM:g}")
-        trims.append(f"trim{bit}")
-    lines += [
-        f"rclk 0 clk {CODE_OHM:g}",
-        f"xch hp0 hn0 {' '.join(trims)} clk q qb ich0 vdd 0 channel",
-        "cq q 0 5f",
-        "cqb qb 0 5f",
+        *channel_lines(0),
         "",
         ".control",
         "save v(ck0) v(hp0) v(hn0) v(inp) v(inn) v(vdd)",
@@ -185,16 +182,7 @@ def write_hold_deck(folder, temp_c):
 
 def read_hold_gain(log_text):
     """The held difference over the input difference; a figure outside 0.5 to 1.1 means the deck is broken."""
-    found = [line.split("=")[1] for line in log_text.splitlines() if line.strip().startswith("hold_gain =")]
-    if not found:
-        raise measure.MeasureError("the hold deck printed no hold_gain")
-    try:
-        gain = float(found[-1])
-    except ValueError:
-        raise measure.MeasureError(f"the hold deck printed hold_gain = {found[-1].strip()!r}") from None
-    if not 0.5 < gain < 1.1:
-        raise measure.MeasureError(f"a hold gain of {gain:g} is not a sampled input")
-    return gain
+    return measure.read_printed(log_text, "hold_gain", "hold deck", 0.5, 1.1)
 
 
 def hold_gain(folder, temp_c):

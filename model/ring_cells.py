@@ -1,6 +1,5 @@
 """Ring stage noise and edge rate, the pump's vote currents and the ring DAC's fine transfer, from short decks."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -165,16 +164,7 @@ def read_dac(path):
 
 def read_fraction(text, name="coarse_fraction"):
     """A share of one coarse step at the starving node, printed by the DAC deck: the test current's or one fine LSB's."""
-    match = re.findall(rf"^{name} = (\S+)", text, re.M)
-    if not match:
-        raise MeasureError(f"the DAC deck printed no {name}")
-    try:
-        fraction = float(match[-1])
-    except ValueError:
-        raise MeasureError(f"the DAC deck printed {name} = {match[-1]!r}") from None
-    if not 0 < fraction < 1:
-        raise MeasureError(f"the DAC deck gave {name} = {fraction:g} of a coarse step")
-    return fraction
+    return measure.read_printed(text, name, "DAC deck", 0.0, 1.0)
 
 
 def read_coarse_fraction(text):
@@ -283,15 +273,7 @@ def write_deck(folder, coarse, fine):
 
 
 def read_figures(text):
-    found = {}
-    for name in FIGURES:
-        match = re.findall(rf"^{name} = (\S+)", text, re.M)
-        if not match:
-            raise MeasureError(f"the ring-cell deck printed no {name}")
-        try:
-            found[name] = float(match[-1])
-        except ValueError:
-            raise MeasureError(f"the ring-cell deck printed {name} = {match[-1]!r}") from None
+    found = {name: measure.read_printed(text, name, "ring-cell deck") for name in FIGURES}
     cells = RingCells(found["vm_v"], found["onoise_v"], found["slope_v_per_s"],
                       found["ip_up_a"], found["ip_dn_a"], found["ip_idle_a"])
     if not (0.1 < cells.crossing_v < 1.2):

@@ -143,3 +143,12 @@ def test_high_fraction_window_outside_fails():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasureError):
         measure.high_fraction(time, time, 0.5, 0, 2e-9)
+
+
+def test_a_printed_figure_is_the_last_one_and_within_its_bounds():
+    text = "op\nhold_gain = 0.5\n  hold_gain = 0.97\nhold_gains = 3\n"
+    assert measure.read_printed(text, "hold_gain", "deck") == pytest.approx(0.97)
+    assert measure.read_printed("x = -2.5e-3\n", "x", "deck", -1, 0) == pytest.approx(-2.5e-3)
+    for broken in ("no figure\n", "x = \n", "x = 1.2.3\n", "x = 2\n", "x = nan\n", "xx = 0.5\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.read_printed(broken, "x", "deck", 0, 1)

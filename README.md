@@ -135,7 +135,10 @@ of the local coarse step. rx_logic then trains on the model's plant with that ta
 (`model/training.py`), from coarse start codes 0, 32 and 63 and residual errors of plus and minus
 1%, and its nominal run gives the coarse and fine codes. The settled run's sampling edges, stretched
 about the ring's reset release to the period that the table gives at those codes, and the trace's
-own pulse response place the PRBS7 source so that bit 0 peaks at the pads when D0 samples.
+own pulse response place the PRBS7 source so that bit 0 peaks at the pads when D0 samples. The
+bench also prints the model's lock point on the corner's held pulse (`lock_delay_ps`), where the
+bang-bang loop balances, 60 to 70 ps before the peak; a source placed there made the model's held
+voltages 22 to 55% off the transistors' (doc/failures.rst, Lane).
 
 The transistor lane runs as three ngspice processes at once, each a segment that starts at its own
 offset in the PRBS7 sequence (bits 0, 42 and 85), settles for 48 UI and compares 8 words (128 bits)

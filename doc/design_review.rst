@@ -201,7 +201,8 @@ plan was read again for faults. The findings and what now covers them:
      - The lane cost 3900 to 5100 CPU seconds a corner and CI 80 minutes on 8 cores.
      - medium
      - Three segments of 128 bits, 48 UI of settling, a dynamic retimer and a smaller early/late
-       network (389 of 2886 transistors). KLU and looser tolerances were measured and rejected.
+       network (389 of 2886 transistors). KLU and looser tolerances were measured and rejected. The
+       pads are held by ``.ic`` for the operating point, after a nodeset start crawled at fast.
      - ``.ci/run``'s CPU sum and the README; ``lane_cpu_time`` in pending while CI misses its
        budget.
    * - L4
@@ -219,7 +220,9 @@ plan was read again for faults. The findings and what now covers them:
      - Phase 6 alone misses the seven-wavefront mode.
      - high
      - Two flip-flops on phases 6 and 12, ORed.
-     - ``ring_three`` from three-, five- and seven-wavefront starts.
+     - ``ring_three`` from three-, five- and seven-wavefront starts. At the ``slow_mos_fast_rc``
+       crossing the seven-wavefront start fell back to one wavefront before the detector fired
+       (doc/crossed_corners.rst).
    * - P2
      - Deducting the model's instants on top of the 0.06 UI limit leaves the ramp rows no margin.
      - high

@@ -231,7 +231,11 @@ Lane
   pads and the trace's ends set, the fast deck ran its first 3 ns in 116 time points, but the typical
   deck then crawled the same way (3 ns not reached in 400 s). With the same six nodes held by ``.ic``
   for the operating point and released at time zero, the first 3 ns took 126, 91 and 129 time points
-  at typical, slow and fast, and the lane now uses that. The whole lanes have not been run again.
+  at typical, slow and fast, and the lane now uses that. In the clean-clone CI run of 9da05c6 the
+  lanes took 6337, 5683 and 6805 CPU seconds and CI 4659 s. The new start moved the figures that
+  hang on a few samples: the excursion at typical from 0.0996 to 0.1002 UI (past the 0.1 UI row), and
+  the model against the transistors from 16.1 to 21.27% at typical (past the 20% row) and from 22.9 to
+  19.92% at fast. Both rows stay pending with their three attempts.
 - ``model`` at slow, -40 C end of the ramp: the clock path's operating point failed in every method,
   stopping at the pads' ESD diodes at ss and -40 C, a temperature the slow lane never visits. The
   model's quick runs at the temperature ends leave the pads out, which carry no clock load, and

@@ -34,19 +34,20 @@ the Python model, as each row says. Each names the bench that made it, and
 |---|---|---|---|
 | PRBS7 errors at 3.2 GBd, typical / slow / fast | 0 / 0 / 0 | 0 | `lane` at each corner, schematic |
 | bits compared at each corner | 384 (three segments of 128) | at least 381 | `lane` at each corner, schematic |
-| energy, whole slice, typical / slow / fast | 2.24 / 2.00 / 2.60 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, schematic |
+| energy, whole slice, typical / slow / fast | 2.24 / 1.99 / 2.61 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, schematic |
 | codes found by rx_logic on the model, typical / slow / fast | 13 and 143 / 30 and 145 / 5 and 168 | | `lane` at each corner, RTL on the model's plant |
-| clk200 phase excursion over the compared words, typical / slow / fast | 0.0996 / 0.0667 / 0.156 UI | at most 0.1 UI (own row, pending at fast) | `lane` at each corner, schematic |
-| free-running ring from the votes against the table, typical / slow / fast | 56.9 / 715.5 / 71.6 ppm | at most 100 ppm (own row, pending at slow) | `lane` at each corner, schematic and model |
-| smallest held voltage, model against transistors, typical / slow / fast | 16.1% (100.2 against 86.3 mV) / 5.6% (92.4 against 87.6 mV) / 22.9% (53.3 against 69.2 mV) | at most 20% (pending at fast) | `lane` at each corner, model and schematic |
-| lane CPU time, typical / slow / fast | 6225 / 4792 / 18835 s | | `lane` at each corner |
+| clk200 phase excursion over the compared words, typical / slow / fast | 0.1002 / 0.0649 / 0.1573 UI | at most 0.1 UI (own row, pending at typical and fast) | `lane` at each corner, schematic |
+| free-running ring from the votes against the table, typical / slow / fast | 51.4 / 710.7 / 79.7 ppm | at most 100 ppm (own row, pending at slow) | `lane` at each corner, schematic and model |
+| smallest held voltage, model against transistors, typical / slow / fast | 21.27% (99.99 against 82.45 mV) / 6.82% (94.11 against 88.10 mV) / 19.92% (54.81 against 68.44 mV) | at most 20% (pending at typical) | `lane` at each corner, model and schematic |
+| lane CPU time, typical / slow / fast | 6337 / 5683 / 6805 s | | `lane` at each corner |
+| model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1128.0 / 1134.1 / 1124.7 ps against 1187 ps | printed | `lane` at each corner, model |
 | lock time, worst of six training runs, typical / slow / fast | 11.8 / 19.7 / 14.7 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 527 / 444 / 820 ppm | at least 300 ppm | `model` at each corner, model |
 | ramp margin early / late through -40 to 95 C in 10 ms, typical | 0.324 / 0.334 UI, no slip | at least 0.2 UI | `model`, typical, model |
 | ramp margin early / late, slow / fast | -0.362 / -0.156 UI (fine code runs out at 0), -0.121 / -0.390 UI (fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
 | fine DAC, largest step less one LSB, typical / slow / fast | +0.42 / +0.55 / +0.29 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
 | hold gain of one channel, -40 / 95 C, typical | 0.975 / 0.959 | | `model`, typical, schematic |
-| model CPU time, typical / slow / fast | 1296 / 991 / 1217 s | | `model` at each corner |
+| model CPU time, typical / slow / fast | 1616 / 1243 / 1555 s | | `model` at each corner |
 | eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 162.7 / 167.7 / 156.8 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
 | vote step, dither early / late, typical | 0.0093 UI, 0.042 / 0.049 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / fast | 0.0027 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |
@@ -55,6 +56,8 @@ the Python model, as each row says. Each names the bench that made it, and
 | hold common-mode drop on charge injection | 140 mV | about 100 mV planned | `frontend_tran`, typical, schematic |
 | amplifier gain at input common mode 0.24 / 0.3 / 0.4 V | 6.44 / 6.61 / 6.73 | at least 5 | `champ`, typical, schematic |
 | amplifier gain, worst of the locked and crossed corners | 5.28 (ss, bcs passives, 0.24 V) | at least 5 | `champ` and `make crossed`, schematic |
+| ring at the four crossings: coarse 4 / 59, fine range | 99.0 to 171.9 / 214.0 to 350.5 MHz, 5.73 to 7.65% | 200 MHz between them, range at least 5% | `ring` by `make crossed`, schematic |
+| retimer and early/late network at the four crossings | 0 errors (168 bits, 64 cases) at each | | `retimer`, `edpd` by `make crossed`, schematic |
 | amplifier output common mode at 0.24 / 0.4 V | 0.323 / 0.302 V | | `champ`, typical, schematic |
 | offset DAC step and span, input-referred | 1.34 mV, 41.6 mV | step at most 1.5 mV | `champ`, typical, schematic |
 | amplifier settling to 1% | 1210 ps | about 1200 ps | `champ`, typical, schematic |
@@ -75,19 +78,26 @@ the Python model, as each row says. Each names the bench that made it, and
 | logic synthesised | 5324 generic cells, 582 flip-flops, no latch | | `make rtl`, Yosys |
 
 The lane and model figures are from the clean-clone run of `.ci/run` named below, on commit
-9d76776. The block figures are from the block benches as they are committed, the ring's at typical
-from a `signoff sim` run of that commit.
+9da05c6. The block figures are from the block benches as they are committed, the ring's at typical
+from a `signoff sim` run, and the crossings from `make crossed` (doc/crossed_corners.rst).
 
-The ring table is now exact about the code that the logic chooses, so at typical the lane's ring runs
-within 57 ppm of the table's prediction and the phase holds within 0.0996 UI. At slow the lane's
-own ring runs 715 ppm slower than the table, which is the time-step error of the lane's default
-tolerance (doc/failures.rst, Lane), so the pump is up 75% of the time and the phase walks 0.067 UI
-through the compared words. At fast the table holds within 72 ppm, but the phase is still being pulled in through the compared words, so the excursion reads 0.156 UI and the model's smallest held voltage 22.9% below the transistors' (pending). A transient run proves no low error rate:
+The ring table is exact about the code that the logic chooses, so at typical and fast the lane's
+ring runs within 52 and 80 ppm of the table's prediction. At slow it runs 711 ppm slower than the
+table, which is the time-step error of the lane's default tolerance (doc/failures.rst, Lane). At
+every corner the source puts the data samples at the pulse's peak while the bang-bang loop balances
+60 to 70 ps earlier, so the up vote is high 75% of the time and the phase is pulled in through the
+compared words: 0.0649 UI at slow, just over the 0.1 UI row at typical (0.1002) and 0.157 UI at fast
+(pending). A source placed at the model's lock point cut the excursion but put the model's held
+voltages 22 to 55% off the transistors', and was taken out. The model meets its 20% bar at slow and
+fast and misses it at typical (21.27%), where the transistors scatter 8 mV rms about the model and
+the smallest of 384 samples falls in that tail. A transient run proves no low error rate:
 ngspice's devices are silent in transient, and each lane compares 384 bits. The model's margins
 deduct seven times the rms jitter and noise it states, as an estimate for an error rate of 1e-12.
 The ramp holds at typical with 0.32 UI to spare on each side and misses at slow and fast, where the
-ring's drift at a frozen coarse code is larger than the fine range left on one side of the lock code
-(`ramp_margin_early` and `ramp_margin_late` in pending).
+ring's drift at a frozen coarse code is larger than the fine range left on one side of the lock code;
+a fine unit of twice the size covered the drift but made one step as large as the proportional path
+holds, and the loop slipped at every corner (`ramp_margin_early` and `ramp_margin_late` in pending,
+with their three attempts).
 
 ## Using it
 
@@ -108,14 +118,13 @@ in `signoff/`. `.ci/run` installs what it uses, rebuilds the trace netlist from 
 synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
-The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) was on commit 9d76776.
-It ended with SIGNOFF OPEN (every failure on the pending list, both faults caught, 117 tests
-passed), cost 39354 CPU seconds (655 CPU minutes against the 200 budgeted) and took 8319 s, past
-CI's 120 minutes. The fast lane alone took 18835 CPU seconds, because its transient crawled after
-rst_n rose from the operating point that its nodeset gave. The lane now holds the pads by `.ic` for
-the operating point instead, which ran the first 3 ns of each corner's first segment in 91 to 129
-time points, but the whole CI has not been run on it (`lane_cpu_time` in pending). The lane and model benches print their own `cpu_s`; the block decks
-do not, and CI's sum counts them.
+The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) was on commit 9da05c6.
+It ended with SIGNOFF OPEN (every failure on the pending list, both faults caught, 118 tests
+passed), cost 30579 CPU seconds (509 CPU minutes against the 200 budgeted) and took 4659 s, past the
+30 minutes wanted on 8 cores; on 2 cores it would take about 255 minutes, past CI's 120
+(`lane_cpu_time` in pending, with its three attempts). The three lanes took 6337, 5683 and 6805 CPU
+seconds and the three model runs 1616, 1243 and 1555. The lane and model benches print their own
+`cpu_s`; the block decks do not, and CI's sum counts them.
 
 Other targets: `make blocks` runs every block bench at `CORNER` (default typical), `make channel`
 the trace check, `make rtl` synthesises rx_logic in Yosys and fails on any latch, `make logic_reset`
@@ -164,8 +173,8 @@ its transient pulse response against an FFT of its AC S21 through scikit-rf.
 ![lane eye at the pads and clk200 phase, slow](doc/plots/lane.png)
 
 The plots are written by `benches/channel.py` and `benches/lane.py` into their run folders and
-copied here by `make plots` (`CORNER=slow` for the lane plot, which is from the slow lane of the
-clean-clone CI run).
+copied here (`make plots` does it from a local run). The lane plot and the model's two below were
+copied from the slow lane and the typical model run of the clean-clone CI run of 9da05c6.
 
 ## Logic
 

@@ -89,7 +89,8 @@ every corner the source puts the data samples at the pulse's peak while the bang
 compared words: 0.0649 UI at slow, just over the 0.1 UI row at typical (0.1002) and 0.157 UI at fast
 (pending). A source placed at the model's lock point cut the excursion but put the model's held
 voltages 22 to 55% off the transistors', and was taken out. The model meets its 20% bar at slow and
-fast and misses it at typical (21.27%), where the transistors scatter 8 mV rms about the model and
+fast and misses it at typical (21.27%), where the transistors scatter about the model (8 mV rms in a
+`signoff sim` run of the lane at typical, doc/failures.rst, Lane) and
 the smallest of 384 samples falls in that tail. A transient run proves no low error rate:
 ngspice's devices are silent in transient, and each lane compares 384 bits. The model's margins
 deduct seven times the rms jitter and noise it states, as an estimate for an error rate of 1e-12.

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
 .PHONY: all setup build test pytest signoff lane channel model blocks plots clean
-.PHONY: rtl logic_reset
+.PHONY: rtl logic_reset layout layout_plot
 
 all: build
 
@@ -20,11 +20,23 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # BUILD
-build: benches/flex_channel.sp rtl
+build: benches/flex_channel.sp rtl layout
 	$(PYTHON) benches/make_channel.py --check
 
 benches/flex_channel.sp: ikadem/channel.py benches/make_channel.py
 	$(PYTHON) benches/make_channel.py
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic exits 0 when its script stops on an error, so the build is judged by the GDS it leaves.
+layout:
+	rm -f build/layout/sampler_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler_array.tcl < /dev/null
+	test -s build/layout/sampler_array.gds
+
+layout_plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/sampler_array.gds doc/plots/sampler_array.png
 
 # TESTS
 test: pytest signoff

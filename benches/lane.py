@@ -30,7 +30,7 @@ PRBS_SEED = 0x7F
 
 # The bench reads a held voltage this long after its gate falls, once the switch is off.
 HOLD_READ_S = 20e-12
-WAVE_NAMES = [f"d{k}" for k in range(16)] + ["clk200", "ivdd", "up", "dn", "rxp", "rxn"] + \
+WAVE_NAMES = [f"d{k}" for k in range(18)] + ["clk200", "ivdd", "up", "dn", "rxp", "rxn"] + \
     [f"{node}{k}" for k in range(16) for node in ("ck", "hp", "hn")]
 
 
@@ -77,7 +77,7 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
     points = prbs.pwl_points(bits, UI_S, EDGE_S, -OPEN_VOLTS / 4, OPEN_VOLTS / 4, start_s, idle=0.0)
     positive = " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
     negative = " ".join(f"{t:.5g} {-v:.4g}" for t, v in points)
-    save = [f"v(d{k})" for k in range(16)] + ["v(clk200)", "i(vdd)", "v(xlane.up)", "v(xlane.dn)", "v(rxp)", "v(rxn)"]
+    save = [f"v(d{k})" for k in range(18)] + ["v(clk200)", "i(vdd)", "v(xlane.up)", "v(xlane.dn)", "v(rxp)", "v(rxn)"]
     save += [f"v(xlane.{node}{k})" for k in range(16) for node in ("ck", "hp", "hn")]
     lines = [
         "lane: PRBS7 through the trace into the slice",
@@ -148,7 +148,8 @@ def segment_plan(offset, period, delay, first_bit):
     delay is the time from a bit's start at the source to the instant at which its data channel should sample it."""
     # D0 samples bit 0 of the segment after delay, in the first period that starts after the reset.
     first_sample = offset - np.floor((offset - delay - RESET_END_S) / period) * period
-    total_bits = SETTLE_UI + (SEGMENT_WORDS + 3) * 16
+    # Half a period past the last word's read, so the retimer's next change after it is in the run.
+    total_bits = SETTLE_UI + (SEGMENT_WORDS + 3) * 16 + 8
     sequence = prbs.prbs7(first_bit + total_bits + 64, PRBS_SEED)[first_bit:]
     return {
         "start": first_sample - delay,
@@ -183,12 +184,16 @@ def measure_segment(folder, plan, period, vdd, delay, pulse):
     """Errors, bits, energy, phase, votes and held voltages of one segment's compared words."""
     wave = measure.read_wrdata(folder / "lane.txt", WAVE_NAMES)
     clk_rise = measure.crossings(wave["time"], wave["clk200"], vdd / 2, rising=True)
-    # A word is read half a period after each clk200 rising edge; its bits were sampled before compare_from + 2 periods at the latest.
-    reads = clk_rise[clk_rise > plan["compare_from"] + 2 * period] + period / 2
+    # A word is read on each clk200 rising edge, as rx_logic reads it; its bits were sampled before
+    # compare_from + 2 periods at the latest.
+    reads = clk_rise[clk_rise > plan["compare_from"] + 2.5 * period]
     reads = reads[:SEGMENT_WORDS]
     if reads.size < SEGMENT_WORDS or reads[-1] > wave["time"][-1]:
         raise measure.MeasureError(f"{folder}: only {reads.size} words of {SEGMENT_WORDS} were read before the run ended")
     words = np.array([measure.sample(wave["time"], wave[f"d{k}"], reads, vdd / 2) for k in range(16)]).T
+    changes = np.concatenate([measure.crossings(wave["time"], wave[f"d{k}"], vdd / 2, rising=rising)
+                              for k in range(18) for rising in (True, False)])
+    setup, hold = measure.setup_hold_s(reads, changes)
     received = words.reshape(-1)
     lag, errors = prbs.align(received, plan["bits"])
 
@@ -203,7 +208,7 @@ def measure_segment(folder, plan, period, vdd, delay, pulse):
         "clk200_ppm": measure.frequency_error_ppm(edges, PERIOD_S),
         "up_share": measure.high_fraction(wave["time"], wave["up"], vdd / 2, *window),
         "dn_share": measure.high_fraction(wave["time"], wave["dn"], vdd / 2, *window),
-        "model_held_mv": model_mv, "lane_held_mv": lane_mv,
+        "model_held_mv": model_mv, "lane_held_mv": lane_mv, "setup_s": setup, "hold_s": hold,
     }
 
 
@@ -322,6 +327,8 @@ def main():
     print(f"power_mw = {energy / window * 1e3:.4f}")
     print(f"phase_excursion_ui = {max(result['excursion'] for result in results):.4f}")
     print(f"clk200_error_ppm = {clk200_ppm:.1f}")
+    print(f"d200_setup_ps = {min(result['setup_s'] for result in results) * 1e12:.1f}")
+    print(f"d200_hold_ps = {min(result['hold_s'] for result in results) * 1e12:.1f}")
     print(f"up_share = {up_share:.4f}")
     print(f"dn_share = {dn_share:.4f}")
     print(f"pump_up_ppm = {gain_up_ppm:.1f}")

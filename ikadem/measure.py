@@ -156,3 +156,17 @@ def high_fraction(time, values, level, start, stop):
         raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the simulated {time[0]:g} to {time[-1]:g} s")
     grid = np.linspace(start, stop, max(2, int(np.ceil((stop - start) / 1e-12)) + 1))
     return float(np.mean(np.interp(grid, time, values) > level))
+
+
+def setup_hold_s(edges, changes):
+    """Least time from the last change before each clock edge to it, and from it to the first change after.
+
+    changes holds the crossing times of every data line together; an edge with no change on one side is refused."""
+    edges, changes = np.asarray(edges, float), np.sort(np.asarray(changes, float))
+    if edges.size == 0:
+        raise MeasureError("no clock edge to time the data against")
+    before = np.searchsorted(changes, edges, side="right") - 1
+    after = np.searchsorted(changes, edges, side="left")
+    if before.min() < 0 or after.max() >= changes.size:
+        raise MeasureError("a clock edge has no data change on one side of it")
+    return float(np.min(edges - changes[before])), float(np.min(changes[after] - edges))

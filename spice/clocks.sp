@@ -90,38 +90,40 @@ xcb30 ph30 cb30 vdd vss clkbuf
 xcb31 ph31 cb31 vdd vss clkbuf
 
 * LOGIC CLOCK
-xclk200 cb26 clk200 vdd vss clkbuf
-xcbd0 cb0 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd1 cb1 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd2 cb2 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd3 cb3 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd4 cb4 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd5 cb5 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd6 cb6 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd7 cb7 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd8 cb8 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd9 cb9 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd10 cb10 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd11 cb11 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd12 cb12 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd13 cb13 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd14 cb14 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd15 cb15 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd16 cb16 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd17 cb17 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd18 cb18 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd19 cb19 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd20 cb20 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd21 cb21 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd22 cb22 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd23 cb23 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd24 cb24 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd25 cb25 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd27 cb27 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd28 cb28 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd29 cb29 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd30 cb30 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
-xcbd31 cb31 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb26
+* clk200 is taken half a period from the retimer's capture C on cb26, so d200 settles between
+* the logic's clock edges.
+xclk200 cb10 clk200 vdd vss clkbuf
+xcbd0 cb0 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd1 cb1 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd2 cb2 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd3 cb3 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd4 cb4 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd5 cb5 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd6 cb6 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd7 cb7 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd8 cb8 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd9 cb9 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd11 cb11 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd12 cb12 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd13 cb13 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd14 cb14 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd15 cb15 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd16 cb16 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd17 cb17 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd18 cb18 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd19 cb19 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd20 cb20 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd21 cb21 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd22 cb22 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd23 cb23 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd24 cb24 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd25 cb25 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd26 cb26 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd27 cb27 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd28 cb28 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd29 cb29 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd30 cb30 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
+xcbd31 cb31 vss cap_cmim w=2u l=2u   ; 6 fF, the clk200 buffer's input on cb10
 
 * GUARD LOAD PADDING
 * ring_guard sits on cb0, cb6 and cb12 beside this parent and draws 4.55 fF on each over a full swing.

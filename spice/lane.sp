@@ -11,8 +11,6 @@
 xpadp rxp inp vdd vss pad_esd
 xpadn rxn inn vdd vss pad_esd
 xterm inp inn vdd vss term
-cwbusp inp vss 30f   ; 150 um of Metal3 at 0.2 fF/um, pads along the sampler row
-cwbusn inn vss 30f   ; 150 um of Metal3 at 0.2 fF/um
 
 * SAMPLERS
 xsampler inp inn ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10
@@ -41,41 +39,41 @@ xch16 hp16 hn16 trim80 trim81 trim82 trim83 trim84 cb25 dq16 dqb16 ich16 vdd vss
 xch17 hp17 hn17 trim85 trim86 trim87 trim88 trim89 cb9 dq17 dqb17 ich17 vdd vss channel
 
 * HOLD NODE WIRES
-cwhp0 hp0 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp0 hp0 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn0 hn0 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp1 hp1 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp1 hp1 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn1 hn1 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp2 hp2 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp2 hp2 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn2 hn2 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp3 hp3 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp3 hp3 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn3 hn3 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp4 hp4 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp4 hp4 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn4 hn4 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp5 hp5 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp5 hp5 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn5 hn5 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp6 hp6 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp6 hp6 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn6 hn6 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp7 hp7 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp7 hp7 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn7 hn7 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp8 hp8 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp8 hp8 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn8 hn8 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp9 hp9 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp9 hp9 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn9 hn9 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp10 hp10 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp10 hp10 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn10 hn10 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp11 hp11 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp11 hp11 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn11 hn11 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp12 hp12 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp12 hp12 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn12 hn12 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp13 hp13 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp13 hp13 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn13 hn13 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp14 hp14 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp14 hp14 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn14 hn14 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp15 hp15 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp15 hp15 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn15 hn15 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp16 hp16 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp16 hp16 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn16 hn16 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
-cwhp17 hp17 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, hold cap to amplifier
+cwhp17 hp17 vss 2f   ; 10 um of Metal2 at 0.2 fF/um, array's hold port to amplifier
 cwhn17 hn17 vss 2f   ; 10 um of Metal2 at 0.2 fF/um
 
 * RETIMER

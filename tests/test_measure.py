@@ -152,3 +152,25 @@ def test_a_printed_figure_is_the_last_one_and_within_its_bounds():
     for broken in ("no figure\n", "x = \n", "x = 1.2.3\n", "x = 2\n", "x = nan\n", "xx = 0.5\n"):
         with pytest.raises(measure.MeasureError):
             measure.read_printed(broken, "x", "deck", 0, 1)
+
+
+def test_setup_and_hold_of_known_changes():
+    edges = [10.0, 20.0]
+    changes = [4.0, 7.5, 13.0, 17.0, 22.5, 26.0]
+    setup, hold = measure.setup_hold_s(edges, changes)
+    assert setup == pytest.approx(2.5)
+    assert hold == pytest.approx(2.5)
+    # The worst of each side is taken whichever edge it falls on, in either order.
+    setup, hold = measure.setup_hold_s([20.0, 10.0], [7.0, 12.0, 19.0, 29.0])
+    assert (setup, hold) == (pytest.approx(1.0), pytest.approx(2.0))
+    setup, hold = measure.setup_hold_s([10.0, 20.0], [9.0, 11.0, 15.0, 29.0])
+    assert (setup, hold) == (pytest.approx(1.0), pytest.approx(1.0))
+
+
+def test_setup_and_hold_refuse_an_edge_without_changes():
+    with pytest.raises(measure.MeasureError):
+        measure.setup_hold_s([10.0], [12.0, 14.0])
+    with pytest.raises(measure.MeasureError):
+        measure.setup_hold_s([10.0], [2.0, 4.0])
+    with pytest.raises(measure.MeasureError):
+        measure.setup_hold_s([], [2.0, 4.0])

@@ -1,0 +1,48 @@
+"""Writes a PNG plot of a GDS layout in the kit's layer colours."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+WIDTH_PX = 1600
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("png", type=Path)
+    args = parser.parse_args()
+
+    if not args.gds.is_file():
+        sys.exit(f"plot_layout: {args.gds} does not exist")
+    layer_props = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    if not layer_props.is_file():
+        sys.exit(f"plot_layout: no layer properties at {layer_props}")
+
+    # KLayout reports a garbled file only as a RuntimeError from the reader.
+    try:
+        db.Layout().read(str(args.gds))
+    except RuntimeError as error:
+        sys.exit(f"plot_layout: {args.gds} is not a readable GDS: {error}")
+
+    view = lay.LayoutView()
+    view.load_layout(str(args.gds), True)
+    view.load_layer_props(str(layer_props))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+
+    box = view.active_cellview().cell.dbbox()
+    height_px = max(120, round(WIDTH_PX * box.height() / box.width()) + 40)
+    args.png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(args.png), WIDTH_PX, height_px)
+    print(f"wrote {args.png} ({box.width():.1f} x {box.height():.1f} um)")
+
+
+if __name__ == "__main__":
+    main()

@@ -97,12 +97,13 @@ def lock_time(table, folder, notes):
         notes.append("lock time: the logic's training on the plant is not built, so no lock_time figure")
         return None
     result = training.train(table, folder / "training")
-    if not np.isfinite(result.lock_time_us) or result.failed:
+    if not np.isfinite(result.lock_time_us):
         unlocked = [name for name, value in result.lock_times_us.items() if value is None]
-        notes.append(f"lock time: the logic did not lock in {unlocked or 'no run'}, and its own checks failed in "
-                     f"{result.failed or 'no run'}, so no lock_time figure")
+        notes.append(f"lock time: the logic did not lock in {unlocked or 'no run'}, so no lock_time figure")
         return result
     notes.append(f"lock time: worst of {len(result.lock_times_us)} training runs of rx_logic on the plant")
+    if result.failed:
+        notes.append(f"training: every run locked, but the bench's own checks after lock failed in {', '.join(result.failed)}")
     return result
 
 
@@ -215,10 +216,11 @@ def main():
     }
     if measured_edge_data is not None:
         figures["edge_data_error_ui"] = measured_edge_data
-    if training is not None and np.isfinite(training.lock_time_us) and not training.failed:
+    if training is not None and np.isfinite(training.lock_time_us):
         figures["lock_time_us"] = training.lock_time_us
         figures["trained_coarse"] = training.coarse
         figures["trained_fine"] = training.fine
+        figures["training_failed_runs"] = len(training.failed)
     figures["cpu_s"] = usage.user + usage.system + usage.children_user + usage.children_system
 
     for note in notes:

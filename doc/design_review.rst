@@ -25,9 +25,10 @@ First review (R1 to R11)
      - Gate pulses are 2 UI wide (phase s-4 to s), so at most three channels track. The switch
        (8 um, 12 fF hold, half-size cross-coupled dummies) is sized at ss and -40 C with source,
        termination, pad and all 18 channels attached.
-     - Rows ``sample_bw`` (bench ``sampler_ac``, worst 6.85 GHz at slow, -40 C) and ``return_loss``
-       (bench ``input_rl``, worst 18.4 dB at slow, -40 C), both temperature ends at every corner.
-       The extracted sampler is not drawn yet (``sampler_array_layout`` in pending).
+     - Rows ``sample_bw`` (bench ``sampler_ac``, worst 6.44 GHz at slow, -40 C) and ``return_loss``
+       (bench ``input_rl``, worst 17.4 dB at slow, -40 C), both temperature ends at every corner, on
+       the extracted array (``signoff sim`` runs of each bench). The schematic gave 6.85 GHz and
+       18.4 dB.
    * - R2
      - With the hold common mode at 0.25 V and the amplifier output at 0.55 to 0.75 V, the PMOS pair
        leaves saturation and gain falls to 1.2 to 4.3 at ss.
@@ -244,6 +245,64 @@ plan was read again for faults. The findings and what now covers them:
      - medium
      - 14 fixed units and a temperature-falling unit.
      - Own rows ``ring_c4_below_200`` and ``ring_c59_above_200``: 200 MHz sits near code 6 at fast.
+
+Review of the trained lane (T1 to T10, Q1 to Q4)
+-------------------------------------------------
+
+The trained lane, its logic and the model were read as a design review, and the revised plan was read
+again. The sampler work covers T1 and T5 and puts the drawn array into the rows that judge it. The rest
+are open in ``signoff/pending`` until their own work is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - clk200 was buffered from cb26, which also clocks the retimer's capture C, so the logic's
+       clock tree could take new, old or mixed words. The lane read its words half a period later and
+       never saw it.
+     - high
+     - clk200 is buffered from cb10, half a period from capture C, and the padding cap moved to cb26.
+       The lane reads every word on clk200's rising edge, as rx_logic does.
+     - Own rows ``lane_d200_setup`` and ``lane_d200_hold`` (1500 ps or more) at every corner: the
+       last change of the 18 retimed outputs before the edge and the first after it, over every
+       compared word.
+   * - T2
+     - The transistors scatter about 8 mV rms about the model, because the lane's time step does not
+       resolve the instant at which a switch opens.
+     - medium
+     - Tighter time step at the sampling edges and in the ring, paid for elsewhere. Not built.
+     - Rows ``model_agreement`` and ``lane_table_error`` (pending).
+   * - T3
+     - The fine DAC's major carry breaks under mismatch (1.33 +- 1.18 LSB over thirty seeds).
+     - high
+     - Segmented fine DAC with a larger unit. Not built.
+     - ``ring_fine_dac_segmented`` in pending; ``fine_dac_dnl`` holds the nominal DAC at typical.
+   * - T4
+     - The fine range cannot carry the ring's drift at slow and fast.
+     - high
+     - Larger fine unit driven from a 16-bit frequency word through a first-order sigma-delta. Not
+       built.
+     - Rows ``ramp_margin_early`` and ``ramp_margin_late`` (pending).
+   * - T5
+     - CI leaves no room for the drawn sampler's checks, the mismatch benches and the flow.
+     - high
+     - Every fault on the shortest bench that catches it: ``fault_circuit_model`` moved from the
+       model bench (about 1600 CPU s) to the fine DAC's own deck (2 CPU s), ``fault_circuit`` on a
+       single nominal run of ``ring_sampler`` and ``fault_layout`` on the analog configuration's LVS.
+     - ``.ci/run``'s wall time and CPU sum, recorded in the README.
+   * - T6 to T10, Q1 to Q4
+     - rx_logic misses 200 MHz in the slow library, has no loss of lock, never leaves code 0 on the
+       slowest ring, has a false-lock case that cannot fail and loses its trim on a short idle; the
+       parking offset, fine-set gain and timing budget need rework for the larger fine unit.
+     - high
+     - The logic and flow work. Not built.
+     - Flow rows and ``review_logic_third_round`` in pending.
 
 Open deviation
 --------------

@@ -126,6 +126,74 @@ def instants_from_gates(time_s, gates, period_s, vdd, start_s):
     return folded - origin, float(origin)
 
 
+# SAMPLING GRID
+
+GRID_UI = np.concatenate([np.arange(DATA_CHANNELS), EDGE_POSITIONS_UI])
+GATE_WAVES = ["thermo", "ring_rst"] + [f"ck{k}" for k in range(len(GRID_UI))]
+
+
+def read_gate_waves(path):
+    """The thermometer, the ring's reset and the 18 switch gates from a wrdata file, in that order."""
+    return measure.read_wrdata(path, GATE_WAVES)
+
+
+def gate_falls_s(time_s, gates, level, start_s, stop_s):
+    """Falling crossings of each switch gate through level between start_s and stop_s, one array a channel."""
+    if len(gates) != len(GRID_UI):
+        raise ClockPathError(f"expected {len(GRID_UI)} switch gates, got {len(gates)}")
+    falls = []
+    for values in gates:
+        edges = measure.crossings(time_s, values, level, rising=False)
+        falls.append(edges[(edges >= start_s) & (edges <= stop_s)])
+    return falls
+
+
+def grid_errors_s(falls):
+    """Each channel's error against the ideal grid in every period between two falls of D0's gate.
+
+    Data channel k belongs at k UI after D0 and the edge channels at 7.5 and 15.5 UI, with the UI taken
+    as a sixteenth of that period's own length. Each period gets its own offset, the mean of its 18
+    errors. The local UI keeps the ring's settling drift out of the errors, because a ring that is
+    still slowing down stretches the later taps of a period against a UI averaged over several.
+    A channel's fall is the one nearest its place, so a gate that lands whole UI away reads as that error.
+    Returns (errors in s with one row a period and one column a channel, the periods in s).
+    """
+    if len(falls) != len(GRID_UI):
+        raise ClockPathError(f"expected {len(GRID_UI)} switch gates, got {len(falls)}")
+    falls = [np.asarray(each, float) for each in falls]
+    empty = [f"ck{k}" for k, each in enumerate(falls) if each.size == 0]
+    if empty:
+        raise ClockPathError(f"no sampling edge on {', '.join(empty)}")
+    reference = falls[0]
+    if reference.size < 2:
+        raise ClockPathError("D0's gate falls fewer than twice, so no whole period was measured")
+    periods = np.diff(reference)
+    rows = []
+    for start, period in zip(reference[:-1], periods):
+        places = start + GRID_UI * period / 16
+        row = np.array([each[np.argmin(np.abs(each - place))] - place for each, place in zip(falls, places)])
+        lost = np.nonzero(np.abs(row) > period / 2)[0]
+        if lost.size:
+            raise ClockPathError(f"ck{lost[0]} has no sampling edge within half a period of its place "
+                                 f"in the period from {start * 1e9:.3f} ns")
+        rows.append(row - row.mean())
+    return np.array(rows), periods
+
+
+def grid_figures_ui(errors_s, periods_s):
+    """Worst error of any channel against the grid, and worst difference of an edge channel's error from a data channel's, in UI."""
+    errors = np.asarray(errors_s, float)
+    periods = np.asarray(periods_s, float)
+    if errors.ndim != 2 or errors.shape[1] != len(GRID_UI) or errors.shape[0] == 0 or periods.shape != errors.shape[:1] \
+            or not np.all(np.isfinite(errors)) or not np.all(periods > 0):
+        raise ClockPathError(f"grid errors need one row of {len(GRID_UI)} finite values for each positive period, "
+                             f"got shapes {errors.shape} and {periods.shape}")
+    errors = errors / (periods[:, None] / 16)
+    edge = errors[:, DATA_CHANNELS:, None]
+    data = errors[:, None, :DATA_CHANNELS]
+    return float(np.max(np.abs(errors))), float(np.max(np.abs(edge - data)))
+
+
 # RUNS
 
 class Run:
@@ -259,8 +327,12 @@ def _reset_lines():
     ]
 
 
-def write_deck(folder, coarse, fine, temp_c=None, quick=False, pads=True):
-    """The lane's clock path with the lane's own clock loads, at one code and optionally its own temperature."""
+def write_deck(folder, coarse, fine, temp_c=None, quick=False, pads=True, control=None, extra=()):
+    """The lane's clock path with the lane's own clock loads, at one code and optionally its own temperature.
+
+    extra lines (a nodeset, say) go after the netlist, and control, a list of lines, is run as the deck's
+    .control section for a batch run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ck = " ".join(f"ck{k}" for k in range(18))
@@ -314,6 +386,8 @@ def write_deck(folder, coarse, fine, temp_c=None, quick=False, pads=True):
         *_padding_lines(),
         "",
         ".save v(xclocks.ph0) v(xclocks.ph16) v(thermo) v(ring_rst) " + " ".join(f"v(ck{k})" for k in range(18)),
+        *extra,
+        *([".control", *control, ".endc"] if control else []),
         ".end",
     ]
     path = folder / "clock.sp"

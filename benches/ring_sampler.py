@@ -79,16 +79,6 @@ def stop_s():
     return clock_path.RESET_END_S + GUARD_PULSE_S + FIRST_FALL_S + periods * LONGEST_PERIOD_S
 
 
-def reset_nodeset(vdd):
-    """The ring's taps and reset as ring_guard holds them, outp low and outn high in every stage.
-
-    Without it gmin stepping fails at every corner and source stepping at ss and -40 C with mismatch
-    (two of four samples); with it the operating point converges in about 500 iterations.
-    """
-    taps = [f"v(xclocks.ph{k})={0 if k < 16 else vdd:g}" for k in range(32)]
-    return [f".nodeset v(ring_rst)={vdd:g} " + " ".join(taps)]
-
-
 def run_clock_path(folder, coarse, vdd):
     # The pads are left out because their ESD diodes stop the operating point at ss and -40 C; they carry no clock load.
     # The deck keeps trtol at 0.7: the default halved the CPU time but added up to 0.01 UI of time-step noise
@@ -98,7 +88,7 @@ def run_clock_path(folder, coarse, vdd):
         "wrdata gates.txt " + " ".join(f"v({name})" for name in clock_path.GATE_WAVES),
         "rusage all",
     ]
-    deck = clock_path.write_deck(folder, coarse, FINE, pads=False, control=control, extra=reset_nodeset(vdd))
+    deck = clock_path.write_deck(folder, coarse, FINE, pads=False, control=control, extra=clock_path.reset_nodeset(vdd))
     spice.run(deck)
     return clock_path.read_gate_waves(folder / "gates.txt")
 

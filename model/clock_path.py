@@ -196,6 +196,19 @@ def grid_figures_ui(errors_s, periods_s):
 
 # RUNS
 
+OP_FAILED = "initial timepoint"
+
+
+def reset_nodeset(vdd):
+    """The ring's taps and reset as ring_guard holds them, outp low and outn high in every stage.
+
+    Without it gmin stepping fails at every corner and source stepping at ss and -40 C in some decks
+    (with mismatch, or with the pads left out); with it the operating point converges in about 500 iterations.
+    """
+    taps = [f"v(xclocks.ph{k})={0 if k < 16 else vdd:g}" for k in range(32)]
+    return [f".nodeset v(ring_rst)={vdd:g} " + " ".join(taps)]
+
+
 class Run:
     """One clock-path deck in its own folder, driven through ngspice's pipe mode until the ring has settled."""
 
@@ -228,6 +241,17 @@ class Run:
 
 
     def execute(self):
+        """Run the deck; a run whose operating point fails is run once more from the ring's reset state."""
+        try:
+            return self._execute()
+        except (ClockPathError, measure.MeasureError):
+            if OP_FAILED not in (self.folder / "run.log").read_text():
+                raise
+        text = self.deck.read_text()
+        self.deck.write_text(text.replace("\n.end\n", "\n" + "\n".join(reset_nodeset(self.vdd)) + "\n.end\n", 1))
+        return self._execute()
+
+    def _execute(self):
         for stale in self.folder.glob("*.done"):
             stale.unlink()
         log = open(self.folder / "run.log", "w")

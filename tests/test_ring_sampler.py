@@ -198,7 +198,7 @@ def test_the_run_covers_the_measured_periods_at_the_slowest_ring():
 
 
 def test_the_nodeset_holds_outp_low_and_outn_high():
-    line = load_bench().reset_nodeset(1.14)[0]
+    line = clock_path.reset_nodeset(1.14)[0]
     assert line.startswith(".nodeset v(ring_rst)=1.14 ")
     assert "v(xclocks.ph0)=0 " in line and "v(xclocks.ph15)=0 " in line
     assert "v(xclocks.ph16)=1.14 " in line and line.endswith("v(xclocks.ph31)=1.14")

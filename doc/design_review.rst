@@ -38,15 +38,17 @@ First review (R1 to R11)
        at input common modes of 0.24, 0.3 and 0.4 V (typical), 6.08 to 6.28 at slow, and 5.28 or more
        at the crossed corners.
      - Bench ``champ`` prints gain and output common mode at 0.3 and 0.4 V. The charge-injection drop
-       measured by ``frontend_tran`` is 0.14 V, not 0.1 V (see below). Row ``offset_trimmed`` is
-       pending until the channel trim bench exists.
+       measured by ``frontend_tran`` is 0.14 V, not 0.1 V (see below). Row ``offset_trimmed`` on
+       ``channel_trim`` (8 samples at every corner, extracted array, the real switch's hold common
+       mode): 1.62 mV at worst after the trim.
    * - R3
      - One tap clocks a switch, a StrongARM, 18 flops and clk200, so its edge moves 15 to 29 ps at ss.
      - high
      - Two banks in ``clocks``: 32 identical gatepulse drivers (14 of them dummies into a 40 fF cmim)
        and 32 clkbuf drivers, every tap padded to one StrongARM clock, one retimer clock and one
        clkbuf input.
-     - Row ``sampling_instant`` (bench ``ring_sampler``, pending).
+     - Row ``sampling_instant`` (bench ``ring_sampler``, 4 samples at every corner, extracted array):
+       0.0494 UI at worst, at fast.
    * - R4
      - Votes that wait for the next word arrive 21.5 to 45 UI late, and bang-bang dither reaches 0.04
        to 0.13 UI.
@@ -155,7 +157,8 @@ the model, so each is covered by a logic case or a model row.
        error on each side.
      - The model bench reads all 18 instants from the clock path at both temperature ends and deducts
        the larger of the measured edge-to-data difference and the 0.03 UI bound once on each side. The
-       bound's own row on ``ring_sampler`` comes with the drawn sampler (``sampling_instant`` pending).
+       bound's own row ``edge_data_bound`` on ``ring_sampler`` reads 0.047 to 0.093 UI with mismatch
+       and is pending.
    * - C5
      - In a three-wavefront mode the logic runs at three times its rated clock and sees runs of 16
        samples or more, not about 5.
@@ -228,7 +231,7 @@ plan was read again for faults. The findings and what now covers them:
      - Deducting the model's instants on top of the 0.06 UI limit leaves the ramp rows no margin.
      - high
      - The model deducts the 0.03 UI edge-to-data bound once.
-     - Rows ``ramp_margin_early`` and ``ramp_margin_late``; the bound's row waits for ``ring_sampler``.
+     - Rows ``ramp_margin_early`` and ``ramp_margin_late``, and own row ``edge_data_bound`` (pending).
    * - P3
      - The CPU budget did not close.
      - medium
@@ -312,4 +315,6 @@ asked for about 0.1 V. The sampler has no complementary clock, so its half-size 
 cross-coupled and cancel hold-mode feedthrough, not injected charge. A smaller switch lowers the drop
 by about 20 mV per GHz of bandwidth lost and would miss ``sample_bw`` at slow and -40 C. The amplifier
 is measured at an input common mode of 0.24 V as well as 0.3 and 0.4 V, and gives a gain of 6.44 there
-with its output at 0.32 V (``champ``, typical), 5.28 or more at every locked and crossed corner.
+with its output at 0.32 V (``champ``, typical), 5.28 or more at every locked and crossed corner. The
+channel trim bench runs on the real switch's hold common mode (0.234 to 0.238 V with the extracted
+array), and the trimmed offset is within 1.62 mV at every corner, so the drop is accepted.

@@ -90,6 +90,43 @@ Clocking
   path. The bench sets ``.option rshunt=1e12`` (1 Tohm on each node), which found the point, and the
   figures at typical and slow did not move.
 
+Sampling instants and trim
+--------------------------
+
+Figures are from ``signoff sim`` runs with the extracted sampler array.
+
+- ``ring_sampler``: the first grid fit read 0.11 to 0.18 UI at typical and an edge-to-data
+  difference of 0.21 to 0.28 UI. One UI averaged over six periods after ring_guard's release read
+  the ring's settling (its period stretched from 4911 to 4998 ps over eight periods at fast) as
+  errors on the later taps. Each period now gets its own UI, and the fourth period after the release
+  is measured. The same averaging is why the model's clock-path runs read 0.0347 UI at fast, where
+  the bench reads 0.0078 UI without mismatch.
+- ``ring_sampler``: with mismatch the edge-to-data difference is 0.045 to 0.093 UI against the
+  0.03 UI row. Mismatch turned off in one cell kind at a time on the worst typical sample left
+  0.055 UI from the ring stages (their local bias mirrors and thin-oxide inverters) and 0.053 UI from
+  the gate pulses' late-input inverter (1 x 0.13 um, 10.8 mV of threshold spread against a slow tap
+  edge). Both need larger devices, which load the taps and need the ring retuned. Open in pending.
+- ``ring_sampler``: gmin stepping failed at every corner, and source stepping at ss and -40 C with
+  mismatch. A nodeset of the 32 taps and ring_rst in their reset state converges in about 500
+  iterations. The model's quick clock-path runs at -40 C then failed their operating point at slow
+  and typical with the extracted array in the deck, so every clock-path run that fails its operating
+  point is run once more with the same nodeset. Runs that converge are unchanged.
+- ``ring_sampler`` cost 395 to 497 CPU s a run over six periods. Four periods take 182 to 310 CPU s.
+  The default ``trtol`` halved it but added 0.01 UI of time-step noise (0.0115 against 0.0029 UI
+  without mismatch), so the deck keeps 0.7. The edge-to-data row is judged on the same runs as
+  ``sampling_instant``, because the slow and fast corners already sit at 95 and -40 C, and a sweep of
+  both temperatures at every corner cost 24 more runs.
+- ``channel_trim``: the default ``chgtol`` of 10 fC is more than a 12 fF hold capacitor holds, and one
+  sample's raw offset read 0.66, 1.97 and 1.70 mV at 20, 50 and 100 ps steps. ``chgtol=1e-16
+  trtol=1`` puts the held value within 10 uV of a 5 ps run at ``reltol=1e-4``. ``reltol=2e-4`` gave
+  the same accuracy on the schematic, but the extracted array's operating point then took 2300 to
+  2700 iterations.
+- ``channel_trim``: a read 0.44 ns after the StrongARM clock could catch q before the latch flipped.
+  The decision is now the mean of q over a window 1.3 ns after the clock.
+- ``channel_trim``: in ngspice's control language ``>`` inside ``let`` redirects output (``gt`` is the
+  comparison), ``continue`` in a nested ``while`` broke the loop, and vectors first made after an
+  analysis are lost at ``destroy all``. The first deck looped for 45 minutes before it was stopped.
+
 Charge pump and bias
 --------------------
 

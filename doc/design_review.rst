@@ -298,7 +298,8 @@ are open in ``signoff/pending`` until their own work is built.
      - Every fault on the shortest bench that catches it: ``fault_circuit_model`` moved from the
        model bench (about 1600 CPU s) to the fine DAC's own deck (2 CPU s), ``fault_circuit`` on a
        single nominal run of ``ring_sampler`` and ``fault_layout`` on the analog configuration's LVS.
-     - ``.ci/run``'s wall time and CPU sum, recorded in the README.
+     - ``.ci/run``'s wall time and CPU sum, recorded in the README: 4152 s and 29947 CPU s in the
+       clean-clone run of df5b27d, with the drawn array's checks and both mismatch benches.
    * - T6 to T10, Q1 to Q4
      - rx_logic misses 200 MHz in the slow library, has no loss of lock, never leaves code 0 on the
        slowest ring, has a false-lock case that cannot fail and loses its trim on a short idle; the

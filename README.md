@@ -42,7 +42,7 @@ as each row says. Each names the bench that made it, and
 | clk200 phase excursion over the compared words, typical / slow / fast | 0.0787 / 0.0661 / 0.1325 UI | at most 0.1 UI (own row, pending at fast) | `lane` at each corner, extracted |
 | free-running ring from the votes against the table, typical / slow / fast | 67.2 / 732.9 / 50.7 ppm | at most 100 ppm (own row, pending at slow) | `lane` at each corner, extracted and model |
 | smallest held voltage, model against transistors, typical / slow / fast | 16.72% (99.32 against 85.09 mV) / 9.1% (94.37 against 86.50 mV) / 19.30% (50.74 against 62.88 mV) | at most 20% | `lane` at each corner, model and extracted |
-| lane CPU time, typical / slow / fast | 4876 / 4198 / 5543 s | | `lane` at each corner |
+| lane CPU time, typical / slow / fast | 5046 / 4402 / 5694 s | | `lane` at each corner in the clean-clone CI run of df5b27d |
 | model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.6 / 1135.2 / 1125.7 ps against 1187 ps | printed | `lane` at each corner, model |
 | lock time, worst of six training runs, typical / slow / fast | 12.6 / 17.2 / 14.8 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 537 / 405 / 820 ppm | at least 300 ppm | `model` at each corner, model |
@@ -50,7 +50,7 @@ as each row says. Each names the bench that made it, and
 | ramp margin early / late, slow / fast | -0.365 / -0.156 UI (fine code runs out at 0), -0.145 / -0.416 UI (fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
 | fine DAC, largest step less one LSB, typical / slow / fast | +0.42 / +0.55 / +0.29 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
 | fine DAC alone at coarse 32, largest step less one LSB | +0.41 LSB, steps 0.76 to 1.41 LSB | within 0.75 LSB (own row) | `fine_dac`, typical, schematic |
-| model CPU time, typical / slow / fast | 1110 / 834 / 1085 s | | `model` at each corner |
+| model CPU time, typical / slow / fast | 1132 / 930 / 1034 s | | `model` at each corner in the clean-clone CI run of df5b27d |
 | eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 160.3 / 165.1 / 155.6 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
 | vote step, dither early, typical | 0.0093 UI, 0.039 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / slow / fast | 0.0027 / 0.0092 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |
@@ -91,10 +91,11 @@ as each row says. Each names the bench that made it, and
 
 The lane and model figures are from `signoff sim` runs of each at each corner on the tree of commit
 df5b27d (the lanes of typical and fast on 31323b8, whose lane and clock path are the same), and the
-clean-clone CI run named below repeated them. The sampling-instant figures are from `signoff sim`
+clean-clone CI run of df5b27d named below gave the same figures. The sampling-instant figures are from `signoff sim`
 runs of `ring_sampler` (4 samples at each corner and the nominal run at typical), the trim figures
 from `signoff sim` runs of `channel_trim` (8 samples at each corner, made before the deck dropped a
-30 fF input-bus estimate that the drawn array now carries), and the array's own figures from
+30 fF input-bus estimate that the drawn array now carries; the CI run of df5b27d gave the same worst
+trimmed offset, 1.617 mV), and the array's own figures from
 `signoff run signoff/sampler_array.toml` and `signoff sim` runs of `sampler_ac`, `input_rl` and
 `frontend_tran`. The other block figures are from the block benches as they are committed, the
 ring's at typical from a `signoff sim` run, and the crossings from `make crossed`
@@ -150,13 +151,23 @@ installs what it uses, rebuilds the trace netlist from its generator, draws the 
 synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
-The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME) was on commit 9da05c6.
-It ended with SIGNOFF OPEN (every failure on the pending list, both faults caught, 118 tests
-passed), cost 30579 CPU seconds (509 CPU minutes against the 200 budgeted) and took 4659 s, past the
-30 minutes wanted on 8 cores; on 2 cores it would take about 255 minutes, past CI's 120
-(`lane_cpu_time` in pending, with its three attempts). The three lanes took 6337, 5683 and 6805 CPU
-seconds and the three model runs 1616, 1243 and 1555. The lane and model benches print their own
-`cpu_s`; the block decks do not, and CI's sum counts them.
+The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
+clone) was on commit df5b27d. It ended with SIGNOFF OPEN for `ikadem.toml` (41 of 54 rows met, every
+failure on the pending list, 3 of 3 faults caught) and SIGNOFF PASS for `sampler_array.toml`, with
+136 tests passed. It cost 29947 CPU seconds (499 CPU minutes) and took 4152 s, within the 100
+minutes allowed on 8 cores but past the 30 wanted; on 2 cores it would take about 250 minutes, past
+CI's 120 (`lane_cpu_time` in pending). The CPU of the benches over a minute:
+
+| Bench | Runs | CPU seconds |
+|---|---|---|
+| `lane` | 3 | 5046 / 4402 / 5694 |
+| `model` | 3 | 1132 / 930 / 1034 |
+| `ring_sampler` | 13 | 2980 in all |
+| `channel_trim` | 24 | about 5000 in all (180 to 256 a run in `signoff sim` runs; the deck prints no CPU figure) |
+| the rest: block decks, logic, faults, pytest, the analog configuration | | about 3700, the remainder of CI's sum |
+
+The lane, model, `ring_sampler` and `fine_dac` benches print their own `cpu_s`; the block decks do
+not, and CI's sum counts them.
 
 Other targets: `make layout` draws the sampler array into `build/layout/`, `make layout_plot`
 writes its plot, `make blocks` runs every block bench at `CORNER` (default typical), `make channel`

@@ -247,9 +247,13 @@ class Run:
         except (ClockPathError, measure.MeasureError):
             if OP_FAILED not in (self.folder / "run.log").read_text():
                 raise
+        failed_cpu_s = self.cpu_s
         text = self.deck.read_text()
         self.deck.write_text(text.replace("\n.end\n", "\n" + "\n".join(reset_nodeset(self.vdd)) + "\n.end\n", 1))
-        return self._execute()
+        try:
+            return self._execute()
+        finally:
+            self.cpu_s += failed_cpu_s
 
     def _execute(self):
         for stale in self.folder.glob("*.done"):

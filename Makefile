@@ -83,6 +83,15 @@ logic_reset:
 model:
 	signoff sim signoff/ikadem.toml model --corner $(CORNER)
 
+.PHONY: flow flow_plot
+
+flow:
+	tclsh flow/rx_logic.tcl
+
+flow_plot:
+	$(PYTHON_EXE) layout/plot_layout.py --width 640 --levels 1 --max-bytes 150000 \
+	  build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds doc/plots/rx_logic.png
+
 # PLOTS
 plots: channel lane model
 	cp build/signoff/ikadem.sim.channel/spec/channel/typical/channel.png doc/plots/channel.png

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: pulse response, ring cells and pump at the corner, then eye, loop, tracking and the ramp."""
 
+import dataclasses
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -90,20 +91,28 @@ def run_decks(folder, temp_c, coarse, fine):
         return {name: future.result() for name, future in futures.items()}
 
 
-def lock_time(table, folder, notes):
+def lock_time(tables, folder, notes):
+    """Training on the corner's table first, then on both temperature ends; the worst lock time of all."""
     try:
         from model import training
     except ImportError:
         notes.append("lock time: the logic's training on the plant is not built, so no lock_time figure")
         return None
-    result = training.train(table, folder / "training")
-    if not np.isfinite(result.lock_time_us):
-        unlocked = [name for name, value in result.lock_times_us.items() if value is None]
+    results = {temp: training.train(table, folder / f"training_{temp:g}c") for temp, table in tables.items()}
+    result = next(iter(results.values()))
+    worst = max(each.lock_time_us for each in results.values())
+    failed = [f"{name} at {temp:g} C" for temp, each in results.items() for name in each.failed]
+    result = dataclasses.replace(result, lock_time_us=worst, failed=failed)
+    if not np.isfinite(worst):
+        unlocked = [f"{name} at {temp:g} C" for temp, each in results.items()
+                    for name, value in each.lock_times_us.items() if value is None]
         notes.append(f"lock time: the logic did not lock in {unlocked or 'no run'}, so no lock_time figure")
         return result
-    notes.append(f"lock time: worst of {len(result.lock_times_us)} training runs of rx_logic on the plant")
-    if result.failed:
-        notes.append(f"training: every run locked, but the bench's own checks after lock failed in {', '.join(result.failed)}")
+    runs = sum(len(each.lock_times_us) for each in results.values())
+    notes.append(f"lock time: worst of {runs} training runs of rx_logic on the plant, on the tables at "
+                 f"{', '.join(f'{temp:g}' for temp in results)} C")
+    if failed:
+        notes.append(f"training: every run locked, but the bench's own checks after lock failed in {', '.join(failed)}")
     return result
 
 
@@ -182,7 +191,8 @@ def main():
             notes.append(f"ramp with {sign} edge offsets: {r.slips} cycle slips, the first at {r.slip_c:.1f} C")
 
     # LOCK TIME
-    training = lock_time(table, folder, notes)
+    training = lock_time({temp: table, **{end: tables[end] for end in (budget.COLD_C, budget.HOT_C) if end != temp}},
+                         folder, notes)
 
     # FIGURES
     usage = os.times()

@@ -140,7 +140,8 @@ the model, so each is covered by a logic case or a model row.
      - high
      - On every exit from idle, measure the frequency error on the training pattern and repeat the
        fine set and lock check.
-     - Logic case ``idle_drift``: 1.1% of drift during idle, relock in 9.2 us (row ``logic_bench``).
+     - Logic case ``idle_drift``: 1.1% of drift during idle, relock in 8.12 us (row ``logic_bench``,
+       ``signoff sim`` run of ``logic`` on the RTL of the logic rework).
    * - C3
      - An accurate fine set parks the training transition between edge channels, so no votes arrive
        and lock takes 44 us or never comes.
@@ -148,7 +149,8 @@ the model, so each is covered by a logic case or a model row.
      - Offset the fine code until the transition reaches E0 or E1, then restore it; sweep starting
        phase and residual error in ``lock_time``.
      - Logic case ``parked`` (an exact fine set with the transition between the edge channels, lock in
-       6.2 us), and ``lock_time`` from rx_logic on the plant over start codes and residual errors.
+       9.32 us in the same run), and ``lock_time`` from rx_logic on the plant over start codes and
+       residual errors.
    * - C4
      - The timing margin deducts the 0.03 UI phase target once, while edge and data channel errors
        of opposite sign add, so the real margin can be 0.17 UI where the budget reports 0.26 UI.
@@ -253,8 +255,10 @@ Review of the trained lane (T1 to T10, Q1 to Q4)
 -------------------------------------------------
 
 The trained lane, its logic and the model were read as a design review, and the revised plan was read
-again. The sampler work covers T1 and T5 and puts the drawn array into the rows that judge it. The rest
-are open in ``signoff/pending`` until their own work is built.
+again. The sampler work covers T1 and T5 and puts the drawn array into the rows that judge it. The
+logic rework covers T6 to T10 and Q4. The cases for T7, T8, T10 and Q4 fail on the first cut's RTL
+(the new cases run on 63e08d1's RTL), T9's case fails on a weakened lock test, and T6 is judged by the
+flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -300,13 +304,71 @@ are open in ``signoff/pending`` until their own work is built.
        single nominal run of ``ring_sampler`` and ``fault_layout`` on the analog configuration's LVS.
      - ``.ci/run``'s wall time and CPU sum, recorded in the README: 4152 s and 29947 CPU s in the
        clean-clone run of df5b27d, with the drawn array's checks and both mismatch benches.
-   * - T6 to T10, Q1 to Q4
-     - rx_logic misses 200 MHz in the slow library, has no loss of lock, never leaves code 0 on the
-       slowest ring, has a false-lock case that cannot fail and loses its trim on a short idle; the
-       parking offset, fine-set gain and timing budget need rework for the larger fine unit.
+   * - T6
+     - rx_logic missed 200 MHz in the slow library, through the measurement arithmetic into the
+       sequencer's entry clears and through the PRBS checker's popcount.
      - high
-     - The logic and flow work. Not built.
-     - Flow rows and ``review_logic_third_round`` in pending.
+     - The arithmetic runs in its own six-stage pipeline (``rx_step``), each state clears its
+       counters in its first cycle from a registered flag, and the PRBS checker counts a word's
+       mismatches over the three cycles after it. The flow's runs then found the host bus, the lock
+       monitor's window sums, the integral accumulator, the pattern finder and the sequencer's
+       time-out, loss-of-lock and alignment compares on the critical paths, and each was given a
+       register stage (rtl/README.md).
+     - Flow rows ``flow_setup_slow`` to ``flow_drc`` from the ``flow`` bench. FLOW_T6_RESULT
+   * - T7
+     - No loss of lock in the data state: a 4% drift kept lock and word_valid through thousands of UI
+       of slip.
+     - high
+     - Lock and word_valid drop and the fine set restarts when the fine code reaches an end, when a
+       256-word window of votes is one-sided (fewer than an eighth of the minority sign), or when the
+       mean fine code keeps moving (below).
+     - Logic case ``drift_4pct``: 4% over 100 us after lock, lock dropped, at most 0.15 UI of slip
+       while word_valid was high, relock after the ramp. On the first cut it kept lock through 6170 UI
+       of slip (run of the case on 63e08d1's RTL).
+   * - T8
+     - The coarse search never left code 0 on the slowest ring (slow, -40 C, 84.5 MHz), because a void
+       measurement was repeated until the time-out returned the code to its start.
+     - high
+     - A void coarse measurement steps the code up by 8, and a void ring mode check goes on to the
+       coarse search. A void on a run under 4 samples, which no ring rate makes of the training
+       pattern, repeats the measurement instead, because PRBS7 in ``false_lock`` carried the code to
+       63 and the relock took 20.91 us. The model's ``lock_time`` is the worst over its tables at -40
+       and 95 C.
+     - Logic cases ``slow_cold_c0``, ``slow_cold_c32`` and ``slow_cold_c63`` on the ring bench's slow
+       -40 C table; ``slow_cold_c0`` did not lock on the first cut. Row ``lock_time``.
+   * - T9
+     - The false-lock case could not fail, because PRBS7 voided every measurement and the sequencer
+       never reached the lock test.
+     - high
+     - PRBS7 with the ring at 128/127 is switched in when the sequencer reaches the lock check. An
+       earlier switch, at the fine set, voids the fine set's measurements, so the lock test is never
+       reached and the case cannot fail. The lock test also requires votes that change sign at
+       least 8 times in the 64 words, so a transition walking through the edge channel's window is
+       not taken for lock.
+     - Logic case ``false_lock``, and the fault ``fault_lock_test`` (lock on any transition, at any
+       position, after 2 words), which it catches while ``prbs_start`` still passes.
+   * - T10
+     - A short idle left every channel untrimmed, because an abort returned all codes to mid.
+     - high
+     - An abort keeps the decided bits, and the next idle resumes the trim from the hold state.
+     - Logic case ``trim_short_idle``: idle released 0.3 us after reset and asserted again 2 us
+       later, every channel within 2 LSB of the plant's offset. On the first cut it never resumed and
+       left 10.5 mV.
+   * - Q1 to Q3
+     - The parking offset, the fine-set gain and the timing budget must change with the larger fine
+       unit of T4.
+     - high
+     - Not built, because the larger fine unit and its sigma-delta are not built.
+     - ``review_logic_third_round`` in pending.
+   * - Q4
+     - A vote or transition count cannot tell a dead input from data.
+     - high
+     - Loss of signal from the fine code's slew: its mean over 2048-word windows moving by half a
+       step or more, the same way, in three windows in a row. A 300 ppm step in the data rate moves
+       it in one or two windows, and the temperature ramp less than 1 ppm a us.
+     - Logic case ``dead_input``: 60 us of input at zero with idle low, decisions near-random with
+       the residual offsets' bias (about 18 ppm a us on the plant), lock dropped, word_valid not raised
+       again, relock when the pattern returns. Cases ``track_plus300`` and ``track_minus300`` hold lock.
 
 Open deviation
 --------------

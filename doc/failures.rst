@@ -335,11 +335,80 @@ Logic
   training run to pass, though it runs on the nominal run's codes (5 and 168, which passed). The lane
   now stops only when the nominal run fails or a run does not lock, and the lane and model print
   ``training_failed_runs`` under own rows (``lane_training``, ``model_training``). The cause is the
-  lock test, which accepts a transition anywhere in the edge channel's window, and it goes with the
-  logic's lock and loss-of-lock rework.
+  lock test, which accepted a transition anywhere in the edge channel's window. The lock check now
+  runs the integral path and needs votes that change sign, and the six runs on the same fast table
+  all pass (the run from coarse 0 locks in 11.3 us).
+- ``logic`` lock check with a vote balance (a quarter of the votes of the minority sign): the model's
+  fast table at -40 C, case ``residual_plus1``, declared lock on 32 early and 31 late votes while the
+  transition walked across E1 at 4000 ppm, and the ring slipped right after. A walk across the channel
+  draws as many votes of each sign, so the tally now counts sign changes, 8 or more in the 64 words.
+  A held transition changes sign every two to five words.
+- ``logic``, the same case: the transition entered the lock check 0.07 UI inside E0's window, with the
+  residual error just past what the proportional path holds. It walked out after 63 votes, half a
+  fine step of the integral path, and the lock check waited 5 us for its time-out. A walk out of the
+  window now parks the transition again from the present fine code, and the accumulator is no
+  longer cleared on entry to the lock check, so it keeps those votes.
+- ``logic`` case ``drift_4pct`` with that change: the ring kept drifting, the transition walked out
+  at every entry, and lock and park alternated for 60 us with no time-out, because each state entry
+  restarted the timer. The third walk out now runs the fine set again.
+- ``logic`` case ``dead_input``: the first loss-of-signal rule (the fine code 4 steps from the start
+  of a 4096-word window) never fired in 60 us. The plant's residual offsets move the fine code about
+  0.08 steps a us (18 ppm a us), far below the 100 to 250 ppm a us foreseen, and a 300 ppm tracking
+  step with one step of dither already moves it 3. The rule now compares the fine code's mean over
+  2048-word windows and fires on three windows in a row that move half a step the same way.
+- ``logic`` one-sided vote window, two windows in a row instead of one: ``drift_4pct`` slipped 1.2 UI
+  with word_valid high. A fast slip draws votes of both signs, so only the start of a slip, with the
+  proportional path just past its limit, is one-sided, and a single 256-word window is kept.
+- ``logic`` with the measurement pipeline and the registered entry flag: every result lands three
+  cycles later and every state acts a cycle after entry, so the next measurement starts on another
+  sample of the pattern. The decisions that follow differ, and single cases' lock times moved by up
+  to 5.4 us either way (``slow_c63`` from 17.83 to 12.41 us, ``fast_c32`` from 10.66 to 13.49 us).
+  All cases still pass. With the PRBS count and the read data registered too, the worst of the 24
+  is 17.86 us (``slow_cold_c0``), against 18.28 us before those two stages.
+- ``logic`` case ``false_lock`` with the register stages that the flow asked for (six-stage step
+  pipeline, registered tally clear and alignment compare): the lock check timed out under PRBS7, and
+  the coarse search's void measurements stepped the code by 8 up to 63, because PRBS7's short runs
+  read as a ring more than half slow. From 63 the search and the fine set took 20.91 us after the
+  training pattern returned, past the bench's 20 us. A void on a run under 4 samples now repeats the
+  measurement at the same code, since no ring rate makes such a run of the training pattern (the
+  slowest ring gives 6.7 samples). The case relocks in 12.19 us and ``prbs_start`` in 7.39 us
+  (15.46 us before).
 - Icarus 13 rejected a conditional operator between two enum values without a cast, and printed
   notices for constant part-selects inside ``always_comb``. Both were rewritten, and Icarus compiles
   the RTL with no messages.
+
+Logic flow
+----------
+
+Every run is the ``flow`` bench on the stock OpenROAD flow, with clk200 at 2.37 ns, a 5% derate and
+the slow library (1.08 V, 125 C) as the setup corner. Slacks named "after CTS" or "after global
+routing" are the flow's own estimates at that step.
+
+- Run 1, with the measurement pipeline, the PRBS count stages and a registered read mux: -3.02 ns
+  after global routing, 810 failing endpoints. The host bus came from its pads with half a period of
+  input delay and was decoded straight into the trim codes (-2.06 ns). The ring codes passed the
+  override mux after their flops and met an ideal capture clock with half a period (-2.17 ns). The
+  lock monitor's window sums and compares (-1.07 ns), the state decode into the measurement, the
+  step arithmetic, the pattern count and the integral accumulator followed (-0.55 to -0.8 ns). The
+  host bus, the ring codes, the monitor's inputs and window judgements, the integral votes, the
+  pattern's transitions, the measurement's error and the sequencer's starts, aborts, time-out and
+  loss-of-lock conditions each got a register, and the analog outputs are constrained by a period
+  from their launching flop, since no clock captures them.
+- Run 1, routing: 1479 violations (Metal2 shorts and spacing) after three detailed-routing
+  iterations, and the run was stopped after 60 minutes. Run 2 with the platform's own tracks had
+  6705 after the first iteration. The tracks on the site grid are kept, and each cell gets a site of
+  padding in placement.
+- Run 2: -1.07 ns after CTS and -1.40 ns after global routing, 699 endpoints. The step arithmetic
+  (product, rounding and range check in one stage each), the lock tally's clear from the next-state
+  logic and the training-word compare into the state's entry flag led. Each got its own register.
+  reg_rdata missed hold by 1.63 ns, because the read register loaded on the clk200 edge where clk100
+  rises and clk100 reaches its pad more than a ns after clk200 reaches the flops. It now loads where
+  clk100 falls, as the word does.
+- Run 3: -0.52 ns after CTS in the pattern's 16-bit transition count, which is now summed from two
+  registered halves, and -0.33 ns from the host bus pads, launched on clk100 (1.97 ns after clk200 at
+  the slow corner) and caught by flops that clk200 reaches at 0.74 ns. The bus is now captured only on
+  the edge where clk100 rises again, a full clk100 period after the launch, with a two-cycle setup
+  check. The run was stopped before routing.
 
 Model
 -----

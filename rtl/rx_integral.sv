@@ -12,7 +12,9 @@ module rx_integral #(
   input  logic [17:0] previous_i,
   output logic        step_up_o,
   output logic        step_down_o,
-  output logic        active_o
+  output logic        active_o,
+  output logic [1:0]  early_o,       // votes of this word, for the lock monitor
+  output logic [1:0]  late_o
 );
 
   localparam int AccumulatorWidth = $clog2(Threshold) + 2;
@@ -45,6 +47,10 @@ module rx_integral #(
   end
 
   // ACCUMULATOR
+  // The votes are registered, and a full accumulator steps on the cycle after it passes the limit, so
+  // no cycle holds both the vote logic and the add, compare and subtract.
+  logic signed [AccumulatorWidth-1:0] net_q;
+
   assign net_wide = AccumulatorWidth'(net);
 
   always_comb begin
@@ -54,23 +60,26 @@ module rx_integral #(
     if (clear_i) begin
       accumulator_d = '0;
     end else if (enable_i) begin
-      accumulator_d = accumulator_q + net_wide;
-      if (accumulator_d >= Limit) begin
-        accumulator_d = accumulator_d - Limit;
+      if (accumulator_q >= Limit) begin
+        accumulator_d = accumulator_q + net_q - Limit;
         step_up_d     = 1'b1;
-      end else if (accumulator_d <= -Limit) begin
-        accumulator_d = accumulator_d + Limit;
+      end else if (accumulator_q <= -Limit) begin
+        accumulator_d = accumulator_q + net_q + Limit;
         step_down_d   = 1'b1;
+      end else begin
+        accumulator_d = accumulator_q + net_q;
       end
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      net_q         <= '0;
       accumulator_q <= '0;
       step_up_q     <= 1'b0;
       step_down_q   <= 1'b0;
     end else begin
+      net_q         <= clear_i ? '0 : net_wide;
       accumulator_q <= accumulator_d;
       step_up_q     <= step_up_d;
       step_down_q   <= step_down_d;
@@ -95,6 +104,9 @@ module rx_integral #(
       end
     end
   end
+
+  assign early_o = 2'(vote0_valid && !late0) + 2'(vote1_valid && !late1);
+  assign late_o  = 2'(vote0_valid && late0) + 2'(vote1_valid && late1);
 
   assign step_up_o   = step_up_q;
   assign step_down_o = step_down_q;

@@ -60,8 +60,8 @@ module rx_logic (
   // PATTERN AND MEASUREMENT
   logic [4:0]         transition_count;
   logic [3:0]         first_position, rise_position;
-  logic               rise, short_run, pattern_phase;
-  logic               measure_start, measure_done, measure_bad;
+  logic               rise, short_run, tiny_run, pattern_phase;
+  logic               measure_start, measure_done, measure_bad, measure_noise;
   logic [8:0]         measure_periods;
   logic signed [17:0] measure_error;
 
@@ -76,6 +76,7 @@ module rx_logic (
     .rise_o     (rise),
     .rise_pos_o (rise_position),
     .short_o    (short_run),
+    .tiny_o     (tiny_run),
     .phase_o    (pattern_phase)
   );
 
@@ -87,8 +88,10 @@ module rx_logic (
     .rise_i     (rise),
     .rise_pos_i (rise_position),
     .short_i    (short_run),
+    .tiny_i     (tiny_run),
     .done_o     (measure_done),
     .bad_o      (measure_bad),
+    .noise_o    (measure_noise),
     .error_o    (measure_error)
   );
 
@@ -116,7 +119,8 @@ module rx_logic (
   );
 
   // INTEGRAL PATH
-  logic integral_enable, integral_clear, step_up, step_down, active;
+  logic       integral_enable, integral_clear, step_up, step_down, active;
+  logic [1:0] early_votes, late_votes;
 
   rx_integral u_integral (
     .clk_i       (clk200),
@@ -127,7 +131,9 @@ module rx_logic (
     .previous_i  (previous),
     .step_up_o   (step_up),
     .step_down_o (step_down),
-    .active_o    (active)
+    .active_o    (active),
+    .early_o     (early_votes),
+    .late_o      (late_votes)
   );
 
   // PRBS CHECKER
@@ -146,6 +152,7 @@ module rx_logic (
   );
 
   // SEQUENCER
+  logic        tally_clear, balanced, one_sided, slew;
   logic [5:0]  coarse_code, coarse_start, coarse_override;
   logic [7:0]  fine_code, fine_override;
   logic        coarse_override_en, fine_override_en;
@@ -171,6 +178,7 @@ module rx_logic (
     .measure_periods_o (measure_periods),
     .measure_done_i    (measure_done),
     .measure_bad_i     (measure_bad),
+    .measure_noise_i   (measure_noise),
     .measure_error_i   (measure_error),
     .trim_start_o      (trim_start),
     .trim_abort_o      (trim_abort),
@@ -184,6 +192,10 @@ module rx_logic (
     .step_up_i         (step_up),
     .step_down_i       (step_down),
     .active_i          (active),
+    .balanced_i        (balanced),
+    .one_sided_i       (one_sided),
+    .slew_i            (slew),
+    .tally_clear_o     (tally_clear),
     .ring_req_o        (ring_req),
     .coarse_o          (coarse_code),
     .fine_o            (fine_code),
@@ -200,8 +212,30 @@ module rx_logic (
     .last_error_o      (last_error)
   );
 
-  assign coarse = coarse_override_en ? coarse_override : coarse_code;
-  assign fine   = fine_override_en ? fine_override : fine_code;
+  // LOCK MONITOR
+  rx_lock u_lock (
+    .clk_i         (clk200),
+    .rst_ni        (rst_core_n),
+    .early_i       (early_votes),
+    .late_i        (late_votes),
+    .tally_clear_i (tally_clear),
+    .watch_i       (locked),
+    .fine_i        (fine_code),
+    .balanced_o    (balanced),
+    .one_sided_o   (one_sided),
+    .slew_o        (slew)
+  );
+
+  // The ring DAC codes leave from flops after the override, so the DAC sees no mux glitch.
+  always_ff @(posedge clk200 or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      coarse <= 6'd32;
+      fine   <= 8'd128;
+    end else begin
+      coarse <= coarse_override_en ? coarse_override : coarse_code;
+      fine   <= fine_override_en ? fine_override : fine_code;
+    end
+  end
 
   // REGISTERS
   logic [15:0] status;
@@ -215,6 +249,7 @@ module rx_logic (
     .addr_i               (reg_addr),
     .wdata_i              (reg_wdata),
     .we_i                 (reg_we),
+    .phase_i              (phase),
     .rdata_o              (reg_rdata),
     .status_i             (status),
     .trim_fail_i          (trim_fail),

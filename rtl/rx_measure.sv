@@ -9,8 +9,10 @@ module rx_measure #(
   input  logic                        rise_i,
   input  logic [3:0]                  rise_pos_i,
   input  logic                        short_i,
+  input  logic                        tiny_i,
   output logic                        done_o,
   output logic                        bad_o,
+  output logic                        noise_o,  // void on a run that no ring rate makes of the pattern
   output logic signed [SpanWidth:0]   error_o   // samples over 32 per period, positive when the ring is fast
 );
 
@@ -20,8 +22,10 @@ module rx_measure #(
   logic [SpanWidth-1:0]      span_q, span_d;
   logic                      done_q, done_d;
   logic                      bad_q, bad_d;
+  logic                      noise_q, noise_d;
   logic signed [SpanWidth:0] error_q, error_d;
-  logic [SpanWidth-1:0]      span_end;
+  logic [SpanWidth-1:0]      span_end, span_end_q, span_end_d;
+  logic                      finish_q, finish_d;   // the last period is in, its error follows a cycle later
   logic                      span_full;
 
   assign span_end  = span_q + SpanWidth'(rise_pos_i);
@@ -34,7 +38,15 @@ module rx_measure #(
     span_d    = span_q;
     done_d    = 1'b0;
     bad_d     = bad_q;
+    noise_d   = noise_q;
     error_d   = error_q;
+    finish_d  = 1'b0;
+    span_end_d = span_end_q;
+
+    if (finish_q) begin
+      done_d  = 1'b1;
+      error_d = $signed({1'b0, span_end_q}) - $signed({1'b0, SpanWidth'(periods_i) << 5});
+    end
 
     if (start_i) begin
       active_d  = 1'b1;
@@ -42,12 +54,14 @@ module rx_measure #(
       periods_d = '0;
       span_d    = '0;
       bad_d     = 1'b0;
+      noise_d   = 1'b0;
     end else if (active_q) begin
       // Anything shorter than MinRun is not the training pattern, so the count is dropped.
       if (short_i || (started_q && span_full)) begin
         active_d = 1'b0;
         done_d   = 1'b1;
         bad_d    = 1'b1;
+        noise_d  = tiny_i;
       end else if (!started_q) begin
         if (rise_i) begin
           started_d = 1'b1;
@@ -58,9 +72,9 @@ module rx_measure #(
         if (rise_i) begin
           periods_d = periods_q + 9'd1;
           if (periods_q + 9'd1 == periods_i) begin
-            active_d = 1'b0;
-            done_d   = 1'b1;
-            error_d  = $signed({1'b0, span_end}) - $signed({1'b0, SpanWidth'(periods_i) << 5});
+            active_d   = 1'b0;
+            finish_d   = 1'b1;
+            span_end_d = span_end;
           end
         end
       end
@@ -75,7 +89,10 @@ module rx_measure #(
       span_q    <= '0;
       done_q    <= 1'b0;
       bad_q     <= 1'b0;
+      noise_q   <= 1'b0;
       error_q   <= '0;
+      finish_q  <= 1'b0;
+      span_end_q <= '0;
     end else begin
       active_q  <= active_d;
       started_q <= started_d;
@@ -83,12 +100,16 @@ module rx_measure #(
       span_q    <= span_d;
       done_q    <= done_d;
       bad_q     <= bad_d;
+      noise_q   <= noise_d;
       error_q   <= error_d;
+      finish_q  <= finish_d;
+      span_end_q <= span_end_d;
     end
   end
 
   assign done_o  = done_q;
   assign bad_o   = bad_q;
+  assign noise_o = noise_q;
   assign error_o = error_q;
 
 endmodule

@@ -24,7 +24,14 @@ module rx_prbs #(
   logic [LossWidth-1:0]  bad_q, bad_d;
   logic [ErrorWidth-1:0] errors_q, errors_d;
   logic [38:0]           received, expected;
+  logic [31:0]           self_flags, word_flags;
+  logic [31:0]           self_flags_q, word_flags_q;
+  logic [3:0]            flagged_q;             // word in the flag, group and count stages
+  logic [2:0]            nonzero_q;
+  logic [15:0]           self_groups, word_groups, self_groups_q, word_groups_q;
   logic [5:0]            self_errors, word_errors;
+  logic [5:0]            self_count_q, word_count_q;
+  logic                  check_q;
   logic [6:0]            received_tail, expected_tail;
 
   assign received_tail = word_i[31:25];
@@ -32,17 +39,31 @@ module rx_prbs #(
 
   // PREDICTION
   // The received chain checks itself before lock. After lock the expected chain runs on its own.
+  // The mismatch flags are counted in three stages after the word (groups of eight, the sum, the
+  // counter), so the lock state lags by a word, which only delays lock and its loss by a word.
   always_comb begin
     received = {word_i, history_q};
     expected = {32'b0, history_q};
-    self_errors = '0;
-    word_errors = '0;
     for (int i = 7; i < 39; i++) begin
-      expected[i] = expected[i-6] ^ expected[i-7];
-      self_errors = self_errors + 6'(received[i] ^ received[i-6] ^ received[i-7]);
-      word_errors = word_errors + 6'(received[i] ^ expected[i]);
+      expected[i]     = expected[i-6] ^ expected[i-7];
+      self_flags[i-7] = received[i] ^ received[i-6] ^ received[i-7];
+      word_flags[i-7] = received[i] ^ expected[i];
     end
   end
+
+  always_comb begin
+    for (int g = 0; g < 4; g++) begin
+      self_groups[4*g +: 4] = '0;
+      word_groups[4*g +: 4] = '0;
+      for (int i = 0; i < 8; i++) begin
+        self_groups[4*g +: 4] = self_groups[4*g +: 4] + 4'(self_flags_q[8*g + i]);
+        word_groups[4*g +: 4] = word_groups[4*g +: 4] + 4'(word_flags_q[8*g + i]);
+      end
+    end
+  end
+
+  assign self_errors = 6'(self_groups_q[3:0]) + 6'(self_groups_q[7:4]) + 6'(self_groups_q[11:8]) + 6'(self_groups_q[15:12]);
+  assign word_errors = 6'(word_groups_q[3:0]) + 6'(word_groups_q[7:4]) + 6'(word_groups_q[11:8]) + 6'(word_groups_q[15:12]);
 
   // LOCK AND COUNT
   always_comb begin
@@ -53,14 +74,18 @@ module rx_prbs #(
     errors_d  = errors_q;
 
     if (strobe_i) begin
+      history_d = locked_q ? expected_tail : received_tail;
       if (!enable_i) begin
         locked_d  = 1'b0;
         good_d    = '0;
         bad_d     = '0;
         history_d = received_tail;
-      end else if (!locked_q) begin
-        history_d = received_tail;
-        if (self_errors == '0 && word_i != '0) begin
+      end
+    end
+
+    if (check_q) begin
+      if (!locked_q) begin
+        if (self_count_q == '0 && nonzero_q[2]) begin
           good_d = good_q + LockWidth'(1);
           if (good_q == LockWidth'(LockWords - 1)) begin
             locked_d = 1'b1;
@@ -70,13 +95,12 @@ module rx_prbs #(
           good_d = '0;
         end
       end else begin
-        history_d = expected_tail;
-        if ({26'b0, word_errors} + 32'(errors_q) > 32'({ErrorWidth{1'b1}})) begin
+        if ((ErrorWidth+1)'(word_count_q) + (ErrorWidth+1)'(errors_q) > (ErrorWidth+1)'({ErrorWidth{1'b1}})) begin
           errors_d = '1;
         end else begin
-          errors_d = errors_q + ErrorWidth'(word_errors);
+          errors_d = errors_q + ErrorWidth'(word_count_q);
         end
-        if (word_errors > 6'(LossErrors)) begin
+        if (word_count_q > 6'(LossErrors)) begin
           bad_d = bad_q + LossWidth'(1);
           if (bad_q == LossWidth'(LossWords - 1)) begin
             locked_d = 1'b0;
@@ -89,6 +113,38 @@ module rx_prbs #(
     end
 
     if (clear_i) errors_d = '0;
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      self_flags_q  <= '0;
+      word_flags_q  <= '0;
+      self_groups_q <= '0;
+      word_groups_q <= '0;
+      self_count_q  <= '0;
+      word_count_q  <= '0;
+      flagged_q     <= '0;
+      nonzero_q     <= '0;
+      check_q       <= 1'b0;
+    end else begin
+      flagged_q <= {flagged_q[2:0], strobe_i && enable_i};
+      check_q   <= flagged_q[2] && enable_i;
+      if (strobe_i) begin
+        self_flags_q <= self_flags;
+        word_flags_q <= word_flags;
+        nonzero_q[0] <= word_i != '0;
+      end
+      if (flagged_q[0]) begin
+        self_groups_q <= self_groups;
+        word_groups_q <= word_groups;
+        nonzero_q[1]  <= nonzero_q[0];
+      end
+      if (flagged_q[1]) begin
+        self_count_q <= self_errors;
+        word_count_q <= word_errors;
+        nonzero_q[2] <= nonzero_q[1];
+      end
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -7,6 +7,7 @@ module rx_regs #(
   input  logic [3:0]  addr_i,
   input  logic [15:0] wdata_i,
   input  logic        we_i,
+  input  logic        phase_i,            // high in the clk200 cycle before clk100 falls
   output logic [15:0] rdata_o,
   input  logic [15:0] status_i,
   input  logic [17:0] trim_fail_i,
@@ -53,9 +54,30 @@ module rx_regs #(
   logic [4:0]  selected_code;
   logic        selected_override;
   logic [15:0] fail_data, fail_edge;
+  logic [15:0] rdata_d, rdata_q;
+  logic [3:0]  addr_q;                    // host bus, captured before any decode
+  logic [15:0] wdata_q;
+  logic        we_q;
+  logic        trim_write_q, trim_override_q;
+  logic [4:0]  trim_channel_q, trim_code_q;
 
   assign fail_data = trim_fail_i[15:0];
   assign fail_edge = {14'b0, trim_fail_i[17:16]};
+
+  // HOST BUS
+  // The host launches the bus on the clk100 it receives, which reaches the pads more than a ns after
+  // clk200 reaches these flops, so the bus is captured only on the edge where clk100 rises again.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      addr_q  <= '0;
+      wdata_q <= '0;
+      we_q    <= 1'b0;
+    end else if (!phase_i) begin
+      addr_q  <= addr_i;
+      wdata_q <= wdata_i;
+      we_q    <= we_i;
+    end
+  end
 
   // WRITES
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -66,13 +88,13 @@ module rx_regs #(
       restart_q      <= 1'b0;
       clear_q        <= 1'b0;
     end else begin
-      restart_q <= we_i && addr_i == AddrControl && wdata_i[0];
-      clear_q   <= we_i && addr_i == AddrControl && wdata_i[1];
-      if (we_i) begin
-        case (addr_i)
-          AddrOverride:    override_q     <= wdata_i;
-          AddrTrim:        trim_select_q  <= wdata_i[12:8];
-          AddrCoarseStart: coarse_start_q <= wdata_i[5:0];
+      restart_q <= we_q && addr_q == AddrControl && wdata_q[0];
+      clear_q   <= we_q && addr_q == AddrControl && wdata_q[1];
+      if (we_q) begin
+        case (addr_q)
+          AddrOverride:    override_q     <= wdata_q;
+          AddrTrim:        trim_select_q  <= wdata_q[12:8];
+          AddrCoarseStart: coarse_start_q <= wdata_q[5:0];
           default: ;
         endcase
       end
@@ -81,10 +103,24 @@ module rx_regs #(
 
   // Bit 14 applies the code and bit 15 holds it against the trim, so a write with bit 14 low
   // only selects the channel to read back.
-  assign trim_write_o    = we_i && addr_i == AddrTrim && wdata_i[14];
-  assign trim_channel_o  = wdata_i[12:8];
-  assign trim_code_o     = wdata_i[4:0];
-  assign trim_override_o = wdata_i[15];
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      trim_write_q    <= 1'b0;
+      trim_channel_q  <= '0;
+      trim_code_q     <= '0;
+      trim_override_q <= 1'b0;
+    end else begin
+      trim_write_q    <= we_q && addr_q == AddrTrim && wdata_q[14];
+      trim_channel_q  <= wdata_q[12:8];
+      trim_code_q     <= wdata_q[4:0];
+      trim_override_q <= wdata_q[15];
+    end
+  end
+
+  assign trim_write_o    = trim_write_q;
+  assign trim_channel_o  = trim_channel_q;
+  assign trim_code_o     = trim_code_q;
+  assign trim_override_o = trim_override_q;
 
   // READS
   always_comb begin
@@ -98,22 +134,31 @@ module rx_regs #(
     end
   end
 
+  // The read data leaves from a flop that loads on the edge where clk100 falls, as the word does, so
+  // it is stable around the clk100 edge that the host captures on.
   always_comb begin
-    case (addr_i)
-      AddrStatus:       rdata_o = status_i;
-      AddrTrimFail:     rdata_o = fail_data;
-      AddrTrimFailEdge: rdata_o = fail_edge;
-      AddrErrors:       rdata_o = errors_i;
-      AddrCodes:        rdata_o = {fine_i, 2'b00, coarse_i};
-      AddrOverride:     rdata_o = override_q;
-      AddrTrim:         rdata_o = {selected_override, 2'b00, trim_select_q, 3'b000, selected_code};
-      AddrCoarseStart:  rdata_o = {10'b0, coarse_start_q};
-      AddrMeasure:      rdata_o = measure_i;
-      AddrRestarts:     rdata_o = {restarts_i, 4'b0, timeout_state_i};
-      AddrWord:         rdata_o = {4'b0, edges_i, 3'b000, slip_i};
-      default:          rdata_o = '0;
+    case (addr_q)
+      AddrStatus:       rdata_d = status_i;
+      AddrTrimFail:     rdata_d = fail_data;
+      AddrTrimFailEdge: rdata_d = fail_edge;
+      AddrErrors:       rdata_d = errors_i;
+      AddrCodes:        rdata_d = {fine_i, 2'b00, coarse_i};
+      AddrOverride:     rdata_d = override_q;
+      AddrTrim:         rdata_d = {selected_override, 2'b00, trim_select_q, 3'b000, selected_code};
+      AddrCoarseStart:  rdata_d = {10'b0, coarse_start_q};
+      AddrMeasure:      rdata_d = measure_i;
+      AddrRestarts:     rdata_d = {restarts_i, 4'b0, timeout_state_i};
+      AddrWord:         rdata_d = {4'b0, edges_i, 3'b000, slip_i};
+      default:          rdata_d = '0;
     endcase
   end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni)      rdata_q <= '0;
+    else if (phase_i) rdata_q <= rdata_d;
+  end
+
+  assign rdata_o = rdata_q;
 
   assign coarse_override_o    = override_q[5:0];
   assign coarse_override_en_o = override_q[6];

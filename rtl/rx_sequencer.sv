@@ -49,6 +49,7 @@ module rx_sequencer #(
   output logic [8:0]                   measure_periods_o,
   input  logic                         measure_done_i,
   input  logic                         measure_bad_i,
+  input  logic                         measure_noise_i,   // the void came from no ring rate at all
   input  logic signed [ErrorWidth-1:0] measure_error_i,
   output logic                         trim_start_o,
   output logic                         trim_abort_o,
@@ -62,6 +63,10 @@ module rx_sequencer #(
   input  logic                         step_up_i,
   input  logic                         step_down_i,
   input  logic                         active_i,
+  input  logic                         balanced_i,
+  input  logic                         one_sided_i,
+  input  logic                         slew_i,
+  output logic                         tally_clear_o,
   output logic                         ring_req_o,
   output logic [5:0]                   coarse_o,
   output logic [7:0]                   fine_o,
@@ -97,8 +102,6 @@ module rx_sequencer #(
   localparam int          PassWidth     = $clog2(CoarseMaxSteps + FinePasses + 1);
   localparam logic [31:0] AlignPattern  = 32'h0000_ffff;
   localparam int          HarmonicLimit = CheckPeriods * 32;  // an error above +100%, because code 32 runs 65% fast at fast and -40 C
-  localparam logic signed [9:0] FineLowLimit  = 10'(FineLow);
-  localparam logic signed [9:0] FineHighLimit = 10'(FineHigh);
 
   // STATE
   state_e                  state_q, state_d, resume_q, resume_d;
@@ -115,6 +118,7 @@ module rx_sequencer #(
   logic [7:0]              fine_q, fine_d;
   logic [7:0]              base_q, base_d;       // fine code the park offset returns to
   logic                    offset_q, offset_d;
+  logic [1:0]              reparks_q, reparks_d;  // parks again from the lock check since the fine set
   logic                    coarse_valid_q, coarse_valid_d;
 
   // LOCK AND ALIGNMENT
@@ -135,40 +139,58 @@ module rx_sequencer #(
   logic [15:0]             last_error_q, last_error_d;
 
   logic                    measuring, result, timeout, discard, integral_enable;
+  logic                    measure_start_d, trim_start_d, trim_abort_d;
+  logic                    measure_start_q, trim_start_q, trim_abort_q, integral_clear_q;
+  logic                    timeout_hit_q, lost_q;   // a cycle late, to keep the compares out of the next-state logic
+  logic                    tally_clear_q;
+  logic                    strobe_q, pattern_word_q;  // word strobe and training word match, a cycle late
+  logic                    entering_q;           // first cycle in a new state, when its counters clear
   logic [TimerWidth-1:0]   timeout_cycles;
   logic                    timed;
-  logic                    fast;
-  logic [ErrorWidth-1:0]   error_size;
-  logic [ErrorWidth-1:0]   coarse_step_raw;
-  logic [5:0]              coarse_step;
   logic                    fine_short;           // an early fine pass, measured over fewer periods
-  logic [ErrorWidth+3:0]   fine_step_raw;
-  logic [7:0]              fine_step;
-  logic signed [9:0]       fine_next;
-  logic [7:0]              fine_next_code;
-  logic [15:0]             error_low;
+  logic                    step_valid, step_bad, fast, harmonic, error_small, fine_outside;
+  logic [5:0]              coarse_step;
+  logic [7:0]              fine_step, fine_next_code;
+  logic [15:0]             step_error;
   logic                    at_edge_channel, walk_up;
+  logic                    void_result, lock_lost;
 
   // MEASUREMENT ARITHMETIC
-  assign measuring = (state_q == StRingCheck) || (state_q == StCoarse) || (state_q == StFine);
-  assign result    = measuring && armed_q && measure_done_i && !measure_bad_i;
-  assign fast      = measure_error_i > 0;
-  assign error_size = fast ? ErrorWidth'(measure_error_i) : ErrorWidth'(-measure_error_i);
+  // A result is needed every 8 periods at most, so its arithmetic takes six cycles of its own.
+  assign fine_short = passes_q < PassWidth'(FineShortPasses);
 
-  assign coarse_step_raw = (error_size + ErrorWidth'(1 << (CoarseShift - 1))) >> CoarseShift;
-  assign coarse_step = (coarse_step_raw == '0) ? 6'd1 :
-                       (coarse_step_raw > ErrorWidth'(63)) ? 6'd63 : coarse_step_raw[5:0];
+  rx_step #(
+    .ErrorWidth      (ErrorWidth),
+    .HarmonicLimit   (HarmonicLimit),
+    .CoarseTolerance (CoarseTolerance),
+    .CoarseShift     (CoarseShift),
+    .FineGain        (FineGain),
+    .FineShift       (FineShift),
+    .FineLow         (FineLow),
+    .FineHigh        (FineHigh)
+  ) u_step (
+    .clk_i          (clk_i),
+    .rst_ni         (rst_ni),
+    .done_i         (measure_done_i),
+    .bad_i          (measure_bad_i),
+    .error_i        (measure_error_i),
+    .short_i        (fine_short),
+    .fine_i         (fine_q),
+    .valid_o        (step_valid),
+    .bad_o          (step_bad),
+    .fast_o         (fast),
+    .harmonic_o     (harmonic),
+    .small_o        (error_small),
+    .coarse_step_o  (coarse_step),
+    .fine_step_o    (fine_step),
+    .fine_next_o    (fine_next_code),
+    .fine_outside_o (fine_outside),
+    .error_o        (step_error)
+  );
 
-  assign fine_short    = passes_q < PassWidth'(FineShortPasses);
-  assign fine_step_raw = fine_short ?
-      ((ErrorWidth+4)'(error_size) * (ErrorWidth+4)'(FineGain) + (ErrorWidth+4)'(1 << (FineShift - 3))) >> (FineShift - 2) :
-      ((ErrorWidth+4)'(error_size) * (ErrorWidth+4)'(FineGain) + (ErrorWidth+4)'(1 << (FineShift - 1))) >> FineShift;
-  assign fine_step = (fine_step_raw > (ErrorWidth+4)'(255)) ? 8'd255 : fine_step_raw[7:0];
-  assign fine_next = fast ? $signed({2'b00, fine_q}) - $signed({2'b00, fine_step}) :
-                            $signed({2'b00, fine_q}) + $signed({2'b00, fine_step});
-
-  assign fine_next_code = fine_next[7:0];
-  assign error_low      = measure_error_i[15:0];
+  assign measuring   = (state_q == StRingCheck) || (state_q == StCoarse) || (state_q == StFine);
+  assign result      = measuring && armed_q && step_valid && !step_bad;
+  assign void_result = measuring && armed_q && step_valid && step_bad;
 
   // Position 0 is E1 and position 8 is E0
   assign at_edge_channel = first_i[2:0] == 3'd0;
@@ -200,11 +222,18 @@ module rx_sequencer #(
     endcase
   end
 
-  assign timeout = timed && (timer_q == timeout_cycles);
+  // A time-out registered in the last cycle of a state is dropped on entry to the next.
+  assign timeout = timeout_hit_q && !entering_q;
 
   // INTEGRAL PATH GATE
-  // Idle or a quiet edge pair would run the fine code away, so the integral path holds instead.
-  assign integral_enable = locked_q && ((state_q == StAlign) || (state_q == StData)) && !idle_i && active_i;
+  // Idle or a quiet edge pair would run the fine code away, so the integral path holds instead. It
+  // already runs in the lock check, where a residual error past the proportional path's hold walks
+  // the transition slowly through the edge channel's window.
+  assign integral_enable = ((locked_q && ((state_q == StAlign) || (state_q == StData))) ||
+                            (state_q == StLock && wait_q == '0)) && !idle_i && active_i;
+
+  // LOSS OF LOCK
+  assign lock_lost = locked_q && ((state_q == StAlign) || (state_q == StData)) && lost_q;
 
   // NEXT STATE
   always_comb begin
@@ -220,6 +249,7 @@ module rx_sequencer #(
     fine_d          = fine_q;
     base_d          = base_q;
     offset_d        = offset_q;
+    reparks_d       = reparks_q;
     coarse_valid_d  = coarse_valid_q;
     lock_position_d = lock_position_q;
     locked_d        = locked_q;
@@ -234,225 +264,270 @@ module rx_sequencer #(
     restarts_d      = restarts_q;
     coarse_end_d    = coarse_end_q;
     last_error_d    = last_error_q;
-    measure_start_o = 1'b0;
-    trim_start_o    = 1'b0;
-    trim_abort_o    = 1'b0;
+    measure_start_d = 1'b0;
+    trim_start_d    = 1'b0;
+    trim_abort_d    = 1'b0;
     discard         = 1'b0;
 
-    // Shared measurement steps
-    if (measuring) begin
-      if (wait_q != '0) begin
-        wait_d = wait_q - WaitWidth'(1);
-      end else if (!armed_q) begin
-        measure_start_o = 1'b1;
-        armed_d = 1'b1;
-      end else if (measure_done_i) begin
-        armed_d = 1'b0;
-      end
-    end
+    // STATE ENTRY
+    // Counters clear in the first cycle of a state, from a registered flag, and the state acts from the next.
+    if (entering_q) begin
+      wait_d     = WaitWidth'(SettleCycles);
+      armed_d    = 1'b0;
+      count_d    = '0;
+      offset_d   = 1'b0;
+      aligned_d  = 1'b0;
+      skip_d     = '0;
+      passes_d   = '0;
+      ring_req_d = ring_req_q;
+    end else begin
 
-    if (result) begin
-      if (measure_error_i > ErrorWidth'(32767)) begin
-        last_error_d = 16'h7fff;
-      end else if (measure_error_i < -ErrorWidth'(32768)) begin
-        last_error_d = 16'h8000;
-      end else begin
-        last_error_d = error_low;
+      // Shared measurement steps
+      if (measuring) begin
+        if (wait_q != '0) begin
+          wait_d = wait_q - WaitWidth'(1);
+        end else if (!armed_q) begin
+          measure_start_d = 1'b1;
+          armed_d = 1'b1;
+        end else if (step_valid) begin
+          armed_d = 1'b0;
+        end
       end
-    end
 
-    case (state_q)
-      StReset: begin
-        if (timer_q == TimerWidth'(StartCycles - 1)) begin
-          if (idle_i) begin
-            state_d      = StTrim;
-            trim_start_o = 1'b1;
-          end else begin
-            state_d        = StRingCheck;
-            trim_skipped_d = 1'b1;
+      if (result) last_error_d = step_error;
+
+      case (state_q)
+        StReset: begin
+          if (timer_q == TimerWidth'(StartCycles - 1)) begin
+            if (idle_i) begin
+              state_d      = StTrim;
+              trim_start_d = 1'b1;
+            end else begin
+              state_d        = StRingCheck;
+              trim_skipped_d = 1'b1;
+            end
           end
         end
-      end
 
-      // OFFSET TRIM
-      StTrim: begin
-        if (!idle_i) begin
-          trim_abort_o   = 1'b1;
-          trim_skipped_d = 1'b1;
-          state_d        = StRingCheck;
-        end else if (trim_done_i) begin
-          trim_skipped_d = 1'b0;
-          state_d        = StRingCheck;
+        // OFFSET TRIM
+        StTrim: begin
+          if (!idle_i) begin
+            trim_abort_d   = 1'b1;
+            trim_skipped_d = 1'b1;
+            state_d        = StRingCheck;
+            if (resume_q == StHold) state_d = StHold;
+          end else if (trim_done_i) begin
+            trim_skipped_d = 1'b0;
+            state_d        = StRingCheck;
+            if (resume_q == StHold) state_d = StHold;
+          end
         end
-      end
 
-      // RING MODE CHECK
-      StRingCheck: begin
-        if (result) begin
-          if (measure_error_i > ErrorWidth'(HarmonicLimit)) begin
-            mode_seen_d = 1'b1;
-            resume_d    = StRingCheck;
-            state_d     = StRingPulse;
-            ring_req_d  = 1'b1;
-            restarts_d  = restarts_q + 8'(restarts_q != 8'hff);
-            discard     = 1'b1;
-          end else begin
+        // RING MODE CHECK
+        // A void check is a ring more than half slow or no pattern at all, never a harmonic mode.
+        StRingCheck: begin
+          if (void_result) begin
             state_d      = StCoarse;
             coarse_d     = coarse_start_i;
             fine_d       = FineMid;
             move_unit_d  = 1'b0;
             coarse_end_d = 1'b0;
-          end
-        end
-      end
-
-      // COARSE SEARCH
-      StCoarse: begin
-        if (result) begin
-          if (error_size <= ErrorWidth'(CoarseTolerance)) begin
-            state_d        = StFine;
-            coarse_valid_d = 1'b1;
-            passes_d       = '0;
-          end else if (fast ? (coarse_q == 6'd0) : (coarse_q == 6'd63)) begin
-            state_d        = StFine;
-            coarse_valid_d = 1'b1;
-            coarse_end_d   = 1'b1;
-            passes_d       = '0;
-          end else if ((coarse_step == 6'd1 && move_unit_q && move_up_q == fast) ||
-                       passes_q == PassWidth'(CoarseMaxSteps - 1)) begin
-            // One code either way is as close as the coarse DAC gets.
-            state_d        = StFine;
-            coarse_valid_d = 1'b1;
-            passes_d       = '0;
-          end else begin
-            if (fast) begin
-              coarse_d = (coarse_q > coarse_step) ? coarse_q - coarse_step : 6'd0;
+          end else if (result) begin
+            if (harmonic) begin
+              mode_seen_d = 1'b1;
+              resume_d    = StRingCheck;
+              state_d     = StRingPulse;
+              ring_req_d  = 1'b1;
+              restarts_d  = restarts_q + 8'(restarts_q != 8'hff);
+              discard     = 1'b1;
             end else begin
-              coarse_d = (7'(coarse_q) + 7'(coarse_step) > 7'd63) ? 6'd63 : coarse_q + coarse_step;
+              state_d      = StCoarse;
+              coarse_d     = coarse_start_i;
+              fine_d       = FineMid;
+              move_unit_d  = 1'b0;
+              coarse_end_d = 1'b0;
             end
-            move_unit_d = coarse_step == 6'd1;
-            move_up_d   = !fast;
-            passes_d = passes_q + PassWidth'(1);
-            wait_d   = WaitWidth'(SettleCycles);
           end
         end
-      end
 
-      // FINE SET
-      StFine: begin
-        if (result) begin
-          if (fine_next < FineLowLimit || fine_next > FineHighLimit) begin
-            state_d        = StCoarse;
-            coarse_valid_d = 1'b0;
-            fine_d         = FineMid;
-            move_unit_d    = 1'b0;
-          end else begin
-            fine_d = fine_next_code;
-            if ((!fine_short && fine_step <= 8'(FineTolerance)) || passes_q == PassWidth'(FinePasses - 1)) begin
-              state_d = StPark;
-              base_d  = fine_next_code;
+        // COARSE SEARCH
+        // No valid run means a ring more than half slow, so the code steps up by 8 rather than
+        // repeating a measurement that can never succeed. A run under 4 samples comes from no ring
+        // rate on the training pattern (the slowest ring gives 6.7), so that void is measured again
+        // at the same code, and data or noise on the input cannot carry the code to 63.
+        StCoarse: begin
+          if (void_result && measure_noise_i) begin
+            wait_d   = WaitWidth'(SettleCycles);
+          end else if (void_result) begin
+            coarse_d = (coarse_q > 6'd55) ? 6'd63 : coarse_q + 6'd8;
+            passes_d = passes_q + PassWidth'(passes_q != PassWidth'(CoarseMaxSteps - 1));
+            wait_d   = WaitWidth'(SettleCycles);
+          end else if (result) begin
+            if (error_small) begin
+              state_d        = StFine;
+              coarse_valid_d = 1'b1;
+              passes_d       = '0;
+            end else if (fast ? (coarse_q == 6'd0) : (coarse_q == 6'd63)) begin
+              state_d        = StFine;
+              coarse_valid_d = 1'b1;
+              coarse_end_d   = 1'b1;
+              passes_d       = '0;
+            end else if ((coarse_step == 6'd1 && move_unit_q && move_up_q == fast) ||
+                         passes_q == PassWidth'(CoarseMaxSteps - 1)) begin
+              // One code either way is as close as the coarse DAC gets.
+              state_d        = StFine;
+              coarse_valid_d = 1'b1;
+              passes_d       = '0;
             end else begin
+              if (fast) begin
+                coarse_d = (coarse_q > coarse_step) ? coarse_q - coarse_step : 6'd0;
+              end else begin
+                coarse_d = (7'(coarse_q) + 7'(coarse_step) > 7'd63) ? 6'd63 : coarse_q + coarse_step;
+              end
+              move_unit_d = coarse_step == 6'd1;
+              move_up_d   = !fast;
               passes_d = passes_q + PassWidth'(1);
               wait_d   = WaitWidth'(SettleCycles);
             end
           end
         end
-      end
 
-      // PARK THE TRANSITION ON E0 OR E1
-      // The loop has no votes unless the pattern's transition falls at an edge channel, so a
-      // transition between them is walked there by a fine offset that is removed once it arrives.
-      StPark: begin
-        if (wait_q != '0) begin
-          wait_d = wait_q - WaitWidth'(1);
-        end else if (count_i == 5'd1) begin
-          if (at_edge_channel) begin
-            if (count_q == CountWidth'(ParkWords - 1)) begin
-              fine_d  = base_q;
-              state_d = StLock;
+        // FINE SET
+        StFine: begin
+          if (result) begin
+            if (fine_outside) begin
+              state_d        = StCoarse;
+              coarse_valid_d = 1'b0;
+              fine_d         = FineMid;
+              move_unit_d    = 1'b0;
+            end else begin
+              fine_d = fine_next_code;
+              if ((!fine_short && fine_step <= 8'(FineTolerance)) || passes_q == PassWidth'(FinePasses - 1)) begin
+                state_d = StPark;
+                base_d  = fine_next_code;
+              end else begin
+                passes_d = passes_q + PassWidth'(1);
+                wait_d   = WaitWidth'(SettleCycles);
+              end
+            end
+          end
+        end
+
+        // PARK THE TRANSITION ON E0 OR E1
+        // The loop has no votes unless the pattern's transition falls at an edge channel, so a
+        // transition between them is walked there by a fine offset that is removed once it arrives.
+        StPark: begin
+          if (wait_q != '0) begin
+            wait_d = wait_q - WaitWidth'(1);
+          end else if (count_i == 5'd1) begin
+            if (at_edge_channel) begin
+              if (count_q == CountWidth'(ParkWords - 1)) begin
+                fine_d  = base_q;
+                state_d = StLock;
+              end else begin
+                count_d = count_q + CountWidth'(1);
+              end
+            end else begin
+              count_d = '0;
+              if (!offset_q) begin
+                offset_d = 1'b1;
+                fine_d   = walk_up ? base_q + 8'(ParkOffset) : base_q - 8'(ParkOffset);
+              end
+            end
+          end
+        end
+
+        // LOCK CHECK
+        StLock: begin
+          if (wait_q != '0) begin
+            wait_d = wait_q - WaitWidth'(1);
+          end else if (count_i == 5'd1 && at_edge_channel &&
+                       (count_q == '0 || first_i == lock_position_q)) begin
+            lock_position_d = first_i;
+            if (count_q == CountWidth'(LockWords - 1)) begin
+              if (balanced_i) begin
+                locked_d = 1'b1;
+                state_d  = StAlign;
+              end else begin
+                count_d = '0;
+              end
             end else begin
               count_d = count_q + CountWidth'(1);
+            end
+          end else if (count_i == 5'd1) begin
+            // Walked out of the edge channel's window, so it is parked again from the present code.
+            // A ring still drifting walks out every time, so the third exit measures again.
+            if (reparks_q == 2'd2) begin
+              state_d   = StFine;
+              reparks_d = '0;
+            end else begin
+              state_d   = StPark;
+              base_d    = fine_q;
+              reparks_d = reparks_q + 2'd1;
             end
           end else begin
             count_d = '0;
-            if (!offset_q) begin
-              offset_d = 1'b1;
-              fine_d   = walk_up ? base_q + 8'(ParkOffset) : base_q - 8'(ParkOffset);
+          end
+        end
+
+        // WORD ALIGNMENT
+        StAlign: begin
+          if (!aligned_q) begin
+            if (rise_i) begin
+              slip_d    = {pattern_phase_i, rise_pos_i};
+              aligned_d = 1'b1;
+              skip_d    = 2'(AlignSkipWords);
+              count_d   = '0;
             end
-          end
-        end
-      end
-
-      // LOCK CHECK
-      StLock: begin
-        if (wait_q != '0) begin
-          wait_d = wait_q - WaitWidth'(1);
-        end else if (count_i == 5'd1 && at_edge_channel &&
-                     (count_q == '0 || first_i == lock_position_q)) begin
-          lock_position_d = first_i;
-          if (count_q == CountWidth'(LockWords - 1)) begin
-            locked_d = 1'b1;
-            state_d  = StAlign;
-          end else begin
-            count_d = count_q + CountWidth'(1);
-          end
-        end else begin
-          count_d = '0;
-        end
-      end
-
-      // WORD ALIGNMENT
-      StAlign: begin
-        if (!aligned_q) begin
-          if (rise_i) begin
-            slip_d    = {pattern_phase_i, rise_pos_i};
-            aligned_d = 1'b1;
-            skip_d    = 2'(AlignSkipWords);
-            count_d   = '0;
-          end
-        end else if (word_strobe_i) begin
-          if (skip_q != '0) begin
-            skip_d = skip_q - 2'd1;
-          end else if (word_i == AlignPattern) begin
-            if (count_q == CountWidth'(AlignWords - 1)) begin
-              state_d = StData;
+          end else if (strobe_q) begin
+            if (skip_q != '0) begin
+              skip_d = skip_q - 2'd1;
+            end else if (pattern_word_q) begin
+              if (count_q == CountWidth'(AlignWords - 1)) begin
+                state_d = StData;
+              end else begin
+                count_d = count_q + CountWidth'(1);
+              end
             end else begin
-              count_d = count_q + CountWidth'(1);
+              aligned_d = 1'b0;
             end
-          end else begin
-            aligned_d = 1'b0;
           end
         end
-      end
 
-      StData: ;
+        StData: ;
 
-      // RING RESET REQUEST
-      StRingPulse: begin
-        if (timer_q < TimerWidth'(RingRequestCycles - 1)) begin
-          ring_req_d = 1'b1;
-        end
-        if (timer_q == TimerWidth'(RingRequestCycles + RingSettleCycles - 1)) begin
-          state_d = resume_q;
-        end
-      end
-
-      StHold: begin
-        if (!idle_i) begin
-          if (coarse_valid_q) begin
-            state_d  = StFine;
-            passes_d = '0;
-          end else begin
-            state_d = StRingCheck;
+        // RING RESET REQUEST
+        StRingPulse: begin
+          if (timer_q < TimerWidth'(RingRequestCycles - 1)) begin
+            ring_req_d = 1'b1;
+          end
+          if (timer_q == TimerWidth'(RingRequestCycles + RingSettleCycles - 1)) begin
+            state_d = resume_q;
           end
         end
-      end
 
-      default: begin
-        state_d = StRingCheck;
-        discard = 1'b1;
-      end
-    endcase
+        // A trim that an earlier idle cut short resumes here with its decided bits.
+        StHold: begin
+          if (trim_skipped_q && idle_i) begin
+            state_d      = StTrim;
+            resume_d     = StHold;
+            trim_start_d = 1'b1;
+          end else if (!idle_i) begin
+            if (coarse_valid_q) begin
+              state_d  = StFine;
+              passes_d = '0;
+            end else begin
+              state_d = StRingCheck;
+            end
+          end
+        end
+
+        default: begin
+          state_d = StRingCheck;
+          discard = 1'b1;
+        end
+      endcase
+    end
 
     // INTEGRAL STEPS
     if (integral_enable) begin
@@ -460,12 +535,19 @@ module rx_sequencer #(
       if (step_down_i && fine_q != 8'h00) fine_d = fine_q - 8'd1;
     end
 
+    // LOSS OF LOCK
+    // The fine set restarts on the training pattern, and word_valid stays low until lock is declared again.
+    if (lock_lost) begin
+      locked_d = 1'b0;
+      state_d  = StFine;
+    end
+
     // HARMONIC MODE, TIME-OUT AND IDLE
     // A set flag means the ring may have run in a harmonic mode since it was last cleared, so
     // everything measured in that time is dropped along with the state.
     if (mode_flag_i && state_q != StRingPulse) begin
       mode_seen_d  = 1'b1;
-      trim_abort_o = (state_q == StTrim);
+      trim_abort_d = (state_q == StTrim);
       if (state_q == StReset || state_q == StTrim) begin
         resume_d = StReset;
       end else begin
@@ -478,7 +560,7 @@ module rx_sequencer #(
     end else if (timeout) begin
       timeout_seen_d  = 1'b1;
       timeout_state_d = state_q;
-      trim_abort_o    = (state_q == StTrim);
+      trim_abort_d    = (state_q == StTrim);
       resume_d        = StRingCheck;
       state_d         = StRingPulse;
       ring_req_d      = 1'b1;
@@ -492,9 +574,11 @@ module rx_sequencer #(
 
     if (restart_i) begin
       state_d        = StReset;
-      trim_abort_o   = (state_q == StTrim);
+      trim_abort_d   = (state_q == StTrim);
       discard        = 1'b1;
     end
+
+    if (discard || locked_d) reparks_d = '0;
 
     if (discard) begin
       coarse_d       = coarse_start_i;
@@ -504,21 +588,21 @@ module rx_sequencer #(
       locked_d       = 1'b0;
     end
 
-    // STATE ENTRY
-    if (state_d != state_q) begin
-      wait_d    = WaitWidth'(SettleCycles);
-      armed_d   = 1'b0;
-      count_d   = '0;
-      offset_d  = 1'b0;
-      aligned_d = 1'b0;
-      skip_d    = '0;
-      passes_d  = '0;
-    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q         <= StReset;
+      entering_q      <= 1'b0;
+      measure_start_q <= 1'b0;
+      trim_start_q    <= 1'b0;
+      trim_abort_q    <= 1'b0;
+      integral_clear_q <= 1'b0;
+      timeout_hit_q   <= 1'b0;
+      lost_q          <= 1'b0;
+      tally_clear_q   <= 1'b1;
+      strobe_q        <= 1'b0;
+      pattern_word_q  <= 1'b0;
       resume_q        <= StReset;
       timer_q         <= '0;
       wait_q          <= '0;
@@ -531,6 +615,7 @@ module rx_sequencer #(
       fine_q          <= FineMid;
       base_q          <= FineMid;
       offset_q        <= 1'b0;
+      reparks_q       <= '0;
       coarse_valid_q  <= 1'b0;
       lock_position_q <= '0;
       locked_q        <= 1'b0;
@@ -547,9 +632,18 @@ module rx_sequencer #(
       last_error_q    <= '0;
     end else begin
       state_q         <= state_d;
+      entering_q      <= state_d != state_q;
+      measure_start_q <= measure_start_d;
+      trim_start_q    <= trim_start_d;
+      trim_abort_q    <= trim_abort_d;
+      integral_clear_q <= discard;
+      timeout_hit_q   <= timed && !entering_q && (timer_q == timeout_cycles);
+      lost_q          <= (fine_q == 8'h00) || (fine_q == 8'hff) || one_sided_i || slew_i;
+      tally_clear_q   <= state_q != StLock || count_d == '0;
+      strobe_q        <= word_strobe_i;
+      pattern_word_q  <= word_i == AlignPattern;
       resume_q        <= resume_d;
-      timer_q         <= (state_d != state_q) ? '0 :
-                         (timer_q == '1) ? timer_q : timer_q + TimerWidth'(1);
+      timer_q         <= entering_q ? '0 : (timer_q == '1) ? timer_q : timer_q + TimerWidth'(1);
       wait_q          <= wait_d;
       armed_q         <= armed_d;
       passes_q        <= passes_d;
@@ -560,6 +654,7 @@ module rx_sequencer #(
       fine_q          <= fine_d;
       base_q          <= base_d;
       offset_q        <= offset_d;
+      reparks_q       <= reparks_d;
       coarse_valid_q  <= coarse_valid_d;
       lock_position_q <= lock_position_d;
       locked_q        <= locked_d;
@@ -578,7 +673,11 @@ module rx_sequencer #(
   end
 
   assign integral_enable_o = integral_enable;
-  assign integral_clear_o  = discard;
+  assign integral_clear_o  = integral_clear_q;
+  assign measure_start_o   = measure_start_q;
+  assign trim_start_o      = trim_start_q;
+  assign trim_abort_o      = trim_abort_q;
+  assign tally_clear_o     = tally_clear_q;
   assign slip_o            = slip_q;
   assign valid_o           = state_q == StData;
   assign ring_req_o        = ring_req_q;

@@ -28,6 +28,8 @@ module rx_trim #(
   logic [17:0]                 fail_q, fail_d;
   logic                        busy_q, busy_d;
   logic                        done_q, done_d;
+  logic                        ending_q, ending_d;
+  logic                        partial_q, partial_d;  // cut short, with its decided bits kept
   logic [2:0]                  bit_q, bit_d;       // code bit under test
   logic [WaitWidth-1:0]        cycle_q, cycle_d;   // cycles since the code changed
   logic [18*CountWidth-1:0]    ones_q, ones_d;     // decisions of 1 in the majority
@@ -42,13 +44,26 @@ module rx_trim #(
     fail_d     = fail_q;
     busy_d     = busy_q;
     done_d     = 1'b0;
+    ending_d   = 1'b0;
+    partial_d  = partial_q;
     bit_d      = bit_q;
     cycle_d    = cycle_q;
     ones_d     = ones_q;
 
     // SEARCH
-    if (start_i || abort_i) begin
-      busy_d  = start_i;
+    // An abort keeps the bits decided so far and the trial bit, so a later start resumes there.
+    if (abort_i) begin
+      busy_d    = 1'b0;
+      partial_d = busy_q || partial_q;
+      cycle_d   = '0;
+      ones_d    = '0;
+    end else if (start_i && partial_q) begin
+      busy_d    = 1'b1;
+      partial_d = 1'b0;
+      cycle_d   = '0;
+      ones_d    = '0;
+    end else if (start_i) begin
+      busy_d  = 1'b1;
       bit_d   = 3'd4;
       cycle_d = '0;
       ones_d  = '0;
@@ -82,15 +97,20 @@ module rx_trim #(
           end
         end
         if (bit_q == 3'd0) begin
-          busy_d = 1'b0;
-          done_d = 1'b1;
-          for (int k = 0; k < 18; k++) begin
-            if (!override_q[k]) begin
-              fail_d[k] = (codes_d[5*k +: 5] == 5'd0) || (codes_d[5*k +: 5] == 5'd31);
-            end
-          end
+          busy_d   = 1'b0;
+          ending_d = 1'b1;
         end else begin
           bit_d = bit_q - 3'd1;
+        end
+      end
+    end
+
+    // The failures are judged on the final codes in the cycle after the last bit.
+    if (ending_q) begin
+      done_d = 1'b1;
+      for (int k = 0; k < 18; k++) begin
+        if (!override_q[k]) begin
+          fail_d[k] = (codes_q[5*k +: 5] == 5'd0) || (codes_q[5*k +: 5] == 5'd31);
         end
       end
     end
@@ -112,6 +132,8 @@ module rx_trim #(
       fail_q     <= '0;
       busy_q     <= 1'b0;
       done_q     <= 1'b0;
+      ending_q   <= 1'b0;
+      partial_q  <= 1'b0;
       bit_q      <= 3'd4;
       cycle_q    <= '0;
       ones_q     <= '0;
@@ -121,6 +143,8 @@ module rx_trim #(
       fail_q     <= fail_d;
       busy_q     <= busy_d;
       done_q     <= done_d;
+      ending_q   <= ending_d;
+      partial_q  <= partial_d;
       bit_q      <= bit_d;
       cycle_q    <= cycle_d;
       ones_q     <= ones_d;

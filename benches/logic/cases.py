@@ -15,6 +15,11 @@ BAD_OFFSET_MV = 30.0
 PLANNED_RING = RingTable(np.arange(COARSE_CODES), 130e6 * ((28 + np.arange(COARSE_CODES)) / 28) ** 0.6,
                          FIRST_RING_TYPICAL.fine_step_ppm)
 
+# The ring bench at slow and -40 C (signoff sim run of ring on 63e08d1): code 0 runs 58% slow, so a
+# pattern run is shorter than 8 samples and every measurement there is void.
+SLOW_COLD_RING = RingTable.from_points({0: 84.4613e6, 4: 99.0214e6, 32: 170.235e6, 59: 214.022e6, 63: 219.148e6},
+                                       246.349)
+
 
 def offsets_with_bad_channel(seed):
     offsets = default_offsets_mv(seed)
@@ -34,15 +39,25 @@ def logic_cases(table=PLANNED_RING):
         for start in (0, 32, 63):
             case(f"{spread_name}_c{start}", spread=spread, start_coarse=start, seed=start + 1)
 
+    # SLOWEST RING (T8)
+    for start in (0, 32, 63):
+        case(f"slow_cold_c{start}", table=table_entry(SLOW_COLD_RING), start_coarse=start, seed=start + 41)
+
     # RESIDUAL ERROR AND PRBS7 (R8)
     case("residual_plus1", residual=0.01, start_phase_ui=3.2, seed=11)
     case("residual_minus1", residual=-0.01, start_phase_ui=9.7, seed=12)
     # The ring starts at 128/127 of the rate, where a bang-bang loop on PRBS7 can settle.
     case("prbs_start", prbs_us=10, start_coarse=32, start_error=128 / 127 - 1, seed=13)
+    # PRBS7 at 128/127 from the lock check on, where only the lock test stands between it and a false lock (T9).
+    case("false_lock", false_lock_us=10, seed=22)
 
     # IDLE AND DRIFT (R10, C2)
     case("idle_after_lock", idle_us=10, seed=14)
     case("idle_drift", idle_us=10, idle_drift=0.011, seed=15)
+
+    # LOSS OF LOCK AND LOSS OF SIGNAL (T7, Q4)
+    case("drift_4pct", drift=0.04, drift_us=100, seed=23)
+    case("dead_input", dead_us=60, seed=24)
 
     # PARKED TRANSITION (C3)
     case("parked", park=True, seed=16)
@@ -54,6 +69,9 @@ def logic_cases(table=PLANNED_RING):
     # TRACKING
     case("track_plus300", track_ppm=300, seed=19)
     case("track_minus300", track_ppm=-300, seed=20)
+
+    # TRIM CUT SHORT BY IDLE (T10)
+    case("trim_short_idle", trim_release_us=0.3, seed=25)
 
     # TRIM FAILURE
     case("trim_failure", offsets_mv=offsets_with_bad_channel(21), bad_channels=[BAD_CHANNEL], seed=21)

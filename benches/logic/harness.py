@@ -9,7 +9,8 @@ import registers
 DRIVE_DELAY_FS = 150_000                 # d200 changes after the clk200 edge, as the retimer's outputs do
 CODE_MASK = 0x1F
 RESET_CYCLES = 8
-WRITE_CYCLES = 4                         # long enough for a register file on clk100
+WRITE_CYCLES = 4                         # two clk100 cycles, as the host holds a write
+READ_CYCLES = 4                          # address captured on clk100's rise, data loaded on its fall
 REQUEST_HOLD_CYCLES = 64                 # ring_req must fall again within this, or it is a held level
 
 
@@ -177,7 +178,7 @@ class Bench:
     async def read(self, address):
         self.reading = True
         self.dut.reg_addr.value = address
-        await self.cycles_pass(3)
+        await self.cycles_pass(READ_CYCLES)
         value = unsigned(self.dut.reg_rdata, None)
         self.dut.reg_addr.value = registers.STATUS
         await self.cycles_pass(2)

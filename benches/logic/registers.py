@@ -10,6 +10,7 @@ START_COARSE = 7
 # STATUS FIELDS
 STATE_MASK = 0xF
 TRIM_FAILED_BIT = 4
+TRIM_SKIPPED_BIT = 5
 LOCKED_BIT = 6
 MODE_SEEN_BIT = 9
 
@@ -25,6 +26,7 @@ class Status:
     trim_done: bool
     after_search: bool
     trim_failed: bool
+    trim_skipped: bool = False
 
     @classmethod
     def unknown(cls):
@@ -36,7 +38,7 @@ class Status:
             return cls.unknown()
         state = value & STATE_MASK
         return cls(state, bool(value >> LOCKED_BIT & 1), state in TRIMMED_STATES, state == FINE,
-                   bool(value >> TRIM_FAILED_BIT & 1))
+                   bool(value >> TRIM_FAILED_BIT & 1), bool(value >> TRIM_SKIPPED_BIT & 1))
 
 
 async def read_trim_failures(bench):

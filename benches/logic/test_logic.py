@@ -11,7 +11,7 @@ from model import plant as plant_model  # noqa: E402
 from model.ring_table import RingTable  # noqa: E402
 
 import registers  # noqa: E402
-from harness import REQUEST_HOLD_CYCLES, Bench  # noqa: E402
+from harness import REQUEST_HOLD_CYCLES, Bench, unsigned  # noqa: E402
 
 # LIMITS
 TRIM_LIMIT_S = 10e-6
@@ -28,6 +28,8 @@ DATA_SKIP_WORDS = 4                      # words that straddle the switch to PRB
 DATA_WORDS = 64
 DATA_WAIT_S = 2e-6
 TRACK_FINE_STEPS = 1.5                   # the integral path dithers one fine step about the data rate
+FALSE_LOCK_ERROR = 128 / 127 - 1         # eight ring periods span one PRBS7 period, so the words repeat
+SHORT_IDLE_GAP_S = 2e-6                  # running between the cut-short trim and the next idle
 
 
 class Checks:
@@ -190,8 +192,11 @@ async def run_case(dut, spec):
             await bench.write(registers.START_COARSE, spec["start_coarse"])
 
         # TRIM
-        trimmed = await bench.until(lambda bench: bench.status.trim_done, TRIM_LIMIT_S)
-        checks.add("trim ends", trimmed, f"{(plant.time_s - release_s) * 1e6:.2f} us")
+        if spec.get("trim_release_us"):
+            await short_idle(bench, checks, spec)
+        else:
+            trimmed = await bench.until(lambda bench: bench.status.trim_done, TRIM_LIMIT_S)
+            checks.add("trim ends", trimmed, f"{(plant.time_s - release_s) * 1e6:.2f} us")
         await check_trim(bench, checks, spec.get("bad_channels", []))
         result["trim_us"] = (plant.time_s - release_s) * 1e6
 
@@ -207,6 +212,8 @@ async def run_case(dut, spec):
             false_locks = await bench.until(lambda bench: bench.status.locked, spec["prbs_us"] * 1e-6)
             checks.add("no lock on PRBS7", not false_locks,
                        f"lock status after {(plant.time_s - release_s) * 1e6:.2f} us" if false_locks else "")
+        if spec.get("false_lock_us"):
+            await false_lock(bench, checks, spec)
         bench.set_idle(False)
         result["lock_us"] = await acquire(bench, checks, "lock")
         if spec.get("park"):
@@ -215,6 +222,10 @@ async def run_case(dut, spec):
             await check_data(bench, checks)
 
         # AFTER LOCK
+        if result["lock_us"] is not None and spec.get("drift"):
+            result["relock_us"] = await drift_away(bench, checks, spec)
+        if result["lock_us"] is not None and spec.get("dead_us"):
+            result["relock_us"] = await dead_input(bench, checks, spec)
         if result["lock_us"] is not None and spec.get("idle_us"):
             result["relock_us"] = await idle_and_return(bench, checks, spec)
         if result["lock_us"] is not None and spec.get("track_ppm"):
@@ -241,6 +252,92 @@ async def run_case(dut, spec):
     result["trace"] = bench.trace
     result["states"] = bench.state_log
     return result
+
+
+class ValidWatch:
+    """Lock drops, and the worst phase slip inside any stretch of word_valid."""
+
+    def __init__(self):
+        self.drops = 0
+        self.valid_after_drop = 0                # word_valid rising again after the first drop
+        self.worst_slip_ui = 0.0
+        self.was_locked = True
+        self.was_valid = True
+        self.stretch_start = None
+
+    def __call__(self, bench):
+        plant = bench.plant
+        locked = bench.status.locked
+        if self.was_locked and not locked:
+            self.drops += 1
+        self.was_locked = locked
+        valid = bool(unsigned(bench.dut.word_valid, 0))
+        rose = valid and not self.was_valid
+        self.was_valid = valid
+        offset_ui = plant.phase_ui - plant_model.SAMPLES_PER_PERIOD * plant.periods
+        if not valid:
+            self.stretch_start = None
+            return False
+        if self.drops and rose:
+            self.valid_after_drop += 1
+        if self.stretch_start is None:
+            self.stretch_start = offset_ui
+        self.worst_slip_ui = max(self.worst_slip_ui, abs(offset_ui - self.stretch_start))
+        return False
+
+
+async def false_lock(bench, checks, spec):
+    plant = bench.plant
+    bench.set_idle(False)
+    reached = await bench.until(lambda bench: bench.status.state == registers.LOCK, LOCK_WAIT_S)
+    checks.add("false lock: lock check reached on the training pattern", reached)
+    plant.pattern = "prbs7"
+    set_error(plant, bench.coarse, bench.fine, FALSE_LOCK_ERROR)
+    locked = await bench.until(lambda bench: bench.status.locked, spec["false_lock_us"] * 1e-6)
+    checks.add("false lock: no lock on PRBS7 at 128/127", not locked,
+               f"lock after {spec['false_lock_us']:g} us of PRBS7" if locked else "")
+
+
+async def drift_away(bench, checks, spec):
+    plant = bench.plant
+    watch = ValidWatch()
+    bench.watchers.append(watch)
+    plant.ramp_drift(plant.drift + spec["drift"], spec["drift_us"] * 1e-6)
+    await bench.time_passes(spec["drift_us"] * 1e-6)
+    bench.watchers.remove(watch)
+    checks.add("drift: lock dropped", watch.drops >= 1, f"{watch.drops} drops")
+    checks.add("drift: no slip while word_valid", watch.worst_slip_ui < SLIP_UI, f"{watch.worst_slip_ui:.3f} UI at most")
+    return await acquire(bench, checks, "drift relock")
+
+
+async def dead_input(bench, checks, spec):
+    plant = bench.plant
+    watch = ValidWatch()
+    bench.watchers.append(watch)
+    plant.pattern = "idle"
+    await bench.time_passes(spec["dead_us"] * 1e-6)
+    bench.watchers.remove(watch)
+    checks.add("dead input: lock dropped", watch.drops >= 1, f"{watch.drops} drops")
+    checks.add("dead input: word_valid not raised again", watch.valid_after_drop == 0,
+               f"raised {watch.valid_after_drop} times")
+    plant.pattern = "training"
+    return await acquire(bench, checks, "dead input relock")
+
+
+async def short_idle(bench, checks, spec):
+    plant = bench.plant
+    await bench.time_passes(spec["trim_release_us"] * 1e-6)
+    bench.set_idle(False)
+    await bench.cycles_pass(2 * IDLE_SYNC_CYCLES)
+    checks.add("short idle: trim cut short", bench.status.trim_skipped and bench.status.state != registers.TRIM,
+               f"state {bench.status.state}")
+    await bench.time_passes(SHORT_IDLE_GAP_S)
+    bench.set_idle(True)
+    start_s = plant.time_s
+    resumed = await bench.until(lambda bench: bench.status.state == registers.HOLD and not bench.status.trim_skipped,
+                                TRIM_LIMIT_S)
+    checks.add("short idle: trim resumed and ended on the next idle", resumed,
+               f"{(plant.time_s - start_s) * 1e6:.2f} us")
 
 
 async def idle_and_return(bench, checks, spec):

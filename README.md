@@ -85,9 +85,9 @@ as each row says. Each names the bench that made it, and
 | ring fine range, power, typical | 6.59 to 6.77%, 2.13 to 2.28 mW | | `ring`, typical, schematic |
 | three-, five- and seven-wavefront starts | fundamental restored in 3.5 to 4.1 ns, 188.5 to 190.4 MHz at coarse 16 | | `ring_three`, typical, schematic |
 | ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, schematic |
-| logic bench | 0 failures in 17 cases, worst lock 17.8 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant |
+| logic bench | 0 failures in 24 cases, worst lock 17.9 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
-| logic synthesised | 5324 generic cells, 582 flip-flops, no latch | | `make rtl`, Yosys |
+| logic synthesised | 6719 generic cells, 895 flip-flops, no latch | | `make rtl`, Yosys |
 
 The lane and model figures are from `signoff sim` runs of each at each corner on the tree of commit
 df5b27d (the lanes of typical and fast on 31323b8, whose lane and clock path are the same), and the
@@ -125,10 +125,7 @@ Every sampling instant lies within 0.05 UI of the ideal grid with mismatch, but 
 a data channel differ by up to 0.093 UI, three times the 0.03 UI that the model's timing budget
 deducts. Without mismatch the difference is 0.005 UI. The ring stages and the gate pulses' late-input
 inverters each give about 0.055 UI in the worst typical sample, so both need larger devices, and the
-ring must then be retuned (`edge_data_bound` in pending). At fast one training run from coarse 0
-declares lock while the transition still walks 0.455 UI from E0 before the loop pulls it back; the
-lane runs on the nominal run's codes, which pass, and the lock test's rework goes with the logic
-(`lane_training` and `model_training` in pending).
+ring must then be retuned (`edge_data_bound` in pending).
 
 ## Using it
 
@@ -261,11 +258,16 @@ rx_logic (`rtl/`, one module a file, described in `rtl/README.md` with its state
 registers) runs on clk200 from the retimer. It trims all eighteen channels during idle, checks the
 ring's mode, searches the coarse code on the training pattern by run length, sets the fine code in
 short and long passes, parks the training transition on an edge channel, declares lock after 64
-words without walk, and then runs the integral path, the 1:2 demux to 32-bit words and a PRBS7
-checker. It never holds the ring in reset, and asks ring_guard for a pulse with a rising edge of
-ring_req. Bench `logic` runs 17 self-checking cases in cocotb on Icarus with the loops closed around
-the model's plant (`model/plant.py`), and bench `logic_reset` counts the outputs still unknown after
-reset from an all-X power-up.
+words without walk and with votes that change sign, and then runs the integral path, the 1:2 demux
+to 32-bit words and a PRBS7 checker. In the data state it drops lock and word_valid, and sets the
+fine code again, when the fine code reaches an end, when the votes stay one-sided through a window,
+or when the fine code's mean keeps moving faster than temperature and tracking explain, which is how
+a dead input shows. It never holds the ring in reset, and asks ring_guard for a pulse with a rising
+edge of ring_req. Bench `logic` runs 24 self-checking cases in cocotb on Icarus with the loops
+closed around the model's plant (`model/plant.py`), among them a 4% drift after lock, a dead input,
+the ring bench's slowest table (slow, -40 C), PRBS7 at 128/127 from the lock check on and an idle
+that ends during the trim. Bench `logic_reset` counts the outputs still unknown after reset from an
+all-X power-up.
 
 ## Model
 

@@ -20,16 +20,16 @@ time-out expires.
 | Code | State | Exit | Time-out (cycles) |
 |---|---|---|---|
 | 0 | reset | 16 cycles | |
-| 1 | trim | all five code bits decided, or idle released (trim abandoned, codes back to 16) | 2048 |
-| 2 | ring mode check | 8 pattern periods measured; above +100% error a ring request | 1024 |
-| 3 | coarse search | error within 6/2048 (about 0.3%), a code at the end of its range, a one-code reversal or 16 moves | 4096 |
+| 1 | trim | all five code bits decided, or idle released (decided bits kept, the trim resumes on the next idle) | 2048 |
+| 2 | ring mode check | 8 pattern periods measured; above +100% error a ring request; a void check goes on to the coarse search | 1024 |
+| 3 | coarse search | error within 6/2048 (about 0.3%), a code at the end of its range, a one-code reversal or 16 moves; a void measurement steps the code up by 8, or repeats on a run under 4 samples | 4096 |
 | 4 | fine set | a long pass whose step rounds to zero, or 6 passes; a code outside 16 to 239 returns to the coarse search | 4096 |
 | 5 | park | transition at E0 or E1 for 4 words, then the fine code restored | 2048 |
-| 6 | lock | one transition a word at E0 or E1, at the same channel, for 64 words | 1024 |
+| 6 | lock | one transition a word at E0 or E1, at the same channel, for 64 words, with votes of both signs | 1024 |
 | 7 | word alignment | four words equal to 0x0000ffff | 512 |
-| 8 | data | word_valid high | |
+| 8 | data | word_valid high; loss of lock returns to the fine set | |
 | 9 | ring request | 68 cycles | |
-| 10 | hold | idle released: fine set if the coarse code is valid, otherwise ring mode check | |
+| 10 | hold | idle released: fine set if the coarse code is valid, otherwise ring mode check; with idle high, a trim cut short or skipped runs first | |
 
 When the synchronised mode_flag is high in any state other than 9, the sequencer raises ring_req
 and drops the coarse and fine codes, the lock and the integral accumulator. It resumes from the
@@ -44,8 +44,21 @@ zeros) between rising transitions, in samples across words. A period reads 32(1+
 ring frequency error e, so the error in samples over N periods is 32Ne. The ring mode check uses 8
 periods, the coarse search 64 and the fine set 64 in its first three passes and 256 after, which gives
 1/256, 1/2048, 1/2048 and 1/8192 a count.
-Any run shorter than 8 samples voids the measurement, because it is not the training pattern, and
-the measurement is repeated.
+Any run shorter than 8 samples voids the measurement, because it is not the training pattern. A ring
+more than half slow gives runs that short on the pattern itself (code 0 at slow and -40 C runs 58%
+slow), so a void coarse measurement steps the code up by 8 and measures again, and a void ring mode
+check goes on to the coarse search. A run under 4 samples comes from no ring rate on the training
+pattern (the slowest ring gives 6.7), so a coarse measurement voided by one is repeated at the same
+code, and data or noise on the input cannot carry the code to 63. A void fine measurement is repeated.
+
+Each result passes through a six-cycle pipeline (magnitude, product, rounding, saturation, next fine
+code, its range check) before the sequencer acts on it, and the counters of a new state clear in its first cycle from
+a registered flag. Both keep the arithmetic out of the sequencer's next-state logic. For the same
+reason the measurement's error is formed in the cycle after its last period, the pattern finder
+registers a word's transitions before it counts them, the time-out, loss-of-lock, tally clear and
+alignment word conditions act a cycle after they are seen, and the starts and aborts of the trim and the measurement leave the
+sequencer from flops. The ring codes leave through flops after the register overrides, so the DACs
+see no glitch from the override mux.
 
 - The coarse search moves the code by the error over 64, rounded, and at least one code, towards a
   zero error. The fine code is held at 128 meanwhile.
@@ -55,6 +68,29 @@ the measurement is repeated.
 - A transition between the edge channels is walked to the nearer one by a fine offset of 8 LSBs,
   up when it sits at positions 4 to 7 or 12 to 15, and the offset is removed when it arrives.
 
+## Lock and loss of lock
+
+The lock check runs with the integral path enabled. Its tally restarts with the word count, and lock
+is declared after 64 words only if the vote's sign changed at least 8 times in them. A transition held
+at an edge channel by the proportional path draws votes whose sign changes every two to five words.
+With a residual error beyond what the proportional path holds, the transition walks slowly inside the
+edge channel's window and the votes come in long runs of one sign, so the integral path corrects the
+error before lock is declared. A walk across the channel draws as many votes of each sign, which is
+why sign changes are counted rather than the balance of the two signs.
+
+In word alignment and data, lock and word_valid drop and the fine set restarts when one of these
+holds:
+
+- The fine code reaches 0 or 255.
+- A window of 256 words has at least 32 votes and fewer than an eighth of them with the minority sign,
+  which is a proportional path at its limit while the phase slips.
+- The mean fine code over a window of 2048 words moves by half a step or more, the same way, in
+  three windows in a row. A data-rate step of 300 ppm moves it in one or two windows, and the
+  temperature ramp moves it less than 1 ppm a us. A dead input (near-random decisions with a small
+  bias from the residual offsets) keeps it moving.
+
+A dead input gives votes of both signs in every window, so no vote or transition count can flag it.
+
 ## Trim
 
 All 18 channels are trimmed together by a 5-bit successive approximation from code 16. Each bit
@@ -63,25 +99,35 @@ clears the bit, because a 1 at zero input means the code is too high. A channel 
 31 sets its bit in the trim failure registers and status bit 4. A channel under override keeps its
 code and is never flagged.
 
+An idle that ends during the trim keeps the bits already decided and the bit under test. The
+sequencer then goes on with acquisition, and the next idle, from the hold state, resumes the trim at
+that bit. A trim skipped after reset starts on the next idle the same way.
+
 ## Integral path
 
 Each word gives up to two early/late votes, D7, E0 and D8 in the word, and D15 and E1 of the
 previous word with D0 of this one. A vote is late (ring too slow) when the edge sample equals the
 bit after it. The net count is accumulated, and the fine code steps up by one LSB each time the
-accumulator reaches +128 and down at -128. The path runs in word alignment and data only. It holds
+accumulator reaches +128 and down at -128. The path runs in the lock check, word alignment and data,
+and its accumulator clears on entry to the lock check. It holds
 while idle is asserted or while fewer than 8 words in the last 256 had a transition at an edge
 channel (status bit 13 low).
 
 ## PRBS checker
 
-The checker predicts each bit of x^7 + x^6 + 1 from the seven before it. It locks after four
+The checker predicts each bit of x^7 + x^6 + 1 from the seven before it. A word arrives every second
+clk200 cycle, so its mismatch flags are registered and counted over the three cycles after it (groups
+of eight, their sum, the counter), and lock and its loss follow a word later. It locks after four
 non-zero words that predict themselves without error and then runs its own sequence. It counts
 mismatches into a 16-bit saturating counter and drops lock after four words in a row with more than
 8 errors each. Lock is dropped while word_valid is low.
 
 ## Registers
 
-Writes take effect on the clk200 edge with reg_we high. reg_rdata is combinational from reg_addr.
+The host drives the bus from clk100 and holds a write for two clk100 cycles. The bus is captured in
+flops on each rising edge of clk100 before it is decoded, a write takes effect a clk200 cycle later and
+a trim code write one more cycle after that. reg_rdata is registered and, like word, loads on the
+clk200 edge where clk100 falls, at most four clk200 cycles after reg_addr changes.
 
 | Address | Name | Access | Contents |
 |---|---|---|---|

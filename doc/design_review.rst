@@ -140,8 +140,8 @@ the model, so each is covered by a logic case or a model row.
      - high
      - On every exit from idle, measure the frequency error on the training pattern and repeat the
        fine set and lock check.
-     - Logic case ``idle_drift``: 1.1% of drift during idle, relock in 8.12 us (row ``logic_bench``,
-       ``signoff sim`` run of ``logic`` on the RTL of the logic rework).
+     - Logic case ``idle_drift``: 1.1% of drift during idle, relock in 8.27 us (row ``logic_bench``,
+       ``signoff sim`` run of ``logic`` on the RTL of db5cea9).
    * - C3
      - An accurate fine set parks the training transition between edge channels, so no votes arrive
        and lock takes 44 us or never comes.
@@ -149,7 +149,7 @@ the model, so each is covered by a logic case or a model row.
      - Offset the fine code until the transition reaches E0 or E1, then restore it; sweep starting
        phase and residual error in ``lock_time``.
      - Logic case ``parked`` (an exact fine set with the transition between the edge channels, lock in
-       9.32 us in the same run), and ``lock_time`` from rx_logic on the plant over start codes and
+       9.60 us in the same run), and ``lock_time`` from rx_logic on the plant over start codes and
        residual errors.
    * - C4
      - The timing margin deducts the 0.03 UI phase target once, while edge and data channel errors
@@ -169,7 +169,8 @@ the model, so each is covered by a logic case or a model row.
        ring without the logic, and constrain the logic to the fastest single-wavefront frequency.
      - ``ring_guard``'s two dynamic flip-flops on phases 6 and 12 (``ring_three`` from three-, five-
        and seven-wavefront starts), and logic cases ``harmonic_start`` and ``harmonic_search``. The
-       logic's timing at the fastest single-wavefront clock waits for the flow (pending).
+       flow constrains clk200 to 2.37 ns, the fastest single-wavefront clock (coarse 63 and fine 255
+       at fast and -40 C), with a 5% derate; its slow-library setup row is still open (pending).
 
 Review of the first transistor lane (L1 to L5, P1 to P5)
 --------------------------------------------------------
@@ -314,7 +315,10 @@ flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
        monitor's window sums, the integral accumulator, the pattern finder and the sequencer's
        time-out, loss-of-lock and alignment compares on the critical paths, and each was given a
        register stage (rtl/README.md).
-     - Flow rows ``flow_setup_slow`` to ``flow_drc`` from the ``flow`` bench. FLOW_T6_RESULT
+     - Flow rows ``flow_setup_slow`` to ``flow_drc`` from the ``flow`` bench. In its run 4 the
+       routed block met hold at both libraries (0.015 and 0.104 ns), setup at the fast library
+       (1.10 ns), the 5% derate and DRC (0 violations), and missed setup at the slow library by
+       0.606 ns, against 3.02 ns in run 1 (``flow_setup_slow`` in pending).
    * - T7
      - No loss of lock in the data state: a 4% drift kept lock and word_valid through thousands of UI
        of slip.

@@ -106,6 +106,20 @@ Figures are from ``signoff sim`` runs with the extracted sampler array.
   0.055 UI from the ring stages (their local bias mirrors and thin-oxide inverters) and 0.053 UI from
   the gate pulses' late-input inverter (1 x 0.13 um, 10.8 mV of threshold spread against a slow tap
   edge). Both need larger devices, which load the taps and need the ring retuned. Open in pending.
+- ``ring_sampler``, three attempts at the edge-to-data bound with larger devices, each run at
+  typical with 4 samples and the default seed, and the bench's coarse code moved to put the slower
+  ring near 200 MHz (the ring itself was not retuned):
+
+  - The gate pulses' late-input inverter at four times the area (2 um / 0.26 um NMOS) read 0.0515 UI
+    against 0.0719. Its tap load rose from 5.7 to 18.1 fF, and the ring ran at 152 MHz at coarse 13.
+  - The ring stages' inverters at 0.26 um and their bias mirror at four times the area read
+    0.0464 UI. The longer inverters no longer leave the edge to the starved head, and the ring ran
+    at 125 MHz at coarse 13, failed ``ring_c59_above_200`` at -40 C and drew 3.17 mW.
+  - Both read 0.0272 UI at typical, but only at 172 MHz, the most the ring reached (coarse 63, fine
+    255), and 0.0390 UI at fast at coarse 55.
+
+  Meeting 0.03 UI at fast needs about 1.7 times that area again, and the ring would need wider
+  devices and about twice its starving current, past its 3 mW row. The row stays open in pending.
 - ``ring_sampler``: gmin stepping failed at every corner, and source stepping at ss and -40 C with
   mismatch. A nodeset of the 32 taps and ring_rst in their reset state converges in about 500
   iterations. The model's quick clock-path runs at -40 C then failed their operating point at slow
@@ -409,6 +423,19 @@ routing" are the flow's own estimates at that step.
   the slow corner) and caught by flops that clk200 reaches at 0.74 ns. The bus is now captured only on
   the edge where clk100 rises again, a full clk100 period after the launch, with a two-cycle setup
   check. The run was stopped before routing.
+- Run 4 (density 0.60) routed with no violations in 37 minutes and 3668 CPU s, met hold at both
+  libraries and setup at the fast one, and missed setup at the slow library by 0.606 ns. The paths
+  left are the sequencer's next-state logic (its state, pass and word counters into the codes, the
+  entry flag and the restart count) and the PRBS error count. Packing the cells closer (density
+  0.75, utilisation 45%) gained 0.15 ns after CTS and nothing after global routing. The PRBS count
+  now adds into a low byte whose carry reaches the high byte a cycle later, the restart count and
+  the trim decisions are registered, and the pattern finder hands the sequencer registered flags
+  for a single transition and for one at an edge channel instead of the count and position.
+- Run 5, with those changes at density 0.75: -0.44 ns after CTS and -0.77 ns after global routing,
+  where a 10-bit ripple carry in the lock monitor's sum and the PRBS group sums now led with the
+  sequencer. The stock flow maps adders to parallel-prefix forms only with its hierarchical flow
+  (OPENROAD_HIERARCHICAL), which was not tried. The run was stopped before routing, and CI runs
+  the flow at density 0.60 with a hold margin of 0.1 ns.
 
 Model
 -----

@@ -28,7 +28,7 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # The stock repair after CTS is replaced by the hook, which reads the SDC again so that clk100
 # exists and the ports count against the built tree. The last-gasp pass is skipped to bound the
 # run time.
-export HOLD_SLACK_MARGIN      = 0.05
+export HOLD_SLACK_MARGIN      = 0.1
 export TNS_END_PERCENT        = 100
 export SKIP_LAST_GASP         = 1
 export SKIP_CTS_REPAIR_TIMING = 1

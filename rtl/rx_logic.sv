@@ -58,7 +58,7 @@ module rx_logic (
   );
 
   // PATTERN AND MEASUREMENT
-  logic [4:0]         transition_count;
+  logic               single_transition, first_at_edge;
   logic [3:0]         first_position, rise_position;
   logic               rise, short_run, tiny_run, pattern_phase;
   logic               measure_start, measure_done, measure_bad, measure_noise;
@@ -71,8 +71,9 @@ module rx_logic (
     .data_i     (samples[15:0]),
     .last_i     (previous[15]),
     .phase_i    (phase),
-    .count_o    (transition_count),
+    .single_o   (single_transition),
     .first_o    (first_position),
+    .edge_o     (first_at_edge),
     .rise_o     (rise),
     .rise_pos_o (rise_position),
     .short_o    (short_run),
@@ -169,7 +170,8 @@ module rx_logic (
     .mode_flag_i       (mode_flag_sync),
     .restart_i         (restart),
     .coarse_start_i    (coarse_start),
-    .count_i           (transition_count),
+    .single_i          (single_transition),
+    .at_edge_i         (first_at_edge),
     .first_i           (first_position),
     .rise_i            (rise),
     .rise_pos_i        (rise_position),

@@ -8,8 +8,9 @@ module rx_pattern #(
   input  logic [15:0] data_i,
   input  logic        last_i,      // D15 of the word before
   input  logic        phase_i,
-  output logic [4:0]  count_o,     // transitions in the word
+  output logic        single_o,    // exactly one transition in the word
   output logic [3:0]  first_o,     // position of the first, 0 is between last_i and D0
+  output logic        edge_o,      // the first sits at an edge channel, position 0 or 8
   output logic        rise_o,
   output logic [3:0]  rise_pos_o,  // position of the first rising transition
   output logic        short_o,     // a run shorter than MinRun ended in the word
@@ -24,7 +25,7 @@ module rx_pattern #(
   logic [MinRun+14:0] history;
   logic [3:0]  count_low, count_high;
   logic [3:0]  count_low_q, count_high_q;  // half-word counts, summed in the output stage
-  logic [4:0]  count_q;
+  logic        single_q, edge_q;
   logic [3:0]  first, first_q, rise_pos, rise_pos_q;
   logic        short_run, short_q, rise_q, phase_q;
   logic        tiny_run, tiny_q;
@@ -101,7 +102,8 @@ module rx_pattern #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       transitions_q <= '0;
-      count_q       <= '0;
+      single_q      <= 1'b0;
+      edge_q        <= 1'b0;
       first_q       <= '0;
       rise_q        <= 1'b0;
       rise_pos_q    <= '0;
@@ -110,7 +112,8 @@ module rx_pattern #(
       phase_q       <= 1'b0;
     end else begin
       transitions_q <= found_q;
-      count_q       <= 5'(count_low_q) + 5'(count_high_q);
+      single_q      <= (count_low_q == 4'd1 && count_high_q == 4'd0) || (count_low_q == 4'd0 && count_high_q == 4'd1);
+      edge_q        <= first_s_q[2:0] == 3'd0;
       first_q       <= first_s_q;
       rise_q        <= rise_s_q;
       rise_pos_q    <= rise_pos_s_q;
@@ -120,7 +123,8 @@ module rx_pattern #(
     end
   end
 
-  assign count_o    = count_q;
+  assign single_o   = single_q;
+  assign edge_o     = edge_q;
   assign first_o    = first_q;
   assign rise_o     = rise_q;
   assign rise_pos_o = rise_pos_q;

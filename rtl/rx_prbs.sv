@@ -22,7 +22,6 @@ module rx_prbs #(
   logic                  locked_q, locked_d;
   logic [LockWidth-1:0]  good_q, good_d;
   logic [LossWidth-1:0]  bad_q, bad_d;
-  logic [ErrorWidth-1:0] errors_q, errors_d;
   logic [38:0]           received, expected;
   logic [31:0]           self_flags, word_flags;
   logic [31:0]           self_flags_q, word_flags_q;
@@ -71,7 +70,6 @@ module rx_prbs #(
     locked_d  = locked_q;
     good_d    = good_q;
     bad_d     = bad_q;
-    errors_d  = errors_q;
 
     if (strobe_i) begin
       history_d = locked_q ? expected_tail : received_tail;
@@ -95,11 +93,6 @@ module rx_prbs #(
           good_d = '0;
         end
       end else begin
-        if ((ErrorWidth+1)'(word_count_q) + (ErrorWidth+1)'(errors_q) > (ErrorWidth+1)'({ErrorWidth{1'b1}})) begin
-          errors_d = '1;
-        end else begin
-          errors_d = errors_q + ErrorWidth'(word_count_q);
-        end
         if (word_count_q > 6'(LossErrors)) begin
           bad_d = bad_q + LossWidth'(1);
           if (bad_q == LossWidth'(LossWords - 1)) begin
@@ -112,7 +105,6 @@ module rx_prbs #(
       end
     end
 
-    if (clear_i) errors_d = '0;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -153,17 +145,51 @@ module rx_prbs #(
       locked_q  <= 1'b0;
       good_q    <= '0;
       bad_q     <= '0;
-      errors_q  <= '0;
     end else begin
       history_q <= history_d;
       locked_q  <= locked_d;
       good_q    <= good_d;
       bad_q     <= bad_d;
-      errors_q  <= errors_d;
     end
   end
 
   assign locked_o = locked_q;
+  // ERROR COUNT
+  // A word's count adds into the low byte, whose carry goes into the high part a cycle later, before
+  // the next word. The register file reads a copy taken only when no carry is pending.
+  localparam int HighWidth = ErrorWidth - 8;
+
+  logic [8:0]            errors_low_q;      // with the pending carry
+  logic [HighWidth-1:0]  errors_high_q;
+  logic                  saturated_q;
+  logic [ErrorWidth-1:0] errors_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      errors_low_q  <= '0;
+      errors_high_q <= '0;
+      saturated_q   <= 1'b0;
+      errors_q      <= '0;
+    end else if (clear_i) begin
+      errors_low_q  <= '0;
+      errors_high_q <= '0;
+      saturated_q   <= 1'b0;
+      errors_q      <= '0;
+    end else begin
+      if (check_q && locked_q) begin
+        errors_low_q <= {1'b0, errors_low_q[7:0]} + 9'(word_count_q);
+      end else begin
+        errors_low_q[8] <= 1'b0;
+      end
+      if (errors_low_q[8]) begin
+        if (errors_high_q == '1) saturated_q <= 1'b1;
+        else                     errors_high_q <= errors_high_q + HighWidth'(1);
+      end else begin
+        errors_q <= saturated_q ? '1 : {errors_high_q, errors_low_q[7:0]};
+      end
+    end
+  end
+
   assign errors_o = errors_q;
 
 endmodule

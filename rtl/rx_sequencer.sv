@@ -40,7 +40,8 @@ module rx_sequencer #(
   input  logic                         mode_flag_i,
   input  logic                         restart_i,
   input  logic [5:0]                   coarse_start_i,
-  input  logic [4:0]                   count_i,
+  input  logic                         single_i,          // one transition in the word
+  input  logic                         at_edge_i,         // and the first at E0 or E1
   input  logic [3:0]                   first_i,
   input  logic                         rise_i,
   input  logic [3:0]                   rise_pos_i,
@@ -134,7 +135,8 @@ module rx_sequencer #(
   logic                    mode_seen_q, mode_seen_d;
   logic                    timeout_seen_q, timeout_seen_d;
   logic [3:0]              timeout_state_q, timeout_state_d;
-  logic [7:0]              restarts_q, restarts_d;
+  logic [7:0]              restarts_q;
+  logic                    restarted_q, restarted_d;   // counted a cycle later, out of the next-state logic
   logic                    coarse_end_q, coarse_end_d;
   logic [15:0]             last_error_q, last_error_d;
 
@@ -142,7 +144,6 @@ module rx_sequencer #(
   logic                    measure_start_d, trim_start_d, trim_abort_d;
   logic                    measure_start_q, trim_start_q, trim_abort_q, integral_clear_q;
   logic                    timeout_hit_q, lost_q;   // a cycle late, to keep the compares out of the next-state logic
-  logic                    tally_clear_q;
   logic                    strobe_q, pattern_word_q;  // word strobe and training word match, a cycle late
   logic                    entering_q;           // first cycle in a new state, when its counters clear
   logic [TimerWidth-1:0]   timeout_cycles;
@@ -193,16 +194,27 @@ module rx_sequencer #(
   assign void_result = measuring && armed_q && step_valid && step_bad;
 
   // Position 0 is E1 and position 8 is E0
-  assign at_edge_channel = first_i[2:0] == 3'd0;
+  assign at_edge_channel = at_edge_i;
   assign walk_up         = first_i[2];
+
+  // The period count leaves from a flop. It changes only with the state or the pass, at least the
+  // settling wait before the next measurement starts.
+  logic [8:0] periods_d, periods_q;
 
   always_comb begin
     case (state_q)
-      StRingCheck: measure_periods_o = 9'(CheckPeriods);
-      StCoarse:    measure_periods_o = 9'(CoarsePeriods);
-      default:     measure_periods_o = fine_short ? 9'(FineShortPeriods) : 9'(FinePeriods);
+      StRingCheck: periods_d = 9'(CheckPeriods);
+      StCoarse:    periods_d = 9'(CoarsePeriods);
+      default:     periods_d = fine_short ? 9'(FineShortPeriods) : 9'(FinePeriods);
     endcase
   end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) periods_q <= 9'(CheckPeriods);
+    else         periods_q <= periods_d;
+  end
+
+  assign measure_periods_o = periods_q;
 
   // TIME-OUTS
   always_comb begin
@@ -261,7 +273,7 @@ module rx_sequencer #(
     mode_seen_d     = mode_seen_q;
     timeout_seen_d  = timeout_seen_q;
     timeout_state_d = timeout_state_q;
-    restarts_d      = restarts_q;
+    restarted_d     = 1'b0;
     coarse_end_d    = coarse_end_q;
     last_error_d    = last_error_q;
     measure_start_d = 1'b0;
@@ -338,7 +350,7 @@ module rx_sequencer #(
               resume_d    = StRingCheck;
               state_d     = StRingPulse;
               ring_req_d  = 1'b1;
-              restarts_d  = restarts_q + 8'(restarts_q != 8'hff);
+              restarted_d = 1'b1;
               discard     = 1'b1;
             end else begin
               state_d      = StCoarse;
@@ -419,7 +431,7 @@ module rx_sequencer #(
         StPark: begin
           if (wait_q != '0) begin
             wait_d = wait_q - WaitWidth'(1);
-          end else if (count_i == 5'd1) begin
+          end else if (single_i) begin
             if (at_edge_channel) begin
               if (count_q == CountWidth'(ParkWords - 1)) begin
                 fine_d  = base_q;
@@ -441,7 +453,7 @@ module rx_sequencer #(
         StLock: begin
           if (wait_q != '0) begin
             wait_d = wait_q - WaitWidth'(1);
-          end else if (count_i == 5'd1 && at_edge_channel &&
+          end else if (single_i && at_edge_channel &&
                        (count_q == '0 || first_i == lock_position_q)) begin
             lock_position_d = first_i;
             if (count_q == CountWidth'(LockWords - 1)) begin
@@ -454,7 +466,7 @@ module rx_sequencer #(
             end else begin
               count_d = count_q + CountWidth'(1);
             end
-          end else if (count_i == 5'd1) begin
+          end else if (single_i) begin
             // Walked out of the edge channel's window, so it is parked again from the present code.
             // A ring still drifting walks out every time, so the third exit measures again.
             if (reparks_q == 2'd2) begin
@@ -555,7 +567,7 @@ module rx_sequencer #(
       end
       state_d      = StRingPulse;
       ring_req_d   = 1'b1;
-      restarts_d   = restarts_q + 8'(restarts_q != 8'hff);
+      restarted_d  = 1'b1;
       discard      = 1'b1;
     end else if (timeout) begin
       timeout_seen_d  = 1'b1;
@@ -564,7 +576,7 @@ module rx_sequencer #(
       resume_d        = StRingCheck;
       state_d         = StRingPulse;
       ring_req_d      = 1'b1;
-      restarts_d      = restarts_q + 8'(restarts_q != 8'hff);
+      restarted_d     = 1'b1;
       discard         = 1'b1;
     end else if (idle_i && state_q != StReset && state_q != StTrim && state_q != StRingPulse &&
                  state_q != StHold) begin
@@ -600,7 +612,6 @@ module rx_sequencer #(
       integral_clear_q <= 1'b0;
       timeout_hit_q   <= 1'b0;
       lost_q          <= 1'b0;
-      tally_clear_q   <= 1'b1;
       strobe_q        <= 1'b0;
       pattern_word_q  <= 1'b0;
       resume_q        <= StReset;
@@ -628,6 +639,7 @@ module rx_sequencer #(
       timeout_seen_q  <= 1'b0;
       timeout_state_q <= '0;
       restarts_q      <= '0;
+      restarted_q     <= 1'b0;
       coarse_end_q    <= 1'b0;
       last_error_q    <= '0;
     end else begin
@@ -639,7 +651,6 @@ module rx_sequencer #(
       integral_clear_q <= discard;
       timeout_hit_q   <= timed && !entering_q && (timer_q == timeout_cycles);
       lost_q          <= (fine_q == 8'h00) || (fine_q == 8'hff) || one_sided_i || slew_i;
-      tally_clear_q   <= state_q != StLock || count_d == '0;
       strobe_q        <= word_strobe_i;
       pattern_word_q  <= word_i == AlignPattern;
       resume_q        <= resume_d;
@@ -666,7 +677,8 @@ module rx_sequencer #(
       mode_seen_q     <= mode_seen_d;
       timeout_seen_q  <= timeout_seen_d;
       timeout_state_q <= timeout_state_d;
-      restarts_q      <= restarts_d;
+      restarted_q     <= restarted_d;
+      restarts_q      <= restarts_q + 8'(restarted_q && restarts_q != 8'hff);
       coarse_end_q    <= coarse_end_d;
       last_error_q    <= last_error_d;
     end
@@ -677,7 +689,7 @@ module rx_sequencer #(
   assign measure_start_o   = measure_start_q;
   assign trim_start_o      = trim_start_q;
   assign trim_abort_o      = trim_abort_q;
-  assign tally_clear_o     = tally_clear_q;
+  assign tally_clear_o     = state_q != StLock || count_q == '0;
   assign slip_o            = slip_q;
   assign valid_o           = state_q == StData;
   assign ring_req_o        = ring_req_q;

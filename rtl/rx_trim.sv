@@ -34,6 +34,7 @@ module rx_trim #(
   logic [WaitWidth-1:0]        cycle_q, cycle_d;   // cycles since the code changed
   logic [18*CountWidth-1:0]    ones_q, ones_d;     // decisions of 1 in the majority
   logic                        counting, deciding;
+  logic [17:0]                 decisions_q;        // registered, the settling wait covers the cycle
 
   assign counting = busy_q && (cycle_q >= WaitWidth'(SettleCycles));
   assign deciding = busy_q && (cycle_q == WaitWidth'(SettleCycles + Votes - 1));
@@ -78,7 +79,7 @@ module rx_trim #(
 
       if (counting) begin
         for (int k = 0; k < 18; k++) begin
-          ones_d[CountWidth*k +: CountWidth] = ones_q[CountWidth*k +: CountWidth] + CountWidth'(decisions_i[k]);
+          ones_d[CountWidth*k +: CountWidth] = ones_q[CountWidth*k +: CountWidth] + CountWidth'(decisions_q[k]);
         end
       end
 
@@ -88,7 +89,7 @@ module rx_trim #(
         ones_d  = '0;
         for (int k = 0; k < 18; k++) begin
           if (!override_q[k]) begin
-            if (ones_q[CountWidth*k +: CountWidth] + CountWidth'(decisions_i[k]) > CountWidth'(Votes / 2)) begin
+            if (ones_q[CountWidth*k +: CountWidth] + CountWidth'(decisions_q[k]) > CountWidth'(Votes / 2)) begin
               codes_d[5*k + bit_q] = 1'b0;
             end
             if (bit_q != 3'd0) begin
@@ -127,6 +128,7 @@ module rx_trim #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      decisions_q <= '0;
       codes_q    <= {18{CodeMid}};
       override_q <= '0;
       fail_q     <= '0;
@@ -138,6 +140,7 @@ module rx_trim #(
       cycle_q    <= '0;
       ones_q     <= '0;
     end else begin
+      decisions_q <= decisions_i;
       codes_q    <= codes_d;
       override_q <= override_d;
       fail_q     <= fail_d;

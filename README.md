@@ -85,9 +85,10 @@ as each row says. Each names the bench that made it, and
 | ring fine range, power, typical | 6.59 to 6.77%, 2.13 to 2.28 mW | | `ring`, typical, schematic |
 | three-, five- and seven-wavefront starts | fundamental restored in 3.5 to 4.1 ns, 188.5 to 190.4 MHz at coarse 16 | | `ring_three`, typical, schematic |
 | ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, schematic |
-| logic bench | 0 failures in 24 cases, worst lock 17.9 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant |
+| logic bench | 0 failures in 24 cases, worst lock 18.4 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
-| logic synthesised | 6719 generic cells, 895 flip-flops, no latch | | `make rtl`, Yosys |
+| logic synthesised | 7232 generic cells, 1198 flip-flops, no latch | | `make rtl`, Yosys |
+| logic placed and routed, clk200 at 2.37 ns, 5% derate | setup -0.606 ns at the slow library (pending) and 1.10 ns at the fast one, hold 0.015 and 0.104 ns, 0 route violations, 10496 cells, 168743 um2 | setup and hold at least 0, 0 violations | `flow`, its run 4 (doc/failures.rst, Logic flow) |
 
 The lane and model figures are from `signoff sim` runs of each at each corner on the tree of commit
 df5b27d (the lanes of typical and fast on 31323b8, whose lane and clock path are the same), and the
@@ -125,12 +126,20 @@ Every sampling instant lies within 0.05 UI of the ideal grid with mismatch, but 
 a data channel differ by up to 0.093 UI, three times the 0.03 UI that the model's timing budget
 deducts. Without mismatch the difference is 0.005 UI. The ring stages and the gate pulses' late-input
 inverters each give about 0.055 UI in the worst typical sample, so both need larger devices, and the
-ring must then be retuned (`edge_data_bound` in pending).
+ring must then be retuned. Three attempts with larger devices reached 0.027 UI at typical, but only
+with a ring that no longer reaches 200 MHz, and 0.039 UI at fast (`edge_data_bound` in pending).
+
+rx_logic goes through the kit's stock OpenROAD flow with clk200 at 2.37 ns, the fastest
+single-wavefront clock that the ring gives (coarse 63 and fine 255 at fast and -40 C), and a 5%
+derate. Run 4 of the `flow` bench routed it in a 604 um square with no violations
+(doc/plots/rx_logic.png) and met hold at both libraries and setup at the fast one. Setup at the slow
+library (1.08 V, 125 C) misses by 0.6 ns in the sequencer's next-state logic (`flow_setup_slow` in
+pending).
 
 ## Using it
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout,
-Python 3.11, Icarus Verilog 13 and Yosys with read_slang, and the sign-off command `signoff`, which
+Python 3.11, Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which
 is installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 every failure is on the pending list.
 
@@ -169,7 +178,8 @@ not, and CI's sum counts them.
 Other targets: `make layout` draws the sampler array into `build/layout/`, `make layout_plot`
 writes its plot, `make blocks` runs every block bench at `CORNER` (default typical), `make channel`
 the trace check, `make rtl` synthesises rx_logic in Yosys and fails on any latch, `make logic_reset`
-runs the reset test, and `make crossed` runs the settled block benches at four crossings of
+runs the reset test, `make flow` takes rx_logic through the OpenROAD flow into `build/flow/` and
+`make flow_plot` writes the routed block's plot, and `make crossed` runs the settled block benches at four crossings of
 process, supply, temperature and passives outside CI (`benches/crossed.toml`,
 `doc/crossed_corners.rst`).
 

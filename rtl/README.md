@@ -55,8 +55,9 @@ Each result passes through a six-cycle pipeline (magnitude, product, rounding, s
 code, its range check) before the sequencer acts on it, and the counters of a new state clear in its first cycle from
 a registered flag. Both keep the arithmetic out of the sequencer's next-state logic. For the same
 reason the measurement's error is formed in the cycle after its last period, the pattern finder
-registers a word's transitions before it counts them, the time-out, loss-of-lock, tally clear and
-alignment word conditions act a cycle after they are seen, and the starts and aborts of the trim and the measurement leave the
+registers a word's transitions before it analyses them and hands the sequencer registered flags for
+a single transition and for one at an edge channel, the time-out, loss-of-lock and alignment word
+conditions act a cycle after they are seen, the lock tally clears a cycle after the word count, and the starts and aborts of the trim and the measurement leave the
 sequencer from flops. The ring codes leave through flops after the register overrides, so the DACs
 see no glitch from the override mux.
 
@@ -119,7 +120,8 @@ The checker predicts each bit of x^7 + x^6 + 1 from the seven before it. A word 
 clk200 cycle, so its mismatch flags are registered and counted over the three cycles after it (groups
 of eight, their sum, the counter), and lock and its loss follow a word later. It locks after four
 non-zero words that predict themselves without error and then runs its own sequence. It counts
-mismatches into a 16-bit saturating counter and drops lock after four words in a row with more than
+mismatches into a 16-bit saturating counter (a low byte whose carry reaches the high byte a cycle
+later, read from a copy taken with no carry pending) and drops lock after four words in a row with more than
 8 errors each. Lock is dropped while word_valid is low.
 
 ## Registers
@@ -147,6 +149,17 @@ clk200 edge where clk100 falls, at most four clk200 cycles after reg_addr change
 A trim write with bit 14 low only selects the channel that address 6 reads back. With bit 14 high
 the code is loaded, and bit 15 decides whether the channel is then held against the trim. Overrides
 change only the codes that leave rx_logic, so the sequencer goes on with its own values.
+
+## Timing
+
+rx_logic is constrained for the fastest single-wavefront clk200 that the ring gives, coarse 63 and
+fine 255 at the fast corner and -40 C plus what the proportional path adds (421.4 MHz), so clk200 is
+2.37 ns with a 5% derate on every path (flow/rx_logic.sdc). d200 arrives half a period after clk200
+plus the retimer's clock-to-output (85 to 384 ps). The host's bus, word and reg_rdata are timed
+against clk100 at its pad, and the trim and ring codes and ring_req, which no clock captures, must
+reach their pads within a period of their flop's edge. `make flow` takes the RTL through the kit's
+stock OpenROAD flow (flow/rx_logic.tcl) into build/flow/, and the `flow` bench then times the routed
+block at the slow and fast libraries, one a session, and reads the router's violations.
 
 ## Checks
 

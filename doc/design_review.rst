@@ -318,7 +318,8 @@ flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
      - Flow rows ``flow_setup_slow`` to ``flow_drc`` from the ``flow`` bench. In its run 4 the
        routed block met hold at both libraries (0.015 and 0.104 ns), setup at the fast library
        (1.10 ns), the 5% derate and DRC (0 violations), and missed setup at the slow library by
-       0.606 ns, against 3.02 ns in run 1 (``flow_setup_slow`` in pending).
+       0.606 ns, against 3.02 ns in run 1 (``flow_setup_slow`` in pending). The bench runs by hand
+       and is not in CI yet, so all six rows stay in pending with these figures.
    * - T7
      - No loss of lock in the data state: a 4% drift kept lock and word_valid through thousands of UI
        of slip.

@@ -434,8 +434,12 @@ routing" are the flow's own estimates at that step.
 - Run 5, with those changes at density 0.75: -0.44 ns after CTS and -0.77 ns after global routing,
   where a 10-bit ripple carry in the lock monitor's sum and the PRBS group sums now led with the
   sequencer. The stock flow maps adders to parallel-prefix forms only with its hierarchical flow
-  (OPENROAD_HIERARCHICAL), which was not tried. The run was stopped before routing, and CI runs
-  the flow at density 0.60 with a hold margin of 0.1 ns.
+  (OPENROAD_HIERARCHICAL). The run was stopped before routing, and CI runs the flow at density 0.60
+  with a hold margin of 0.1 ns.
+- Run 6, the same RTL in the flow's hierarchical mode with its parallel-prefix adders and operator
+  swaps (OPENROAD_HIERARCHICAL and SWAP_ARITH_OPERATORS): -4.06 ns after CTS and -4.68 ns after global
+  routing, through the trim codes, against -0.44 and -0.77 ns flat. The cause was not found, and the
+  run was stopped.
 
 Model
 -----

@@ -134,7 +134,9 @@ single-wavefront clock that the ring gives (coarse 63 and fine 255 at fast and -
 derate. Run 4 of the `flow` bench routed it in a 604 um square with no violations
 (doc/plots/rx_logic.png) and met hold at both libraries and setup at the fast one. Setup at the slow
 library (1.08 V, 125 C) misses by 0.6 ns in the sequencer's next-state logic (`flow_setup_slow` in
-pending).
+pending). The flow bench runs by hand (`make flow`, then `python3 benches/flow.py`) and is not in
+CI yet: in a clean-clone run signoff dispatched it after the model and logic benches, 70 minutes in,
+so CI would have passed its 100 minutes. Its six rows stay in pending with run 4's figures.
 
 ## Using it
 

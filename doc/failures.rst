@@ -440,6 +440,11 @@ routing" are the flow's own estimates at that step.
   swaps (OPENROAD_HIERARCHICAL and SWAP_ARITH_OPERATORS): -4.06 ns after CTS and -4.68 ns after global
   routing, through the trim codes, against -0.44 and -0.77 ns flat. The cause was not found, and the
   run was stopped.
+- CI with the flow bench (clean clone of ee4cc02): signoff dispatched the flow after the lanes, the
+  mismatch benches, the model and the logic, and it had not started 70 minutes in. Run 4 took 37
+  minutes and 3668 CPU s on its own, so CI would have ended near 110 minutes, past the 100 allowed
+  and close to CI's hard 120. The run was stopped, and the flow bench runs by hand with its six rows
+  in pending until it is cheap enough to finish behind the rest.
 
 Model
 -----

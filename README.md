@@ -174,10 +174,9 @@ CI's 120 (`lane_cpu_time` in pending). The CPU of the benches over a minute:
 | `channel_trim` | 24 | about 5000 in all (180 to 256 a run in `signoff sim` runs; the deck prints no CPU figure) |
 | the rest: block decks, logic, faults, pytest, the analog configuration | | about 3700, the remainder of CI's sum |
 
-The logic rework and the flow (63c43c4) were checked with `signoff sim` runs of the logic, reset,
-model and logic benches, the logic bench under the lock-test fault, and runs of the flow bench by
-hand. A clean-clone run of `.ci/run` on
-63c43c4 was started last, and its figures are not recorded here yet.
+The logic rework and the flow (63c43c4) were checked with `signoff sim` runs of the logic, reset
+and model benches, the logic bench under the lock-test fault and runs of the flow bench by hand. A
+clean-clone run of `.ci/run` on 63c43c4 was started last, and its figures are not recorded here yet.
 
 The lane, model, `ring_sampler` and `fine_dac` benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.

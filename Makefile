@@ -55,7 +55,7 @@ channel:
 	signoff sim signoff/ikadem.toml channel --corner $(CORNER)
 
 blocks:
-	@set -e; for bench in champ strongarm gatepulse clkbuf retimer ring edpd cp bias sampler_ac input_rl frontend_tran; do \
+	@set -e; for bench in champ strongarm gatepulse clkbuf retimer ring ring_dac edpd cp bias sampler_ac input_rl frontend_tran; do \
 	  signoff sim signoff/ikadem.toml $$bench --corner $(CORNER); done
 
 # CROSSED CORNERS

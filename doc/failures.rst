@@ -440,6 +440,13 @@ routing" are the flow's own estimates at that step.
   swaps (OPENROAD_HIERARCHICAL and SWAP_ARITH_OPERATORS): -4.06 ns after CTS and -4.68 ns after global
   routing, through the trim codes, against -0.44 and -0.77 ns flat. The cause was not found, and the
   run was stopped.
+- Run 7, the RTL of 14ba06e to detailed placement only (4 minutes), timed by hand with ideal clocks,
+  the slow library and placement parasitics, before any repair: -0.47 ns with 40 register groups
+  failing. Besides the sequencer's state decode into its codes, counters and entry flag, they are
+  the register read mux (-0.47 ns), both PRBS counts (-0.45 ns), the word demux's slip select, the
+  trim tally into the codes, the lock monitor's slew sums and the step arithmetic's product. The
+  state decode alone will not close the block: the wide datapaths must run over two clk200 cycles
+  with enables and multicycle constraints, or on clk100. Not built yet.
 - CI with the flow bench (clean clone of ee4cc02): signoff dispatched the flow after the lanes, the
   mismatch benches, the model and the logic, and it had not started 70 minutes in. Run 4 took 37
   minutes and 3668 CPU s on its own, so CI would have ended near 110 minutes, past the 100 allowed
@@ -482,3 +489,16 @@ Model
   0.19 UI at slow, 0.34 UI at fast). The change was taken out. A wider fine range needs a finer step
   too (a ninth fine bit), or a ring whose drift at a frozen code is far smaller than the +3.7% to
   -6.1% that the corners give now.
+
+CI time
+-------
+
+- Clean-clone CI on landing of 14ba06e (the logic rework, flow bench out of CI): 6747 s, past the 100
+  minutes allowed, against 3988 s on landing of the sampler work. A clean-clone run of 63c43c4 on
+  this machine, stopped 88 minutes in by a restart, showed every bench slower than in the run of
+  df5b27d, the ring decks included (lanes 7071 / 6139 / 8181 CPU s, ``ring_sampler`` about 290 a run
+  against 229), and the ring's twelve mismatch runs dispatched last, about 300 CPU s each. Those
+  twelve runs served one DC sweep of a DAC copy for ``ring_dac_monotonic``; the sweep now has its
+  own deck (``benches/ring_dac.sp``, about 2 CPU s a run). The clean-clone run of 0b8cc04 then took
+  5203 s and 37960 CPU s. It was bound by the fast lane (81 minutes into the sign-off run), and its
+  CPU sum over 8 cores is 79 minutes too, so the next cut must come from the lane's simulated UI.

@@ -38,28 +38,28 @@ as each row says. Each names the bench that made it, and
 | energy, whole slice, typical / slow / fast | 2.24 / 2.02 / 2.61 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, extracted |
 | d200 setup / hold at clk200's rising edge, typical / slow / fast | 2308 / 2649, 2231 / 2714, 2360 / 2606 ps | at least 1500 ps (own rows) | `lane` at each corner, extracted |
 | codes found by rx_logic on the model, typical / slow / fast | 13 and 143 / 30 and 145 / 5 and 168 | | `lane` at each corner, RTL on the model's plant |
-| training runs failing a check after lock, typical / slow / fast | 0 / 0 / 1 of 6 | 0 (own row, pending at fast) | `lane` at each corner, RTL on the model's plant |
+| training runs failing a check after lock, typical / slow / fast | 0 / 0 / 0 of 6 | 0 (own row) | `lane` at each corner, RTL on the model's plant |
 | clk200 phase excursion over the compared words, typical / slow / fast | 0.0787 / 0.0661 / 0.1325 UI | at most 0.1 UI (own row, pending at fast) | `lane` at each corner, extracted |
 | free-running ring from the votes against the table, typical / slow / fast | 67.2 / 732.9 / 50.7 ppm | at most 100 ppm (own row, pending at slow) | `lane` at each corner, extracted and model |
 | smallest held voltage, model against transistors, typical / slow / fast | 16.72% (99.32 against 85.09 mV) / 9.1% (94.37 against 86.50 mV) / 19.30% (50.74 against 62.88 mV) | at most 20% | `lane` at each corner, model and extracted |
-| lane CPU time, typical / slow / fast | 5046 / 4402 / 5694 s | | `lane` at each corner in the clean-clone CI run of df5b27d |
+| lane CPU time, typical / slow / fast | 6794 / 6286 / 7417 s | | `lane` at each corner in the clean-clone CI run of 0b8cc04 |
 | model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.6 / 1135.2 / 1125.7 ps against 1187 ps | printed | `lane` at each corner, model |
-| lock time, worst of six training runs, typical / slow / fast | 12.6 / 17.2 / 14.8 us | at most 20 us | `model` at each corner, RTL on the model's plant |
+| lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 15.12 / 17.97 / 15.66 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 537 / 405 / 820 ppm | at least 300 ppm | `model` at each corner, model |
 | ramp margin early / late through -40 to 95 C in 10 ms, typical | 0.315 / 0.328 UI, no slip | at least 0.2 UI | `model`, typical, model |
 | ramp margin early / late, slow / fast | -0.365 / -0.156 UI (fine code runs out at 0), -0.145 / -0.416 UI (fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
 | fine DAC, largest step less one LSB, typical / slow / fast | +0.42 / +0.55 / +0.29 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
 | fine DAC alone at coarse 32, largest step less one LSB | +0.41 LSB, steps 0.76 to 1.41 LSB | within 0.75 LSB (own row) | `fine_dac`, typical, schematic |
-| model CPU time, typical / slow / fast | 1132 / 930 / 1034 s | | `model` at each corner in the clean-clone CI run of df5b27d |
+| model CPU time, typical / slow / fast | 1362 / 1032 / 1138 s | | `model` at each corner in the clean-clone CI run of 0b8cc04 |
 | eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 160.3 / 165.1 / 155.6 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
 | vote step, dither early, typical | 0.0093 UI, 0.039 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / slow / fast | 0.0027 / 0.0092 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |
-| sampling instant against the ideal grid, worst of 4 samples, typical / slow / fast | 0.0423 / 0.0410 / 0.0494 UI | at most 0.06 UI | `ring_sampler` with mismatch, extracted |
-| edge-to-data sampling difference, worst of 4 samples, typical / slow / fast | 0.0719 / 0.0677 / 0.0929 UI | at most 0.03 UI (own row, pending) | `ring_sampler` with mismatch, extracted |
+| sampling instant against the ideal grid, worst of 4 samples, typical / slow / fast | 0.0423 / 0.0411 / 0.0494 UI | at most 0.06 UI | `ring_sampler` with mismatch, extracted |
+| edge-to-data sampling difference, worst of 4 samples, typical / slow / fast | 0.0719 / 0.0676 / 0.0929 UI | at most 0.03 UI (own row, pending) | `ring_sampler` with mismatch, extracted |
 | sampling instant and edge-to-data difference without mismatch, typical | 0.0029 / 0.0049 UI | at most 0.06 UI (own row) | `ring_sampler`, typical, extracted |
 | offset after trim, worst of 8 samples, typical / slow / fast | 1.62 / 0.84 / 1.50 mV | at most 10 mV (5 mV stretch) | `channel_trim` with mismatch, extracted |
 | raw offset, 8 samples, typical / slow / fast | -7.78 to 6.08 / -5.15 to 3.41 / -9.67 to 7.28 mV | printed | `channel_trim` with mismatch, extracted |
-| hold common mode after injection, trim bench | 0.234 to 0.238 V | | `channel_trim` with mismatch, extracted |
+| hold common mode after injection, trim bench | 0.234 to 0.237 V | | `channel_trim` with mismatch, extracted |
 | sample-mode bandwidth, worst | 6.44 GHz (slow, -40 C); 6.85 GHz on the schematic | at least 6.4 GHz | `sampler_ac`, every corner at -40 and 95 C, extracted |
 | differential return loss to 1.6 GHz, worst | 17.4 dB (slow, -40 C); 18.4 dB on the schematic | at least 12 dB | `input_rl`, every corner at -40 and 95 C, extracted |
 | track bandwidth of one channel from 25 ohm, no pads, worst | 6.64 GHz (slow, -40 C) | at least 6.6 GHz (analog configuration's own row) | `sampler_track`, every corner at -40 and 95 C, extracted |
@@ -90,13 +90,12 @@ as each row says. Each names the bench that made it, and
 | logic synthesised | 7232 generic cells, 1198 flip-flops, no latch | | `make rtl`, Yosys |
 | logic placed and routed, clk200 at 2.37 ns, 5% derate | setup -0.606 ns at the slow library (pending) and 1.10 ns at the fast one, hold 0.015 and 0.104 ns, 0 route violations, 10496 cells, 168743 um2 | setup and hold at least 0, 0 violations | `flow`, its run 4 (doc/failures.rst, Logic flow) |
 
-The lane and model figures are from `signoff sim` runs of each at each corner on the tree of commit
-df5b27d (the lanes of typical and fast on 31323b8, whose lane and clock path are the same), and the
-clean-clone CI run of df5b27d named below gave the same figures. The sampling-instant figures are from `signoff sim`
-runs of `ring_sampler` (4 samples at each corner and the nominal run at typical), the trim figures
-from `signoff sim` runs of `channel_trim` (8 samples at each corner, made before the deck dropped a
-30 fF input-bus estimate that the drawn array now carries; the CI run of df5b27d gave the same worst
-trimmed offset, 1.617 mV), and the array's own figures from
+The lane and model figures are from the clean-clone CI run of 0b8cc04 named below, on the reworked
+logic; its lanes gave the same figures as the `signoff sim` runs and the CI run of df5b27d on the
+first logic, except that no training run fails at fast any more, and the model's lock times are the
+reworked logic's. The sampling-instant and trim figures are from the same CI run: `ring_sampler`
+with 4 samples at each corner and its nominal run at typical, `channel_trim` with 8 samples at each
+corner, both with signoff's fixed seeds. The array's own figures are from
 `signoff run signoff/sampler_array.toml` and `signoff sim` runs of `sampler_ac`, `input_rl` and
 `frontend_tran`. The other block figures are from the block benches as they are committed, the
 ring's at typical from a `signoff sim` run, and the crossings from `make crossed`
@@ -160,23 +159,26 @@ synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone) was on commit df5b27d. It ended with SIGNOFF OPEN for `ikadem.toml` (41 of 54 rows met, every
-failure on the pending list, 3 of 3 faults caught) and SIGNOFF PASS for `sampler_array.toml`, with
-136 tests passed. It cost 29947 CPU seconds (499 CPU minutes) and took 4152 s, within the 100
-minutes allowed on 8 cores but past the 30 wanted; on 2 cores it would take about 250 minutes, past
-CI's 120 (`lane_cpu_time` in pending). The CPU of the benches over a minute:
+clone) was on commit 0b8cc04. It ended with SIGNOFF OPEN for `ikadem.toml` (43 of 54 rows met, each
+of the 11 misses on the pending list, 4 of 4 faults caught) and SIGNOFF PASS for
+`sampler_array.toml`, with 156 tests passed and exit 0. It cost 37960 CPU seconds (632 CPU minutes)
+and took 5203 s (87 minutes), within the 100 minutes allowed on 8 cores but past the 30 wanted; on 2
+cores it would take about 320 minutes, past CI's 120 (`lane_cpu_time` in pending). The CPU of the
+benches over a minute:
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| `lane` | 3 | 5046 / 4402 / 5694 |
-| `model` | 3 | 1132 / 930 / 1034 |
-| `ring_sampler` | 13 | 2980 in all |
-| `channel_trim` | 24 | about 5000 in all (180 to 256 a run in `signoff sim` runs; the deck prints no CPU figure) |
-| the rest: block decks, logic, faults, pytest, the analog configuration | | about 3700, the remainder of CI's sum |
+| `lane` | 3 | 6794 / 6286 / 7417 (typical / slow / fast) |
+| `model` | 3 | 1362 / 1032 / 1138 |
+| `ring_sampler` | 13 | 3931 in all (228 to 336 a run) |
+| `channel_trim` | 24 | the deck prints no CPU figure; 275 s a run in a `signoff sim` run on an idle machine, 11011 s of wall time in all in this run |
+| the rest: block decks, `ring` and `ring_three`, logic, faults, pytest, the analog configuration | | 9899 with `channel_trim`, the remainder of CI's sum |
 
-The logic rework and the flow (63c43c4) were checked with `signoff sim` runs of the logic, reset
-and model benches, the logic bench under the lock-test fault and runs of the flow bench by hand. A
-clean-clone run of `.ci/run` on 63c43c4 was started last, and its figures are not recorded here yet.
+The run was bound by the fast lane: its clock-path table took 34 minutes and its three segments 45,
+and it ended 81 minutes into the sign-off run, two minutes after everything else; the faults then
+took 215 s. The sum over 8 cores is 79 minutes as well, so a shorter CI needs a cheaper lane, not a
+different order. The clean-clone run on landing of 14ba06e, before the ring's DAC steps moved to a
+deck of their own, took 6747 s (doc/failures.rst, CI time).
 
 The lane, model, `ring_sampler` and `fine_dac` benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.

@@ -66,8 +66,8 @@ First review (R1 to R11)
      - Reset forcing one wavefront, fixed ring current so code 0 still oscillates at slow.
      - Bench ``ring_three`` starts the ring in its three-, five- and seven-wavefront states with
        nothing driven after time zero, and ``ring_guard`` restores the fundamental in 2.7 to 5.3 ns at
-       every corner (own rows ``ring_three_*``). Row ``ring_c0_runs``: 84.1 MHz at code 0 at slow and
-       -40 C. Logic case ``harmonic_start``.
+       every corner (own rows ``ring_three_*``). Row ``ring_c0_runs``: 84.4 MHz at code 0 at slow and
+       -40 C in the CI run of 0b8cc04. Logic case ``harmonic_start``.
    * - R6
      - With no fixed current a coarse step is 2.9 to 3.3% and code 0 stalls the ring.
      - medium
@@ -193,7 +193,7 @@ plan was read again for faults. The findings and what now covers them:
      - Smaller fixed current, larger unit, half the unit from a reference that falls with
        temperature, weaker keepers.
      - Own ring rows at both temperature ends of every corner: 200 MHz lies between codes 4 and 59,
-       code 0 runs at 84.1 MHz at slow.
+       code 0 runs at 84.4 MHz at slow and -40 C (CI run of 0b8cc04).
    * - L2
      - The slow lane's ring ran 637 ppm fast against -164 ppm predicted.
      - high

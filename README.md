@@ -79,11 +79,11 @@ as each row says. Each names the bench that made it, and
 | retimer held through two 20 ns clock stops, worst drift | 0 errors in 74, 8.8 mV | | `retimer`, slow, schematic |
 | early/late network | 0 errors in 64 cases, 221 ps | | `edpd`, typical, schematic |
 | pump vote current, up / down | 91.4 / 91.2 nA | | `cp`, typical, schematic |
-| ring at coarse 0 / 32 / 63, fine 128, -40 / 95 C | 118.5 / 123.3, 235.4 / 238.8, 299.7 / 296.4 MHz | | `ring`, typical, schematic |
+| ring at coarse 0 / 32 / 63, fine 128, -40 / 95 C | 118.8 / 123.9, 236.2 / 239.6, 300.7 / 297.2 MHz | | `ring`, typical, schematic |
 | ring at coarse 4 and 59 against 200 MHz, every corner and both ends | 200 MHz lies between them | own rows | `ring`, schematic |
-| ring at coarse 0, slow, -40 C | 84.1 MHz | oscillates | `ring`, schematic |
-| ring fine range, power, typical | 6.59 to 6.77%, 2.13 to 2.28 mW | | `ring`, typical, schematic |
-| three-, five- and seven-wavefront starts | fundamental restored in 3.5 to 4.1 ns, 188.5 to 190.4 MHz at coarse 16 | | `ring_three`, typical, schematic |
+| ring at coarse 0, slow, -40 C | 84.4 MHz (84.1 MHz before 0b8cc04, the logic bench's slowest table) | oscillates | `ring`, schematic |
+| ring fine range, power, typical | 6.59 to 6.77%, 1.95 to 2.06 mW (the ring and its DAC alone; before 0b8cc04 the deck's supply also fed the DAC copy of the step sweep) | power at most 3 mW (own row) | `ring`, typical at -40 and 95 C, schematic |
+| three-, five- and seven-wavefront starts | fundamental restored in 3.49 to 4.07 ns, 189.2 to 191.1 MHz at coarse 16 | own rows | `ring_three`, typical, schematic |
 | ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, schematic |
 | logic bench | 0 failures in 24 cases, worst lock 18.4 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
@@ -97,8 +97,8 @@ reworked logic's. The sampling-instant and trim figures are from the same CI run
 with 4 samples at each corner and its nominal run at typical, `channel_trim` with 8 samples at each
 corner, both with signoff's fixed seeds. The array's own figures are from
 `signoff run signoff/sampler_array.toml` and `signoff sim` runs of `sampler_ac`, `input_rl` and
-`frontend_tran`. The other block figures are from the block benches as they are committed, the
-ring's at typical from a `signoff sim` run, and the crossings from `make crossed`
+`frontend_tran`. The ring, `ring_three` and `ring_guard` figures are from the CI run of 0b8cc04, the
+other block figures from the block benches as they are committed, and the crossings from `make crossed`
 (doc/crossed_corners.rst).
 
 clk200 is buffered from cb10, half a period from the retimer's capture C on cb26, and the lane reads

@@ -446,7 +446,10 @@ routing" are the flow's own estimates at that step.
   the register read mux (-0.47 ns), both PRBS counts (-0.45 ns), the word demux's slip select, the
   trim tally into the codes, the lock monitor's slew sums and the step arithmetic's product. The
   state decode alone will not close the block: the wide datapaths must run over two clk200 cycles
-  with enables and multicycle constraints, or on clk100. Not built yet.
+  with enables and multicycle constraints, or on clk100. Not built yet. A second placement with
+  ABC's delay target at 1400 ps instead of the clock's 2370 (Yosys maps against the typical
+  library) gave the same slack on every one of the 40 paths: the stock speed script does not use
+  the target, so the mapping cannot be pushed from the config.
 - CI with the flow bench (clean clone of ee4cc02): signoff dispatched the flow after the lanes, the
   mismatch benches, the model and the logic, and it had not started 70 minutes in. Run 4 took 37
   minutes and 3668 CPU s on its own, so CI would have ended near 110 minutes, past the 100 allowed

@@ -180,7 +180,7 @@ took 215 s. The sum over 8 cores is 79 minutes as well, so a shorter CI needs a 
 different order. The clean-clone run on landing of 14ba06e, before the ring's DAC steps moved to a
 deck of their own, took 6747 s (doc/failures.rst, CI time).
 
-The lane, model, `ring_sampler` and `fine_dac` benches print their own `cpu_s`; the block decks do
+The lane, model, `ring_sampler`, `fine_dac`, logic and flow benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.
 
 Other targets: `make layout` draws the sampler array into `build/layout/`, `make layout_plot`

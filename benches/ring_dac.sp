@@ -9,7 +9,7 @@ ikadem ring DAC bench
 vsup vdd 0 {vdd}
 
 * DAC
-* A second DAC steps through all 64 coarse codes in a DC sweep. A copy of its starving diode, with the
+* The DAC steps through all 64 coarse codes in a DC sweep. A copy of its starving diode, with the
 * drain held at the diode's voltage, reads the current.
 ibref vdd brefn {0.4*iref}
 vcode code 0 0
@@ -33,8 +33,6 @@ vbamm bcopy bdrain 0
 xmcopy bdrain bstarve 0 0 sg13_lv_nmos w=6u l=0.5u m=8
 
 .control
-let vv = @vsup[dc]
-
 * DAC STEPS
 dc vcode 0 63 1
 let idac = abs(i(vbamm))

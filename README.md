@@ -80,6 +80,7 @@ as each row says. Each names the bench that made it, and
 | early/late network | 0 errors in 64 cases, 221 ps | | `edpd`, typical, schematic |
 | pump vote current, up / down | 91.4 / 91.2 nA | | `cp`, typical, schematic |
 | ring at coarse 0 / 32 / 63, fine 128, -40 / 95 C | 118.8 / 123.9, 236.2 / 239.6, 300.7 / 297.2 MHz | | `ring`, typical, schematic |
+| coarse DAC, smallest step with mismatch, worst of 4 samples, typical / slow / fast | 0.713 / 0.776 / 0.644 LSB | at least 0.25 LSB (own row) | `ring_dac` with mismatch, schematic |
 | ring at coarse 4 and 59 against 200 MHz, every corner and both ends | 200 MHz lies between them | own rows | `ring`, schematic |
 | ring at coarse 0, slow, -40 C | 84.4 MHz (84.1 MHz before 0b8cc04, the logic bench's slowest table) | oscillates | `ring`, schematic |
 | ring fine range, power, typical | 6.59 to 6.77%, 1.95 to 2.06 mW (the ring and its DAC alone; before 0b8cc04 the deck's supply also fed the DAC copy of the step sweep) | power at most 3 mW (own row) | `ring`, typical at -40 and 95 C, schematic |
@@ -97,7 +98,7 @@ reworked logic's. The sampling-instant and trim figures are from the same CI run
 with 4 samples at each corner and its nominal run at typical, `channel_trim` with 8 samples at each
 corner, both with signoff's fixed seeds. The array's own figures are from
 `signoff run signoff/sampler_array.toml` and `signoff sim` runs of `sampler_ac`, `input_rl` and
-`frontend_tran`. The ring, `ring_three` and `ring_guard` figures are from the CI run of 0b8cc04, the
+`frontend_tran`. The ring, `ring_dac`, `ring_three` and `ring_guard` figures are from the CI run of 0b8cc04, the
 other block figures from the block benches as they are committed, and the crossings from `make crossed`
 (doc/crossed_corners.rst).
 

@@ -306,7 +306,8 @@ flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
      - ``.ci/run``'s wall time and CPU sum, recorded in the README: 4152 s and 29947 CPU s in the
        clean-clone run of df5b27d, with the drawn array's checks and both mismatch benches; 6747 s
        on landing of 14ba06e, past 100 minutes; 5203 s and 37960 CPU s in the clean-clone run of
-       0b8cc04, after the ring's DAC steps left the ring deck's twelve mismatch runs. The flow bench
+       0b8cc04, after the ring's DAC steps left the ring deck's twelve mismatch runs, and 4473 s and
+       31444 CPU s in that of c3bf001. The flow bench
        is not in CI yet (flow rows in pending).
    * - T6
      - rx_logic missed 200 MHz in the slow library, through the measurement arithmetic into the

@@ -505,3 +505,5 @@ CI time
   own deck (``benches/ring_dac.sp``, about 2 CPU s a run). The clean-clone run of 0b8cc04 then took
   5203 s and 37960 CPU s. It was bound by the fast lane (81 minutes into the sign-off run), and its
   CPU sum over 8 cores is 79 minutes too, so the next cut must come from the lane's simulated UI.
+  The clean-clone run of c3bf001, with the same figures, took 4473 s and 31444 CPU s: the same
+  benches cost about a fifth less CPU that day, so CI on this machine varies by that much.

@@ -91,8 +91,8 @@ as each row says. Each names the bench that made it, and
 | logic synthesised | 7232 generic cells, 1198 flip-flops, no latch | | `make rtl`, Yosys |
 | logic placed and routed, clk200 at 2.37 ns, 5% derate | setup -0.606 ns at the slow library (pending) and 1.10 ns at the fast one, hold 0.015 and 0.104 ns, 0 route violations, 10496 cells, 168743 um2 | setup and hold at least 0, 0 violations | `flow`, its run 4 (doc/failures.rst, Logic flow) |
 
-The lane and model figures are from the clean-clone CI run of 0b8cc04 named below, on the reworked
-logic; its lanes gave the same figures as the `signoff sim` runs and the CI run of df5b27d on the
+The lane and model figures are from the clean-clone CI runs of 0b8cc04 and c3bf001 named below
+(the same figures in both), on the reworked logic; its lanes gave the same figures as the `signoff sim` runs and the CI run of df5b27d on the
 first logic, except that no training run fails at fast any more, and the model's lock times are the
 reworked logic's. The sampling-instant and trim figures are from the same CI run: `ring_sampler`
 with 4 samples at each corner and its nominal run at typical, `channel_trim` with 8 samples at each
@@ -160,26 +160,27 @@ synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone) was on commit 0b8cc04. It ended with SIGNOFF OPEN for `ikadem.toml` (43 of 54 rows met, each
+clone) was on commit c3bf001. It ended with SIGNOFF OPEN for `ikadem.toml` (43 of 54 rows met, each
 of the 11 misses on the pending list, 4 of 4 faults caught) and SIGNOFF PASS for
-`sampler_array.toml`, with 156 tests passed and exit 0. It cost 37960 CPU seconds (632 CPU minutes)
-and took 5203 s (87 minutes), within the 100 minutes allowed on 8 cores but past the 30 wanted; on 2
-cores it would take about 320 minutes, past CI's 120 (`lane_cpu_time` in pending). The CPU of the
-benches over a minute:
+`sampler_array.toml`, with 156 tests passed and exit 0. It cost 31444 CPU seconds (524 CPU minutes)
+and took 4473 s (75 minutes), within the 100 minutes allowed on 8 cores but past the 30 wanted; on 2
+cores it would take about 260 minutes, past CI's 120 (`lane_cpu_time` in pending). The CPU of the
+benches over a minute, in that run and in the run of 0b8cc04 before it (5203 s, 37960 CPU s, the
+same figures on a slower day of the same machine):
 
-| Bench | Runs | CPU seconds |
-|---|---|---|
-| `lane` | 3 | 6794 / 6286 / 7417 (typical / slow / fast) |
-| `model` | 3 | 1362 / 1032 / 1138 |
-| `ring_sampler` | 13 | 3931 in all (228 to 336 a run) |
-| `channel_trim` | 24 | the deck prints no CPU figure; 275 s a run in a `signoff sim` run on an idle machine, 11011 s of wall time in all in this run |
-| the rest: block decks, `ring` and `ring_three`, logic, faults, pytest, the analog configuration | | 9899 with `channel_trim`, the remainder of CI's sum |
+| Bench | Runs | CPU seconds, c3bf001 | CPU seconds, 0b8cc04 |
+|---|---|---|---|
+| `lane` | 3 | 5599 / 4699 / 6587 (typical / slow / fast) | 6794 / 6286 / 7417 |
+| `model` | 3 | 1410 / 1162 / 1293 | 1362 / 1032 / 1138 |
+| `ring_sampler` | 13 | 3203 in all (202 to 302 a run) | 3931 in all |
+| `channel_trim` | 24 | the deck prints no CPU figure; 275 s a run in a `signoff sim` run on an idle machine | |
+| the rest: `channel_trim`, block decks, `ring` and `ring_three`, logic, faults, pytest, the analog configuration | | 7363, the remainder of CI's sum | 9899 |
 
-The run was bound by the fast lane: its clock-path table took 34 minutes and its three segments 45,
-and it ended 81 minutes into the sign-off run, two minutes after everything else; the faults then
-took 215 s. The sum over 8 cores is 79 minutes as well, so a shorter CI needs a cheaper lane, not a
-different order. The clean-clone run on landing of 14ba06e, before the ring's DAC steps moved to a
-deck of their own, took 6747 s (doc/failures.rst, CI time).
+Both runs were bound by the fast lane. In the run of 0b8cc04 its clock-path table took 34 minutes
+and its three segments 45, and it ended 81 minutes into the sign-off run, two minutes after
+everything else; the faults then took 215 s. The sum over 8 cores was 79 minutes as well, so a
+shorter CI needs a cheaper lane, not a different order. The clean-clone run on landing of 14ba06e,
+before the ring's DAC steps moved to a deck of their own, took 6747 s (doc/failures.rst, CI time).
 
 The lane, model, `ring_sampler`, `fine_dac`, logic and flow benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.

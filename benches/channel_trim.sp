@@ -131,11 +131,14 @@ let period = 5n
 let read_from = 3.2n
 let read_to = 3.4n
 let tstep = 100p
-let votes = 15                 ; rx_trim Votes
+let votes = 16                 ; rx_trim, two decisions a word for eight words
+let agree = 4                  ; cycles run first for each trim decision
+let raw_known = 3              ; mV at the pads
+let grid = 0.375m              ; source level, about 0.19 mV at the pads
 let raw_span = 0.096           ; source level each side, 46 to 51 mV at the pads
-let raw_steps = 10
+let raw_width = 6m
 let trimmed_span = 0.048
-let trimmed_steps = 9
+let trimmed_width = 3m
 
 * STATE
 * Vectors made before the first analysis live in the const plot, so they outlive the destroyed runs.
@@ -149,13 +152,12 @@ let vdd_v = 0
 let pad_gain = 0
 let hold_cm_v = 0
 let span = 0
-let steps = 0
+let width = 0
 let low = 0
 let high = 0
 let low_seen = 0
 let high_seen = 0
-let step = 0
-let run = 0
+let searching = 0
 let level = 0
 let half_level = 0
 let tstop = 0
@@ -165,6 +167,7 @@ let bit = 0
 let weight = 0
 let code_bit = 0
 let cycles = 0
+let counted = 0
 let cycle = 0
 let ones = 0
 let start = 0
@@ -172,72 +175,67 @@ let start = 0
 while pass < 2
 
   * OFFSET SEARCH
-  * Bisection on the source level, starting at zero input. A bound that no run has confirmed is
-  * checked at the end. The offset is the level where q turns to 1, taken at the pads.
+  * From zero input the source level steps out by a fixed width until q changes, and that bracket
+  * is halved down to the grid. The offset is the level where q turns to 1, taken at the pads.
+  * Each width is the grid times a power of two, so every level tried lies on the grid.
   let span = raw_span
-  let steps = raw_steps
+  let width = raw_width
   if pass = 1
     let span = trimmed_span
-    let steps = trimmed_steps
+    let width = trimmed_width
   end
-  let low = -span
-  let high = span
+  let low = 0
+  let high = 0
   let low_seen = 0
   let high_seen = 0
-  let step = 0
-  while step < steps + 2
+  let level = 0
+  let searching = 1
+  while searching = 1
+    if abs(level) gt span + grid/2
+      echo "channel_trim: the offset is outside the search"
+      let failed = 1
+      break
+    end
+    let half_level = level/2
+    alter vsp = $&half_level
+    alter vsn = $&half_level
+    let tstop = t0 + read_to
+    tran $&tstep $&tstop
+    let tend = time[length(time)-1]
+    if tend < tstop - 1p
+      echo "channel_trim: transient stopped at $&tend s"
+      let failed = 1
+      break
+    end
+    if vdd_v = 0
+      let vdd_v = v(vdd)[0]
+      let window = (time gt (t0 + 1.45n))*(time lt (t0 + 1.55n))
+      let hold_cm_v = mean(window*(v(hp0) + v(hn0))/2)/mean(window)
+    end
+    if abs(level) gt 1m
+      let pad_gain = (v(inp)[0] - v(inn)[0])/level
+    end
+    let window = (time gt (t0 + read_from))*(time lt (t0 + read_to))
+    let decision = mean(v(q)*window)/mean(window) gt vdd_v/2
+    destroy all
+
+    if decision = 1
+      let high = level
+      let high_seen = 1
+    else
+      let low = level
+      let low_seen = 1
+    end
     let level = (low + high)/2
-    let run = 1
-    if step = steps
-      let level = -span
-      let run = 1 - low_seen
+    if high_seen = 0
+      let level = low + width
     end
-    if step = steps + 1
-      let level = span
-      let run = 1 - high_seen
+    if low_seen = 0
+      let level = high - width
     end
-    if run = 1
-      let half_level = level/2
-      alter vsp = $&half_level
-      alter vsn = $&half_level
-      let tstop = t0 + read_to
-      tran $&tstep $&tstop
-      let tend = time[length(time)-1]
-      if tend < tstop - 1p
-        echo "channel_trim: transient stopped at $&tend s"
-        let failed = 1
-        break
-      end
-      if vdd_v = 0
-        let vdd_v = v(vdd)[0]
-        let window = (time gt (t0 + 1.45n))*(time lt (t0 + 1.55n))
-        let hold_cm_v = mean(window*(v(hp0) + v(hn0))/2)/mean(window)
-      end
-      if abs(level) gt 1m
-        let pad_gain = (v(inp)[0] - v(inn)[0])/level
-      end
-      let window = (time gt (t0 + read_from))*(time lt (t0 + read_to))
-      let decision = mean(v(q)*window)/mean(window) gt vdd_v/2
-      destroy all
-      if step < steps
-        if decision = 1
-          let high = level
-          let high_seen = 1
-        else
-          let low = level
-          let low_seen = 1
-        end
-      end
-      if step = steps and decision = 1
-        echo "channel_trim: q is 1 at the lowest level, the offset is outside the search"
-        let failed = 1
-      end
-      if step = steps + 1 and decision = 0
-        echo "channel_trim: q is 0 at the highest level, the offset is outside the search"
-        let failed = 1
-      end
+    if low_seen = 1 and high_seen = 1 and high - low lt 1.5*grid
+      let searching = 0
     end
-    let step = step + 1
   end
   if failed = 1 or pad_gain = 0
     let failed = 1
@@ -254,10 +252,14 @@ while pass < 2
 
   * TRIM
   * Successive approximation as in rx_trim: bit 4 down to bit 0 at zero input, each bit cleared when
-  * more than half of 15 decisions are 1, then the next bit set. Each decision comes from its own
-  * ring cycle in one transient with the code applied, as the logic counts them once the DAC has
-  * settled. When the first 8 agree the majority is decided, so the other 7 cycles are run only
-  * when they do not. The last pass through the loop applies the final code.
+  * more than half of 16 decisions are 1 (a tie keeps it), then the next bit set. Each decision
+  * comes from its own ring cycle in one transient with the code applied. The last pass through the
+  * loop applies the final code.
+  * The amplifier settles from the operating point over about three cycles, which moves the flip
+  * level by 0.3 to 0.5 mV at the pads, so four agreeing cycles stand for the majority and all 16
+  * run only when they disagree. That differs from the full vote only within about 0.02 mV of the
+  * flip level. Bit 4 is decided at code 16 and zero input, which the raw search has already run,
+  * so its result is reused when the raw offset is more than 3 mV from zero.
   if pass = 0
     let bit = 4
     let weight = 16
@@ -281,8 +283,13 @@ while pass < 2
         break
       end
 
-      let cycles = floor(votes/2) + 1
-      while cycles > 0
+      let counted = 0
+      let cycles = agree
+      if bit = 4 and abs(raw_offset) gt raw_known
+        let counted = 1
+        let ones = raw_offset lt 0
+      end
+      while counted = 0
         let tstop = t0 + (cycles - 1)*period + read_to
         tran $&tstep $&tstop
         let tend = time[length(time)-1]
@@ -301,7 +308,7 @@ while pass < 2
         end
         destroy all
         if cycles = votes or ones = 0 or ones = cycles
-          let cycles = 0
+          let counted = cycles
         else
           let cycles = votes
         end
@@ -310,7 +317,7 @@ while pass < 2
         break
       end
 
-      if ones gt floor(votes/2)
+      if 2*ones gt counted
         let code = code - weight
       end
       if bit gt 0

@@ -13,6 +13,7 @@ RESULTS = WORK / "results" / "ihp-sg13g2" / "rx_logic" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "rx_logic" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "rx_logic" / "base"
 CORNERS = ("slow", "fast")
+CLOCKS = ("clk200", "clk100")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ENDPOINT_ROW = re.compile(rf"\S+(?: \([\w ]+\))?\s+{NUMBER}\s+{NUMBER}\s+(?P<slack>{NUMBER})(?:\s+\((?P<status>MET|VIOLATED)\))?")
@@ -33,28 +34,59 @@ def read_report(path):
     return path.read_text(errors="replace")
 
 
-def worst_slack(text, check, name="report"):
+def worst_slack(text, check, name="report", clocks=("clk200",)):
     """Smallest slack over every endpoint row of report_checks -format end, in every path group."""
     heading = GROUP_HEADINGS[check]
-    slacks, groups = [], 0
+    slacks, rows = [], {}
+    group, ruled, open_rows = None, False, False
     for line in text.splitlines():
         line = line.strip()
-        if not line or line.startswith("---") or line.split()[0] in ("Endpoint", "Required"):
+
+        # GROUP BREAKS
+        # Every table ends with a blank line, so a report that stops right after a row has been cut.
+        if not line:
+            open_rows = False
             continue
         if line.startswith(("max_delay/", "min_delay/")):
             if not line.startswith(f"{heading} group "):
                 raise FlowBenchError(f"{name}: {line!r} in a {check} report")
-            groups += 1
+            if open_rows:
+                raise FlowBenchError(f"{name}: group {group} runs into {line!r}")
+            if group is not None and not rows[group]:
+                raise FlowBenchError(f"{name}: group {group} has no endpoint rows")
+            group, ruled = line.split()[-1], False
+            rows[group] = 0
             continue
+
+        # TABLE HEAD
+        if line.split()[0] in ("Endpoint", "Required") or line.startswith("---"):
+            if group is None or ruled:
+                raise FlowBenchError(f"{name}: garbled line {line!r}")
+            ruled = line.startswith("---")
+            continue
+
+        # ENDPOINT ROWS
         match = ENDPOINT_ROW.fullmatch(line)
-        if not match or not groups:
+        if not match or not ruled or rows[group] and not open_rows:
             raise FlowBenchError(f"{name}: garbled line {line!r}")
         slack, status = float(match.group("slack")), match.group("status")
+        if not status:
+            raise FlowBenchError(f"{name}: no MET or VIOLATED status in {line!r}")
         if status == "MET" and slack < 0 or status == "VIOLATED" and slack >= 0:
             raise FlowBenchError(f"{name}: slack {slack} disagrees with {status} in {line!r}")
         slacks.append(slack)
+        rows[group] += 1
+        open_rows = True
+
+    if open_rows:
+        raise FlowBenchError(f"{name}: cut off after a row of group {group}")
+    if group is not None and not rows[group]:
+        raise FlowBenchError(f"{name}: group {group} has no endpoint rows")
     if not slacks:
         raise FlowBenchError(f"{name}: no endpoint rows")
+    for clock in clocks:
+        if clock not in rows:
+            raise FlowBenchError(f"{name}: no {clock} path group")
     return min(slacks)
 
 
@@ -145,7 +177,7 @@ def time_corner(corner, variables, out):
     if len(liberty) != 1:
         raise FlowBenchError(f"the flow names {len(liberty)} Liberty files for {corner}")
     env = dict(os.environ, FLOW_RESULTS=str(RESULTS), FLOW_REPORTS=str(out), FLOW_CORNER=corner,
-               FLOW_LIBERTY=liberty[0], FLOW_SDC=str(WORK / "setup" / "rx_logic.sdc"))
+               FLOW_LIBERTY=liberty[0], FLOW_SDC=str(RESULTS / "6_final.sdc"))
     run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(ROOT / "flow" / "report_corner.tcl")],
         out / f"timing_{corner}.log", env)
 
@@ -163,7 +195,7 @@ def main():
             time_corner(corner, variables, out)
             for check in ("setup", "hold"):
                 path = out / f"{check}_{corner}.rpt"
-                figures[f"{check}_slack_{corner}_ns"] = worst_slack(read_report(path), check, path.name)
+                figures[f"{check}_slack_{corner}_ns"] = worst_slack(read_report(path), check, path.name, CLOCKS)
         # The flow's own last SDC shows what it repaired with, the sessions what they timed with.
         written = [RESULTS / "6_final.sdc", *(out / f"applied_{corner}.sdc" for corner in CORNERS)]
         figures["derate_pct"] = min(applied_derate_pct(read_report(path), path.name) for path in written)

@@ -7,7 +7,6 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(sort $(wildcard $(RX_LOGIC_RTL)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(RX_LOGIC_FLOW)/rx_logic.sdc
-export RX_LOGIC_SDC       = $(RX_LOGIC_FLOW)/rx_logic.sdc
 
 # CORNERS
 export CORNERS        = slow fast
@@ -20,19 +19,20 @@ export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(RX_LOGIC_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL    = $(RX_LOGIC_FLOW)/fastroute.tcl
 
+# PORTS
+# An output buffer on clk100 would sit between the divider and the tree, and CTS skips a net that
+# already holds a buffer, so the ports are left unbuffered. The inputs come from buf_4 drivers.
+export DONT_BUFFER_PORTS = 1
+
 # A site of room on each side of every cell leaves the router a way into crowded pins.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # TIMING REPAIR
-# The stock repair after CTS is replaced by the hook, which reads the SDC again so that clk100
-# exists and the ports count against the built tree. The last-gasp pass is skipped to bound the
-# run time.
-export HOLD_SLACK_MARGIN      = 0.1
-export TNS_END_PERCENT        = 100
-export SKIP_LAST_GASP         = 1
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(RX_LOGIC_FLOW)/post_cts.tcl
+# The last-gasp pass is skipped to bound the run time.
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT   = 100
+export SKIP_LAST_GASP    = 1
 
 # CLOCK TREE
 # Liberty's fanout limit of 8 holds on the clock nets too.

@@ -6,7 +6,6 @@ set corner $::env(FLOW_CORNER)
 # DESIGN
 read_db [file join $results 6_final.odb]
 read_liberty $::env(FLOW_LIBERTY)
-set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef [file join $results 6_final.spef]

@@ -9,16 +9,15 @@ set clk_period 2.37
 
 create_clock -name clk200 -period $clk_period [get_ports clk200]
 
-# clk100 is the demux's phase register, forwarded to the host as a clock with word and
-# word_valid. Nothing inside the block is clocked by it. A generated clock on the port stops the
-# timing-driven placer while it buffers the port's net (RSZ-2006, then an abort), so clk100 is
-# created once the tree is built, and the host's ports count from clk200 until then.
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  create_generated_clock -name clk100 -source [get_ports clk200] -divide_by 2 [get_ports clk100]
-  set host_clock clk100
-} else {
-  set host_clock clk200
+# clk100 is the capture's divide-by-two flop, the root of its own tree. Every flop but the capture's
+# runs on it. Synthesis names the flop after the port it drives, so it is found as the driver of the
+# clk100 net, which holds only before the tree is built. The flow writes the pin's name into the SDC
+# of every later stage.
+set divider [get_pins -of_objects [get_nets clk100] -filter "direction == output"]
+if {[llength $divider] != 1} {
+  error "rx_logic.sdc: expected one clk100 divider pin, found [llength $divider]"
 }
+create_generated_clock -name clk100 -source [get_ports clk200] -divide_by 2 $divider
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -33,39 +32,37 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock clk200 -max [expr {$clk_period / 2 + 0.384}] [get_ports {d200[*]}]
 set_input_delay -clock clk200 -min [expr {$clk_period / 2 + 0.085}] [get_ports {d200[*]}]
 
+# CAPTURE TO CORE
+# Every clk200 to clk100 path starts at the capture's pair, which loads only on the clk200 edge that
+# lowers clk100. Setup is one clk200 period, to the next rise of clk100. Hold is checked against the
+# pair's next load, a clk200 period after the edge that the timer assumes.
+set_multicycle_path -hold 1 -start -from [get_clocks clk200] -to [get_clocks clk100]
+
 # ASYNCHRONOUS INPUTS
 # idle and mode_flag enter through two-flop synchronisers and rst_n only clears the reset
-# synchroniser, so none has a hold check. One period bounds the wire to the first flop.
+# synchronisers, so none has a hold check. One clk200 period bounds the wire to the first flop.
 set async_inputs [get_ports {idle mode_flag rst_n}]
 set_max_delay $clk_period -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # HOST
-# The host launches the register bus on the clk100 it receives and captures reg_rdata, word and
-# word_valid on it. Half a clk200 period on each side is left for the host and the board.
+# The host launches the register bus on the falling edge of the clk100 that it receives, and takes
+# word, word_valid and reg_rdata on the next rising edge. Both are timed against clk100 at its pad,
+# which leaves the divider ahead of the clk100 tree, and the host and the board get half a clk100
+# period of each transfer.
+set host_clock_pin [get_ports clk100]
 set host_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
-set_input_delay -clock $host_clock -max [expr {$clk_period / 2}] $host_inputs
-set_input_delay -clock $host_clock -min 0 $host_inputs
-
-# The bus flops load only on the clk200 edge where clk100 rises, a full clk100 period after the launch,
-# so setup is checked on that edge and hold on the launching one.
-if {$host_clock eq "clk100"} {
-  set_multicycle_path -setup 2 -end -from $host_inputs
-  set_multicycle_path -hold 1 -end -from $host_inputs
-}
+set_input_delay -clock clk100 -clock_fall -reference_pin $host_clock_pin -max $clk_period $host_inputs
+set_input_delay -clock clk100 -clock_fall -reference_pin $host_clock_pin -min 0 $host_inputs
 
 set host_outputs [get_ports {word[*] word_valid reg_rdata[*]}]
-set_output_delay -clock $host_clock -max [expr {$clk_period / 2}] $host_outputs
-set_output_delay -clock $host_clock -min [expr {-$clk_period / 2}] $host_outputs
-
-# word and reg_rdata load only on the clk200 edge where clk100 falls, so their next change is a clk200
-# period after clk100 rises, not on the same edge. The hold check moves to that launch.
-set_multicycle_path -hold 1 -start -from [get_clocks clk200] -to $host_outputs
+set_output_delay -clock clk100 -reference_pin $host_clock_pin -max $clk_period $host_outputs
+set_output_delay -clock clk100 -reference_pin $host_clock_pin -min 0 $host_outputs
 
 # ANALOG CONTROLS
 # No clock captures the trim and ring codes or ring_req: the DACs settle over many ns and ring_req
-# starts an RC one-shot. Each leaves a flop and must reach its pad within a period of that flop's
-# clock edge, so every code of a change arrives before the next, and no hold is asked.
+# starts an RC one-shot. Each leaves a clk100 flop and must reach its pad within a clk200 period of
+# that flop's edge, so every code of a change arrives before the next, and no hold is asked.
 set analog_outputs [get_ports {trim[*] coarse[*] fine[*] ring_req}]
 set_max_delay $clk_period -ignore_clock_latency -to $analog_outputs
 set_false_path -hold -to $analog_outputs

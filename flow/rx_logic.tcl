@@ -18,7 +18,7 @@ file mkdir [file join $work rtl] [file join $work setup]
 
 # SETUP SNAPSHOT
 # The stages read the constraints again and again, so they read a copy that an edit cannot change.
-foreach name {config.mk rx_logic.sdc post_cts.tcl make_tracks.tcl fastroute.tcl} {
+foreach name {config.mk rx_logic.sdc make_tracks.tcl fastroute.tcl} {
   file copy [file join $flow_dir $name] [file join $work setup]
 }
 set setup [file join $work setup]
@@ -39,7 +39,7 @@ foreach source $sources {
 cd $work
 set command [list make -f [file join $::env(FLOW_HOME) Makefile] \
   DESIGN_CONFIG=[file join $setup config.mk] \
-  WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=3 \
+  WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=2 \
   RX_LOGIC_RTL=[file join $work rtl] RX_LOGIC_FLOW=$setup {*}$targets]
 if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
   puts stderr "rx_logic.tcl: the flow failed: $message"

@@ -29,7 +29,9 @@ NOISE_BUFFER_PERIODS = 4096
 RESET_PULSE_S = 2e-9
 HARMONIC_WAVEFRONTS = 3
 
-PATTERNS = ("training", "prbs7", "idle")
+# idle is a dead input with noise and silent one without. clock8 and hop8 reach the lock check only, each
+# failing one part of its test: two transitions in 16 bits, and a transition that hops by 8 bits a word.
+PATTERNS = ("training", "prbs7", "idle", "high", "silent", "clock8", "hop8")
 
 
 class PlantError(ValueError):
@@ -46,6 +48,8 @@ def prbs7_bits():
 
 
 TRAINING_BITS = np.repeat([1, 0], PATTERN_HALF_BITS)
+CLOCK8_BITS = np.repeat([1, 0], PATTERN_HALF_BITS // 2)
+HOP8_BITS = np.repeat([1, 0, 1, 0], [16, 24, 16, 8])
 PRBS7_SEQUENCE = prbs7_bits()
 
 
@@ -144,6 +148,8 @@ class Plant:
         self.noise_index = 0
         self.positions_ui = [float(k) for k in range(DATA_CHANNELS)] + list(EDGE_POSITIONS_UI)
         self.training_mv = [self.amplitude_mv * (2 * bit - 1) for bit in TRAINING_BITS]
+        self.clock8_mv = [self.amplitude_mv * (2 * bit - 1) for bit in CLOCK8_BITS]
+        self.hop8_mv = [self.amplitude_mv * (2 * bit - 1) for bit in HOP8_BITS]
         self.prbs7_mv = [self.amplitude_mv * (2 * bit - 1) for bit in PRBS7_SEQUENCE]
         self.frequency_cache = {}
         self.trim_key = None
@@ -157,12 +163,18 @@ class Plant:
     def levels_mv(self):
         if self.pattern == "training":
             return self.training_mv
+        if self.pattern == "clock8":
+            return self.clock8_mv
+        if self.pattern == "hop8":
+            return self.hop8_mv
         return self.prbs7_mv
 
     def input_mv(self, positions_ui):
         """Held differential input at each position, with a raised-cosine crossing of transition_ui around each bit edge."""
-        if self.pattern == "idle":
+        if self.pattern in ("idle", "silent"):
             return [0.0] * len(positions_ui)
+        if self.pattern == "high":
+            return [self.amplitude_mv] * len(positions_ui)
         levels = self.levels_mv()
         count = len(levels)
         half_ui = self.transition_ui / 2
@@ -198,8 +210,11 @@ class Plant:
             self.trim_key = key
 
     def decide(self, positions_ui):
+        noise = self.noise()
+        if self.pattern == "silent":
+            noise = [0.0] * len(noise)
         return [int(held + static + noise > 0)
-                for held, static, noise in zip(self.input_mv(positions_ui), self.static_mv, self.noise())]
+                for held, static, noise in zip(self.input_mv(positions_ui), self.static_mv, noise)]
 
     def residual_offsets_mv(self, trim_codes):
         return self.offsets_mv + (check_trims(trim_codes) - TRIM_MID) * TRIM_LSB_MV

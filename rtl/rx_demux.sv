@@ -1,69 +1,61 @@
-// Input register and 1:2 demultiplexer from clk200 decisions to 32-bit words at clk100.
+// Second stage of the 1:2 demux: 32-bit words at clk100 from two clk200 decision sets.
 module rx_demux (
-  input  logic        clk_i,
+  input  logic        clk_i,         // clk100
   input  logic        rst_ni,
-  input  logic [17:0] d200_i,
+  input  logic [35:0] pair_i,        // {later, earlier} sets from the clk200 capture
   input  logic [4:0]  slip_i,        // first sample of the word in the 64-sample window
   input  logic        valid_i,
-  output logic [17:0] samples_o,     // this clk200 word, registered
-  output logic [17:0] previous_o,    // the word before it
-  output logic        phase_o,       // high in the cycle that loads word_o
-  output logic        clk100_o,
+  output logic [35:0] pair_o,        // this cycle's pair, registered
+  output logic [17:0] before_o,      // the later set of the pair before it
   output logic [31:0] word_o,
   output logic        word_valid_o,
-  output logic        word_strobe_o, // high in the cycle after word_o changes
-  output logic [3:0]  edges_o        // E1, E0 of the second half, then of the first
+  output logic [3:0]  edges_o        // E1, E0 of the later set, then of the earlier
 );
 
-  logic [17:0] samples_q, previous_q;
+  logic [35:0] pair_q;
   logic [31:0] older_q;
-  logic        phase_q;
+  logic [17:0] before_q;
+  logic [4:0]  slip_q;
   logic [31:0] word_q;
-  logic        word_valid_q, word_strobe_q;
+  logic        word_valid_q;
   logic [3:0]  edges_q;
   logic [63:0] window;
 
   // SAMPLE HISTORY
-  assign window = {samples_q[15:0], previous_q[15:0], older_q};
+  // The word select leaves a flop of its own, so the 64-to-32 shifter starts from a register.
+  assign window = {pair_q[33:18], pair_q[15:0], older_q};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      samples_q  <= '0;
-      previous_q <= '0;
-      older_q    <= '0;
-      phase_q    <= 1'b0;
+      pair_q   <= '0;
+      older_q  <= '0;
+      before_q <= '0;
+      slip_q   <= '0;
     end else begin
-      samples_q  <= d200_i;
-      previous_q <= samples_q;
-      older_q    <= {previous_q[15:0], older_q[31:16]};
-      phase_q    <= ~phase_q;
+      pair_q   <= pair_i;
+      older_q  <= {pair_q[33:18], pair_q[15:0]};
+      before_q <= pair_q[35:18];
+      slip_q   <= slip_i;
     end
   end
 
-  // WORD CAPTURE
+  // WORD
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      word_q        <= '0;
-      word_valid_q  <= 1'b0;
-      word_strobe_q <= 1'b0;
-      edges_q       <= '0;
+      word_q       <= '0;
+      word_valid_q <= 1'b0;
+      edges_q      <= '0;
     end else begin
-      word_strobe_q <= phase_q;
-      if (phase_q) begin
-        word_q       <= window[slip_i +: 32];
-        word_valid_q <= valid_i;
-        edges_q      <= {samples_q[17:16], previous_q[17:16]};
-      end
+      word_q       <= window[slip_q +: 32];
+      word_valid_q <= valid_i;
+      edges_q      <= {pair_q[35:34], pair_q[17:16]};
     end
   end
 
-  assign samples_o     = samples_q;
-  assign previous_o    = previous_q;
-  assign phase_o       = phase_q;
-  assign clk100_o      = phase_q;
-  assign word_o        = word_q;
-  assign word_valid_o  = word_valid_q;
-  assign word_strobe_o = word_strobe_q;
-  assign edges_o       = edges_q;
+  assign pair_o       = pair_q;
+  assign before_o     = before_q;
+  assign word_o       = word_q;
+  assign word_valid_o = word_valid_q;
+  assign edges_o      = edges_q;
 
 endmodule

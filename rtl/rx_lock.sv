@@ -1,30 +1,32 @@
 // Lock and loss-of-lock monitor on the CDR's early/late votes and the fine code.
 module rx_lock #(
-  parameter int TallyChanges = 8,    // vote sign changes a lock tally needs, one in eight words
-  parameter int WindowWords = 256,   // loss-of-lock vote window
+  parameter int TallyChanges = 8,    // vote sign changes a lock tally needs, one in four words
+  parameter int WindowWords = 128,   // loss-of-lock vote window, 1.28 us
   parameter int WindowVotes = 32,    // fewer votes in a window decide nothing
   parameter int SidedWindows = 1,    // one-sided windows in a row
-  parameter int SlewWords     = 2048,  // fine code mean window, about 10 us
-  parameter int SlewHalfSteps = 1,     // mean move per window in half fine steps, far above a temperature ramp
+  parameter int SlewWords     = 1024,  // fine code mean window, about 10 us
+  parameter int SlewHalfSteps = 2,     // mean move per window in half fine steps, 17 to 42 ppm a us
   parameter int SlewWindows   = 3      // windows in a row moving one way, more than a tracking step takes
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
-  input  logic [1:0] early_i,
-  input  logic [1:0] late_i,
+  input  logic [3:0] early_i,        // votes of the later set, then of the earlier
+  input  logic [3:0] late_i,
   input  logic       tally_clear_i,
   input  logic       watch_i,
   input  logic [7:0] fine_i,
   output logic       balanced_o,
   output logic       one_sided_o,
-  output logic       slew_o
+  output logic       window_o,       // a vote window was judged, with one_sided_o
+  output logic       slew_o,
+  output logic       steady_o        // a mean window that moved less than the slew margin
 );
 
   localparam int WindowWidth = $clog2(WindowWords);
   localparam int SlewWidth   = $clog2(SlewWords);
 
   // INPUT REGISTERS
-  logic [1:0] early_q, late_q;
+  logic [3:0] early_q, late_q;
   logic [7:0] fine_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -41,17 +43,34 @@ module rx_lock #(
 
   // LOCK TALLY
   // A transition held at an edge channel by the proportional path draws votes that change sign every
-  // word or two. A transition walking through the channel's window, with the path at its limit, draws
-  // long runs of one sign, and as many of each sign when it walks across the channel.
+  // set or two. A transition walking through the channel's window, with the path at its limit, draws
+  // long runs of one sign, and as many of each sign when it walks across the channel. The earlier set
+  // is judged first, then the later one against it.
   logic       sign_q, signed_q;                // last vote's sign, late high, and whether there was one
   logic [6:0] changes_q;
-  logic       word_late, word_early, change;
   logic       balanced_q;
+  logic       sign_end, signed_end;
+  logic [1:0] change;
 
-  assign word_late  = late_q > early_q;
-  assign word_early = early_q > late_q;
-  assign change     = (early_q != '0 && early_q == late_q) ||
-                      (signed_q && ((word_late && !sign_q) || (word_early && sign_q)));
+  always_comb begin
+    logic [1:0] early, late;
+    logic       word_late, word_early, sign, signs;
+    sign  = sign_q;
+    signs = signed_q;
+    for (int h = 0; h < 2; h++) begin
+      early      = early_q[2*h +: 2];
+      late       = late_q[2*h +: 2];
+      word_late  = late > early;
+      word_early = early > late;
+      change[h]  = (early != '0 && early == late) || (signs && ((word_late && !sign) || (word_early && sign)));
+      if (word_late || word_early) begin
+        sign  = word_late;
+        signs = 1'b1;
+      end
+    end
+    sign_end   = sign;
+    signed_end = signs;
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -64,11 +83,9 @@ module rx_lock #(
         signed_q  <= 1'b0;
         changes_q <= '0;
       end else begin
-        if (word_late || word_early) begin
-          sign_q   <= word_late;
-          signed_q <= 1'b1;
-        end
-        if (change && changes_q != '1) changes_q <= changes_q + 7'd1;
+        sign_q   <= sign_end;
+        signed_q <= signed_end;
+        changes_q <= (changes_q > 7'd125) ? 7'd127 : changes_q + 7'(change[0]) + 7'(change[1]);
       end
       balanced_q <= !tally_clear_i && changes_q >= 7'(TallyChanges);
     end
@@ -77,14 +94,14 @@ module rx_lock #(
   // ONE-SIDED WINDOW
   // A window's totals are judged over the two cycles after it ends.
   logic [WindowWidth-1:0] window_q;
-  logic [WindowWidth:0]   early_sum_q, late_sum_q;
-  logic [WindowWidth+1:0] total_q, minority_q;
-  logic                   ended_q, judged_q;
+  logic [WindowWidth+2:0] early_sum_q, late_sum_q;  // up to four votes a word
+  logic [WindowWidth+3:0] total_q, minority_q;
+  logic                   ended_q, judged_q, judged_done_q;
   logic [1:0]             sided_run_q;
   logic                   one_sided_q;
   logic                   sided;
 
-  assign sided = total_q >= (WindowWidth+2)'(WindowVotes) && {minority_q, 3'b000} < {3'b000, total_q};
+  assign sided = total_q >= (WindowWidth+4)'(WindowVotes) && {minority_q, 3'b000} < {3'b000, total_q};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -95,15 +112,17 @@ module rx_lock #(
       minority_q  <= '0;
       ended_q     <= 1'b0;
       judged_q    <= 1'b0;
+      judged_done_q <= 1'b0;
       sided_run_q <= '0;
       one_sided_q <= 1'b0;
     end else begin
       one_sided_q <= 1'b0;
       ended_q     <= watch_i && window_q == WindowWidth'(WindowWords - 1);
       judged_q    <= watch_i && ended_q;
+      judged_done_q <= watch_i && judged_q;
       if (ended_q) begin
-        total_q    <= (WindowWidth+2)'(early_sum_q) + (WindowWidth+2)'(late_sum_q);
-        minority_q <= (WindowWidth+2)'((early_sum_q < late_sum_q) ? early_sum_q : late_sum_q);
+        total_q    <= (WindowWidth+4)'(early_sum_q) + (WindowWidth+4)'(late_sum_q);
+        minority_q <= (WindowWidth+4)'((early_sum_q < late_sum_q) ? early_sum_q : late_sum_q);
       end
       if (!watch_i) begin
         sided_run_q <= '0;
@@ -120,8 +139,8 @@ module rx_lock #(
         early_sum_q <= '0;
         late_sum_q  <= '0;
       end else begin
-        early_sum_q <= early_sum_q + (WindowWidth+1)'(early_q);
-        late_sum_q  <= late_sum_q + (WindowWidth+1)'(late_q);
+        early_sum_q <= early_sum_q + (WindowWidth+3)'(early_q[1:0]) + (WindowWidth+3)'(early_q[3:2]);
+        late_sum_q  <= late_sum_q + (WindowWidth+3)'(late_q[1:0]) + (WindowWidth+3)'(late_q[3:2]);
       end
     end
   end
@@ -145,7 +164,7 @@ module rx_lock #(
   logic                 slew_valid_q;
   logic [1:0]           slew_run_q;
   logic                 slew_up_q;
-  logic                 slew_q;
+  logic                 slew_q, steady_q;
   logic                 moved_up, moved_down;
 
   assign moved_up   = slew_total_q > slew_last_plus_q;
@@ -169,8 +188,10 @@ module rx_lock #(
       slew_run_q        <= '0;
       slew_up_q         <= 1'b0;
       slew_q            <= 1'b0;
+      steady_q          <= 1'b0;
     end else begin
       slew_q        <= 1'b0;
+      steady_q      <= 1'b0;
       slew_ended_q  <= 1'b0;
       slew_joined_q <= 1'b0;
       slew_offset_q <= 1'b0;
@@ -215,6 +236,7 @@ module rx_lock #(
             slew_q     <= (slew_run_q == 2'(SlewWindows - 1)) && (slew_up_q == moved_up);
           end else begin
             slew_run_q <= '0;
+            steady_q   <= slew_valid_q;
           end
         end
       end
@@ -223,6 +245,8 @@ module rx_lock #(
 
   assign balanced_o  = balanced_q;
   assign one_sided_o = one_sided_q;
+  assign window_o    = judged_done_q;
   assign slew_o      = slew_q;
+  assign steady_o    = steady_q;
 
 endmodule

@@ -18,82 +18,104 @@ module rx_logic (
   output logic [15:0] reg_rdata
 );
 
-  // RESET AND SYNCHRONISERS
-  logic rst_core_n;
-  logic idle_sync, mode_flag_sync;
+  // CLOCKS AND RESETS
+  // Only the capture of d200 and the first stage of the demux run on clk200. Every other flop runs on
+  // clk100, the capture's divide-by-two, which leaves the core a 4.74 ns period.
+  logic        rst_capture_n, rst_core_n, clk100_int;
+  logic        idle_sync, mode_flag_sync;
+  logic [35:0] capture_pair;
 
-  rx_reset_sync u_reset_sync (
+  rx_reset_sync u_reset_capture (
     .clk_i  (clk200),
+    .rst_ni (rst_n),
+    .rst_no (rst_capture_n)
+  );
+
+  rx_capture u_capture (
+    .clk_i    (clk200),
+    .rst_ni   (rst_capture_n),
+    .d200_i   (d200),
+    .clk100_o (clk100_int),
+    .pair_o   (capture_pair)
+  );
+
+  assign clk100 = clk100_int;
+
+  rx_reset_sync u_reset_core (
+    .clk_i  (clk100_int),
     .rst_ni (rst_n),
     .rst_no (rst_core_n)
   );
 
   rx_sync #(.Width(2)) u_sync (
-    .clk_i   (clk200),
+    .clk_i   (clk100_int),
     .rst_ni  (rst_core_n),
     .async_i ({mode_flag, idle}),
     .sync_o  ({mode_flag_sync, idle_sync})
   );
 
   // DEMUX
-  logic [17:0] samples, previous;
-  logic        phase, word_strobe, data_valid;
+  logic [35:0] pair;
+  logic [17:0] prior_set;
+  logic        data_valid;
   logic [4:0]  slip;
   logic [3:0]  edges;
 
   rx_demux u_demux (
-    .clk_i         (clk200),
-    .rst_ni        (rst_core_n),
-    .d200_i        (d200),
-    .slip_i        (slip),
-    .valid_i       (data_valid),
-    .samples_o     (samples),
-    .previous_o    (previous),
-    .phase_o       (phase),
-    .clk100_o      (clk100),
-    .word_o        (word),
-    .word_valid_o  (word_valid),
-    .word_strobe_o (word_strobe),
-    .edges_o       (edges)
+    .clk_i        (clk100_int),
+    .rst_ni       (rst_core_n),
+    .pair_i       (capture_pair),
+    .slip_i       (slip),
+    .valid_i      (data_valid),
+    .pair_o       (pair),
+    .before_o     (prior_set),
+    .word_o       (word),
+    .word_valid_o (word_valid),
+    .edges_o      (edges)
   );
 
   // PATTERN AND MEASUREMENT
-  logic               single_transition, first_at_edge;
-  logic [3:0]         first_position, rise_position;
-  logic               rise, short_run, tiny_run, pattern_phase;
-  logic               measure_start, measure_done, measure_bad, measure_noise;
+  logic               single_transition, same_place, first_at_edge;
+  logic [3:0]         first_position;
+  logic               rise, rise_two, short_run, tiny_run;
+  logic [4:0]         rise_first, rise_last;
+  logic               measure_start, measure_abort, measure_done, measure_bad, measure_noise;
   logic [8:0]         measure_periods;
   logic signed [17:0] measure_error;
 
   rx_pattern u_pattern (
-    .clk_i      (clk200),
-    .rst_ni     (rst_core_n),
-    .data_i     (samples[15:0]),
-    .last_i     (previous[15]),
-    .phase_i    (phase),
-    .single_o   (single_transition),
-    .first_o    (first_position),
-    .edge_o     (first_at_edge),
-    .rise_o     (rise),
-    .rise_pos_o (rise_position),
-    .short_o    (short_run),
-    .tiny_o     (tiny_run),
-    .phase_o    (pattern_phase)
+    .clk_i        (clk100_int),
+    .rst_ni       (rst_core_n),
+    .data_i       ({pair[33:18], pair[15:0]}),
+    .last_i       (prior_set[15]),
+    .single_o     (single_transition),
+    .same_o       (same_place),
+    .first_o      (first_position),
+    .edge_o       (first_at_edge),
+    .rise_o       (rise),
+    .rise_two_o   (rise_two),
+    .rise_first_o (rise_first),
+    .rise_last_o  (rise_last),
+    .short_o      (short_run),
+    .tiny_o       (tiny_run)
   );
 
   rx_measure u_measure (
-    .clk_i      (clk200),
-    .rst_ni     (rst_core_n),
-    .start_i    (measure_start),
-    .periods_i  (measure_periods),
-    .rise_i     (rise),
-    .rise_pos_i (rise_position),
-    .short_i    (short_run),
-    .tiny_i     (tiny_run),
-    .done_o     (measure_done),
-    .bad_o      (measure_bad),
-    .noise_o    (measure_noise),
-    .error_o    (measure_error)
+    .clk_i        (clk100_int),
+    .rst_ni       (rst_core_n),
+    .start_i      (measure_start),
+    .abort_i      (measure_abort),
+    .periods_i    (measure_periods),
+    .rise_i       (rise),
+    .rise_two_i   (rise_two),
+    .rise_first_i (rise_first),
+    .rise_last_i  (rise_last),
+    .short_i      (short_run),
+    .tiny_i       (tiny_run),
+    .done_o       (measure_done),
+    .bad_o        (measure_bad),
+    .noise_o      (measure_noise),
+    .error_o      (measure_error)
   );
 
   // OFFSET TRIM
@@ -103,11 +125,11 @@ module rx_logic (
   logic [17:0] trim_fail, trim_override;
 
   rx_trim u_trim (
-    .clk_i            (clk200),
+    .clk_i            (clk100_int),
     .rst_ni           (rst_core_n),
     .start_i          (trim_start),
     .abort_i          (trim_abort),
-    .decisions_i      (samples),
+    .decisions_i      (pair),
     .write_i          (trim_write),
     .write_channel_i  (trim_channel),
     .write_code_i     (trim_code),
@@ -120,19 +142,20 @@ module rx_logic (
   );
 
   // INTEGRAL PATH
-  logic       integral_enable, integral_clear, step_up, step_down, active;
-  logic [1:0] early_votes, late_votes;
+  logic       integral_enable, integral_clear, step_up, step_down, active, activity_end;
+  logic [3:0] early_votes, late_votes;
 
   rx_integral u_integral (
-    .clk_i       (clk200),
+    .clk_i       (clk100_int),
     .rst_ni      (rst_core_n),
     .enable_i    (integral_enable),
     .clear_i     (integral_clear),
-    .samples_i   (samples),
-    .previous_i  (previous),
+    .pair_i      (pair),
+    .before_i    (prior_set),
     .step_up_o   (step_up),
     .step_down_o (step_down),
-    .active_o    (active),
+    .active_o     (active),
+    .window_end_o (activity_end),
     .early_o     (early_votes),
     .late_o      (late_votes)
   );
@@ -142,10 +165,10 @@ module rx_logic (
   logic [15:0] errors;
 
   rx_prbs u_prbs (
-    .clk_i    (clk200),
+    .clk_i    (clk100_int),
     .rst_ni   (rst_core_n),
     .word_i   (word),
-    .strobe_i (word_strobe),
+    .strobe_i (1'b1),
     .enable_i (word_valid),
     .clear_i  (clear_errors),
     .locked_o (prbs_locked),
@@ -153,30 +176,31 @@ module rx_logic (
   );
 
   // SEQUENCER
-  logic        tally_clear, balanced, one_sided, slew;
+  logic        tally_clear, balanced, one_sided, slew, steady, vote_window, watch;
   logic [5:0]  coarse_code, coarse_start, coarse_override;
   logic [7:0]  fine_code, fine_override;
   logic        coarse_override_en, fine_override_en;
   logic        restart;
   logic [3:0]  state, timeout_state;
-  logic        locked, frozen, trim_skipped, mode_seen, timeout_seen, coarse_end, fine_end;
+  logic        locked, frozen, trim_skipped, mode_seen, timeout_seen, coarse_end, fine_end, acquire_fired;
   logic [7:0]  restarts;
   logic [15:0] last_error;
 
   rx_sequencer u_sequencer (
-    .clk_i             (clk200),
+    .clk_i             (clk100_int),
     .rst_ni            (rst_core_n),
     .idle_i            (idle_sync),
     .mode_flag_i       (mode_flag_sync),
     .restart_i         (restart),
     .coarse_start_i    (coarse_start),
     .single_i          (single_transition),
+    .same_i            (same_place),
     .at_edge_i         (first_at_edge),
     .first_i           (first_position),
     .rise_i            (rise),
-    .rise_pos_i        (rise_position),
-    .pattern_phase_i   (pattern_phase),
+    .rise_pos_i        (rise_first),
     .measure_start_o   (measure_start),
+    .measure_abort_o   (measure_abort),
     .measure_periods_o (measure_periods),
     .measure_done_i    (measure_done),
     .measure_bad_i     (measure_bad),
@@ -186,7 +210,6 @@ module rx_logic (
     .trim_abort_o      (trim_abort),
     .trim_done_i       (trim_done),
     .word_i            (word),
-    .word_strobe_i     (word_strobe),
     .slip_o            (slip),
     .valid_o           (data_valid),
     .integral_enable_o (integral_enable),
@@ -194,10 +217,14 @@ module rx_logic (
     .step_up_i         (step_up),
     .step_down_i       (step_down),
     .active_i          (active),
+    .activity_end_i    (activity_end),
     .balanced_i        (balanced),
     .one_sided_i       (one_sided),
+    .window_i          (vote_window),
+    .steady_i          (steady),
     .slew_i            (slew),
     .tally_clear_o     (tally_clear),
+    .watch_o           (watch),
     .ring_req_o        (ring_req),
     .coarse_o          (coarse_code),
     .fine_o            (fine_code),
@@ -211,25 +238,28 @@ module rx_logic (
     .restarts_o        (restarts),
     .coarse_end_o      (coarse_end),
     .fine_end_o        (fine_end),
+    .acquire_fired_o   (acquire_fired),
     .last_error_o      (last_error)
   );
 
   // LOCK MONITOR
   rx_lock u_lock (
-    .clk_i         (clk200),
+    .clk_i         (clk100_int),
     .rst_ni        (rst_core_n),
     .early_i       (early_votes),
     .late_i        (late_votes),
     .tally_clear_i (tally_clear),
-    .watch_i       (locked),
+    .watch_i       (watch),
     .fine_i        (fine_code),
     .balanced_o    (balanced),
     .one_sided_o   (one_sided),
-    .slew_o        (slew)
+    .window_o      (vote_window),
+    .slew_o        (slew),
+    .steady_o      (steady)
   );
 
   // The ring DAC codes leave from flops after the override, so the DAC sees no mux glitch.
-  always_ff @(posedge clk200 or negedge rst_core_n) begin
+  always_ff @(posedge clk100_int or negedge rst_core_n) begin
     if (!rst_core_n) begin
       coarse <= 6'd32;
       fine   <= 8'd128;
@@ -242,16 +272,15 @@ module rx_logic (
   // REGISTERS
   logic [15:0] status;
 
-  assign status = {1'b0, word_valid, active, fine_end, coarse_end, frozen, mode_seen, timeout_seen,
+  assign status = {acquire_fired, word_valid, active, fine_end, coarse_end, frozen, mode_seen, timeout_seen,
                    prbs_locked, locked, trim_skipped, |trim_fail, state};
 
   rx_regs u_regs (
-    .clk_i                (clk200),
+    .clk_i                (clk100_int),
     .rst_ni               (rst_core_n),
     .addr_i               (reg_addr),
     .wdata_i              (reg_wdata),
     .we_i                 (reg_we),
-    .phase_i              (phase),
     .rdata_o              (reg_rdata),
     .status_i             (status),
     .trim_fail_i          (trim_fail),

@@ -1,13 +1,16 @@
-// Run-length counter that times a number of training-pattern periods in samples.
+// Run-length counter that times a number of training-pattern periods in samples, a 32-sample word a cycle.
 module rx_measure #(
   parameter int SpanWidth = 17
 ) (
   input  logic                        clk_i,
   input  logic                        rst_ni,
   input  logic                        start_i,
+  input  logic                        abort_i,
   input  logic [8:0]                  periods_i,
   input  logic                        rise_i,
-  input  logic [3:0]                  rise_pos_i,
+  input  logic                        rise_two_i,
+  input  logic [4:0]                  rise_first_i,
+  input  logic [4:0]                  rise_last_i,
   input  logic                        short_i,
   input  logic                        tiny_i,
   output logic                        done_o,
@@ -24,11 +27,10 @@ module rx_measure #(
   logic                      bad_q, bad_d;
   logic                      noise_q, noise_d;
   logic signed [SpanWidth:0] error_q, error_d;
-  logic [SpanWidth-1:0]      span_end, span_end_q, span_end_d;
+  logic [SpanWidth-1:0]      span_end_q, span_end_d;
   logic                      finish_q, finish_d;   // the last period is in, its error follows a cycle later
   logic                      span_full;
 
-  assign span_end  = span_q + SpanWidth'(rise_pos_i);
   assign span_full = span_q[SpanWidth-1];
 
   always_comb begin
@@ -48,7 +50,9 @@ module rx_measure #(
       error_d = $signed({1'b0, span_end_q}) - $signed({1'b0, SpanWidth'(periods_i) << 5});
     end
 
-    if (start_i) begin
+    if (abort_i) begin
+      active_d = 1'b0;
+    end else if (start_i) begin
       active_d  = 1'b1;
       started_d = 1'b0;
       periods_d = '0;
@@ -65,16 +69,21 @@ module rx_measure #(
       end else if (!started_q) begin
         if (rise_i) begin
           started_d = 1'b1;
-          span_d    = SpanWidth'(16) - SpanWidth'(rise_pos_i);
+          span_d    = SpanWidth'(32) - SpanWidth'(rise_last_i);
         end
       end else begin
-        span_d = span_q + SpanWidth'(16);
+        // A slow ring puts a period under 32 samples, so a word can hold two rising transitions.
+        span_d = span_q + SpanWidth'(32);
         if (rise_i) begin
-          periods_d = periods_q + 9'd1;
+          periods_d = periods_q + (rise_two_i ? 9'd2 : 9'd1);
           if (periods_q + 9'd1 == periods_i) begin
             active_d   = 1'b0;
             finish_d   = 1'b1;
-            span_end_d = span_end;
+            span_end_d = span_q + SpanWidth'(rise_first_i);
+          end else if (rise_two_i && periods_q + 9'd2 == periods_i) begin
+            active_d   = 1'b0;
+            finish_d   = 1'b1;
+            span_end_d = span_q + SpanWidth'(rise_last_i);
           end
         end
       end

@@ -7,7 +7,6 @@ module rx_regs #(
   input  logic [3:0]  addr_i,
   input  logic [15:0] wdata_i,
   input  logic        we_i,
-  input  logic        phase_i,            // high in the clk200 cycle before clk100 falls
   output logic [15:0] rdata_o,
   input  logic [15:0] status_i,
   input  logic [17:0] trim_fail_i,
@@ -65,14 +64,12 @@ module rx_regs #(
   assign fail_edge = {14'b0, trim_fail_i[17:16]};
 
   // HOST BUS
-  // The host launches the bus on the clk100 it receives, which reaches the pads more than a ns after
-  // clk200 reaches these flops, so the bus is captured only on the edge where clk100 rises again.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       addr_q  <= '0;
       wdata_q <= '0;
       we_q    <= 1'b0;
-    end else if (!phase_i) begin
+    end else begin
       addr_q  <= addr_i;
       wdata_q <= wdata_i;
       we_q    <= we_i;
@@ -134,8 +131,6 @@ module rx_regs #(
     end
   end
 
-  // The read data leaves from a flop that loads on the edge where clk100 falls, as the word does, so
-  // it is stable around the clk100 edge that the host captures on.
   always_comb begin
     case (addr_q)
       AddrStatus:       rdata_d = status_i;
@@ -154,8 +149,8 @@ module rx_regs #(
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni)      rdata_q <= '0;
-    else if (phase_i) rdata_q <= rdata_d;
+    if (!rst_ni) rdata_q <= '0;
+    else         rdata_q <= rdata_d;
   end
 
   assign rdata_o = rdata_q;

@@ -1,9 +1,9 @@
 // Start-up sequencer and owner of the ring codes.
 module rx_sequencer #(
-  parameter int StartCycles       = 16,    // after reset, before the first state decision
-  parameter int RingRequestCycles = 4,     // ring_req high time
-  parameter int RingSettleCycles  = 64,    // after the ring reset pulse
-  parameter int SettleCycles      = 16,    // after a code change, before measuring
+  parameter int StartCycles       = 8,     // after reset, before the first state decision
+  parameter int RingRequestCycles = 2,     // ring_req high time
+  parameter int RingSettleCycles  = 32,    // after the ring reset pulse
+  parameter int SettleCycles      = 8,     // after a code change, before measuring
   parameter int CheckPeriods      = 8,     // pattern periods in the ring mode check
   parameter int CoarsePeriods     = 64,    // in each coarse measurement, 1/2048 a sample
   parameter int FinePeriods       = 256,   // in each long fine measurement, 1/8192 a sample
@@ -19,17 +19,21 @@ module rx_sequencer #(
   parameter int FineLow           = 16,    // fine set outside FineLow..FineHigh repeats the coarse search
   parameter int FineHigh          = 239,
   parameter int ParkOffset        = 8,
-  parameter int ParkWords         = 4,
-  parameter int LockWords         = 64,
-  parameter int AlignSkipWords    = 2,
+  parameter int ParkWords         = 2,
+  parameter int LockWords         = 32,
+  parameter int AlignSkipWords    = 4,     // the slip reaches the word three cycles after it is set
   parameter int AlignWords        = 4,
-  parameter int TrimTimeout       = 2048,
-  parameter int CheckTimeout      = 1024,
-  parameter int CoarseTimeout     = 4096,
-  parameter int FineTimeout       = 4096,
-  parameter int ParkTimeout       = 2048,
-  parameter int LockTimeout       = 1024,
-  parameter int AlignTimeout      = 512,
+  parameter int TrimTimeout       = 1024,
+  parameter int CheckTimeout      = 512,
+  parameter int CoarseTimeout     = 2048,
+  parameter int FineTimeout       = 2048,
+  parameter int ParkTimeout       = 1024,
+  parameter int LockTimeout       = 512,
+  parameter int AlignTimeout      = 256,
+  parameter int AcquireTimeout    = 2048,  // coarse search to lock, 20 us
+  parameter int RelockWindows     = 4,     // good vote windows in a row for a relock on data, 5 us
+  parameter int RelockBound       = 8,     // fine steps the integral path may move from the saved code
+  parameter int RelockTimeout     = 4096,
   parameter int TimerWidth        = 13,
   parameter int CountWidth        = 8,
   parameter int ErrorWidth        = 18
@@ -40,13 +44,14 @@ module rx_sequencer #(
   input  logic                         mode_flag_i,
   input  logic                         restart_i,
   input  logic [5:0]                   coarse_start_i,
-  input  logic                         single_i,          // one transition in the word
-  input  logic                         at_edge_i,         // and the first at E0 or E1
+  input  logic                         single_i,          // one transition in each half of the word
+  input  logic                         same_i,            // at the same place in both
+  input  logic                         at_edge_i,         // and that place is E0 or E1
   input  logic [3:0]                   first_i,
   input  logic                         rise_i,
-  input  logic [3:0]                   rise_pos_i,
-  input  logic                         pattern_phase_i,
+  input  logic [4:0]                   rise_pos_i,
   output logic                         measure_start_o,
+  output logic                         measure_abort_o,
   output logic [8:0]                   measure_periods_o,
   input  logic                         measure_done_i,
   input  logic                         measure_bad_i,
@@ -56,7 +61,6 @@ module rx_sequencer #(
   output logic                         trim_abort_o,
   input  logic                         trim_done_i,
   input  logic [31:0]                  word_i,
-  input  logic                         word_strobe_i,
   output logic [4:0]                   slip_o,
   output logic                         valid_o,
   output logic                         integral_enable_o,
@@ -64,10 +68,14 @@ module rx_sequencer #(
   input  logic                         step_up_i,
   input  logic                         step_down_i,
   input  logic                         active_i,
+  input  logic                         activity_end_i,    // active_i has just judged a whole window
   input  logic                         balanced_i,
   input  logic                         one_sided_i,
+  input  logic                         window_i,          // a vote window was judged
+  input  logic                         steady_i,          // the fine code's mean held through a window
   input  logic                         slew_i,
   output logic                         tally_clear_o,
+  output logic                         watch_o,           // locked or relocking, for the lock monitor
   output logic                         ring_req_o,
   output logic [5:0]                   coarse_o,
   output logic [7:0]                   fine_o,
@@ -81,6 +89,7 @@ module rx_sequencer #(
   output logic [7:0]                   restarts_o,
   output logic                         coarse_end_o,
   output logic                         fine_end_o,
+  output logic                         acquire_fired_o,
   output logic [15:0]                  last_error_o
 );
 
@@ -95,7 +104,8 @@ module rx_sequencer #(
     StAlign     = 4'd7,
     StData      = 4'd8,
     StRingPulse = 4'd9,
-    StHold      = 4'd10
+    StHold      = 4'd10,
+    StRelock    = 4'd11
   } state_e;
 
   localparam logic [7:0]  FineMid       = 8'd128;
@@ -120,6 +130,8 @@ module rx_sequencer #(
   logic [7:0]              base_q, base_d;       // fine code the park offset returns to
   logic                    offset_q, offset_d;
   logic [1:0]              reparks_q, reparks_d;  // parks again from the lock check since the fine set
+  logic [7:0]              saved_q, saved_d;      // last fine code that held lock
+  logic [7:0]              bound_low_q, bound_low_d, bound_high_q, bound_high_d;
   logic                    coarse_valid_q, coarse_valid_d;
 
   // LOCK AND ALIGNMENT
@@ -127,7 +139,7 @@ module rx_sequencer #(
   logic                    locked_q, locked_d;
   logic [4:0]              slip_q, slip_d;
   logic                    aligned_q, aligned_d;
-  logic [1:0]              skip_q, skip_d;
+  logic [2:0]              skip_q, skip_d;
 
   // RING REQUEST AND FLAGS
   logic                    ring_req_q, ring_req_d;
@@ -142,9 +154,11 @@ module rx_sequencer #(
 
   logic                    measuring, result, timeout, discard, integral_enable;
   logic                    measure_start_d, trim_start_d, trim_abort_d;
-  logic                    measure_start_q, trim_start_q, trim_abort_q, integral_clear_q;
+  logic                    measure_start_q, trim_start_q, trim_abort_q, integral_clear_q, measure_abort_q;
   logic                    timeout_hit_q, lost_q;   // a cycle late, to keep the compares out of the next-state logic
-  logic                    strobe_q, pattern_word_q;  // word strobe and training word match, a cycle late
+  logic                    quiet_q;              // the loss is a window without edge transitions
+  logic                    quiet_armed_q;        // a whole activity window has started since lock
+  logic                    pattern_word_q;       // training word match, a cycle late
   logic                    entering_q;           // first cycle in a new state, when its counters clear
   logic [TimerWidth-1:0]   timeout_cycles;
   logic                    timed;
@@ -155,6 +169,11 @@ module rx_sequencer #(
   logic [15:0]             step_error;
   logic                    at_edge_channel, walk_up;
   logic                    void_result, lock_lost;
+
+  // ACQUISITION TIMER
+  logic [TimerWidth-1:0]   acquire_q;
+  logic                    acquiring, acquire_hit_q, acquire_fire;
+  logic                    acquire_fired_q, acquire_fired_d;
 
   // MEASUREMENT ARITHMETIC
   // A result is needed every 8 periods at most, so its arithmetic takes six cycles of its own.
@@ -172,6 +191,7 @@ module rx_sequencer #(
   ) u_step (
     .clk_i          (clk_i),
     .rst_ni         (rst_ni),
+    .abort_i        (measure_abort_q),
     .done_i         (measure_done_i),
     .bad_i          (measure_bad_i),
     .error_i        (measure_error_i),
@@ -227,6 +247,7 @@ module rx_sequencer #(
       StPark:      timeout_cycles = TimerWidth'(ParkTimeout);
       StLock:      timeout_cycles = TimerWidth'(LockTimeout);
       StAlign:     timeout_cycles = TimerWidth'(AlignTimeout);
+      StRelock:    timeout_cycles = TimerWidth'(RelockTimeout);
       default: begin
         timeout_cycles = '0;
         timed          = 1'b0;
@@ -237,12 +258,29 @@ module rx_sequencer #(
   // A time-out registered in the last cycle of a state is dropped on entry to the next.
   assign timeout = timeout_hit_q && !entering_q;
 
+  // The acquisition timer runs from the coarse search to lock and no state entry clears it, because a
+  // loop between the coarse search and the fine set restarts each state's own time-out. Idle, a ring
+  // pulse and lock clear it.
+  assign acquiring    = state_q == StCoarse || state_q == StFine || state_q == StPark || state_q == StLock ||
+                        (state_q == StRingCheck && acquire_q != '0);
+  assign acquire_fire = acquire_hit_q && acquiring;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      acquire_q     <= '0;
+      acquire_hit_q <= 1'b0;
+    end else begin
+      acquire_q     <= (!acquiring || idle_i || locked_q || acquire_fire) ? '0 : acquire_q + TimerWidth'(1);
+      acquire_hit_q <= acquiring && acquire_q == TimerWidth'(AcquireTimeout - 1);
+    end
+  end
+
   // INTEGRAL PATH GATE
   // Idle or a quiet edge pair would run the fine code away, so the integral path holds instead. It
   // already runs in the lock check, where a residual error past the proportional path's hold walks
   // the transition slowly through the edge channel's window.
   assign integral_enable = ((locked_q && ((state_q == StAlign) || (state_q == StData))) ||
-                            (state_q == StLock && wait_q == '0)) && !idle_i && active_i;
+                            ((state_q == StLock || state_q == StRelock) && wait_q == '0)) && !idle_i && active_i;
 
   // LOSS OF LOCK
   assign lock_lost = locked_q && ((state_q == StAlign) || (state_q == StData)) && lost_q;
@@ -262,6 +300,9 @@ module rx_sequencer #(
     base_d          = base_q;
     offset_d        = offset_q;
     reparks_d       = reparks_q;
+    saved_d         = saved_q;
+    bound_low_d     = bound_low_q;
+    bound_high_d    = bound_high_q;
     coarse_valid_d  = coarse_valid_q;
     lock_position_d = lock_position_q;
     locked_d        = locked_q;
@@ -274,6 +315,7 @@ module rx_sequencer #(
     timeout_seen_d  = timeout_seen_q;
     timeout_state_d = timeout_state_q;
     restarted_d     = 1'b0;
+    acquire_fired_d = acquire_fired_q;
     coarse_end_d    = coarse_end_q;
     last_error_d    = last_error_q;
     measure_start_d = 1'b0;
@@ -431,7 +473,7 @@ module rx_sequencer #(
         StPark: begin
           if (wait_q != '0) begin
             wait_d = wait_q - WaitWidth'(1);
-          end else if (single_i) begin
+          end else if (single_i && same_i) begin
             if (at_edge_channel) begin
               if (count_q == CountWidth'(ParkWords - 1)) begin
                 fine_d  = base_q;
@@ -453,13 +495,14 @@ module rx_sequencer #(
         StLock: begin
           if (wait_q != '0) begin
             wait_d = wait_q - WaitWidth'(1);
-          end else if (single_i && at_edge_channel &&
+          end else if (single_i && same_i && at_edge_channel &&
                        (count_q == '0 || first_i == lock_position_q)) begin
             lock_position_d = first_i;
             if (count_q == CountWidth'(LockWords - 1)) begin
               if (balanced_i) begin
                 locked_d = 1'b1;
                 state_d  = StAlign;
+                saved_d  = fine_q;
               end else begin
                 count_d = '0;
               end
@@ -486,14 +529,14 @@ module rx_sequencer #(
         StAlign: begin
           if (!aligned_q) begin
             if (rise_i) begin
-              slip_d    = {pattern_phase_i, rise_pos_i};
+              slip_d    = rise_pos_i;
               aligned_d = 1'b1;
-              skip_d    = 2'(AlignSkipWords);
+              skip_d    = 3'(AlignSkipWords);
               count_d   = '0;
             end
-          end else if (strobe_q) begin
+          end else begin
             if (skip_q != '0) begin
-              skip_d = skip_q - 2'd1;
+              skip_d = skip_q - 3'd1;
             end else if (pattern_word_q) begin
               if (count_q == CountWidth'(AlignWords - 1)) begin
                 state_d = StData;
@@ -506,7 +549,30 @@ module rx_sequencer #(
           end
         end
 
-        StData: ;
+        StData: begin
+          if (steady_i && !lost_q) saved_d = fine_q;
+        end
+
+        // RELOCK ON DATA
+        // The training pattern is gone after a loss of lock, so the saved code is restored and the
+        // integral path, held within a bound of it, pulls in on the data. Good vote windows in a row
+        // declare lock again, and the time-out falls back to the fine set.
+        StRelock: begin
+          if (wait_q != '0) begin
+            wait_d = wait_q - WaitWidth'(1);
+          end else if (window_i) begin
+            if (balanced_i && active_i && !one_sided_i) begin
+              if (count_q == CountWidth'(RelockWindows - 1)) begin
+                locked_d = 1'b1;
+                state_d  = StData;
+              end else begin
+                count_d = count_q + CountWidth'(1);
+              end
+            end else begin
+              count_d = '0;
+            end
+          end
+        end
 
         // RING RESET REQUEST
         StRingPulse: begin
@@ -543,15 +609,26 @@ module rx_sequencer #(
 
     // INTEGRAL STEPS
     if (integral_enable) begin
-      if (step_up_i && fine_q != 8'hff) fine_d = fine_q + 8'd1;
-      if (step_down_i && fine_q != 8'h00) fine_d = fine_q - 8'd1;
+      if (step_up_i && fine_q != 8'hff && !(state_q == StRelock && fine_q >= bound_high_q)) fine_d = fine_q + 8'd1;
+      if (step_down_i && fine_q != 8'h00 && !(state_q == StRelock && fine_q <= bound_low_q)) fine_d = fine_q - 8'd1;
     end
 
     // LOSS OF LOCK
-    // The fine set restarts on the training pattern, and word_valid stays low until lock is declared again.
+    // A window without edge transitions is a stuck or silent input, and the ring ran on at the held
+    // code, so the relock on data starts from the last code that held lock. A slip, a code at its end
+    // or a slewing code means the ring's frequency is no longer known, and the early/late votes of a
+    // slip far outside the proportional path's hold balance as they do in lock, so those losses set
+    // the fine code again on the training pattern. word_valid stays low until lock is declared again.
     if (lock_lost) begin
       locked_d = 1'b0;
-      state_d  = StFine;
+      if (quiet_q) begin
+        state_d      = StRelock;
+        fine_d       = saved_q;
+        bound_low_d  = (saved_q > 8'(RelockBound)) ? saved_q - 8'(RelockBound) : 8'h00;
+        bound_high_d = (saved_q < 8'(255 - RelockBound)) ? saved_q + 8'(RelockBound) : 8'hff;
+      end else begin
+        state_d = StFine;
+      end
     end
 
     // HARMONIC MODE, TIME-OUT AND IDLE
@@ -569,10 +646,21 @@ module rx_sequencer #(
       ring_req_d   = 1'b1;
       restarted_d  = 1'b1;
       discard      = 1'b1;
+    end else if (timeout && state_q == StRelock) begin
+      timeout_seen_d  = 1'b1;
+      timeout_state_d = state_q;
+      state_d         = StFine;
     end else if (timeout) begin
       timeout_seen_d  = 1'b1;
       timeout_state_d = state_q;
       trim_abort_d    = (state_q == StTrim);
+      resume_d        = StRingCheck;
+      state_d         = StRingPulse;
+      ring_req_d      = 1'b1;
+      restarted_d     = 1'b1;
+      discard         = 1'b1;
+    end else if (acquire_fire) begin
+      acquire_fired_d = 1'b1;
       resume_d        = StRingCheck;
       state_d         = StRingPulse;
       ring_req_d      = 1'b1;
@@ -610,9 +698,12 @@ module rx_sequencer #(
       trim_start_q    <= 1'b0;
       trim_abort_q    <= 1'b0;
       integral_clear_q <= 1'b0;
+      measure_abort_q <= 1'b0;
+      acquire_fired_q <= 1'b0;
       timeout_hit_q   <= 1'b0;
       lost_q          <= 1'b0;
-      strobe_q        <= 1'b0;
+      quiet_q         <= 1'b0;
+      quiet_armed_q   <= 1'b0;
       pattern_word_q  <= 1'b0;
       resume_q        <= StReset;
       timer_q         <= '0;
@@ -627,6 +718,9 @@ module rx_sequencer #(
       base_q          <= FineMid;
       offset_q        <= 1'b0;
       reparks_q       <= '0;
+      saved_q         <= FineMid;
+      bound_low_q     <= '0;
+      bound_high_q    <= '1;
       coarse_valid_q  <= 1'b0;
       lock_position_q <= '0;
       locked_q        <= 1'b0;
@@ -648,10 +742,14 @@ module rx_sequencer #(
       measure_start_q <= measure_start_d;
       trim_start_q    <= trim_start_d;
       trim_abort_q    <= trim_abort_d;
-      integral_clear_q <= discard;
+      integral_clear_q <= discard || (state_d == StLock && state_q != StLock);
+      measure_abort_q <= discard;
+      acquire_fired_q <= acquire_fired_d;
       timeout_hit_q   <= timed && !entering_q && (timer_q == timeout_cycles);
-      lost_q          <= (fine_q == 8'h00) || (fine_q == 8'hff) || one_sided_i || slew_i;
-      strobe_q        <= word_strobe_i;
+      lost_q          <= (fine_q == 8'h00) || (fine_q == 8'hff) || one_sided_i || slew_i ||
+                         (quiet_armed_q && activity_end_i && !active_i);
+      quiet_q         <= quiet_armed_q && activity_end_i && !active_i;
+      quiet_armed_q   <= locked_q && (state_q == StAlign || state_q == StData) && (quiet_armed_q || activity_end_i);
       pattern_word_q  <= word_i == AlignPattern;
       resume_q        <= resume_d;
       timer_q         <= entering_q ? '0 : (timer_q == '1) ? timer_q : timer_q + TimerWidth'(1);
@@ -666,6 +764,9 @@ module rx_sequencer #(
       base_q          <= base_d;
       offset_q        <= offset_d;
       reparks_q       <= reparks_d;
+      saved_q         <= saved_d;
+      bound_low_q     <= bound_low_d;
+      bound_high_q    <= bound_high_d;
       coarse_valid_q  <= coarse_valid_d;
       lock_position_q <= lock_position_d;
       locked_q        <= locked_d;
@@ -687,9 +788,12 @@ module rx_sequencer #(
   assign integral_enable_o = integral_enable;
   assign integral_clear_o  = integral_clear_q;
   assign measure_start_o   = measure_start_q;
+  assign measure_abort_o   = measure_abort_q;
+  assign acquire_fired_o   = acquire_fired_q;
   assign trim_start_o      = trim_start_q;
   assign trim_abort_o      = trim_abort_q;
-  assign tally_clear_o     = state_q != StLock || count_q == '0;
+  assign tally_clear_o     = (state_q == StRelock) ? (entering_q || window_i) : (state_q != StLock || count_q == '0);
+  assign watch_o           = locked_q || state_q == StRelock;
   assign slip_o            = slip_q;
   assign valid_o           = state_q == StData;
   assign ring_req_o        = ring_req_q;

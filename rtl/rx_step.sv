@@ -11,6 +11,7 @@ module rx_step #(
 ) (
   input  logic                         clk_i,
   input  logic                         rst_ni,
+  input  logic                         abort_i,     // drops every result in the pipeline
   input  logic                         done_i,
   input  logic                         bad_i,
   input  logic signed [ErrorWidth-1:0] error_i,
@@ -47,7 +48,7 @@ module rx_step #(
       size_q     <= '0;
       error_q    <= '0;
     end else begin
-      valid_q <= {valid_q[Stages-2:0], done_i};
+      valid_q <= abort_i ? '0 : {valid_q[Stages-2:0], done_i};
       bad_q   <= {bad_q[Stages-2:0], bad_i};
       fast_q  <= {fast_q[Stages-2:0], error_i > 0};
       short_q <= short_i;

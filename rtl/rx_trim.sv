@@ -1,13 +1,13 @@
 // Successive-approximation offset trim of all eighteen channels in parallel.
 module rx_trim #(
-  parameter int SettleCycles = 8,   // DAC, amplifier and retimer latency before decisions count
-  parameter int Votes        = 15   // decisions in each majority, odd
+  parameter int SettleCycles = 6,   // DAC, amplifier, retimer and capture latency before decisions count, 60 ns
+  parameter int VoteWords    = 8    // words in each majority, two decisions a word
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        start_i,
   input  logic        abort_i,
-  input  logic [17:0] decisions_i,
+  input  logic [35:0] decisions_i,       // {later, earlier} sets of the demux's word
   input  logic        write_i,           // register write of one channel's code
   input  logic [4:0]  write_channel_i,
   input  logic [4:0]  write_code_i,
@@ -19,8 +19,9 @@ module rx_trim #(
   output logic        done_o
 );
 
+  localparam int Votes      = 2 * VoteWords;
   localparam int CountWidth = $clog2(Votes + 1);
-  localparam int WaitWidth  = $clog2(SettleCycles + Votes + 1);
+  localparam int WaitWidth  = $clog2(SettleCycles + VoteWords + 1);
   localparam logic [4:0] CodeMid = 5'd16;
 
   logic [89:0]                 codes_q, codes_d;
@@ -34,10 +35,10 @@ module rx_trim #(
   logic [WaitWidth-1:0]        cycle_q, cycle_d;   // cycles since the code changed
   logic [18*CountWidth-1:0]    ones_q, ones_d;     // decisions of 1 in the majority
   logic                        counting, deciding;
-  logic [17:0]                 decisions_q;        // registered, the settling wait covers the cycle
+  logic [35:0]                 decisions_q;        // registered, the settling wait covers the cycle
 
   assign counting = busy_q && (cycle_q >= WaitWidth'(SettleCycles));
-  assign deciding = busy_q && (cycle_q == WaitWidth'(SettleCycles + Votes - 1));
+  assign deciding = busy_q && (cycle_q == WaitWidth'(SettleCycles + VoteWords - 1));
 
   always_comb begin
     codes_d    = codes_q;
@@ -79,17 +80,20 @@ module rx_trim #(
 
       if (counting) begin
         for (int k = 0; k < 18; k++) begin
-          ones_d[CountWidth*k +: CountWidth] = ones_q[CountWidth*k +: CountWidth] + CountWidth'(decisions_q[k]);
+          ones_d[CountWidth*k +: CountWidth] = ones_q[CountWidth*k +: CountWidth] + CountWidth'(decisions_q[k])
+                                               + CountWidth'(decisions_q[18 + k]);
         end
       end
 
-      // A decision of 1 at zero input means the code is too high, so the bit under test is cleared.
+      // A decision of 1 at zero input means the code is too high, so the bit under test is cleared. The
+      // majority is strict, so a tie of eight keeps the bit.
       if (deciding) begin
         cycle_d = '0;
         ones_d  = '0;
         for (int k = 0; k < 18; k++) begin
           if (!override_q[k]) begin
-            if (ones_q[CountWidth*k +: CountWidth] + CountWidth'(decisions_q[k]) > CountWidth'(Votes / 2)) begin
+            if (ones_q[CountWidth*k +: CountWidth] + CountWidth'(decisions_q[k]) + CountWidth'(decisions_q[18 + k])
+                > CountWidth'(Votes / 2)) begin
               codes_d[5*k + bit_q] = 1'b0;
             end
             if (bit_q != 3'd0) begin

@@ -40,6 +40,37 @@ def test_report_without_rows_fails():
         flow.worst_slack("max_delay/setup group clk200\n\n", "setup")
 
 
+def test_opensta_report_with_both_clocks():
+    assert flow.worst_slack(case("setup_opensta.rpt"), "setup", clocks=("clk200", "clk100")) == pytest.approx(0.5463)
+
+
+@pytest.mark.parametrize("name", ["setup_status_missing.rpt", "setup_sign_lost.rpt"])
+def test_row_without_status_fails(name):
+    with pytest.raises(flow.FlowBenchError, match="no MET or VIOLATED status"):
+        flow.worst_slack(case(name), "setup")
+
+
+@pytest.mark.parametrize("name, check", [("setup_no_clk200.rpt", "setup"), ("hold_no_clk200.rpt", "hold")])
+def test_report_without_clk200_fails(name, check):
+    with pytest.raises(flow.FlowBenchError, match="no clk200 path group"):
+        flow.worst_slack(case(name), check)
+
+
+def test_report_without_clk100_fails_when_required():
+    with pytest.raises(flow.FlowBenchError, match="no clk100 path group"):
+        flow.worst_slack(case("hold_known.rpt"), "hold", clocks=("clk200", "clk100"))
+
+
+def test_report_cut_after_a_row_fails():
+    with pytest.raises(flow.FlowBenchError, match="cut off"):
+        flow.worst_slack(case("setup_cut_after_row.rpt"), "setup", clocks=("clk200", "clk100"))
+
+
+def test_group_running_into_the_next_fails():
+    with pytest.raises(flow.FlowBenchError, match="runs into"):
+        flow.worst_slack(case("setup_spliced.rpt"), "setup", clocks=("clk200", "clk100"))
+
+
 def test_missing_report_fails():
     with pytest.raises(flow.FlowBenchError, match="missing"):
         flow.read_report(CASES / "no_such.rpt")

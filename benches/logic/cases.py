@@ -7,6 +7,13 @@ from runner import table_entry
 
 SLOW_SPREAD = 0.84
 FAST_SPREAD = 1.27
+STALLED_SPREAD = 0.7                     # code 63 about 7.7% slow, so no code reaches the data rate
+
+# The model's ramp moves the ring at a frozen code by +3.7% at slow and -6.1% at fast over 10 ms,
+# linearly in time. The cases drift at twice those rates, for curvature the model leaves out.
+LOCK_RESIDUAL = 560e-6                   # 1.2 times what the proportional path holds with one vote a period
+RAMP_SLOW_PPM_PER_US = 7.4
+RAMP_FAST_PPM_PER_US = -12.2
 BAD_CHANNEL = 5
 BAD_OFFSET_MV = 30.0
 
@@ -51,6 +58,14 @@ def logic_cases(table=PLANNED_RING):
     # PRBS7 at 128/127 from the lock check on, where only the lock test stands between it and a false lock (T9).
     case("false_lock", false_lock_us=10, seed=22)
 
+    # EACH PART OF THE LOCK TEST (U3)
+    # prbs_start and false_lock fail without the single-transition, edge-channel and no-walk parts
+    # together, because PRBS7 fails each of them. These cases each fail one part alone, each for less
+    # than the lock check's time-out.
+    case("lock_clock8", lock_pattern="clock8", lock_pattern_us=4, seed=40)
+    case("lock_hop8", lock_pattern="hop8", lock_pattern_us=4, seed=41)
+    case("lock_residual", lock_residual=LOCK_RESIDUAL, seed=42)
+
     # IDLE AND DRIFT (R10, C2)
     case("idle_after_lock", idle_us=10, seed=14)
     case("idle_drift", idle_us=10, idle_drift=0.011, seed=15)
@@ -58,6 +73,22 @@ def logic_cases(table=PLANNED_RING):
     # LOSS OF LOCK AND LOSS OF SIGNAL (T7, Q4)
     case("drift_4pct", drift=0.04, drift_us=100, seed=23)
     case("dead_input", dead_us=60, seed=24)
+
+    # LOSS OF SIGNAL AND RELOCK ON DATA (U1, V2)
+    case("stuck_high", stuck="high", stuck_us=200, seed=26)
+    case("silent", stuck="silent", stuck_us=200, seed=27)
+    case("stuck_then_prbs", stuck="high", stuck_us=5, then="prbs7", seed=28)
+
+    # TEMPERATURE RAMP AFTER LOCK (V1)
+    case("ramp_slow", spread=SLOW_SPREAD, ramp_ppm_per_us=RAMP_SLOW_PPM_PER_US, ramp_us=100, seed=29)
+    case("ramp_fast", spread=FAST_SPREAD, ramp_ppm_per_us=RAMP_FAST_PPM_PER_US, ramp_us=100, seed=30)
+
+    # ACQUISITION TIMER (U2, V4)
+    case("stalled_ring", spread=STALLED_SPREAD, acquire_us=50, seed=37)
+    case("idle_after_trim", idle_after_trim_us=30, seed=38)
+    case("pulse_in_search", harmonic_after_us=5.0, pulse_lock=True, seed=39)
+    # Late in a slow search, where a timer left running would fire before the new attempt locks.
+    case("pulse_late_in_search", spread=FAST_SPREAD, start_coarse=63, harmonic_after_us=10.0, pulse_lock=True, seed=43)
 
     # PARKED TRANSITION (C3)
     case("parked", park=True, seed=16)

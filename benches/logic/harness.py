@@ -9,8 +9,9 @@ import registers
 DRIVE_DELAY_FS = 150_000                 # d200 changes after the clk200 edge, as the retimer's outputs do
 CODE_MASK = 0x1F
 RESET_CYCLES = 8
+RELEASE_CYCLES = 8                       # the clk100 reset releases two clk100 edges after the clk200 one
 WRITE_CYCLES = 4                         # two clk100 cycles, as the host holds a write
-READ_CYCLES = 4                          # address captured on clk100's rise, data loaded on its fall
+READ_CYCLES = 6                          # address captured on a clk100 rise, data loaded on the next
 REQUEST_HOLD_CYCLES = 64                 # ring_req must fall again within this, or it is a held level
 
 
@@ -113,7 +114,7 @@ class Bench:
             if self.status.state != self.state_log[-1][1]:
                 self.state_log.append((round(self.plant.time_s * 1e6, 3), self.status.state, self.coarse, self.fine))
 
-        # Words change on the clk200 edge that takes clk100 low, so each is read once.
+        # Words change on the clk200 edge that raises clk100, so each is read once, with clk100 low.
         if self.words is not None and not unsigned(self.dut.clk100, 1) and unsigned(self.dut.word_valid, 0):
             self.words.append(unsigned(self.dut.word, None))
 
@@ -159,6 +160,7 @@ class Bench:
         await self.cycles_pass(RESET_CYCLES)
         self.dut.rst_n.value = 1
         self.plant.reset_released()
+        await self.cycles_pass(RELEASE_CYCLES)
 
     def set_idle(self, idle):
         self.dut.idle.value = int(idle)
@@ -172,7 +174,7 @@ class Bench:
         await self.cycles_pass(WRITE_CYCLES)
         self.dut.reg_we.value = 0
         self.dut.reg_addr.value = registers.STATUS
-        await self.cycles_pass(2)
+        await self.cycles_pass(READ_CYCLES)
         self.reading = False
 
     async def read(self, address):
@@ -181,7 +183,7 @@ class Bench:
         await self.cycles_pass(READ_CYCLES)
         value = unsigned(self.dut.reg_rdata, None)
         self.dut.reg_addr.value = registers.STATUS
-        await self.cycles_pass(2)
+        await self.cycles_pass(READ_CYCLES)
         self.reading = False
         if value is None:
             raise AssertionError(f"register {address} reads unknown")

@@ -6,6 +6,7 @@ TRIM_FAILURES = 1                        # channels 0 to 15
 TRIM_FAILURES_EDGE = 2                   # E0 and E1 in bits 1:0
 CODES = 4
 START_COARSE = 7
+RESTARTS = 10                            # [15:8] ring requests made
 
 # STATUS FIELDS
 STATE_MASK = 0xF
@@ -13,10 +14,11 @@ TRIM_FAILED_BIT = 4
 TRIM_SKIPPED_BIT = 5
 LOCKED_BIT = 6
 MODE_SEEN_BIT = 9
+ACQUIRE_FIRED_BIT = 15
 
 # SEQUENCER STATES
-RESET, TRIM, RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, RING_PULSE, HOLD = range(11)
-TRIMMED_STATES = (RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, HOLD)
+RESET, TRIM, RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, RING_PULSE, HOLD, RELOCK = range(12)
+TRIMMED_STATES = (RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, HOLD, RELOCK)
 
 
 @dataclass
@@ -27,6 +29,7 @@ class Status:
     after_search: bool
     trim_failed: bool
     trim_skipped: bool = False
+    acquire_fired: bool = False
 
     @classmethod
     def unknown(cls):
@@ -38,10 +41,15 @@ class Status:
             return cls.unknown()
         state = value & STATE_MASK
         return cls(state, bool(value >> LOCKED_BIT & 1), state in TRIMMED_STATES, state == FINE,
-                   bool(value >> TRIM_FAILED_BIT & 1), bool(value >> TRIM_SKIPPED_BIT & 1))
+                   bool(value >> TRIM_FAILED_BIT & 1), bool(value >> TRIM_SKIPPED_BIT & 1),
+                   bool(value >> ACQUIRE_FIRED_BIT & 1))
 
 
 async def read_trim_failures(bench):
     low = await bench.read(TRIM_FAILURES)
     high = await bench.read(TRIM_FAILURES_EDGE)
     return low | (high & 0x3) << 16
+
+
+async def read_restarts(bench):
+    return await bench.read(RESTARTS) >> 8

@@ -24,12 +24,16 @@ LOCKED_ERROR_PPM = 1000
 TRIM_RESIDUAL_LSB = 2
 IDLE_SYNC_CYCLES = 16                    # idle passes a synchroniser before the codes freeze
 TRACK_PERIODS = 4000                     # 20 us at 200 MHz
-DATA_SKIP_WORDS = 4                      # words that straddle the switch to PRBS7
+DATA_SKIP_WORDS = 8                      # words that straddle the switch to PRBS7, three of them in the demux
 DATA_WORDS = 64
 DATA_WAIT_S = 2e-6
 TRACK_FINE_STEPS = 1.5                   # the integral path dithers one fine step about the data rate
 FALSE_LOCK_ERROR = 128 / 127 - 1         # eight ring periods span one PRBS7 period, so the words repeat
 SHORT_IDLE_GAP_S = 2e-6                  # running between the cut-short trim and the next idle
+STUCK_DROP_US = 5.0                      # four edge activity windows of 1.28 us
+VALID_LATENCY_CYCLES = 4                 # word_valid follows the sequencer's state through the demux
+RELOCK_LIMIT_US = 20.0
+RELOCK_HOLD_PERIODS = 2000               # 10 us on the data after a relock
 
 
 class Checks:
@@ -99,6 +103,7 @@ def harmonic_at(fire_s):
         if bench.plant.time_s < fire_s:
             return False
         bench.plant.enter_harmonic()
+        bench.harmonic_s = bench.plant.time_s
         return True
     return watcher
 
@@ -134,9 +139,12 @@ async def hold(bench, checks, label, periods=HOLD_PERIODS, data_ppm=None):
     checks.add(f"{label}: ring within {LOCKED_ERROR_PPM} ppm", abs(error_ppm) < LOCKED_ERROR_PPM, f"{error_ppm:.0f} ppm")
 
 
-async def acquire(bench, checks, label):
-    start_s = bench.plant.time_s
+async def acquire(bench, checks, label, start_s=None):
+    """Lock within the limit of start_s (default now), then held."""
+    start_s = bench.plant.time_s if start_s is None else start_s
     locked = await bench.until(lambda bench: bench.status.locked, LOCK_WAIT_S)
+    bench.lock_s = bench.plant.time_s
+    bench.error_at_lock_ppm = bench.plant.frequency_error(bench.coarse, bench.fine) * 1e6
     lock_us = (bench.plant.time_s - start_s) * 1e6
     checks.add(f"{label}: lock within {LOCK_LIMIT_US:g} us", locked and lock_us < LOCK_LIMIT_US,
                f"{lock_us:.2f} us" if locked else "no lock")
@@ -179,6 +187,7 @@ async def run_case(dut, spec):
     plant = build_plant(spec)
     bench = Bench(dut, plant, trace_every=spec.get("trace_every", 0))
     bench.search_end = None
+    bench.harmonic_s = None
     if "start_error" in spec:
         set_error(plant, spec.get("start_coarse", 32), 128, spec["start_error"])
     checks = Checks()
@@ -201,6 +210,8 @@ async def run_case(dut, spec):
         result["trim_us"] = (plant.time_s - release_s) * 1e6
 
         # ACQUISITION
+        if spec.get("idle_after_trim_us"):
+            await bench.time_passes(spec["idle_after_trim_us"] * 1e-6)
         bench.watchers.append(on_search_end(spec))
         if spec.get("harmonic_after_us") is not None:
             bench.watchers.append(harmonic_at(plant.time_s + spec["harmonic_after_us"] * 1e-6))
@@ -214,10 +225,29 @@ async def run_case(dut, spec):
                        f"lock status after {(plant.time_s - release_s) * 1e6:.2f} us" if false_locks else "")
         if spec.get("false_lock_us"):
             await false_lock(bench, checks, spec)
+        if spec.get("lock_pattern"):
+            bench.watchers.append(lambda bench: setattr(bench, "lock_check_s", bench.plant.time_s) or True
+                                  if bench.status.state == registers.LOCK else False)
+            await foreign_at_lock_check(bench, checks, spec)
+        if spec.get("lock_residual") is not None:
+            bench.watchers.append(residual_at_lock_check(spec["lock_residual"]))
         bench.set_idle(False)
-        result["lock_us"] = await acquire(bench, checks, "lock")
+        if spec.get("acquire_us"):
+            await acquisition_timer(bench, checks, spec)
+            result["lock_us"] = None
+        elif spec.get("pulse_lock"):
+            # Lock is timed from the ring_guard pulse that the harmonic mode brings.
+            pulsed = await bench.until(lambda bench: bench.harmonic_s is not None, LOCK_WAIT_S)
+            checks.add("ring_guard pulse in the search", pulsed)
+            result["lock_us"] = await acquire(bench, checks, "lock after the pulse", start_s=bench.harmonic_s) if pulsed else None
+        else:
+            result["lock_us"] = await acquire(bench, checks, "lock")
         if spec.get("park"):
             check_park(bench, checks)
+        if spec.get("lock_residual") is not None and result["lock_us"] is not None:
+            error_ppm = bench.error_at_lock_ppm
+            checks.add(f"ring within the proportional path's {hold_ppm():.0f} ppm at lock", abs(error_ppm) <= hold_ppm(),
+                       f"{error_ppm:.0f} ppm")
         if result["lock_us"] is not None:
             await check_data(bench, checks)
 
@@ -228,6 +258,10 @@ async def run_case(dut, spec):
             result["relock_us"] = await dead_input(bench, checks, spec)
         if result["lock_us"] is not None and spec.get("idle_us"):
             result["relock_us"] = await idle_and_return(bench, checks, spec)
+        if result["lock_us"] is not None and spec.get("stuck"):
+            result["relock_us"] = await stuck_input(bench, checks, spec)
+        if result["lock_us"] is not None and spec.get("ramp_ppm_per_us"):
+            await ramp_after_lock(bench, checks, spec)
         if result["lock_us"] is not None and spec.get("track_ppm"):
             await hold(bench, checks, f"track {spec['track_ppm']:+g} ppm", periods=TRACK_PERIODS,
                        data_ppm=spec["track_ppm"])
@@ -241,6 +275,11 @@ async def run_case(dut, spec):
             checks.add("mode_flag seen by the logic", bench.requests_with_flag >= 1,
                        f"{bench.requests_with_flag} requests with the flag set")
             checks.add("mode_flag cleared", not plant.mode_flag)
+        if spec.get("pulse_lock") or spec.get("idle_after_trim_us"):
+            expected = 1 if spec.get("pulse_lock") else 0
+            checks.add("no restart beyond the ring_guard flag's", bench.requests == expected,
+                       f"{bench.requests} ring requests, {expected} expected")
+            checks.add("acquisition timer quiet", not bench.status.acquire_fired)
         checks.add("ring_req is an edge, not a held level", bench.longest_request_cycles <= REQUEST_HOLD_CYCLES,
                    f"high for {bench.longest_request_cycles} cycles at most")
     finally:
@@ -252,6 +291,101 @@ async def run_case(dut, spec):
     result["trace"] = bench.trace
     result["states"] = bench.state_log
     return result
+
+
+async def acquisition_timer(bench, checks, spec):
+    """A ring that no code brings to the data rate: the acquisition timer must fire, flag and count."""
+    ever_locked = {"seen": False}
+
+    def watch_lock(bench):
+        ever_locked["seen"] |= bench.status.locked
+        return False
+
+    bench.watchers.append(watch_lock)
+    await bench.time_passes(spec["acquire_us"] * 1e-6)
+    bench.watchers.remove(watch_lock)
+    restarts = await registers.read_restarts(bench)
+    checks.add("acquisition timer: status bit set", bench.status.acquire_fired)
+    checks.add("acquisition timer: ring requests counted", restarts >= 2, f"{restarts} in {spec['acquire_us']:g} us")
+    checks.add("acquisition timer: no lock", not ever_locked["seen"])
+
+
+async def stuck_input(bench, checks, spec):
+    """Input stuck high or silent after lock: lock drops within a few windows, and no word is valid while it lasts."""
+    plant = bench.plant
+    label = f"{spec['stuck']} input"
+    seen = {"drop_s": None, "valid_after": 0}
+
+    def watcher(bench):
+        if seen["drop_s"] is None and not bench.status.locked:
+            seen["drop_s"] = plant.time_s
+            seen["drop_cycle"] = bench.cycles
+        elif seen["drop_s"] is not None and bench.cycles > seen["drop_cycle"] + VALID_LATENCY_CYCLES:
+            seen["valid_after"] += unsigned(bench.dut.word_valid, 1)
+        return False
+
+    start_s = plant.time_s
+    plant.pattern = spec["stuck"]
+    bench.watchers.append(watcher)
+    await bench.time_passes(spec["stuck_us"] * 1e-6)
+    bench.watchers.remove(watcher)
+    dropped_us = None if seen["drop_s"] is None else (seen["drop_s"] - start_s) * 1e6
+    checks.add(f"{label}: lock dropped within {STUCK_DROP_US:g} us",
+               dropped_us is not None and dropped_us <= STUCK_DROP_US,
+               "no drop" if dropped_us is None else f"{dropped_us:.2f} us")
+    checks.add(f"{label}: no word_valid while it lasts", seen["valid_after"] == 0,
+               f"{seen['valid_after']} cycles with word_valid")
+
+    if spec.get("then") != "prbs7":
+        plant.pattern = "training"
+        return await acquire(bench, checks, f"{label} relock")
+
+    # RELOCK ON DATA
+    plant.pattern = "prbs7"
+    return_s = plant.time_s
+    relocked = await bench.until(lambda bench: bench.status.locked, RELOCK_LIMIT_US * 1e-6)
+    relock_us = (plant.time_s - return_s) * 1e6
+    checks.add(f"relock on PRBS7 within {RELOCK_LIMIT_US:g} us without idle", relocked,
+               f"{relock_us:.2f} us" if relocked else "no relock")
+    if not relocked:
+        return None
+    await hold_on_data(bench, checks, "relock on PRBS7")
+    await check_data(bench, checks)
+    return relock_us
+
+
+async def hold_on_data(bench, checks, label, periods=RELOCK_HOLD_PERIODS):
+    """Lock held on PRBS7 with no slip, and the edge channels at the bit boundaries."""
+    plant = bench.plant
+    start_phase_ui, start_periods = plant.phase_ui, plant.periods
+    extremes = {"slip": 0.0, "edge": 0.0, "unlocked": 0}
+
+    def watcher(bench):
+        slip = plant.phase_ui - start_phase_ui - 16 * (plant.periods - start_periods)
+        edge_ui = plant.phase_ui + plant_model.EDGE_POSITIONS_UI[0]
+        extremes["slip"] = max(extremes["slip"], abs(slip))
+        extremes["edge"] = max(extremes["edge"], abs(edge_ui - round(edge_ui)))
+        extremes["unlocked"] += int(not bench.status.locked)
+        return False
+
+    bench.watchers.append(watcher)
+    target = plant.periods + periods
+    await bench.until(lambda bench: plant.periods >= target, float("inf"))
+    bench.watchers.remove(watcher)
+    checks.add(f"{label}: no slip", extremes["slip"] < SLIP_UI, f"{extremes['slip']:.3f} UI")
+    checks.add(f"{label}: edge channels on bit boundaries", extremes["edge"] <= EDGE_DISTANCE_UI,
+               f"{extremes['edge']:.3f} UI at most")
+    checks.add(f"{label}: lock held", extremes["unlocked"] == 0, f"{extremes['unlocked']} cycles unlocked")
+
+
+async def ramp_after_lock(bench, checks, spec):
+    """The ring drifting at a temperature ramp's rate after lock: lock, phase and the coarse code must hold."""
+    plant = bench.plant
+    rate = spec["ramp_ppm_per_us"]
+    duration_s = spec["ramp_us"] * 1e-6
+    plant.ramp_drift(plant.drift + rate * 1e-6 * spec["ramp_us"], duration_s)
+    periods = round(duration_s / (plant_model.SAMPLES_PER_PERIOD * plant.ui_s))
+    await hold(bench, checks, f"ramp {rate:+g} ppm/us", periods=periods)
 
 
 class ValidWatch:
@@ -296,6 +430,35 @@ async def false_lock(bench, checks, spec):
     locked = await bench.until(lambda bench: bench.status.locked, spec["false_lock_us"] * 1e-6)
     checks.add("false lock: no lock on PRBS7 at 128/127", not locked,
                f"lock after {spec['false_lock_us']:g} us of PRBS7" if locked else "")
+
+
+async def foreign_at_lock_check(bench, checks, spec):
+    """A pattern that fails one part of the lock test, switched in when the lock check starts: no lock."""
+    plant = bench.plant
+    bench.set_idle(False)
+    reached = await bench.until(lambda bench: bench.status.state == registers.LOCK, LOCK_WAIT_S)
+    checks.add(f"{spec['lock_pattern']}: lock check reached on the training pattern", reached)
+    plant.pattern = spec["lock_pattern"]
+    locked = await bench.until(lambda bench: bench.status.locked, spec["lock_pattern_us"] * 1e-6)
+    checks.add(f"{spec['lock_pattern']}: no lock", not locked,
+               f"lock after {(plant.time_s - bench.lock_check_s) * 1e6:.2f} us" if locked else "")
+    plant.pattern = "training"
+
+
+def residual_at_lock_check(error):
+    """Watcher that sets the ring's error when the lock check starts."""
+    def watcher(bench):
+        if bench.status.state != registers.LOCK:
+            return False
+        # The codes are read from the pins here, because the bench's copy is a clk200 cycle old.
+        set_error(bench.plant, unsigned(bench.dut.coarse, bench.coarse), unsigned(bench.dut.fine, bench.fine), error)
+        return True
+    return watcher
+
+
+def hold_ppm():
+    """Largest frequency error that the proportional path holds with one vote a ring period."""
+    return plant_model.VOTE_STEP_UI / plant_model.SAMPLES_PER_PERIOD * 1e6
 
 
 async def drift_away(bench, checks, spec):

@@ -23,23 +23,32 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    for line in summary(results):
+    for line in summary(results, specs):
         print(line)
     print(f"cpu_s = {time.process_time() - start + child_cpu_s():.1f}")
     return 0
 
 
-def summary(results):
-    """Each case's verdict and failed checks, the lock times, then failures and cases."""
+def summary(results, specs):
+    """Each case's verdict and failed checks, the lock times, then failures, listed misses and cases.
+
+    A case whose spec names a listed miss still runs and prints its checks, but its failure is counted
+    apart, as a known miss with its reason, and not in failures.
+    """
     lines = []
-    for result in results:
-        lines.append(f"case {result['name']}: {'pass' if result['passed'] else 'FAIL'}")
+    misses = 0
+    for result, spec in zip(results, specs):
+        miss = spec.get("listed_miss") if not result["passed"] else None
+        misses += miss is not None
+        verdict = "pass" if result["passed"] else f"FAIL, listed miss: {miss}" if miss else "FAIL"
+        lines.append(f"case {result['name']}: {verdict}")
         lines += [f"  failed: {item['check']} ({item['detail']})" for item in result["checks"] if not item["passed"]]
     for result in results:
         for figure in ("lock_us", "relock_us"):
             if result.get(figure) is not None:
                 lines.append(f"{figure}_{result['name']} = {result[figure]:.3f}")
-    lines.append(f"failures = {sum(not result['passed'] for result in results)}")
+    lines.append(f"failures = {sum(not result['passed'] for result in results) - misses}")
+    lines.append(f"listed_misses = {misses}")
     lines.append(f"cases = {len(results)}")
     return lines
 

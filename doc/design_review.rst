@@ -379,6 +379,145 @@ flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
        the residual offsets' bias (about 18 ppm a us on the plant), lock dropped, word_valid not raised
        again, relock when the pattern returns. Cases ``track_plus300`` and ``track_minus300`` hold lock.
 
+Review of the drawn sampler, the mismatch benches and the flow (U1 to U11, V1 to V5)
+--------------------------------------------------------------------------------------
+
+The drawn sampler, the mismatch benches, the repaired logic and its bench, and the flow were read as
+a design review, and the revised plan was read again. The logic's move to clk100 covers U4, U5 and
+V5 with the flow in CI, and the new logic cases cover U1 to U3, V1, V2 and V4. Where a case is said to
+fail on the RTL before the fix, it was run on the RTL of ecd4aa6 with the new bench. The removals and
+timer variants are patches applied to a copy of the RTL and run by hand, except that the three
+lock-test removals are also ``[[fault]]`` entries on ``logic_bench``. U7 to U9, U11 and V3 belong to
+the ring's matching and the trim with its neighbours, which are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - An input stuck high or silent after lock kept lock and word_valid for 200 us, because the
+       data state had no test that a stuck input could fail.
+     - high
+     - A whole window of 128 words (1.28 us) since lock with fewer than 8 sets that carry an edge
+       transition drops lock and word_valid.
+     - Logic cases ``stuck_high`` and ``silent``: 200 us each, lock dropped 2.34 and 2.05 us after
+       the input stopped, no word_valid while it lasted, relock when the pattern returned. Both fail
+       on ecd4aa6's RTL (no drop in 200 us).
+   * - U2
+     - With the ring at 0.7 of its table the sequencer went between the coarse search and the fine
+       set without a time-out, because each state entry cleared its timer.
+     - high
+     - An acquisition timer runs from the coarse search to lock, and no state entry clears it. At
+       2048 cycles (20.5 us) it requests a ring pulse, counts a restart and sets status bit 15.
+     - Logic case ``stalled_ring``: 2 restarts in 50 us, bit 15 set, no lock. It fails on ecd4aa6's
+       RTL (no restart, no bit).
+   * - U3
+     - The parts of the lock test were not covered: PRBS7 fails three of the four in every word, and
+       no case failed with the vote-sign part removed.
+     - medium
+     - A case for each part, with a pattern or an error switched in when the lock check starts.
+       The integral accumulator now clears on entry to the lock check, and a discard empties the
+       measurement and its result pipeline.
+     - Cases ``lock_clock8`` (one transition a half), ``lock_hop8`` (no walk) and ``lock_residual``
+       (vote sign, 560 ppm against the 469 ppm that the proportional path holds). With each part
+       removed alone (faults ``lock_single_removed``, ``lock_walk_removed`` and
+       ``lock_sign_removed``) exactly its case fails, and ``fault_lock_test`` fails ``false_lock``
+       and ``lock_clock8``. The edge-channel part has no case (``lock_edge_part`` in pending): with
+       it removed all 36 cases passed, because a word with its one transition off E0 and E1 casts no
+       vote, so the vote-sign part never passes it.
+   * - U4
+     - The flow missed setup at the slow library by 0.606 ns with all 1216 flops on clk200.
+     - high
+     - The core runs on clk100, a real divide-by-two in ``rx_capture``. Only the capture of d200 and
+       the demux's first stage stay on clk200, and the word select leaves a flop of its own.
+     - Flow rows ``flow_setup_slow`` to ``flow_drc``, met in the ``flow`` bench by hand (run 10,
+       doc/failures.rst) and in CI.
+   * - U5
+     - The flow was dispatched last, and CI had no room for it.
+     - high
+     - The lock lists the flow's rows after the lane's. The flow on clk100 costs 1144 CPU s and 10.5
+       minutes at two threads (run 10), against 3668 CPU s and 37 minutes for run 4, and the trim
+       bench costs 40 to 55% less a run.
+     - CI's wall time and CPU sum in the README.
+   * - U6
+     - ``make setup lane`` and ``make setup test`` stopped at once in a fresh clone, because no target
+       drew the sampler array.
+     - medium
+     - Each target depends on the venv, the drawn array and the trace netlist that it reads, and
+       ``make flow`` runs the flow bench, the one way into the flow.
+     - The README's two commands in a fresh clone (README, Using it).
+   * - U7
+     - The edge-to-data error was put down to the wrong device groups.
+     - medium
+     - Not built: the ring's matching comes after the fine DAC and IBIS-AMI.
+     - ``edge_data_bound`` in pending.
+   * - U8
+     - The trim bench ties the neighbouring channels' gates low, so it misses 1.4 mV of injection.
+     - medium
+     - Not built, with the ring's matching.
+     - ``offset_trimmed`` on the present bench; ``trim_neighbours`` in pending.
+   * - U9
+     - A swapped sign in rx_trim would pass both the trim bench and the logic bench.
+     - medium
+     - Not built, with the trim's neighbours.
+     - ``trim_direction`` in pending.
+   * - U10
+     - The flow report reader read a slack row with no status, passed a report without the clk200
+       group and passed a report cut off after whole rows.
+     - medium
+     - Each fails with its own message, and the bench asks for both clock groups.
+     - Tests in ``tests/test_flow.py`` on cases in ``tests/cases/flow/``, one of them OpenSTA's own
+       report of a small design.
+   * - U11
+     - The sample-mode bandwidth falls to 6.16 GHz with resistance.
+     - high
+     - Not built.
+     - ``sampler_rc`` in pending.
+   * - V1
+     - The slew threshold of half a fine step per 10 us was 8.5 ppm a us at slow, and the slew test
+       fired 39 us after lock with the ring drifting at twice the ramp's rate at fast.
+     - high
+     - A whole fine step per 10.24 us window, three windows in a row: 17 to 42 ppm a us over the
+       corners' fine steps.
+     - Logic cases ``ramp_slow`` and ``ramp_fast``: 100 us at twice the model's linear ramp rate
+       (+7.4 and -12.2 ppm a us), lock held with 0.035 UI of slip at most. ``ramp_fast`` fails on
+       ecd4aa6's RTL (lock lost). ``dead_input`` and ``drift_4pct`` still drop lock.
+   * - V2
+     - After a loss of lock the receiver never relocked on live data, because the fine set waits for
+       the training pattern.
+     - high
+     - After a window without edge transitions the code that last held lock is restored and the
+       integral path, bounded to 8 steps from it, relocks on the data. After a slip, a code at its
+       end or a slewing code the fine set runs again, because a slip far outside the proportional
+       path's hold draws votes that balance as they do in lock.
+     - Logic case ``stuck_then_prbs``: input high for 5 us after lock, then PRBS7, relock in 4.55 us
+       with no idle and 0 PRBS7 errors after it. It fails on ecd4aa6's RTL. The relock after a dead
+       input is not built (``relock_after_slip`` in pending).
+   * - V3
+     - Twice the starving current does not buy back a doubled tap load.
+     - high
+     - Not built, with the ring's matching.
+     - ``edge_data_bound`` in pending.
+   * - V4
+     - An acquisition timer would fire on a long idle or soon after a harmonic pulse.
+     - high
+     - The timer runs only from the coarse search to lock, and idle, a ring request and lock clear it.
+     - Logic cases ``idle_after_trim`` (idle 30 us past the trim), ``pulse_in_search`` and
+       ``pulse_late_in_search`` (ring_guard pulses 5 and 10 us into the search): lock within 20 us
+       of the pattern or the pulse, with no ring request but the flag's. ``idle_after_trim`` fails on
+       a copy whose timer runs through the hold state, and ``pulse_late_in_search`` on a copy whose
+       timer a ring pulse does not clear (lock 24.86 us after the pulse, a second request).
+   * - V5
+     - The CPU table counted the trim bench twice.
+     - medium
+     - The table is rebuilt from one recorded CI run.
+     - README, Using it.
+
 Open deviation
 --------------
 

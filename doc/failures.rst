@@ -390,6 +390,28 @@ Logic
 - Icarus 13 rejected a conditional operator between two enum values without a cast, and printed
   notices for constant part-selects inside ``always_comb``. Both were rewritten, and Icarus compiles
   the RTL with no messages.
+- ``logic`` on the first clk100 RTL: 16 of 24 cases failed. The bench's register write after reset was
+  lost, because the clk100 reset releases two clk100 edges after the clk200 one, so the start code
+  never arrived, and the status decoded after a register access was stale for a clk100 cycle, so the
+  state log showed a return to reset that never happened. The bench now waits 8 clk200 cycles after
+  rst_n and a whole read time after each access. The host must wait the same 8 cycles.
+- The same run: 13 cases lost lock in the first cycle of word alignment. The new edge activity test
+  judged the window that had ended during the park, with the transition between the edge channels
+  and no votes. A window now counts only when the whole of it lies after lock.
+- The same run: PRBS7 broke in the first words after the switch from the training pattern in 11 cases.
+  The pair now passes through the capture and the demux's input register, two more words between a
+  decision and its word, and the bench skips 8 words instead of 4.
+- ``logic`` with every loss of lock relocking on data: ``drift_4pct`` declared lock again at once and
+  slipped 5953 UI with word_valid high, and ``dead_input`` raised word_valid again. A phase slipping
+  far outside the proportional path's hold, or near-random decisions, draw votes of both signs in
+  every window, as a held phase does. Only a loss from a quiet window (a stuck or silent input, where
+  the ring ran on at the held code) now relocks on data, and the other losses run the fine set
+  (``relock_after_slip`` in pending).
+- ``logic`` case ``pulse_late_slow_c0``, a ring_guard pulse 12 us into a search from code 0 on the
+  slow table: lock came 21.61 us after the pulse, because the pulse's discard restarts the search
+  from the start code, and the slow table from code 0 needs more than the 20 us from there. The case
+  stays in as a listed miss (``pulse_late_slow_c0`` in pending). The timer's clearing by the pulse is
+  shown by ``pulse_late_in_search`` on the fast table from code 63.
 
 Logic flow
 ----------
@@ -450,6 +472,21 @@ routing" are the flow's own estimates at that step.
   ABC's delay target at 1400 ps instead of the clock's 2370 (Yosys maps against the typical
   library) gave the same slack on every one of the 40 paths: the stock speed script does not use
   the target, so the mapping cannot be pushed from the config.
+- Run 8, the first clk100 RTL (core on the capture's divider, clk100 created on the divider's pin):
+  CTS built no clk100 tree. The flow had buffered the clk100 port, and CTS skips a clock net that
+  already holds a buffer, and the divider's Q also fed its own D and the capture's enables, so the
+  clock reached data pins. Before CTS repair the worst slack was -43 ns, with 2521 endpoints failing
+  on an unbuffered net of 1306 sinks. The ports are now left unbuffered (``DONT_BUFFER_PORTS``), and a
+  second flop holds the divider's complement for its D input and the enables. The SDC finds the
+  divider pin as the driver of the clk100 net, because synthesis names the flop after the port.
+- Run 9: the core met timing, but word, word_valid and reg_rdata missed setup by 0.45 to 0.58 ns with
+  the host capturing on the falling edge of clk100. clk100 leaves the divider ahead of its tree, so
+  the pad sees clk100 1.2 ns before the flops that launch the outputs. The host now captures on the
+  next rising edge and launches the bus on the falling one.
+- Run 10 met all six flow rows (setup 0.495 and 0.369 ns, hold 0.244 and 0.100 ns at the slow and
+  fast libraries, 5% derate, 0 route violations) with 9429 cells in 161879 um2, in 10.5 minutes and
+  1144 CPU s at two threads, on the RTL of this change but for the relock's choice between the quiet
+  window and the other losses.
 - CI with the flow bench (clean clone of ee4cc02): signoff dispatched the flow after the lanes, the
   mismatch benches, the model and the logic, and it had not started 70 minutes in. Run 4 took 37
   minutes and 3668 CPU s on its own, so CI would have ended near 110 minutes, past the 100 allowed

@@ -40,11 +40,24 @@ def test_every_case_must_report_in_order():
 
 
 def test_summary_counts_failed_cases_and_prints_lock_times():
-    lines = logic_bench.summary([result("slow_c0", True, 8.25), result("parked", False)])
+    lines = logic_bench.summary([result("slow_c0", True, 8.25), result("parked", False)], SPECS)
     assert "lock_us_slow_c0 = 8.250" in lines
     assert not any(line.startswith("lock_us_parked") for line in lines)
-    assert lines[-2:] == ["failures = 1", "cases = 2"]
+    assert lines[-3:] == ["failures = 1", "listed_misses = 0", "cases = 2"]
     assert "  failed: lock: lock within 20 us (x)" in lines
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_listed_miss_is_counted_apart_and_only_when_it_fails(reverse):
+    specs = [{"name": "slow_c0"}, {"name": "parked", "listed_miss": "known"}]
+    specs = specs[::-1] if reverse else specs
+    names = [spec["name"] for spec in specs]
+    results = [result(name, name == "slow_c0") for name in names]
+    lines = logic_bench.summary(results, specs)
+    assert lines[-3:] == ["failures = 0", "listed_misses = 1", "cases = 2"]
+    assert "case parked: FAIL, listed miss: known" in lines
+    results = [result(name, name == "parked") for name in names]
+    assert logic_bench.summary(results, specs)[-3:] == ["failures = 1", "listed_misses = 0", "cases = 2"]
 
 
 # WORST LOCK TIME

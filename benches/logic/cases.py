@@ -87,8 +87,13 @@ def logic_cases(table=PLANNED_RING):
     case("stalled_ring", spread=STALLED_SPREAD, acquire_us=50, seed=37)
     case("idle_after_trim", idle_after_trim_us=30, seed=38)
     case("pulse_in_search", harmonic_after_us=5.0, pulse_lock=True, seed=39)
-    # Late in a slow search, where a timer left running would fire before the new attempt locks.
+    # Late in a search, where a timer left running would fire before the new attempt locks.
     case("pulse_late_in_search", spread=FAST_SPREAD, start_coarse=63, harmonic_after_us=10.0, pulse_lock=True, seed=43)
+    # The pulse's discard restarts the search from the start code, and the slow table from code 0 then
+    # needs more than 20 us.
+    case("pulse_late_slow_c0", spread=SLOW_SPREAD, start_coarse=0, harmonic_after_us=12.0, pulse_lock=True, seed=43,
+         listed_miss="relock from code 0 on the slow table takes 21.6 us after a pulse 12 us into the search "
+                     "(pulse_late_slow_c0 in signoff/pending)")
 
     # PARKED TRANSITION (C3)
     case("parked", park=True, seed=16)

@@ -226,8 +226,6 @@ async def run_case(dut, spec):
         if spec.get("false_lock_us"):
             await false_lock(bench, checks, spec)
         if spec.get("lock_pattern"):
-            bench.watchers.append(lambda bench: setattr(bench, "lock_check_s", bench.plant.time_s) or True
-                                  if bench.status.state == registers.LOCK else False)
             await foreign_at_lock_check(bench, checks, spec)
         if spec.get("lock_residual") is not None:
             bench.watchers.append(residual_at_lock_check(spec["lock_residual"]))
@@ -439,9 +437,10 @@ async def foreign_at_lock_check(bench, checks, spec):
     reached = await bench.until(lambda bench: bench.status.state == registers.LOCK, LOCK_WAIT_S)
     checks.add(f"{spec['lock_pattern']}: lock check reached on the training pattern", reached)
     plant.pattern = spec["lock_pattern"]
+    switch_s = plant.time_s
     locked = await bench.until(lambda bench: bench.status.locked, spec["lock_pattern_us"] * 1e-6)
     checks.add(f"{spec['lock_pattern']}: no lock", not locked,
-               f"lock after {(plant.time_s - bench.lock_check_s) * 1e6:.2f} us" if locked else "")
+               f"lock after {(plant.time_s - switch_s) * 1e6:.2f} us" if locked else "")
     plant.pattern = "training"
 
 

@@ -42,23 +42,23 @@ as each row says. Each names the bench that made it, and
 | clk200 phase excursion over the compared words, typical / slow / fast | 0.0787 / 0.0661 / 0.1325 UI | at most 0.1 UI (own row, pending at fast) | `lane` at each corner, extracted |
 | free-running ring from the votes against the table, typical / slow / fast | 67.2 / 732.9 / 50.7 ppm | at most 100 ppm (own row, pending at slow) | `lane` at each corner, extracted and model |
 | smallest held voltage, model against transistors, typical / slow / fast | 16.72% (99.32 against 85.09 mV) / 9.1% (94.37 against 86.50 mV) / 19.30% (50.74 against 62.88 mV) | at most 20% | `lane` at each corner, model and extracted |
-| lane CPU time, typical / slow / fast | 6794 / 6286 / 7417 s | | `lane` at each corner in the clean-clone CI run of 0b8cc04 |
+| lane CPU time, typical / slow / fast | 2882 / 2590 / 3251 s | | `lane` at each corner in the clean-clone CI run of ccc865f |
 | model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.6 / 1135.2 / 1125.7 ps against 1187 ps | printed | `lane` at each corner, model |
-| lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 15.12 / 17.97 / 15.66 us | at most 20 us | `model` at each corner, RTL on the model's plant |
+| lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 14.25 / 19.06 / 17.04 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 537 / 405 / 820 ppm | at least 300 ppm | `model` at each corner, model |
 | ramp margin early / late through -40 to 95 C in 10 ms, typical | 0.315 / 0.328 UI, no slip | at least 0.2 UI | `model`, typical, model |
 | ramp margin early / late, slow / fast | -0.365 / -0.156 UI (fine code runs out at 0), -0.145 / -0.416 UI (fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
 | fine DAC, largest step less one LSB, typical / slow / fast | +0.42 / +0.55 / +0.29 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
 | fine DAC alone at coarse 32, largest step less one LSB | +0.41 LSB, steps 0.76 to 1.41 LSB | within 0.75 LSB (own row) | `fine_dac`, typical, schematic |
-| model CPU time, typical / slow / fast | 1362 / 1032 / 1138 s | | `model` at each corner in the clean-clone CI run of 0b8cc04 |
+| model CPU time, typical / slow / fast | 713 / 567 / 638 s | | `model` at each corner in the clean-clone CI run of ccc865f |
 | eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 160.3 / 165.1 / 155.6 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
 | vote step, dither early, typical | 0.0093 UI, 0.039 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / slow / fast | 0.0027 / 0.0092 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |
 | sampling instant against the ideal grid, worst of 4 samples, typical / slow / fast | 0.0423 / 0.0411 / 0.0494 UI | at most 0.06 UI | `ring_sampler` with mismatch, extracted |
 | edge-to-data sampling difference, worst of 4 samples, typical / slow / fast | 0.0719 / 0.0676 / 0.0929 UI | at most 0.03 UI (own row, pending) | `ring_sampler` with mismatch, extracted |
 | sampling instant and edge-to-data difference without mismatch, typical | 0.0029 / 0.0049 UI | at most 0.06 UI (own row) | `ring_sampler`, typical, extracted |
-| offset after trim, worst of 8 samples, typical / slow / fast | 1.62 / 0.84 / 1.50 mV | at most 10 mV (5 mV stretch) | `channel_trim` with mismatch, extracted |
-| raw offset, 8 samples, typical / slow / fast | -7.78 to 6.08 / -5.15 to 3.41 / -9.67 to 7.28 mV | printed | `channel_trim` with mismatch, extracted |
+| offset after trim, worst of 8 samples, typical / slow / fast | 1.30 / 0.79 / 1.46 mV | at most 10 mV (5 mV stretch) | `channel_trim` with mismatch, extracted |
+| raw offset, 8 samples, typical / slow / fast | -7.74 to 6.03 / -5.20 to 3.45 / -9.72 to 7.33 mV | printed | `channel_trim` with mismatch, extracted |
 | hold common mode after injection, trim bench | 0.234 to 0.237 V | | `channel_trim` with mismatch, extracted |
 | sample-mode bandwidth, worst | 6.44 GHz (slow, -40 C); 6.85 GHz on the schematic | at least 6.4 GHz | `sampler_ac`, every corner at -40 and 95 C, extracted |
 | differential return loss to 1.6 GHz, worst | 17.4 dB (slow, -40 C); 18.4 dB on the schematic | at least 12 dB | `input_rl`, every corner at -40 and 95 C, extracted |
@@ -86,17 +86,18 @@ as each row says. Each names the bench that made it, and
 | ring fine range, power, typical | 6.59 to 6.77%, 1.95 to 2.06 mW (the ring and its DAC alone; before 0b8cc04 the deck's supply also fed the DAC copy of the step sweep) | power at most 3 mW (own row) | `ring`, typical at -40 and 95 C, schematic |
 | three-, five- and seven-wavefront starts | fundamental restored in 3.49 to 4.07 ns, 189.2 to 191.1 MHz at coarse 16 | own rows | `ring_three`, typical, schematic |
 | ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, schematic |
-| logic bench | 0 failures in 24 cases, worst lock 18.4 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant |
+| logic bench | 0 failures in 37 cases and 1 listed miss (`pulse_late_slow_c0`, 21.61 us after a late pulse), worst first lock 17.7 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant, by hand on the committed bench |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
-| logic synthesised | 7232 generic cells, 1198 flip-flops, no latch | | `make rtl`, Yosys |
-| logic placed and routed, clk200 at 2.37 ns, 5% derate | setup -0.606 ns at the slow library (pending) and 1.10 ns at the fast one, hold 0.015 and 0.104 ns, 0 route violations, 10496 cells, 168743 um2 | setup and hold at least 0, 0 violations | `flow`, its run 4 (doc/failures.rst, Logic flow) |
+| logic synthesised | 8576 generic cells, 1395 flip-flops (58 on clk200), no latch | | `make rtl`, Yosys |
+| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.445 ns at the slow library and 0.373 ns at the fast one, hold 0.240 and 0.101 ns, 0 route violations, 9550 cells, 163376 um2 | setup and hold at least 0, 0 violations | `flow` in the clean-clone CI run of ccc865f |
 
-The lane and model figures are from the clean-clone CI runs of 0b8cc04 and c3bf001 named below
-(the same figures in both), on the reworked logic; its lanes gave the same figures as the `signoff sim` runs and the CI run of df5b27d on the
-first logic, except that no training run fails at fast any more, and the model's lock times are the
-reworked logic's. The sampling-instant and trim figures are from the same CI run: `ring_sampler`
-with 4 samples at each corner and its nominal run at typical, `channel_trim` with 8 samples at each
-corner, both with signoff's fixed seeds. The array's own figures are from
+The lane and model figures are from the clean-clone CI run of ccc865f named below, with rx_logic on
+clk100. Its training found the same codes at every corner as the logic before it did in the runs of
+0b8cc04 and c3bf001, so the lanes gave the same figures, and only the model's lock times and the CPU
+figures changed. The sampling-instant and trim figures are from the same CI run: `ring_sampler`
+with 4 samples at each corner and its nominal run at typical (the same figures as before),
+`channel_trim` with 8 samples at each corner on its shorter search, both with signoff's fixed
+seeds. The array's own figures are from
 `signoff run signoff/sampler_array.toml` and `signoff sim` runs of `sampler_ac`, `input_rl` and
 `frontend_tran`. The ring, `ring_dac`, `ring_three` and `ring_guard` figures are from the CI run of 0b8cc04, the
 other block figures from the block benches as they are committed, and the crossings from `make crossed`
@@ -130,13 +131,15 @@ ring must then be retuned. Three attempts with larger devices reached 0.027 UI a
 with a ring that no longer reaches 200 MHz, and 0.039 UI at fast (`edge_data_bound` in pending).
 
 rx_logic goes through the kit's stock OpenROAD flow with clk200 at 2.37 ns, the fastest
-single-wavefront clock that the ring gives (coarse 63 and fine 255 at fast and -40 C), and a 5%
-derate. Run 4 of the `flow` bench routed it in a 604 um square with no violations
-(doc/plots/rx_logic.png) and met hold at both libraries and setup at the fast one. Setup at the slow
-library (1.08 V, 125 C) misses by 0.6 ns in the sequencer's next-state logic (`flow_setup_slow` in
-pending). The flow bench runs by hand (`make flow`, then `python3 benches/flow.py`) and is not in
-CI yet: in a clean-clone run signoff dispatched it after the model and logic benches, 70 minutes in,
-so CI would have passed its 100 minutes. Its six rows stay in pending with run 4's figures.
+single-wavefront clock that the ring gives (coarse 63 and fine 255 at fast and -40 C), clk100 at twice
+that and a 5% derate. Only the capture of d200 and the demux's first stage run on clk200, so every
+core path has 4.74 ns. Run 10 of the `flow` bench by hand routed it in a 641 um square with no
+violations (doc/plots/rx_logic.png, 9429 cells, 161879 um2) and met setup and hold at both libraries,
+in 10.5 minutes and 1144 CPU s at two threads. Run 4, the last with every flop on clk200, took 37
+minutes and 3668 CPU s and missed setup at the slow library by 0.6 ns. The flow bench now runs in CI,
+dispatched right after the lanes.
+
+![rx_logic routed, run 10](doc/plots/rx_logic.png)
 
 ## Using it
 
@@ -160,27 +163,30 @@ synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone) was on commit c3bf001. It ended with SIGNOFF OPEN for `ikadem.toml` (43 of 54 rows met, each
-of the 11 misses on the pending list, 4 of 4 faults caught) and SIGNOFF PASS for
-`sampler_array.toml`, with 156 tests passed and exit 0. It cost 31444 CPU seconds (524 CPU minutes)
-and took 4473 s (75 minutes), within the 100 minutes allowed on 8 cores but past the 30 wanted; on 2
-cores it would take about 260 minutes, past CI's 120 (`lane_cpu_time` in pending). The CPU of the
-benches over a minute, in that run and in the run of 0b8cc04 before it (5203 s, 37960 CPU s, the
-same figures on a slower day of the same machine):
+clone) was on commit ccc865f, the first with the flow in CI. It ended with SIGNOFF OPEN for
+`ikadem.toml` (49 of 54 rows met, each of the 5 misses on the pending list, 7 of 7 faults caught) and
+SIGNOFF PASS for `sampler_array.toml`, with 164 tests passed and exit 0. It cost 16509 CPU seconds
+(275 CPU minutes) and took 2278 s (38 minutes), within the 100 minutes allowed on 8 cores but past
+the 30 wanted (`lane_cpu_time` in pending). The lanes, which this change left as they were, cost about
+half the CPU of the run of c3bf001 (4473 s and 31444 CPU s), so the machine ran about twice as fast
+that day, and a slow day would put CI near 76 minutes. On 2 cores the sum alone is about 140 minutes,
+past CI's 120. The CPU of the benches over a minute in that run:
 
-| Bench | Runs | CPU seconds, c3bf001 | CPU seconds, 0b8cc04 |
+| Bench | Runs | CPU seconds, ccc865f | CPU seconds, c3bf001 |
 |---|---|---|---|
-| `lane` | 3 | 5599 / 4699 / 6587 (typical / slow / fast) | 6794 / 6286 / 7417 |
-| `model` | 3 | 1410 / 1162 / 1293 | 1362 / 1032 / 1138 |
-| `ring_sampler` | 13 | 3203 in all (202 to 302 a run) | 3931 in all |
-| `channel_trim` | 24 | the deck prints no CPU figure; 275 s a run in a `signoff sim` run on an idle machine | |
-| the rest: `channel_trim`, block decks, `ring` and `ring_three`, logic, faults, pytest, the analog configuration | | 7363, the remainder of CI's sum | 9899 |
+| `lane` | 3 | 2882 / 2590 / 3251 (typical / slow / fast) | 5599 / 4699 / 6587 |
+| `flow` | 1 | 1061 (two threads, 10.5 minutes by hand) | not in CI (3668 by hand, run 4) |
+| `model` | 3 | 713 / 567 / 638 | 1410 / 1162 / 1293 |
+| `ring_sampler` | 13 | 1739 in all (111 to 160 a run) | 3203 in all |
+| `logic` | 6 (5 of them faults) | 102 a run | |
+| the rest: `channel_trim` (24 runs), block decks, `ring` and `ring_three`, `logic_reset`, the other faults, pytest, the analog configuration | | about 2460, the remainder of CI's sum | 7363 |
 
-Both runs were bound by the fast lane. In the run of 0b8cc04 its clock-path table took 34 minutes
-and its three segments 45, and it ended 81 minutes into the sign-off run, two minutes after
-everything else; the faults then took 215 s. The sum over 8 cores was 79 minutes as well, so a
-shorter CI needs a cheaper lane, not a different order. The clean-clone run on landing of 14ba06e,
-before the ring's DAC steps moved to a deck of their own, took 6747 s (doc/failures.rst, CI time).
+Each lane spent 13 to 17 minutes on its clock-path table and 16 to 17 on its three segments, and the
+fast lane ended 35 minutes into the sign-off run, with the faults two minutes after it. The flow
+started with the lanes and ended 11 minutes in. The trim bench now costs 40 to 55% less a run than
+before this change, with its figures within half its old search cell (0.044 mV), in `channel_trim`
+runs by hand at four samples (88.7 against 42.4 CPU s at typical, sample 1), and the flow a third of
+run 4.
 
 The lane, model, `ring_sampler`, `fine_dac`, logic and flow benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.
@@ -188,8 +194,8 @@ not, and CI's sum counts them.
 Other targets: `make layout` draws the sampler array into `build/layout/`, `make layout_plot`
 writes its plot, `make blocks` runs every block bench at `CORNER` (default typical), `make channel`
 the trace check, `make rtl` synthesises rx_logic in Yosys and fails on any latch, `make logic_reset`
-runs the reset test, `make flow` takes rx_logic through the OpenROAD flow into `build/flow/` and
-`make flow_plot` writes the routed block's plot, and `make crossed` runs the settled block benches at four crossings of
+runs the reset test, `make flow` runs the `flow` bench, which takes rx_logic through the OpenROAD flow
+into `build/flow/` and times the routed block, `make flow_plot` writes the routed block's plot, and `make crossed` runs the settled block benches at four crossings of
 process, supply, temperature and passives outside CI (`benches/crossed.toml`,
 `doc/crossed_corners.rst`).
 
@@ -274,20 +280,29 @@ Resistance is not in the sign-off extraction. With it, the track bandwidth falls
 
 ## Logic
 
-rx_logic (`rtl/`, one module a file, described in `rtl/README.md` with its states, time-outs and
-registers) runs on clk200 from the retimer. It trims all eighteen channels during idle, checks the
-ring's mode, searches the coarse code on the training pattern by run length, sets the fine code in
-short and long passes, parks the training transition on an edge channel, declares lock after 64
-words without walk and with votes that change sign, and then runs the integral path, the 1:2 demux
-to 32-bit words and a PRBS7 checker. In the data state it drops lock and word_valid, and sets the
-fine code again, when the fine code reaches an end, when the votes stay one-sided through a window,
-or when the fine code's mean keeps moving faster than temperature and tracking explain, which is how
-a dead input shows. It never holds the ring in reset, and asks ring_guard for a pulse with a rising
-edge of ring_req. Bench `logic` runs 24 self-checking cases in cocotb on Icarus with the loops
-closed around the model's plant (`model/plant.py`), among them a 4% drift after lock, a dead input,
-the ring bench's slowest table (slow, -40 C), PRBS7 at 128/127 from the lock check on and an idle
-that ends during the trim. Bench `logic_reset` counts the outputs still unknown after reset from an
-all-X power-up.
+rx_logic (`rtl/`, one module a file, described in `rtl/README.md` with its clocks, states,
+time-outs and registers) takes the 18 retimed decisions on clk200 and runs everything else on clk100,
+the divide-by-two that it makes there and forwards to the host with the words. It trims all eighteen
+channels during idle, checks the ring's mode, searches the coarse code on the training pattern by run
+length, sets the fine code in short and long passes, parks the training transition on an edge
+channel, declares lock after 32 words (64 ring periods) without walk and with votes that change sign,
+and then runs the integral path, the 1:2 demux to 32-bit words and a PRBS7 checker. In the data state
+it drops lock and word_valid when the fine code reaches an end, when the votes stay one-sided through
+a window, when the fine code's mean moves faster than temperature and tracking explain (a dead
+input), or when a window passes with too few edge transitions (a stuck or silent input). After the
+last it relocks on the data from the code that last held lock, and after the others it sets the fine
+code again on the training pattern. An acquisition timer that no state entry clears asks for a ring
+pulse when a search has not locked in 20 us. It never holds the ring in reset, and asks ring_guard for
+a pulse with a rising edge of ring_req.
+
+Bench `logic` runs 37 self-checking cases in cocotb on Icarus with the loops closed around the model's
+plant (`model/plant.py`), among them a 4% drift after lock, a dead input, inputs stuck high and silent
+for 200 us, a relock on PRBS7 after 5 us stuck, the ring drifting at twice the model's temperature
+ramp rate, a ring that no code brings to the data rate, the ring bench's slowest table (slow, -40 C),
+PRBS7 at 128/127 from the lock check on, a case for each part of the lock test and an idle that ends
+during the trim. One case is a listed miss, which the bench prints and counts apart
+(`pulse_late_slow_c0` in pending). Bench `logic_reset` counts the outputs still unknown after reset
+from an all-X power-up.
 
 ## Model
 

@@ -170,7 +170,8 @@ the model, so each is covered by a logic case or a model row.
      - ``ring_guard``'s two dynamic flip-flops on phases 6 and 12 (``ring_three`` from three-, five-
        and seven-wavefront starts), and logic cases ``harmonic_start`` and ``harmonic_search``. The
        flow constrains clk200 to 2.37 ns, the fastest single-wavefront clock (coarse 63 and fine 255
-       at fast and -40 C), with a 5% derate; its slow-library setup row is still open (pending).
+       at fast and -40 C), and clk100 to twice that, with a 5% derate, and meets both libraries
+       (U4 below).
 
 Review of the first transistor lane (L1 to L5, P1 to P5)
 --------------------------------------------------------
@@ -307,8 +308,8 @@ flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
        clean-clone run of df5b27d, with the drawn array's checks and both mismatch benches; 6747 s
        on landing of 14ba06e, past 100 minutes; 5203 s and 37960 CPU s in the clean-clone run of
        0b8cc04, after the ring's DAC steps left the ring deck's twelve mismatch runs, and 4473 s and
-       31444 CPU s in that of c3bf001. The flow bench
-       is not in CI yet (flow rows in pending).
+       31444 CPU s in that of c3bf001. With the flow in CI, the runs of ccc865f and fe97e02 took
+       2278 s and 16509 CPU s, and 2366 s and 17198 CPU s (U5 below).
    * - T6
      - rx_logic missed 200 MHz in the slow library, through the measurement arithmetic into the
        sequencer's entry clears and through the PRBS checker's popcount.
@@ -322,8 +323,8 @@ flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
      - Flow rows ``flow_setup_slow`` to ``flow_drc`` from the ``flow`` bench. In its run 4 the
        routed block met hold at both libraries (0.015 and 0.104 ns), setup at the fast library
        (1.10 ns), the 5% derate and DRC (0 violations), and missed setup at the slow library by
-       0.606 ns, against 3.02 ns in run 1 (``flow_setup_slow`` in pending). The bench runs by hand
-       and is not in CI yet, so all six rows stay in pending with these figures.
+       0.606 ns, against 3.02 ns in run 1. The core moved to clk100 (U4 below), and the six rows are
+       met in CI.
    * - T7
      - No loss of lock in the data state: a 4% drift kept lock and word_valid through thousands of UI
        of slip.

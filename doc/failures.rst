@@ -401,6 +401,10 @@ Logic
 - The same run: PRBS7 broke in the first words after the switch from the training pattern in 11 cases.
   The pair now passes through the capture and the demux's input register, two more words between a
   decision and its word, and the bench skips 8 words instead of 4.
+- The integral accumulator clears on entry to the lock check again, as the plan asks, after an earlier
+  change (above) had kept the votes of a walk out of the window through the park. The clk100 RTL
+  has the walk out park again from the present code either way, and ``residual_plus1``,
+  ``residual_minus1`` and ``lock_residual`` lock in 12.16, 14.91 and 12.60 us with the clear.
 - ``logic`` with every loss of lock relocking on data: ``drift_4pct`` declared lock again at once and
   slipped 5953 UI with word_valid high, and ``dead_input`` raised word_valid again. A phase slipping
   far outside the proportional path's hold, or near-random decisions, draw votes of both signs in
@@ -490,8 +494,9 @@ routing" are the flow's own estimates at that step.
 - CI with the flow bench (clean clone of ee4cc02): signoff dispatched the flow after the lanes, the
   mismatch benches, the model and the logic, and it had not started 70 minutes in. Run 4 took 37
   minutes and 3668 CPU s on its own, so CI would have ended near 110 minutes, past the 100 allowed
-  and close to CI's hard 120. The run was stopped, and the flow bench runs by hand with its six rows
-  in pending until it is cheap enough to finish behind the rest.
+  and close to CI's hard 120. The run was stopped, and the flow bench ran by hand with its six rows
+  in pending until it was cheap enough. With the core on clk100 and the lock's new order it runs in
+  CI, started with the lanes, and ended 11 minutes into the clean-clone run of ccc865f.
 
 Model
 -----
@@ -544,3 +549,7 @@ CI time
   CPU sum over 8 cores is 79 minutes too, so the next cut must come from the lane's simulated UI.
   The clean-clone run of c3bf001, with the same figures, took 4473 s and 31444 CPU s: the same
   benches cost about a fifth less CPU that day, so CI on this machine varies by that much.
+- Clean-clone CI of ccc865f and fe97e02, the flow in CI: 2278 s and 16509 CPU s, and 2366 s and 17198
+  CPU s. The lanes, which that change did not touch, cost about half their CPU in the run of c3bf001,
+  so the machine ran about twice as fast that day. Each lane spent 13 to 18 minutes on its clock-path
+  table and 16 to 18 on its segments, which puts CI past the 30 minutes wanted (``lane_cpu_time``).

@@ -42,7 +42,7 @@ as each row says. Each names the bench that made it, and
 | clk200 phase excursion over the compared words, typical / slow / fast | 0.0787 / 0.0661 / 0.1325 UI | at most 0.1 UI (own row, pending at fast) | `lane` at each corner, extracted |
 | free-running ring from the votes against the table, typical / slow / fast | 67.2 / 732.9 / 50.7 ppm | at most 100 ppm (own row, pending at slow) | `lane` at each corner, extracted and model |
 | smallest held voltage, model against transistors, typical / slow / fast | 16.72% (99.32 against 85.09 mV) / 9.1% (94.37 against 86.50 mV) / 19.30% (50.74 against 62.88 mV) | at most 20% | `lane` at each corner, model and extracted |
-| lane CPU time, typical / slow / fast | 2882 / 2590 / 3251 s | | `lane` at each corner in the clean-clone CI run of ccc865f |
+| lane CPU time, typical / slow / fast | 3007 / 2675 / 3405 s | | `lane` at each corner in the clean-clone CI run of fe97e02 |
 | model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.6 / 1135.2 / 1125.7 ps against 1187 ps | printed | `lane` at each corner, model |
 | lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 14.25 / 19.06 / 17.04 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 537 / 405 / 820 ppm | at least 300 ppm | `model` at each corner, model |
@@ -50,7 +50,7 @@ as each row says. Each names the bench that made it, and
 | ramp margin early / late, slow / fast | -0.365 / -0.156 UI (fine code runs out at 0), -0.145 / -0.416 UI (fine code runs out at 255) | at least 0.2 UI (pending) | `model`, slow and fast, model |
 | fine DAC, largest step less one LSB, typical / slow / fast | +0.42 / +0.55 / +0.29 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
 | fine DAC alone at coarse 32, largest step less one LSB | +0.41 LSB, steps 0.76 to 1.41 LSB | within 0.75 LSB (own row) | `fine_dac`, typical, schematic |
-| model CPU time, typical / slow / fast | 713 / 567 / 638 s | | `model` at each corner in the clean-clone CI run of ccc865f |
+| model CPU time, typical / slow / fast | 728 / 588 / 657 s | | `model` at each corner in the clean-clone CI run of fe97e02 |
 | eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 160.3 / 165.1 / 155.6 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
 | vote step, dither early, typical | 0.0093 UI, 0.039 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / slow / fast | 0.0027 / 0.0092 / 0.0020 UI rms | printed | `model`, from one stage's .noise, model |
@@ -89,10 +89,10 @@ as each row says. Each names the bench that made it, and
 | logic bench | 0 failures in 37 cases and 1 listed miss (`pulse_late_slow_c0`, 21.61 us after a late pulse), worst first lock 17.7 us | 0 failures, at least 6 cases | `logic`, RTL on the model's plant, by hand on the committed bench |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
 | logic synthesised | 8576 generic cells, 1395 flip-flops (58 on clk200), no latch | | `make rtl`, Yosys |
-| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.445 ns at the slow library and 0.373 ns at the fast one, hold 0.240 and 0.101 ns, 0 route violations, 9550 cells, 163376 um2 | setup and hold at least 0, 0 violations | `flow` in the clean-clone CI run of ccc865f |
+| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.445 ns at the slow library and 0.373 ns at the fast one, hold 0.240 and 0.101 ns, 0 route violations, 9550 cells, 163376 um2 | setup and hold at least 0, 0 violations | `flow` in the clean-clone CI runs of ccc865f and fe97e02 |
 
-The lane and model figures are from the clean-clone CI run of ccc865f named below, with rx_logic on
-clk100. Its training found the same codes at every corner as the logic before it did in the runs of
+The lane and model figures are from the clean-clone CI runs of ccc865f and fe97e02 named below (the
+same figures in both), with rx_logic on clk100. Its training found the same codes at every corner as the logic before it did in the runs of
 0b8cc04 and c3bf001, so the lanes gave the same figures, and only the model's lock times and the CPU
 figures changed. The sampling-instant and trim figures are from the same CI run: `ring_sampler`
 with 4 samples at each corner and its nominal run at typical (the same figures as before),
@@ -135,8 +135,9 @@ single-wavefront clock that the ring gives (coarse 63 and fine 255 at fast and -
 that and a 5% derate. Only the capture of d200 and the demux's first stage run on clk200, so every
 core path has 4.74 ns. Run 10 of the `flow` bench by hand routed it in a 641 um square with no
 violations (doc/plots/rx_logic.png, 9429 cells, 161879 um2) and met setup and hold at both libraries,
-in 10.5 minutes and 1144 CPU s at two threads. Run 4, the last with every flop on clk200, took 37
-minutes and 3668 CPU s and missed setup at the slow library by 0.6 ns. The flow bench now runs in CI,
+in 10.5 minutes and 1144 CPU s at two threads (`NUM_CORES` in flow/rx_logic.tcl). Run 4, the last
+with every flop on clk200, took 37 minutes and 3668 CPU s at three threads and missed setup at the
+slow library by 0.6 ns. The flow bench now runs in CI,
 dispatched right after the lanes.
 
 ![rx_logic routed, run 10](doc/plots/rx_logic.png)
@@ -148,12 +149,14 @@ Python 3.11, Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts
 is installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 every failure is on the pending list.
 
-On a fresh machine, two commands set everything up and run it:
+On a fresh machine, two commands set everything up and run it. Each target builds what it reads
+(the venv, the drawn sampler array and the trace netlist), so neither needs a step before it. The
+times are from fresh clones of fe97e02 with an empty HOME on this machine's 8 cores, one at a time:
 
-| Job | Command |
-|---|---|
-| the lane at typical (the main job) | `make setup lane` |
-| the tests that CI runs | `make setup test` |
+| Job | Command | Time on 8 cores |
+|---|---|---|
+| the lane at typical (the main job) | `make setup lane` | 1325 s (22 minutes), exit 0 |
+| the tests that CI runs | `make setup test` | TEST_TIME |
 
 `make test` runs pytest on the project's own measurements and `signoff run` on every configuration
 in `signoff/`: `ikadem.toml` (kind models, every locked row and the project's own) and
@@ -163,30 +166,31 @@ synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone) was on commit ccc865f, the first with the flow in CI. It ended with SIGNOFF OPEN for
-`ikadem.toml` (49 of 54 rows met, each of the 5 misses on the pending list, 7 of 7 faults caught) and
-SIGNOFF PASS for `sampler_array.toml`, with 164 tests passed and exit 0. It cost 16509 CPU seconds
-(275 CPU minutes) and took 2278 s (38 minutes), within the 100 minutes allowed on 8 cores but past
-the 30 wanted (`lane_cpu_time` in pending). The lanes, which this change left as they were, cost about
-half the CPU of the run of c3bf001 (4473 s and 31444 CPU s), so the machine ran about twice as fast
-that day, and a slow day would put CI near 76 minutes. On 2 cores the sum alone is about 140 minutes,
-past CI's 120. The CPU of the benches over a minute in that run:
+clone) was on commit fe97e02, after a first on ccc865f, the first commit with the flow in CI. Both
+ended with SIGNOFF OPEN for `ikadem.toml` (49 of 54 rows met, each of the 5 misses on the pending list,
+7 of 7 faults caught) and SIGNOFF PASS for `sampler_array.toml`, with every test passed (166 and
+164) and exit 0. The run of fe97e02 cost 17198 CPU seconds (287 CPU minutes) and took 2366 s (39
+minutes), and that of ccc865f 16509 CPU s and 2278 s, within the 100 minutes allowed on 8 cores but
+past the 30 wanted (`lane_cpu_time` in pending). The lanes, which this change left as they were, cost
+about half the CPU of the run of c3bf001 (4473 s and 31444 CPU s), so the machine ran about twice as
+fast that day, and a slow day would put CI near 80 minutes. On 2 cores the sum alone is about 145
+minutes, past CI's 120. The CPU of the benches over a minute:
 
-| Bench | Runs | CPU seconds, ccc865f | CPU seconds, c3bf001 |
+| Bench | Runs | CPU seconds, fe97e02 | CPU seconds, c3bf001 |
 |---|---|---|---|
-| `lane` | 3 | 2882 / 2590 / 3251 (typical / slow / fast) | 5599 / 4699 / 6587 |
-| `flow` | 1 | 1061 (two threads, 10.5 minutes by hand) | not in CI (3668 by hand, run 4) |
-| `model` | 3 | 713 / 567 / 638 | 1410 / 1162 / 1293 |
-| `ring_sampler` | 13 | 1739 in all (111 to 160 a run) | 3203 in all |
-| `logic` | 6 (5 of them faults) | 102 a run | |
-| the rest: `channel_trim` (24 runs), block decks, `ring` and `ring_three`, `logic_reset`, the other faults, pytest, the analog configuration | | about 2460, the remainder of CI's sum | 7363 |
+| `lane` | 3 | 3007 / 2675 / 3405 (typical / slow / fast) | 5599 / 4699 / 6587 |
+| `flow` | 1 | 1092 (two threads) | not in CI (3668 by hand, run 4) |
+| `model` | 3 | 728 / 588 / 657 | 1410 / 1162 / 1293 |
+| `ring_sampler` | 13 | 1847 in all (119 to 167 a run) | 3203 in all |
+| `logic` | 6 (5 of them faults) | 105 a run | |
+| the rest: `channel_trim` (24 runs), block decks, `ring` and `ring_three`, `logic_reset`, the other faults, pytest, the analog configuration | | about 2570, the remainder of CI's sum | 7363 |
 
-Each lane spent 13 to 17 minutes on its clock-path table and 16 to 17 on its three segments, and the
-fast lane ended 35 minutes into the sign-off run, with the faults two minutes after it. The flow
-started with the lanes and ended 11 minutes in. The trim bench now costs 40 to 55% less a run than
-before this change, with its figures within half its old search cell (0.044 mV), in `channel_trim`
-runs by hand at four samples (88.7 against 42.4 CPU s at typical, sample 1), and the flow a third of
-run 4.
+Each lane spent 13 to 18 minutes on its clock-path table and 16 to 18 on its three segments, and the
+last lane (typical) ended 36 minutes into the sign-off run, with the faults two minutes after it. The flow
+started with the lanes and ended 18.5 minutes in (11 minutes in the run of ccc865f). The trim bench
+now costs 40 to 55% less a run than before this change, with its figures within half its old search
+cell (0.044 mV), in `channel_trim` runs by hand at four samples (88.7 against 42.4 CPU s at typical,
+sample 1), and the flow a third of run 4.
 
 The lane, model, `ring_sampler`, `fine_dac`, logic and flow benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.

@@ -451,7 +451,8 @@ the ring's matching and the trim with its neighbours, which are not built.
      - medium
      - Each target depends on the venv, the drawn array and the trace netlist that it reads, and
        ``make flow`` runs the flow bench, the one way into the flow.
-     - The README's two commands in a fresh clone (README, Using it).
+     - The README's two commands, each in a fresh clone of fe97e02 with an empty HOME: exit 0 in
+       1325 s (``make setup lane``) and 2638 s (``make setup test``).
    * - U7
      - The edge-to-data error was put down to the wrong device groups.
      - medium

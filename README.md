@@ -156,7 +156,7 @@ times are from fresh clones of fe97e02 with an empty HOME on this machine's 8 co
 | Job | Command | Time on 8 cores |
 |---|---|---|
 | the lane at typical (the main job) | `make setup lane` | 1325 s (22 minutes), exit 0 |
-| the tests that CI runs | `make setup test` | TEST_TIME |
+| the tests that CI runs | `make setup test` | 2638 s (44 minutes), exit 0, with the verdicts of the CI runs below |
 
 `make test` runs pytest on the project's own measurements and `signoff run` on every configuration
 in `signoff/`: `ikadem.toml` (kind models, every locked row and the project's own) and

@@ -427,8 +427,8 @@ the ring's matching and the trim with its neighbours, which are not built.
      - Cases ``lock_clock8`` (one transition a half), ``lock_hop8`` (no walk) and ``lock_residual``
        (vote sign, 560 ppm against the 469 ppm that the proportional path holds). With each part
        removed alone (faults ``lock_single_removed``, ``lock_walk_removed`` and
-       ``lock_sign_removed``) exactly its case fails, and ``fault_lock_test`` fails ``false_lock``
-       and ``lock_clock8``. The edge-channel part has no case (``lock_edge_part`` in pending): with
+       ``lock_sign_removed``) exactly its case fails, and ``fault_lock_test`` fails ``false_lock``,
+       ``lock_clock8``, ``lock_hop8``, ``lock_residual`` and ``drift_4pct``. The edge-channel part has no case (``lock_edge_part`` in pending): with
        it removed all 36 cases passed, because a word with its one transition off E0 and E1 casts no
        vote, so the vote-sign part never passes it.
    * - U4

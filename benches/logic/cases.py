@@ -7,6 +7,7 @@ from runner import table_entry
 
 SLOW_SPREAD = 0.84
 FAST_SPREAD = 1.27
+FALSE_LOCK_ERROR = 128 / 127 - 1         # eight ring periods span one PRBS7 period, so the words repeat
 STALLED_SPREAD = 0.7                     # code 63 about 7.7% slow, so no code reaches the data rate
 
 # The model's ramp moves the ring at a frozen code by +3.7% at slow and -6.1% at fast over 10 ms,
@@ -56,7 +57,7 @@ def logic_cases(table=PLANNED_RING):
     # The ring starts at 128/127 of the rate, where a bang-bang loop on PRBS7 can settle.
     case("prbs_start", prbs_us=10, start_coarse=32, start_error=128 / 127 - 1, seed=13)
     # PRBS7 at 128/127 from the lock check on, where only the lock test stands between it and a false lock (T9).
-    case("false_lock", false_lock_us=10, seed=22)
+    case("false_lock", lock_pattern="prbs7", lock_pattern_error=FALSE_LOCK_ERROR, lock_pattern_us=10, seed=22)
 
     # EACH PART OF THE LOCK TEST (U3)
     # prbs_start and false_lock fail without the single-transition, edge-channel and no-walk parts

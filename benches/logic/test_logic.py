@@ -28,7 +28,6 @@ DATA_SKIP_WORDS = 8                      # words that straddle the switch to PRB
 DATA_WORDS = 64
 DATA_WAIT_S = 2e-6
 TRACK_FINE_STEPS = 1.5                   # the integral path dithers one fine step about the data rate
-FALSE_LOCK_ERROR = 128 / 127 - 1         # eight ring periods span one PRBS7 period, so the words repeat
 SHORT_IDLE_GAP_S = 2e-6                  # running between the cut-short trim and the next idle
 STUCK_DROP_US = 5.0                      # four edge activity windows of 1.28 us
 VALID_LATENCY_CYCLES = 4                 # word_valid follows the sequencer's state through the demux
@@ -223,8 +222,6 @@ async def run_case(dut, spec):
             false_locks = await bench.until(lambda bench: bench.status.locked, spec["prbs_us"] * 1e-6)
             checks.add("no lock on PRBS7", not false_locks,
                        f"lock status after {(plant.time_s - release_s) * 1e6:.2f} us" if false_locks else "")
-        if spec.get("false_lock_us"):
-            await false_lock(bench, checks, spec)
         if spec.get("lock_pattern"):
             await foreign_at_lock_check(bench, checks, spec)
         if spec.get("lock_residual") is not None:
@@ -418,25 +415,16 @@ class ValidWatch:
         return False
 
 
-async def false_lock(bench, checks, spec):
-    plant = bench.plant
-    bench.set_idle(False)
-    reached = await bench.until(lambda bench: bench.status.state == registers.LOCK, LOCK_WAIT_S)
-    checks.add("false lock: lock check reached on the training pattern", reached)
-    plant.pattern = "prbs7"
-    set_error(plant, bench.coarse, bench.fine, FALSE_LOCK_ERROR)
-    locked = await bench.until(lambda bench: bench.status.locked, spec["false_lock_us"] * 1e-6)
-    checks.add("false lock: no lock on PRBS7 at 128/127", not locked,
-               f"lock after {spec['false_lock_us']:g} us of PRBS7" if locked else "")
-
-
 async def foreign_at_lock_check(bench, checks, spec):
-    """A pattern that fails one part of the lock test, switched in when the lock check starts: no lock."""
+    """A pattern that fails some part of the lock test, and the ring's error if the spec gives one,
+    switched in when the lock check starts: no lock."""
     plant = bench.plant
     bench.set_idle(False)
     reached = await bench.until(lambda bench: bench.status.state == registers.LOCK, LOCK_WAIT_S)
     checks.add(f"{spec['lock_pattern']}: lock check reached on the training pattern", reached)
     plant.pattern = spec["lock_pattern"]
+    if "lock_pattern_error" in spec:
+        set_error(plant, bench.coarse, bench.fine, spec["lock_pattern_error"])
     switch_s = plant.time_s
     locked = await bench.until(lambda bench: bench.status.locked, spec["lock_pattern_us"] * 1e-6)
     checks.add(f"{spec['lock_pattern']}: no lock", not locked,

@@ -166,7 +166,10 @@ synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone) was on commit fe97e02, after a first on ccc865f, the first commit with the flow in CI. Both
+clone) was on commit 69fb19d, a change to the logic bench alone: SIGNOFF OPEN for `ikadem.toml` and
+SIGNOFF PASS for `sampler_array.toml` with the verdicts below, 166 tests passed, exit 0, 2738 s and
+19908 CPU s on a busier hour of the machine. The two runs before it were on fe97e02 and on ccc865f,
+the first commit with the flow in CI. Both
 ended with SIGNOFF OPEN for `ikadem.toml` (49 of 54 rows met, each of the 5 misses on the pending list,
 7 of 7 faults caught) and SIGNOFF PASS for `sampler_array.toml`, with every test passed (166 and
 164) and exit 0. The run of fe97e02 cost 17198 CPU seconds (287 CPU minutes) and took 2366 s (39

@@ -265,6 +265,9 @@ def main():
 
     # CODES FROM THE LOGIC ON THE MODEL
     table, anchor, trained, dacs = train_codes(folder, temp)
+    # The fine code is held static at the settled word's nearest code, so the ring runs up to half an
+    # LSB (about 210 to 540 ppm) off the word's mean, which the proportional path holds. The modulator's
+    # dither is left out because it would add DAC switch edges every period to a bench paid by the UI.
     coarse, fine = trained.coarse, trained.fine
     # The anchor's timeline is stretched about the ring's reset release to the period that the table gives at the
     # trained codes, so the source meets the lane's first samples when the anchor ran a coarse step away.
@@ -312,6 +315,7 @@ def main():
     lane_mv = min(result["lane_held_mv"] for result in results)
     print(f"coarse = {coarse}")
     print(f"fine = {fine}")
+    print(f"fine_word = {trained.word / 256:.4f}")
     print(f"trained_lock_us = {trained.lock_time_us:.3f}")
     print(f"training_failed_runs = {len(trained.failed)}")
     print(f"ring_mhz = {table.frequency_hz(coarse, fine) / 1e6:.4f}")

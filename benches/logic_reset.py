@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ikadem import icarus  # noqa: E402
+
 TESTBENCH = ROOT / "benches" / "logic_reset_tb.sv"
 TOP = "logic_reset_tb"
 SAMPLE = re.compile(r"out (\w+) ([01xzXZ]+)")
@@ -40,34 +42,11 @@ def count_unknown(text):
 
 
 def icarus_tools():
-    tools = {}
-    for name in ("iverilog", "vvp"):
-        path = shutil.which(name)
-        if path is None:
-            raise ResetBenchError(f"{name} is not on PATH")
-        tools[name] = path
-    version = subprocess.run([tools["iverilog"], "-V"], capture_output=True, text=True).stdout
-    if not re.search(r"version 13\.", version):
-        first = version.splitlines()[0] if version else "no version"
-        raise ResetBenchError(f"{tools['iverilog']} is not Icarus 13 ({first})")
-    return tools
+    return icarus.tools(ResetBenchError)
 
 
 def simulate(sources, top, folder):
-    tools = icarus_tools()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"{top}.vvp"
-    compile_run = subprocess.run([tools["iverilog"], "-g2012", "-s", top, "-o", str(image), *map(str, sources)],
-                                 capture_output=True, text=True)
-    (folder / "compile.log").write_text(compile_run.stdout + compile_run.stderr)
-    if compile_run.returncode != 0:
-        raise ResetBenchError(f"iverilog failed:\n{compile_run.stderr.strip()}")
-    run = subprocess.run([tools["vvp"], "-n", str(image)], capture_output=True, text=True, cwd=folder)
-    (folder / "simulation.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise ResetBenchError(f"vvp exited with {run.returncode}:\n{run.stderr.strip()}")
-    return run.stdout
+    return icarus.simulate(sources, top, folder, ResetBenchError)
 
 
 def main():

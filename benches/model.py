@@ -17,6 +17,15 @@ from model import budget, clock_path, front_end, loop, peak_distortion, ring_cel
 from model.ring_table import FINE_MID, RingTable  # noqa: E402
 
 TARGET_HZ = 1 / (16 * budget.UI_S)
+ROOM_C = 27.0                  # the drift's middle point when the corner sits at a ramp end
+
+
+def drift_middle_c(temp_c):
+    return float(temp_c) if budget.COLD_C < temp_c < budget.HOT_C else ROOM_C
+
+
+def run_temps(temp_c):
+    return sorted({budget.COLD_C, drift_middle_c(temp_c), float(temp_c), budget.HOT_C})
 
 
 def corner_settings():
@@ -30,12 +39,14 @@ def corner_settings():
 
 
 def ring_tables(folder, temp_c, notes):
-    """The corner's ring table and the same table scaled to -40 and 95 C, the sampling instants at both ends and the other decks' results.
+    """The corner's ring table and the same table scaled to -40 C, the drift's middle point and 95 C, the sampling
+    instants at both ends and the other decks' results.
 
-    Quick clock-path runs at coarse 0, 32 and 63 give the table's shape, and three more at the code
-    nearest 200 MHz (-40 C, the corner's temperature, 95 C) scale it and give the sampling instants at both
-    ends. The fine step comes from the DAC deck. Every quick run carries about the same time-step error,
-    so the table's ratios hold while its absolute frequency may sit a few tenths of a percent low.
+    Quick clock-path runs at coarse 0, 32 and 63 give the table's shape, and three or four more at the code
+    nearest 200 MHz (-40 C, the corner's temperature, 27 C when the corner sits at an end, 95 C) scale it
+    and give the sampling instants at both ends. The fine step comes from the DAC deck. Every quick run
+    carries about the same time-step error, so the table's ratios hold while its absolute frequency may
+    sit a few tenths of a percent low.
     """
     every = clock_path.quick_coarse_hz(folder / "table", temp_c)
     coarse, fine = RingTable(np.arange(64), every, clock_path.NOMINAL_FINE_PPM).codes_for(TARGET_HZ)
@@ -45,9 +56,9 @@ def ring_tables(folder, temp_c, notes):
     shape_step = ring_cells.fine_step_ppm(every, min(coarse, 62), dac.fine_per_coarse)
     every = every * own_hz / (every[coarse] * (1 + shape_step * 1e-6 * (fine - FINE_MID)))
     own = RingTable(np.arange(64), every, ring_cells.fine_step_ppm(every, min(coarse, 62), dac.fine_per_coarse))
-    tables = {t: own.scaled(1 / (own_hz * found[f"quick{t:g}"][1])) for t in (budget.COLD_C, budget.HOT_C)}
+    tables = {t: own.scaled(1 / (own_hz * found[f"quick{t:g}"][1])) for t in run_temps(temp_c) if t != float(temp_c)}
     tables[float(temp_c)] = own
-    temps = ", ".join(f"{t:g} C" for t in sorted({budget.COLD_C, float(temp_c), budget.HOT_C}))
+    temps = ", ".join(f"{t:g} C" for t in run_temps(temp_c))
     notes.append(f"ring table: quick clock-path runs at coarse 0, 32 and 63, scaled to {temps} by runs "
                  f"at coarse {coarse}, fine {fine}, fine step {own.fine_step_ppm:.1f} ppm from the DAC deck")
     return tables, [found[f"quick{budget.COLD_C:g}"], found[f"quick{budget.HOT_C:g}"]], found
@@ -83,7 +94,7 @@ def run_decks(folder, temp_c, coarse, fine):
         "cells": lambda: ring_cells.ring_cells(folder / "ring_cells", coarse, fine),
         "dac": lambda: ring_cells.fine_dac(folder / "fine_dac", min(coarse, 62)),
     }
-    for temp in sorted({budget.COLD_C, budget.HOT_C, float(temp_c)}):
+    for temp in run_temps(temp_c):
         jobs[f"quick{temp:g}"] = lambda temp=temp: clock_path.sampling_instants_s(folder / f"quick{temp:g}", coarse, fine, temp,
                                                                                   1, True, False)
     with ThreadPoolExecutor(len(jobs)) as pool:
@@ -123,11 +134,13 @@ def main():
 
     # RING AND CODES
     tables, instants, found = ring_tables(folder, temp, notes)
-    cold_table, hot_table, table = tables[budget.COLD_C], tables[budget.HOT_C], tables[temp]
+    cold_table, table = tables[budget.COLD_C], tables[temp]
     coarse, _ = table.codes_for(TARGET_HZ)
     # The ramp starts from a lock at -40 C, where the trim was taken, and freezes that coarse code.
     ramp_coarse, _ = cold_table.codes_for(TARGET_HZ)
-    drift = hot_table.frequency_hz(ramp_coarse, 128) / cold_table.frequency_hz(ramp_coarse, 128) - 1
+    middle = drift_middle_c(temp)
+    drift = {t: tables[t].frequency_hz(ramp_coarse, 128) / cold_table.frequency_hz(ramp_coarse, 128) - 1
+             for t in (budget.COLD_C, middle, budget.HOT_C)}
     cells = found["cells"]
     dac = found["dac"]
     fine_lsb = dac.lsb
@@ -135,11 +148,15 @@ def main():
     ring_ramp = ring_frequency(cold_table, ramp_coarse, fine_lsb)
     fine = fine_for(ring_corner, TARGET_HZ)
     ramp_fine = fine_for(ring_ramp, TARGET_HZ)
+    ramp_word = loop.word_for(ramp_fine)
     gain = ring_cells.ring_gain_per_a(table, min(coarse, 62), dac.coarse_per_a)
     parameters = loop.LoopParameters(cells.pump_up_a * gain, cells.pump_dn_a * gain)
     period = 1 / ring_corner(fine)
-    notes.append(f"integral path: rx_integral's arithmetic, one fine LSB for {parameters.integral_threshold} net votes "
-                 f"with the remainder kept, acting {parameters.integral_latency_words} ring periods after the samples")
+    notes.append(f"integral path: rx_integral's frequency word (fine code and 8 fraction bits), moved by the net vote "
+                 f"of each clk100 word (two ring periods) at 1/256 LSB a vote and held within 0 to {loop.WORD_MAX:#06x}, "
+                 f"and rx_sigma_delta's first-order modulator giving the fine code every ring period; "
+                 f"{parameters.integral_latency_periods} ring periods from the samples to the fine code, "
+                 f"rx_logic's own latency")
 
     # JITTER
     step_ui = loop.proportional_step_ui(parameters.up_fraction, period)
@@ -179,12 +196,16 @@ def main():
 
     # RAMP
     edge_data, measured_edge_data = sampling_error_ui(instants, notes)
-    ramps = [tracking.ramp(parameters, ring_ramp, ramp_fine, cold, hot, drift, sign, jitter, edge_data, period)
+    ramps = [tracking.ramp(parameters, ring_ramp, ramp_word, cold, hot, drift, sign, jitter, edge_data, period)
              for sign in (1, -1)]
     early = min(r.margin_early_ui for r in ramps)
     late = min(r.margin_late_ui for r in ramps)
     notes.append("ramp: every ring period of the 10 ms ramp simulated, drift and offsets updated each period, "
                  "edge-channel offsets of both signs, eye edges interpolated between the -40 and 95 C pulse responses")
+    points = ", ".join(f"{value * 100:+.3f}% at {t:g} C" for t, value in drift.items())
+    notes.append(f"ramp drift: the ring's frequency at fixed codes (coarse {ramp_coarse}) against -40 C, {points}, "
+                 f"taken as a quadratic in temperature through the three points; the ramp starts from word "
+                 f"{ramp_word:#06x} (fine {ramp_fine}, the code nearest 200 MHz at -40 C)")
     notes.append(f"fine DAC: measured at every code on the corner's coarse code, worst step {ring_cells.fine_dnl_lsb(fine_lsb) + 1:+.2f} LSB")
     for r, sign in zip(ramps, ("+", "-")):
         if r.slips:
@@ -216,9 +237,13 @@ def main():
         "tracking_ppm": held,
         "tracking_up_ppm": held_each[0],
         "tracking_down_ppm": held_each[1],
-        "ramp_drift_pct": drift * 100,
+        "ramp_drift_mid_c": middle,
+        "ramp_drift_mid_pct": drift[middle] * 100,
+        "ramp_drift_pct": drift[budget.HOT_C] * 100,
         "ramp_fine_start": ramp_fine,
-        "ramp_fine_end": int(ramps[0].fine[-1]),
+        "ramp_fine_end": ramps[0].word[-1] / 256,
+        "ramp_fine_low": min(r.fine_low for r in ramps),
+        "ramp_fine_high": max(r.fine_high for r in ramps),
         "fine_dnl_lsb": ring_cells.fine_dnl_lsb(fine_lsb),
         "ramp_slips": sum(r.slips for r in ramps),
         "ramp_margin_early_ui": early,

@@ -260,7 +260,8 @@ The trained lane, its logic and the model were read as a design review, and the 
 again. The sampler work covers T1 and T5 and puts the drawn array into the rows that judge it. The
 logic rework covers T6 to T10 and Q4. The cases for T7, T8, T10 and Q4 fail on the first cut's RTL
 (the new cases run on 63e08d1's RTL), T9's case fails on a weakened lock test, and T6 is judged by the
-flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
+flow rows. The fine DAC and frequency word work covers T3, T4 and Q1 to Q3. T2 is open in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -290,14 +291,26 @@ flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
    * - T3
      - The fine DAC's major carry breaks under mismatch (1.33 +- 1.18 LSB over thirty seeds).
      - high
-     - Segmented fine DAC with a larger unit. Not built.
-     - ``ring_fine_dac_segmented`` in pending; ``fine_dac_dnl`` holds the nominal DAC at typical.
+     - Five binary bits and seven thermometer cells of 32 units, decoded by series and parallel
+       switches, each cell with its own cascode, the unit at twice the first cut's area. The fine
+       cells pull from a mirror of their own, so the fine current no longer feeds back into the sum.
+     - Own seeded rows ``fine_dac_step_min`` and ``fine_dac_step_max`` (every step between 0 and 2
+       LSB, 4 samples at every corner): 0.215 to 1.749 LSB in ``signoff sim`` runs of ``fine_dac``.
+       ``fine_dac_dnl`` holds the nominal DAC (0.033 LSB at typical), and ``fault_circuit_model``
+       (one cell of 16 units) is caught there (-16.99 LSB).
    * - T4
      - The fine range cannot carry the ring's drift at slow and fast.
      - high
-     - Larger fine unit driven from a 16-bit frequency word through a first-order sigma-delta. Not
-       built.
-     - Rows ``ramp_margin_early`` and ``ramp_margin_late`` (pending).
+     - A fine unit about 2.3 times larger (585 to 658 ppm a step and a range of 14.9 to 16.8% at
+       coarse 32 at every corner, ring bench), driven from a 16-bit frequency word through a
+       first-order sigma-delta on clk200 (``rtl/rx_sigma_delta.sv``). The model runs the word and
+       the modulator bit for bit, with rx_logic's 11-period latency, and takes the ring's drift
+       through -40 C, 27 C or the corner's temperature, and 95 C. The DAC does not average the
+       dithered code at clk200 (``ring_fine_dither`` in pending), and the lanes run a static code.
+     - Rows ``ramp_margin_early`` and ``ramp_margin_late`` (RAMP_FIGURES). Own rows
+       ``sigma_delta_mean`` and ``sigma_delta_step`` on the modulator's bench (mean code over 1024
+       cycles within 1/256 LSB of each of 11 words, one LSB a cycle at most), with faults
+       ``sigma_delta_carry_swapped`` (1.0 LSB) and ``sigma_delta_fraction_width`` (0.5 LSB).
    * - T5
      - CI leaves no room for the drawn sampler's checks, the mismatch benches and the flow.
      - high
@@ -364,12 +377,25 @@ flow rows. T2 to T4 and Q1 to Q3 are open in ``signoff/pending``.
      - Logic case ``trim_short_idle``: idle released 0.3 us after reset and asserted again 2 us
        later, every channel within 2 LSB of the plant's offset. On the first cut it never resumed and
        left 10.5 mV.
-   * - Q1 to Q3
-     - The parking offset, the fine-set gain and the timing budget must change with the larger fine
-       unit of T4.
+   * - Q1
+     - The parking offset is 2.5 times larger in frequency with the larger fine unit.
      - high
-     - Not built, because the larger fine unit and its sigma-delta are not built.
-     - ``review_logic_third_round`` in pending.
+     - The offset is 16'h0333 on the frequency word (3.2 LSBs, the first cut's 8 LSBs in
+       frequency), removed on the first word that shows the transition at E0 or E1.
+     - Logic case ``parked`` (the word moved 3.20 LSB and back).
+   * - Q2
+     - A fine set within two LSBs leaves more error than the proportional path holds.
+     - high
+     - The fine set writes the word, 38 units (0.15 LSB) a count of error, a loop gain of 0.52 to
+       1.31 for LSBs of 425 to 1075 ppm, and ends on a long pass of one count or less (122 ppm).
+     - Row ``lock_time`` and the logic bench (37 cases, worst lock 18.77 us, run by hand).
+   * - Q3
+     - The timing budget's total was stale and its sigma-delta line assumed a 1-LSB step.
+     - medium
+     - Sigma-delta line 0.035 UI, jitter line 0.03 UI, half-width needed 0.325 UI
+       (``model/budget.py``). The ramp margins deduct the loop's simulated phase, which carries the
+       modulator's dither, the edge-to-data bound and seven times the measured jitter.
+     - ``tests/test_model_budget.py``; rows ``ramp_margin_early`` and ``ramp_margin_late``.
    * - Q4
      - A vote or transition count cannot tell a dead input from data.
      - high

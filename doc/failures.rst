@@ -208,6 +208,26 @@ Ring
   the ramp lost 0.3 UI where the fine code crossed 128. The MSB now has 127 units. The carry steps
   1.15, 1.37 and 0.96 LSB, and the worst step is +0.42, +0.57 and +0.29 LSB at bit 6's carries.
 
+- ``fine_dac`` and ``ring``, the segmented fine DAC (five binary bits and seven cells of 32 units, the
+  unit 2.5 times the first cut's at twice its area): without cascodes the long units (0.38 of their
+  current per volt of drain) turned the decode paths' different switch drops into boundary errors of
+  up to 2.25 LSB at 223 to 224. Each cell now has its own cascode, biased from the reference stack.
+- ``fine_dac``, the same DAC with the fine current fed back through the summing mirror as before: the
+  loop gain reached 27% at code 255, the steps ran from 0.74 to 1.36 LSB, and 30 seeds at typical
+  reached 2.04 LSB. The fine cells now pull from a mirror of their own into the starving line, so the
+  fine unit is 1/672 of the fixed and coarse current, and the nominal steps are 0.98 to 1.04 LSB.
+- ``fine_dac`` at slow, seed 8: the sweep converged falsely at code 72, with the fine reference 4 mV
+  off and a 6 LSB step. The DAC deck now runs at ``reltol=1e-5``.
+- ``ring`` at fast and -40 C: with 14 fixed units the larger current at fine 128 put coarse 4 at
+  201.1 MHz, past 200. The fixed current is now 12 units (185.6 MHz).
+- The fine DAC does not average a code that toggles at clk200. A hand transient at typical toggling
+  the code every 5 ns gave a mean current 0.5 steps high at 0 to 1, 0.6 at 128 to 129, 32 at 31 to
+  32 and 66 at 127 to 128, against the mean of the two codes' DC values, because an off cell keeps
+  sinking its current from its own node and the switch refills that charge when it turns on. The
+  first cut's DAC does the same (0.4 and 105 steps). Steering the off current to vdd or to a diode
+  node through PMOS switches left 12 to 25 steps at the boundaries. The lanes run a static code, so
+  no row shows it, and it stays open (``ring_fine_dither`` in pending).
+
 Lane
 ----
 
@@ -417,6 +437,13 @@ Logic
   stays in as a listed miss (``pulse_late_slow_c0`` in pending). The timer's clearing by the pulse is
   shown by ``pulse_late_in_search`` on the fast table from code 63.
 
+- ``logic``, ``lock_sign_removed`` on the frequency word: with the integral path moving the word on
+  every net vote, it pulled ``lock_residual``'s 560 ppm (1.2 times the proportional path's hold) down
+  to 437 ppm within the lock check's 32 words, so the RTL with the vote-sign part removed passed the
+  bench. The case now starts the lock check 700 ppm off (1.5 times the hold), beyond what the
+  integral path takes in during the check. The faulted RTL reads 577 ppm at lock and fails, and the
+  RTL locks in 10.68 us at 131 ppm.
+
 Logic flow
 ----------
 
@@ -491,6 +518,18 @@ routing" are the flow's own estimates at that step.
   fast libraries, 5% derate, 0 route violations) with 9429 cells in 161879 um2, in 10.5 minutes and
   1144 CPU s at two threads, on the RTL of this change but for the relock's choice between the quiet
   window and the other losses.
+- Run 11, the first frequency word and sigma-delta: setup -2.63 ns at the slow library from the clk100
+  word register into the modulator, 15 cells deep. The clk100 tree puts its edges 1.86 ns after
+  clk200's, so a word launched on a clk100 rise arrived after the next clk200 edge, and the modulator
+  read it on every clk200 edge, a race as well as a timing miss. The modulator now loads the word on
+  the clk200 edge that raises clk100 again, and the SDC gives that path two clk200 periods.
+- Run 12: setup -0.88 ns at the slow library inside the modulator, whose 8-bit add and code select
+  took 15 cells in one clk200 period although it was written as a carry select. Its upper half now
+  adds one period behind the lower, with the fraction and codes delayed to match, so the codes are a
+  single-cycle modulator's one period later (checked against one over 4000 cycles of a moving word).
+- Run 13 met all six flow rows: setup 0.046 and 0.380 ns and hold 0.265 and 0.111 ns at the slow and
+  fast libraries, 5% derate, 0 route violations, 10983 cells in 185180 um2, 2341 CPU s. The worst
+  path is the net vote into the frequency word (20 cells, clk100).
 - CI with the flow bench (clean clone of ee4cc02): signoff dispatched the flow after the lanes, the
   mismatch benches, the model and the logic, and it had not started 70 minutes in. Run 4 took 37
   minutes and 3668 CPU s on its own, so CI would have ended near 110 minutes, past the 100 allowed
@@ -534,6 +573,19 @@ Model
   0.19 UI at slow, 0.34 UI at fast). The change was taken out. A wider fine range needs a finer step
   too (a ninth fine bit), or a ring whose drift at a frozen code is far smaller than the +3.7% to
   -6.1% that the corners give now.
+
+- ``model`` at fast on the frequency word with the first cut's fine DAC (434 ppm a step): the ramp
+  ran the fine code into 255 at 73 C and slipped 46,639 times on each sign of the edge offsets. The
+  larger fine unit mends it: 0.313 / 0.328 UI with no slip (below).
+- ``model``, ramp drift: the ring's drift at a frozen code is curved. At fast it reads -1.84% at 27 C
+  against -3.0% on a straight line between the ends, and its steepest rate is about 10.7 ppm a us at
+  95 C against 6.05 on average, so the two-point linear drift understated the hot end. The drift is
+  now a quadratic through -40 C, 27 C or the corner's temperature, and 95 C, with one more quick
+  clock-path run at 27 C where the corner sits at a ramp end.
+- ``model`` on the segmented fine DAC and the frequency word: ramp margins 0.312 / 0.327, 0.298 /
+  0.307 and 0.313 / 0.328 UI (early / late, typical / slow / fast) with no slip, drifts +2.59%,
+  +3.58% and -7.84%, and the fine code from 134 to 97, 135 to 68 and 150 to 249 (``signoff sim`` runs
+  of the model at each corner on the change's tree).
 
 CI time
 -------

@@ -1,10 +1,10 @@
 # CLOCKS
 # The fastest single-wavefront clk200 is at the fast corner and -40 C. There the ring bench gives
-# f_c63_mhz = 406.164 at coarse 63 and fine 128, and at coarse 32 f_fine255_mhz = 332.998 against
-# f_c32_mhz = 321.238 at fine 128. Scaled by that ratio for fine 255, coarse 63 gives 421.03 MHz,
-# and the proportional path holds at most 820 ppm more (the model at fast), so 421.38 MHz or
-# 2.3732 ns. The ring compresses towards coarse 63, so the ratio from coarse 32 overstates the
-# fine range there. The period is rounded down.
+# f_c63_mhz = 421.24 at coarse 63 and fine 128, the code at which every coarse search runs. The
+# word leaves mid only once the coarse search has put the data rate within the fine range, so above
+# mid the ring runs near 200 MHz. The proportional path adds at most 820 ppm (the model at fast), so
+# 421.59 MHz or 2.3720 ns. A host override of coarse 63 with the fine code above 128 at fast and -40 C runs faster
+# than this (452 MHz at fine 255) and is not timed. The period is rounded down.
 set clk_period 2.37
 
 create_clock -name clk200 -period $clk_period [get_ports clk200]
@@ -38,6 +38,13 @@ set_input_delay -clock clk200 -min [expr {$clk_period / 2 + 0.085}] [get_ports {
 # pair's next load, a clk200 period after the edge that the timer assumes.
 set_multicycle_path -hold 1 -start -from [get_clocks clk200] -to [get_clocks clk100]
 
+# CORE TO MODULATOR
+# The frequency word is the only clk100 to clk200 path. The modulator loads it only on the clk200 edge
+# that raises clk100 again, two clk200 periods after its launch, and its hold is checked on the launch
+# edge itself.
+set_multicycle_path -setup 2 -end -from [get_clocks clk100] -to [get_clocks clk200]
+set_multicycle_path -hold 1 -end -from [get_clocks clk100] -to [get_clocks clk200]
+
 # ASYNCHRONOUS INPUTS
 # idle and mode_flag enter through two-flop synchronisers and rst_n only clears the reset
 # synchronisers, so none has a hold check. One clk200 period bounds the wire to the first flop.
@@ -61,8 +68,9 @@ set_output_delay -clock clk100 -reference_pin $host_clock_pin -min 0 $host_outpu
 
 # ANALOG CONTROLS
 # No clock captures the trim and ring codes or ring_req: the DACs settle over many ns and ring_req
-# starts an RC one-shot. Each leaves a clk100 flop and must reach its pad within a clk200 period of
-# that flop's edge, so every code of a change arrives before the next, and no hold is asked.
+# starts an RC one-shot. Each leaves a clk100 flop (fine the modulator's clk200 flop) and must reach
+# its pad within a clk200 period of that flop's edge, so every code of a change arrives before the
+# next, and no hold is asked.
 set analog_outputs [get_ports {trim[*] coarse[*] fine[*] ring_req}]
 set_max_delay $clk_period -ignore_clock_latency -to $analog_outputs
 set_false_path -hold -to $analog_outputs

@@ -14,10 +14,13 @@ NOISE_MV_RMS = 1.0             # kT/C, amplifier and StrongARM, input-referred
 
 # TIMING ITEMS, EACH SIDE
 EDGE_DATA_BOUND_UI = 0.03
-DITHER_BUDGET_UI = 0.03
-JITTER_BUDGET_UI_RMS = 0.01
+DITHER_BUDGET_UI = 0.03        # bang-bang, peak
+JITTER_BUDGET_UI_RMS = 0.0043
+JITTER_BUDGET_UI = 0.03        # 7 x rms, rounded
+SIGMA_DELTA_BUDGET_UI = 0.035  # a 2-LSB fine step at fast held for one ring period, peak
 Q_1E12 = 7.0                   # rms multiple for a 1e-12 error rate estimate
 MARGIN_MIN_UI = 0.2
+HALF_WIDTH_NEEDED_UI = 0.325
 
 # TEMPERATURE RAMP
 COLD_C = -40.0
@@ -49,6 +52,17 @@ def timing_margin_ui(half_width_ui, edge_data_error_ui, dither_peak_ui, jitter_r
         if value < 0:
             raise MeasureError(f"{name} is a deduction and cannot be negative, got {value}")
     return half_width_ui - edge_data_error_ui - dither_peak_ui - Q_1E12 * jitter_rms_ui
+
+
+def timing_lines_ui():
+    """The budget's lines on each side, which add up to the half-width needed."""
+    return {
+        "edge_data": EDGE_DATA_BOUND_UI,
+        "dither": DITHER_BUDGET_UI,
+        "jitter": JITTER_BUDGET_UI,
+        "sigma_delta": SIGMA_DELTA_BUDGET_UI,
+        "margin": MARGIN_MIN_UI,
+    }
 
 
 def temperature_c(fraction):

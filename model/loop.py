@@ -1,4 +1,4 @@
-"""Bang-bang loop of the slice, word by word: edge votes, proportional pump, integral path on the fine code."""
+"""Bang-bang loop of the slice, period by period: edge votes, proportional pump, integral path on the frequency word."""
 
 from dataclasses import dataclass, field
 
@@ -12,6 +12,9 @@ UI_S = 312.5e-12
 WORD_BITS = 16
 HALF_BITS = 8
 FINE_CODES = 256
+FRACTION_BITS = 8
+WORD_MAX = 0xFF00              # rx_integral's ceiling, so the sigma-delta never needs code 256
+PERIODS_PER_WORD = 2           # ring periods in one clk100 word of rx_logic
 TABLE_STEP_S = 0.25e-12
 TABLE_SPAN_UI = 0.6            # the edge tables reach this far either side of the first guess
 
@@ -22,8 +25,12 @@ class LoopParameters:
     up_fraction: float                     # ring frequency rise while an up vote is held
     dn_fraction: float                     # ring frequency fall while a down vote is held
     vote_latency_halves: int = 3           # capture, early/late gates, pump and the starving node's own lag
-    integral_threshold: int = 128          # net votes for one fine step, rx_integral's Threshold
-    integral_latency_words: int = 5        # retimer, demux, accumulator and fine registers
+    integral: bool = True                  # rx_integral moves the frequency word
+    # Periods from the end of a clk100 word's second period to the first period run at the code that
+    # its votes give. In rx_logic the fine code changes 11 clk200 periods after the capture of a word's
+    # later set (12 after the earlier set), three of them in the modulator's load on a clk100 rise and
+    # its split add.
+    integral_latency_periods: int = 11
     noise_mv: float = 1.0                  # input-referred, rms, at every edge sample
     seed: int = 1
 
@@ -32,8 +39,32 @@ class LoopParameters:
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise MeasureError(f"loop parameter {name} must be positive, got {value}")
-        if self.vote_latency_halves < 1 or self.integral_threshold < 1 or self.integral_latency_words < 0:
-            raise MeasureError("vote latency and integral threshold must be at least 1, integral latency at least 0")
+        if self.vote_latency_halves < 1 or self.integral_latency_periods < 0:
+            raise MeasureError("the vote latency must be at least 1 half period, the integral latency at least 0")
+
+
+def word_for(fine, fraction=0):
+    """Frequency word of a fine code and a fraction in 1/256 LSB."""
+    if not (np.isfinite(fine) and np.isfinite(fraction) and fine == int(fine) and fraction == int(fraction)):
+        raise MeasureError(f"fine code {fine} and fraction {fraction} must be whole numbers")
+    if not 0 <= fraction < 1 << FRACTION_BITS:
+        raise MeasureError(f"the fraction must lie from 0 to 255, got {fraction}")
+    word = (int(fine) << FRACTION_BITS) + int(fraction)
+    if not 0 <= word <= WORD_MAX:
+        raise MeasureError(f"frequency word {word:#x} lies outside 0 to {WORD_MAX:#x}")
+    return word
+
+
+class SigmaDelta:
+    """rx_sigma_delta: one clk200 edge a step, acc reset to 0."""
+
+    def __init__(self):
+        self.accumulator = 0
+
+    def step(self, word):
+        total = self.accumulator + (word & 0xFF)
+        self.accumulator = total & 0xFF
+        return (word >> FRACTION_BITS) + (total >> FRACTION_BITS)
 
 
 def proportional_step_ui(vote_fraction, period_s):
@@ -80,10 +111,11 @@ class Drive:
 
 @dataclass
 class LoopResult:
-    edge_phase_s: np.ndarray               # edge sampling phase at each word's first edge, before any slip is taken up
-    fine: np.ndarray
+    edge_phase_s: np.ndarray               # edge sampling phase at each period's first edge, before any slip is taken up
+    fine: np.ndarray                       # code the ring runs at in each period
     slip_words: list = field(default_factory=list)
     votes: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    word: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.int32))  # frequency word during each period
 
     @property
     def slips(self):
@@ -98,9 +130,9 @@ class LoopResult:
         return self.slip_words[0] if self.slip_words else -1
 
 
-def simulate(parameters, ring_hz, fine_start, tables, second_tables=None, drive=None, phase_start_s=None,
+def simulate(parameters, ring_hz, word_start, tables, second_tables=None, drive=None, phase_start_s=None,
              pattern_start=0):
-    """Run the loop for drive.words ring periods.
+    """Run the loop for drive.words ring periods from the frequency word word_start.
 
     ring_hz(fine) gives the ring frequency at the frozen coarse code. Phase is held in seconds on the
     pulse response's time axis: the edge between bit j and bit j+1 is sampled at phase + j UI. When
@@ -116,6 +148,9 @@ def simulate(parameters, ring_hz, fine_start, tables, second_tables=None, drive=
         second_tables, blend = tables, np.zeros(words)
     if tables.levels_v.shape != second_tables.levels_v.shape:
         raise MeasureError("the two edge tables must share their grid")
+    if isinstance(word_start, (bool, np.bool_)) or not isinstance(word_start, (int, np.integer)) \
+            or not 0 <= word_start <= WORD_MAX:
+        raise MeasureError(f"the starting word must be a whole number from 0 to {WORD_MAX:#x}, got {word_start!r}")
 
     phases = tables.phases_s
     first, step = float(phases[0]), float(phases[1] - phases[0])
@@ -134,15 +169,18 @@ def simulate(parameters, ring_hz, fine_start, tables, second_tables=None, drive=
     pending = [0] * (2 * words + latency + 4)
     up_step = parameters.up_fraction
     dn_step = parameters.dn_fraction
-    threshold = parameters.integral_threshold
-    fine_delay = parameters.integral_latency_words
+
+    # The whole delay from the edge samples to the fine register sits between the word and the
+    # sigma-delta. The modulator then sees each word for two clk200 edges, as rx_sigma_delta does.
+    word = int(word_start)
+    word_queue = [word] * (parameters.integral_latency_periods + 1)
+    modulator = SigmaDelta()
+    pair_votes = 0
 
     phase = centre if phase_start_s is None else float(phase_start_s)
-    fine_now = int(fine_start)
-    fine_queue = [fine_now] * (fine_delay + 1)
-    accumulator = 0
     history = np.empty(words)
     fine_history = np.empty(words, dtype=np.int16)
+    word_history = np.empty(words, dtype=np.int32)
     vote_history = np.zeros(words, dtype=np.int8)
     frequency = {}
     slip_words, shift = [], 0
@@ -154,8 +192,9 @@ def simulate(parameters, ring_hz, fine_start, tables, second_tables=None, drive=
             phase -= step_bits * UI_S
             shift += step_bits
             slip_words.append(n)
-        fine_history[n] = fine_now
-        code = fine_queue[0]
+        code = modulator.step(word_queue[0])
+        fine_history[n] = code
+        word_history[n] = word
         if code not in frequency:
             frequency[code] = ring_hz(code)
         ring = frequency[code] * (1 + drift[n])
@@ -182,13 +221,12 @@ def simulate(parameters, ring_hz, fine_start, tables, second_tables=None, drive=
         vote_history[n] = net
 
         # INTEGRAL PATH
-        # As in rx_integral, a step keeps the remainder of the accumulator.
-        accumulator += net
-        if accumulator >= threshold:
-            fine_now, accumulator = min(fine_now + 1, FINE_CODES - 1), accumulator - threshold
-        elif accumulator <= -threshold:
-            fine_now, accumulator = max(fine_now - 1, 0), accumulator + threshold
-        fine_queue.append(fine_now)
-        fine_queue.pop(0)
+        pair_votes += net
+        if n % PERIODS_PER_WORD == PERIODS_PER_WORD - 1:
+            if parameters.integral:
+                word = min(max(word + pair_votes, 0), WORD_MAX)
+            pair_votes = 0
+        word_queue.append(word)
+        word_queue.pop(0)
 
-    return LoopResult(history, fine_history, slip_words, vote_history)
+    return LoopResult(history, fine_history, slip_words, vote_history, word_history)

@@ -227,7 +227,10 @@ class Plant:
         return self.frequency_cache[key] * (1 + self.drift)
 
     def frequency_error(self, coarse, fine):
-        """Free-running ring against a sixteenth of the data rate, positive when the ring is fast."""
+        """Free-running ring against a sixteenth of the data rate, positive when the ring is fast.
+
+        fine may be the mean of a dithered code, the frequency word over 256.
+        """
         return self.ring_hz(coarse, fine) * SAMPLES_PER_PERIOD * self.ui_s - 1
 
     def set_drift(self, drift):

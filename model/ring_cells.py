@@ -121,6 +121,9 @@ def write_dac_deck(folder, coarse):
         f"xdac {codes} iprop iref istarve vdd_dac 0 ring_dac",
         "itest 0 iprop 0",
         "cprop iprop 0 20f   ; pump output drains, idle",
+        # One fine step is about a thousandth of the supply current. At the default reltol of 1e-3
+        # a seeded sweep once stopped with the fine reference 4 mV off, a 6 LSB step.
+        ".option reltol=1e-5",
         ".control",
         f"dc vcount 0 {FINE_CODES - 1} 1",
         "wrdata dac.txt i(vdacm)",

@@ -46,6 +46,7 @@ class RingTable:
         return RingTable(self.coarse_codes, self.frequencies_hz * factor, self.fine_step_ppm)
 
     def frequency_hz(self, coarse, fine):
+        """Ring frequency at a coarse code and a fine code, which may be fractional (a dithered code's mean)."""
         if not (0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES):
             raise RingTableError(f"code out of range: coarse {coarse}, fine {fine}")
         base = np.interp(coarse, self.coarse_codes, self.frequencies_hz)

@@ -20,7 +20,8 @@ class TrainingError(RuntimeError):
 class Training:
     lock_time_us: float                  # worst over every run, inf when a run did not lock
     coarse: int                          # final codes of the nominal run
-    fine: int
+    fine: int                            # the settled frequency word's nearest code
+    word: int                            # the settled frequency word, fine code and 8 fraction bits
     trace: np.ndarray                    # nominal run: time_s, coarse, fine, transition position in UI (E0 at 7.5)
     lock_times_us: dict                  # each run, None when it did not lock
     failed: list                         # runs whose own checks failed
@@ -52,5 +53,7 @@ def train(table, work_dir):
     nominal = results[0]
     trace = np.array(nominal["trace"], dtype=float).reshape(-1, 4)
     coarse, fine = nominal["final_codes"]
+    if "final_word" not in nominal:
+        raise TrainingError("the nominal training run reported no frequency word")
     failed = [result["name"] for result in results if not result["passed"]]
-    return Training(worst, int(coarse), int(fine), trace, lock_times, failed)
+    return Training(worst, int(coarse), int(fine), int(nominal["final_word"]), trace, lock_times, failed)

@@ -4,6 +4,7 @@ module rx_capture (
   input  logic        rst_ni,
   input  logic [17:0] d200_i,
   output logic        clk100_o,
+  output logic        rise_o,      // clk100 rises on the next clk200 edge
   output logic [35:0] pair_o       // {later, earlier} decisions, stable from one clk100 rise to the next
 );
 
@@ -39,6 +40,7 @@ module rx_capture (
   end
 
   assign clk100_o = divide_q;
+  assign rise_o   = phase_q;
   assign pair_o   = pair_q;
 
 endmodule

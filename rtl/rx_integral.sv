@@ -1,26 +1,21 @@
-// Integral path of the CDR: early/late votes from the retimed sets step the fine code.
+// Integral path of the CDR: the net early/late vote of each word, for the frequency word.
 module rx_integral #(
-  parameter int Threshold       = 128,  // net late votes for one fine step
   parameter int ActivityWords   = 128,  // window of the edge activity check, 1.28 us
   parameter int ActivityMinimum = 8     // edge transitions needed in the window
 ) (
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic        enable_i,
-  input  logic        clear_i,
-  input  logic [35:0] pair_i,        // {later, earlier} sets of this word
-  input  logic [17:0] before_i,      // the later set of the word before
-  output logic        step_up_o,
-  output logic        step_down_o,
-  output logic        active_o,
-  output logic        window_end_o,  // active_o has just taken the result of a whole window
-  output logic [3:0]  early_o,       // votes of the later set, then of the earlier, for the lock monitor
-  output logic [3:0]  late_o
+  input  logic              clk_i,
+  input  logic              rst_ni,
+  input  logic [35:0]       pair_i,        // {later, earlier} sets of this word
+  input  logic [17:0]       before_i,      // the later set of the word before
+  output logic signed [3:0] net_o,         // late minus early votes, -4 to +4
+  output logic              active_o,
+  output logic              window_end_o,  // active_o has just taken the result of a whole window
+  output logic [3:0]        early_o,       // votes of the later set, then of the earlier, for the lock monitor
+  output logic [3:0]        late_o
 );
 
-  localparam int AccumulatorWidth = $clog2(Threshold) + 2;
-  localparam int WindowWidth      = $clog2(ActivityWords);
-  localparam int SeenWidth        = $clog2(ActivityMinimum + 1);
+  localparam int WindowWidth = $clog2(ActivityWords);
+  localparam int SeenWidth   = $clog2(ActivityMinimum + 1);
 
   logic [17:0] earlier, later;
   logic [1:0]  valid_earlier, valid_later, late_earlier, late_later;
@@ -42,49 +37,15 @@ module rx_integral #(
   assign early_later        = 2'(valid_later[0] && !late_later[0]) + 2'(valid_later[1] && !late_later[1]);
   assign late_count_later   = 2'(valid_later[0] && late_later[0]) + 2'(valid_later[1] && late_later[1]);
 
-  // ACCUMULATOR
-  // The votes are registered, and a full accumulator steps on the cycle after it passes the limit, so
-  // no cycle holds both the vote logic and the add, compare and subtract.
-  logic signed [AccumulatorWidth-1:0] accumulator_q, accumulator_d, net_q;
-  logic signed [AccumulatorWidth-1:0] net;
-  logic                               step_up_q, step_up_d, step_down_q, step_down_d;
+  // NET VOTE
+  // The vote is registered, so the sequencer's add starts from a flop.
+  logic signed [3:0] net, net_q;
 
-  localparam logic signed [AccumulatorWidth-1:0] Limit = AccumulatorWidth'(Threshold);
-
-  assign net = AccumulatorWidth'(late_count_earlier) + AccumulatorWidth'(late_count_later)
-             - AccumulatorWidth'(early_earlier) - AccumulatorWidth'(early_later);
-
-  always_comb begin
-    accumulator_d = accumulator_q;
-    step_up_d     = 1'b0;
-    step_down_d   = 1'b0;
-    if (clear_i) begin
-      accumulator_d = '0;
-    end else if (enable_i) begin
-      if (accumulator_q >= Limit) begin
-        accumulator_d = accumulator_q + net_q - Limit;
-        step_up_d     = 1'b1;
-      end else if (accumulator_q <= -Limit) begin
-        accumulator_d = accumulator_q + net_q + Limit;
-        step_down_d   = 1'b1;
-      end else begin
-        accumulator_d = accumulator_q + net_q;
-      end
-    end
-  end
+  assign net = 4'(late_count_earlier) + 4'(late_count_later) - 4'(early_earlier) - 4'(early_later);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      net_q         <= '0;
-      accumulator_q <= '0;
-      step_up_q     <= 1'b0;
-      step_down_q   <= 1'b0;
-    end else begin
-      net_q         <= clear_i ? '0 : net;
-      accumulator_q <= accumulator_d;
-      step_up_q     <= step_up_d;
-      step_down_q   <= step_down_d;
-    end
+    if (!rst_ni) net_q <= '0;
+    else         net_q <= net;
   end
 
   // EDGE ACTIVITY
@@ -119,8 +80,7 @@ module rx_integral #(
   assign early_o = {early_later, early_earlier};
   assign late_o  = {late_count_later, late_count_earlier};
 
-  assign step_up_o   = step_up_q;
-  assign step_down_o = step_down_q;
+  assign net_o        = net_q;
   assign active_o     = active_q;
   assign window_end_o = window_end_q;
 

@@ -1,43 +1,43 @@
-// Lock and loss-of-lock monitor on the CDR's early/late votes and the fine code.
+// Lock and loss-of-lock monitor on the CDR's early/late votes and the frequency word.
 module rx_lock #(
   parameter int TallyChanges = 8,    // vote sign changes a lock tally needs, one in four words
   parameter int WindowWords = 128,   // loss-of-lock vote window, 1.28 us
   parameter int WindowVotes = 32,    // fewer votes in a window decide nothing
   parameter int SidedWindows = 1,    // one-sided windows in a row
-  parameter int SlewWords     = 1024,  // fine code mean window, about 10 us
-  parameter int SlewHalfSteps = 2,     // mean move per window in half fine steps, 17 to 42 ppm a us
+  parameter int SlewWords     = 1024,  // word mean window, about 10 us
+  parameter int SlewStep      = 128,   // mean move per window in word units, half an LSB, 21 to 52 ppm a us
   parameter int SlewWindows   = 3      // windows in a row moving one way, more than a tracking step takes
 ) (
-  input  logic       clk_i,
-  input  logic       rst_ni,
-  input  logic [3:0] early_i,        // votes of the later set, then of the earlier
-  input  logic [3:0] late_i,
-  input  logic       tally_clear_i,
-  input  logic       watch_i,
-  input  logic [7:0] fine_i,
-  output logic       balanced_o,
-  output logic       one_sided_o,
-  output logic       window_o,       // a vote window was judged, with one_sided_o
-  output logic       slew_o,
-  output logic       steady_o        // a mean window that moved less than the slew margin
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic [3:0]  early_i,        // votes of the later set, then of the earlier
+  input  logic [3:0]  late_i,
+  input  logic        tally_clear_i,
+  input  logic        watch_i,
+  input  logic [15:0] word_i,
+  output logic        balanced_o,
+  output logic        one_sided_o,
+  output logic        window_o,       // a vote window was judged, with one_sided_o
+  output logic        slew_o,
+  output logic        steady_o        // a mean window that moved less than the slew margin
 );
 
   localparam int WindowWidth = $clog2(WindowWords);
   localparam int SlewWidth   = $clog2(SlewWords);
 
   // INPUT REGISTERS
-  logic [3:0] early_q, late_q;
-  logic [7:0] fine_q;
+  logic [3:0]  early_q, late_q;
+  logic [15:0] word_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       early_q <= '0;
       late_q  <= '0;
-      fine_q  <= '0;
+      word_q  <= '0;
     end else begin
       early_q <= early_i;
       late_q  <= late_i;
-      fine_q  <= fine_i;
+      word_q  <= word_i;
     end
   end
 
@@ -145,15 +145,15 @@ module rx_lock #(
     end
   end
 
-  // FINE CODE SLEW
-  // The fine code dithers by one step, so its mean over a window is compared with the last window's.
-  // A step in the data rate moves the mean in one or two windows; a dead input keeps moving it. The
-  // sum is kept as a low half and a high half that takes the low half's carry a cycle late, and the
-  // window's total is joined, offset and compared over the three cycles after it ends.
-  localparam int SumWidth  = SlewWidth + 9;
-  localparam int LowWidth  = 10;
+  // WORD SLEW
+  // The votes move the word by one either way, so its mean over a window is compared with the last
+  // window's. A step in the data rate moves the mean in one or two windows; a dead input keeps moving
+  // it. The sum is kept as a low half and a high half that takes the low half's carry a cycle late,
+  // and the window's total is joined, offset and compared over the three cycles after it ends.
+  localparam int SumWidth  = SlewWidth + 16;
+  localparam int LowWidth  = 16;
   localparam int HighWidth = SumWidth - LowWidth;
-  localparam logic [SumWidth-1:0] SlewMargin = SumWidth'(SlewWords * SlewHalfSteps / 2);
+  localparam logic [SumWidth-1:0] SlewMargin = SumWidth'(SlewWords * SlewStep);
 
   logic [SlewWidth-1:0] slew_window_q;
   logic [LowWidth:0]    slew_low_q, slew_end_low_q;        // with the carry out
@@ -206,12 +206,12 @@ module rx_lock #(
           slew_window_q   <= '0;
           slew_low_q      <= '0;
           slew_high_q     <= '0;
-          slew_end_low_q  <= (LowWidth+1)'(slew_low_q[LowWidth-1:0]) + (LowWidth+1)'(fine_q);
+          slew_end_low_q  <= (LowWidth+1)'(slew_low_q[LowWidth-1:0]) + (LowWidth+1)'(word_q);
           slew_end_high_q <= slew_high_q + HighWidth'(slew_low_q[LowWidth]);
           slew_ended_q    <= 1'b1;
         end else begin
           slew_window_q <= slew_window_q + SlewWidth'(1);
-          slew_low_q    <= (LowWidth+1)'(slew_low_q[LowWidth-1:0]) + (LowWidth+1)'(fine_q);
+          slew_low_q    <= (LowWidth+1)'(slew_low_q[LowWidth-1:0]) + (LowWidth+1)'(word_q);
           slew_high_q   <= slew_high_q + HighWidth'(slew_low_q[LowWidth]);
         end
 

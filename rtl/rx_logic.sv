@@ -19,9 +19,10 @@ module rx_logic (
 );
 
   // CLOCKS AND RESETS
-  // Only the capture of d200 and the first stage of the demux run on clk200. Every other flop runs on
-  // clk100, the capture's divide-by-two, which leaves the core a 4.74 ns period.
-  logic        rst_capture_n, rst_core_n, clk100_int;
+  // Only the capture of d200, the first stage of the demux and the fine code's sigma-delta run on
+  // clk200. Every other flop runs on clk100, the capture's divide-by-two, which leaves the core a
+  // 4.74 ns period.
+  logic        rst_capture_n, rst_core_n, clk100_int, clk100_rise;
   logic        idle_sync, mode_flag_sync;
   logic [35:0] capture_pair;
 
@@ -36,6 +37,7 @@ module rx_logic (
     .rst_ni   (rst_capture_n),
     .d200_i   (d200),
     .clk100_o (clk100_int),
+    .rise_o   (clk100_rise),
     .pair_o   (capture_pair)
   );
 
@@ -142,22 +144,20 @@ module rx_logic (
   );
 
   // INTEGRAL PATH
-  logic       integral_enable, integral_clear, step_up, step_down, active, activity_end;
-  logic [3:0] early_votes, late_votes;
+  logic              active, activity_end;
+  logic signed [3:0] net_vote;
+  logic [3:0]        early_votes, late_votes;
 
   rx_integral u_integral (
-    .clk_i       (clk100_int),
-    .rst_ni      (rst_core_n),
-    .enable_i    (integral_enable),
-    .clear_i     (integral_clear),
-    .pair_i      (pair),
-    .before_i    (prior_set),
-    .step_up_o   (step_up),
-    .step_down_o (step_down),
+    .clk_i        (clk100_int),
+    .rst_ni       (rst_core_n),
+    .pair_i       (pair),
+    .before_i     (prior_set),
+    .net_o        (net_vote),
     .active_o     (active),
     .window_end_o (activity_end),
-    .early_o     (early_votes),
-    .late_o      (late_votes)
+    .early_o      (early_votes),
+    .late_o       (late_votes)
   );
 
   // PRBS CHECKER
@@ -178,11 +178,12 @@ module rx_logic (
   // SEQUENCER
   logic        tally_clear, balanced, one_sided, slew, steady, vote_window, watch;
   logic [5:0]  coarse_code, coarse_start, coarse_override;
-  logic [7:0]  fine_code, fine_override;
+  logic [15:0] frequency_word;           // the sequencer's own, fine code and 8 fraction bits
+  logic [7:0]  fine_override;
   logic        coarse_override_en, fine_override_en;
   logic        restart;
   logic [3:0]  state, timeout_state;
-  logic        locked, frozen, trim_skipped, mode_seen, timeout_seen, coarse_end, fine_end, acquire_fired;
+  logic        locked, frozen, trim_skipped, mode_seen, timeout_seen, coarse_end, word_end, acquire_fired;
   logic [7:0]  restarts;
   logic [15:0] last_error;
 
@@ -212,10 +213,7 @@ module rx_logic (
     .word_i            (word),
     .slip_o            (slip),
     .valid_o           (data_valid),
-    .integral_enable_o (integral_enable),
-    .integral_clear_o  (integral_clear),
-    .step_up_i         (step_up),
-    .step_down_i       (step_down),
+    .net_i             (net_vote),
     .active_i          (active),
     .activity_end_i    (activity_end),
     .balanced_i        (balanced),
@@ -227,7 +225,7 @@ module rx_logic (
     .watch_o           (watch),
     .ring_req_o        (ring_req),
     .coarse_o          (coarse_code),
-    .fine_o            (fine_code),
+    .word_o            (frequency_word),
     .state_o           (state),
     .locked_o          (locked),
     .frozen_o          (frozen),
@@ -237,7 +235,7 @@ module rx_logic (
     .timeout_state_o   (timeout_state),
     .restarts_o        (restarts),
     .coarse_end_o      (coarse_end),
-    .fine_end_o        (fine_end),
+    .word_end_o        (word_end),
     .acquire_fired_o   (acquire_fired),
     .last_error_o      (last_error)
   );
@@ -250,7 +248,7 @@ module rx_logic (
     .late_i        (late_votes),
     .tally_clear_i (tally_clear),
     .watch_i       (watch),
-    .fine_i        (fine_code),
+    .word_i        (frequency_word),
     .balanced_o    (balanced),
     .one_sided_o   (one_sided),
     .window_o      (vote_window),
@@ -258,21 +256,36 @@ module rx_logic (
     .steady_o      (steady)
   );
 
-  // The ring DAC codes leave from flops after the override, so the DAC sees no mux glitch.
+  // RING CODES
+  // The coarse code and the word to the modulator leave from flops after the override, so neither the
+  // DAC nor the clk200 modulator sees a mux. An override word has no fraction, so the modulator then
+  // holds the override code.
+  logic [15:0] fine_word;
+
   always_ff @(posedge clk100_int or negedge rst_core_n) begin
     if (!rst_core_n) begin
-      coarse <= 6'd32;
-      fine   <= 8'd128;
+      coarse    <= 6'd32;
+      fine_word <= 16'h8000;
     end else begin
-      coarse <= coarse_override_en ? coarse_override : coarse_code;
-      fine   <= fine_override_en ? fine_override : fine_code;
+      coarse    <= coarse_override_en ? coarse_override : coarse_code;
+      fine_word <= fine_override_en ? {fine_override, 8'h00} : frequency_word;
     end
   end
+
+  // The modulator takes the clk100 word on the clk200 edges that raise clk100, a synchronous crossing
+  // because clk100 is divided from clk200.
+  rx_sigma_delta u_sigma_delta (
+    .clk_i  (clk200),
+    .rst_ni (rst_capture_n),
+    .load_i (clk100_rise),
+    .word_i (fine_word),
+    .fine_o (fine)
+  );
 
   // REGISTERS
   logic [15:0] status;
 
-  assign status = {acquire_fired, word_valid, active, fine_end, coarse_end, frozen, mode_seen, timeout_seen,
+  assign status = {acquire_fired, word_valid, active, word_end, coarse_end, frozen, mode_seen, timeout_seen,
                    prbs_locked, locked, trim_skipped, |trim_fail, state};
 
   rx_regs u_regs (
@@ -288,7 +301,8 @@ module rx_logic (
     .trim_override_i      (trim_override),
     .errors_i             (errors),
     .coarse_i             (coarse),
-    .fine_i               (fine),
+    .fine_i               (fine_word[15:8]),
+    .word_i               (frequency_word),
     .measure_i            (last_error),
     .timeout_state_i      (timeout_state),
     .restarts_i           (restarts),

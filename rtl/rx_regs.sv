@@ -13,8 +13,9 @@ module rx_regs #(
   input  logic [89:0] trim_codes_i,
   input  logic [17:0] trim_override_i,
   input  logic [15:0] errors_i,
-  input  logic [5:0]  coarse_i,           // codes as driven
+  input  logic [5:0]  coarse_i,           // codes as driven, fine without the modulator's dither
   input  logic [7:0]  fine_i,
+  input  logic [15:0] word_i,             // the sequencer's frequency word
   input  logic [15:0] measure_i,
   input  logic [3:0]  timeout_state_i,
   input  logic [7:0]  restarts_i,
@@ -45,6 +46,7 @@ module rx_regs #(
   localparam logic [3:0] AddrMeasure     = 4'd9;
   localparam logic [3:0] AddrRestarts    = 4'd10;
   localparam logic [3:0] AddrWord        = 4'd11;
+  localparam logic [3:0] AddrFrequency   = 4'd12;
 
   logic [15:0] override_q;
   logic [5:0]  coarse_start_q;
@@ -144,6 +146,7 @@ module rx_regs #(
       AddrMeasure:      rdata_d = measure_i;
       AddrRestarts:     rdata_d = {restarts_i, 4'b0, timeout_state_i};
       AddrWord:         rdata_d = {4'b0, edges_i, 3'b000, slip_i};
+      AddrFrequency:    rdata_d = word_i;
       default:          rdata_d = '0;
     endcase
   end

@@ -12,14 +12,13 @@ module rx_sequencer #(
   parameter int CoarseTolerance   = 6,     // half a coarse step, in 1/2048
   parameter int CoarseShift       = 6,     // error over 64 is the coarse step in codes, because the ring steps up to 4% a code near code 0 at fast
   parameter int CoarseMaxSteps    = 16,
-  parameter int FineGain          = 3,     // error times 3/8 is the fine step in LSBs, a loop gain of 0.5 to 1.3 for LSBs of 170 to 430 ppm
+  parameter int FineGain          = 304,   // error times 304/8 is the word step, a loop gain of 0.5 to 1.3 for LSBs of 425 to 1075 ppm
   parameter int FineShift         = 3,     // two less on a short pass, whose count is four times as large
-  parameter int FineTolerance     = 0,
+  parameter int FineTolerance     = 38,    // the word step of one long-pass count (122 ppm)
   parameter int FinePasses        = 6,
-  parameter int FineLow           = 16,    // fine set outside FineLow..FineHigh repeats the coarse search
-  parameter int FineHigh          = 239,
-  parameter int ParkOffset        = 8,
-  parameter int ParkWords         = 2,
+  parameter int FineLow           = 'h1000,  // fine set outside FineLow..FineHigh repeats the coarse search
+  parameter int FineHigh          = 'hef00,
+  parameter int ParkOffset        = 'h0333,  // 3.2 LSBs, about 3400 ppm at the fast corner
   parameter int LockWords         = 32,
   parameter int AlignSkipWords    = 4,     // the slip reaches the word three cycles after it is set
   parameter int AlignWords        = 4,
@@ -32,7 +31,7 @@ module rx_sequencer #(
   parameter int AlignTimeout      = 256,
   parameter int AcquireTimeout    = 2048,  // coarse search to lock, 20 us
   parameter int RelockWindows     = 4,     // good vote windows in a row for a relock on data, 5 us
-  parameter int RelockBound       = 8,     // fine steps the integral path may move from the saved code
+  parameter int RelockBound       = 'h0333,  // the integral path's reach from the saved word, 3.2 LSBs
   parameter int RelockTimeout     = 4096,
   parameter int TimerWidth        = 13,
   parameter int CountWidth        = 8,
@@ -63,22 +62,19 @@ module rx_sequencer #(
   input  logic [31:0]                  word_i,
   output logic [4:0]                   slip_o,
   output logic                         valid_o,
-  output logic                         integral_enable_o,
-  output logic                         integral_clear_o,
-  input  logic                         step_up_i,
-  input  logic                         step_down_i,
+  input  logic signed [3:0]            net_i,             // net late votes of a word, one integral step each
   input  logic                         active_i,
   input  logic                         activity_end_i,    // active_i has just judged a whole window
   input  logic                         balanced_i,
   input  logic                         one_sided_i,
   input  logic                         window_i,          // a vote window was judged
-  input  logic                         steady_i,          // the fine code's mean held through a window
+  input  logic                         steady_i,          // the word's mean held through a window
   input  logic                         slew_i,
   output logic                         tally_clear_o,
   output logic                         watch_o,           // locked or relocking, for the lock monitor
   output logic                         ring_req_o,
   output logic [5:0]                   coarse_o,
-  output logic [7:0]                   fine_o,
+  output logic [15:0]                  word_o,            // frequency word, fine code and 8 fraction bits
   output logic [3:0]                   state_o,
   output logic                         locked_o,
   output logic                         frozen_o,
@@ -88,7 +84,7 @@ module rx_sequencer #(
   output logic [3:0]                   timeout_state_o,
   output logic [7:0]                   restarts_o,
   output logic                         coarse_end_o,
-  output logic                         fine_end_o,
+  output logic                         word_end_o,
   output logic                         acquire_fired_o,
   output logic [15:0]                  last_error_o
 );
@@ -108,7 +104,8 @@ module rx_sequencer #(
     StRelock    = 4'd11
   } state_e;
 
-  localparam logic [7:0]  FineMid       = 8'd128;
+  localparam logic [15:0] FineMid       = 16'h8000;
+  localparam logic [15:0] WordMax       = 16'hff00;  // the modulator never needs code 256
   localparam int          WaitWidth     = $clog2(SettleCycles + 1);
   localparam int          PassWidth     = $clog2(CoarseMaxSteps + FinePasses + 1);
   localparam logic [31:0] AlignPattern  = 32'h0000_ffff;
@@ -126,12 +123,12 @@ module rx_sequencer #(
 
   // CODES
   logic [5:0]              coarse_q, coarse_d;
-  logic [7:0]              fine_q, fine_d;
-  logic [7:0]              base_q, base_d;       // fine code the park offset returns to
+  logic [15:0]             word_q, word_d;
+  logic [15:0]             base_q, base_d;       // word the park offset returns to
   logic                    offset_q, offset_d;
   logic [1:0]              reparks_q, reparks_d;  // parks again from the lock check since the fine set
-  logic [7:0]              saved_q, saved_d;      // last fine code that held lock
-  logic [7:0]              bound_low_q, bound_low_d, bound_high_q, bound_high_d;
+  logic [15:0]             saved_q, saved_d;      // last word that held lock
+  logic [15:0]             bound_low_q, bound_low_d, bound_high_q, bound_high_d;
   logic                    coarse_valid_q, coarse_valid_d;
 
   // LOCK AND ALIGNMENT
@@ -152,9 +149,9 @@ module rx_sequencer #(
   logic                    coarse_end_q, coarse_end_d;
   logic [15:0]             last_error_q, last_error_d;
 
-  logic                    measuring, result, timeout, discard, integral_enable;
+  logic                    measuring, result, timeout, discard, integral_enable, word_end;
   logic                    measure_start_d, trim_start_d, trim_abort_d;
-  logic                    measure_start_q, trim_start_q, trim_abort_q, integral_clear_q, measure_abort_q;
+  logic                    measure_start_q, trim_start_q, trim_abort_q, measure_abort_q;
   logic                    timeout_hit_q, lost_q;   // a cycle late, to keep the compares out of the next-state logic
   logic                    quiet_q;              // the loss is a window without edge transitions
   logic                    quiet_armed_q;        // a whole activity window has started since lock
@@ -165,7 +162,7 @@ module rx_sequencer #(
   logic                    fine_short;           // an early fine pass, measured over fewer periods
   logic                    step_valid, step_bad, fast, harmonic, error_small, fine_outside;
   logic [5:0]              coarse_step;
-  logic [7:0]              fine_step, fine_next_code;
+  logic [15:0]             word_step, word_next;
   logic [15:0]             step_error;
   logic                    at_edge_channel, walk_up;
   logic                    void_result, lock_lost;
@@ -196,15 +193,15 @@ module rx_sequencer #(
     .bad_i          (measure_bad_i),
     .error_i        (measure_error_i),
     .short_i        (fine_short),
-    .fine_i         (fine_q),
+    .word_i         (word_q),
     .valid_o        (step_valid),
     .bad_o          (step_bad),
     .fast_o         (fast),
     .harmonic_o     (harmonic),
     .small_o        (error_small),
     .coarse_step_o  (coarse_step),
-    .fine_step_o    (fine_step),
-    .fine_next_o    (fine_next_code),
+    .word_step_o    (word_step),
+    .word_next_o    (word_next),
     .fine_outside_o (fine_outside),
     .error_o        (step_error)
   );
@@ -275,12 +272,24 @@ module rx_sequencer #(
     end
   end
 
-  // INTEGRAL PATH GATE
-  // Idle or a quiet edge pair would run the fine code away, so the integral path holds instead. It
+  // INTEGRAL PATH
+  // Idle or a quiet edge pair would run the word away, so the integral path holds instead. It
   // already runs in the lock check, where a residual error past the proportional path's hold walks
   // the transition slowly through the edge channel's window.
   assign integral_enable = ((locked_q && ((state_q == StAlign) || (state_q == StData))) ||
                             ((state_q == StLock || state_q == StRelock) && wait_q == '0)) && !idle_i && active_i;
+
+  // Each net vote moves the word by one, within the whole range or, in the relock, within the bound.
+  logic signed [17:0] word_stepped;
+  logic [15:0]        word_floor, word_ceiling, integral_word;
+
+  assign word_floor    = (state_q == StRelock) ? bound_low_q : 16'h0000;
+  assign word_ceiling  = (state_q == StRelock) ? bound_high_q : WordMax;
+  assign word_stepped  = $signed({2'b00, word_q}) + 18'(net_i);
+  assign integral_word = (word_stepped < $signed({2'b00, word_floor}))   ? word_floor :
+                         (word_stepped > $signed({2'b00, word_ceiling})) ? word_ceiling : word_stepped[15:0];
+
+  assign word_end = (word_q == 16'h0000) || (word_q == WordMax);
 
   // LOSS OF LOCK
   assign lock_lost = locked_q && ((state_q == StAlign) || (state_q == StData)) && lost_q;
@@ -296,7 +305,7 @@ module rx_sequencer #(
     move_unit_d     = move_unit_q;
     move_up_d       = move_up_q;
     coarse_d        = coarse_q;
-    fine_d          = fine_q;
+    word_d          = word_q;
     base_d          = base_q;
     offset_d        = offset_q;
     reparks_d       = reparks_q;
@@ -383,7 +392,7 @@ module rx_sequencer #(
           if (void_result) begin
             state_d      = StCoarse;
             coarse_d     = coarse_start_i;
-            fine_d       = FineMid;
+            word_d       = FineMid;
             move_unit_d  = 1'b0;
             coarse_end_d = 1'b0;
           end else if (result) begin
@@ -397,7 +406,7 @@ module rx_sequencer #(
             end else begin
               state_d      = StCoarse;
               coarse_d     = coarse_start_i;
-              fine_d       = FineMid;
+              word_d       = FineMid;
               move_unit_d  = 1'b0;
               coarse_end_d = 1'b0;
             end
@@ -452,13 +461,13 @@ module rx_sequencer #(
             if (fine_outside) begin
               state_d        = StCoarse;
               coarse_valid_d = 1'b0;
-              fine_d         = FineMid;
+              word_d         = FineMid;
               move_unit_d    = 1'b0;
             end else begin
-              fine_d = fine_next_code;
-              if ((!fine_short && fine_step <= 8'(FineTolerance)) || passes_q == PassWidth'(FinePasses - 1)) begin
+              word_d = word_next;
+              if ((!fine_short && word_step <= 16'(FineTolerance)) || passes_q == PassWidth'(FinePasses - 1)) begin
                 state_d = StPark;
-                base_d  = fine_next_code;
+                base_d  = word_next;
               end else begin
                 passes_d = passes_q + PassWidth'(1);
                 wait_d   = WaitWidth'(SettleCycles);
@@ -469,24 +478,20 @@ module rx_sequencer #(
 
         // PARK THE TRANSITION ON E0 OR E1
         // The loop has no votes unless the pattern's transition falls at an edge channel, so a
-        // transition between them is walked there by a fine offset that is removed once it arrives.
+        // transition between them is walked there by a word offset. The offset is removed on the first
+        // word that shows the transition at an edge channel, because the restore reaches the ring about
+        // 8 periods later and the offset's walk of up to 0.11 UI a word must not carry it past the channel.
         StPark: begin
           if (wait_q != '0) begin
             wait_d = wait_q - WaitWidth'(1);
           end else if (single_i && same_i) begin
             if (at_edge_channel) begin
-              if (count_q == CountWidth'(ParkWords - 1)) begin
-                fine_d  = base_q;
-                state_d = StLock;
-              end else begin
-                count_d = count_q + CountWidth'(1);
-              end
-            end else begin
-              count_d = '0;
-              if (!offset_q) begin
-                offset_d = 1'b1;
-                fine_d   = walk_up ? base_q + 8'(ParkOffset) : base_q - 8'(ParkOffset);
-              end
+              word_d  = base_q;
+              state_d = StLock;
+            end else if (!offset_q) begin
+              offset_d = 1'b1;
+              if (walk_up) word_d = (base_q > WordMax - 16'(ParkOffset)) ? WordMax : base_q + 16'(ParkOffset);
+              else         word_d = (base_q < 16'(ParkOffset)) ? 16'h0000 : base_q - 16'(ParkOffset);
             end
           end
         end
@@ -502,7 +507,7 @@ module rx_sequencer #(
               if (balanced_i) begin
                 locked_d = 1'b1;
                 state_d  = StAlign;
-                saved_d  = fine_q;
+                saved_d  = word_q;
               end else begin
                 count_d = '0;
               end
@@ -510,14 +515,14 @@ module rx_sequencer #(
               count_d = count_q + CountWidth'(1);
             end
           end else if (single_i) begin
-            // Walked out of the edge channel's window, so it is parked again from the present code.
+            // Walked out of the edge channel's window, so it is parked again from the present word.
             // A ring still drifting walks out every time, so the third exit measures again.
             if (reparks_q == 2'd2) begin
               state_d   = StFine;
               reparks_d = '0;
             end else begin
               state_d   = StPark;
-              base_d    = fine_q;
+              base_d    = word_q;
               reparks_d = reparks_q + 2'd1;
             end
           end else begin
@@ -550,11 +555,11 @@ module rx_sequencer #(
         end
 
         StData: begin
-          if (steady_i && !lost_q) saved_d = fine_q;
+          if (steady_i && !lost_q) saved_d = word_q;
         end
 
         // RELOCK ON DATA
-        // The training pattern is gone after a loss of lock, so the saved code is restored and the
+        // The training pattern is gone after a loss of lock, so the saved word is restored and the
         // integral path, held within a bound of it, pulls in on the data. Good vote windows in a row
         // declare lock again, and the time-out falls back to the fine set.
         StRelock: begin
@@ -608,24 +613,21 @@ module rx_sequencer #(
     end
 
     // INTEGRAL STEPS
-    if (integral_enable) begin
-      if (step_up_i && fine_q != 8'hff && !(state_q == StRelock && fine_q >= bound_high_q)) fine_d = fine_q + 8'd1;
-      if (step_down_i && fine_q != 8'h00 && !(state_q == StRelock && fine_q <= bound_low_q)) fine_d = fine_q - 8'd1;
-    end
+    if (integral_enable) word_d = integral_word;
 
     // LOSS OF LOCK
     // A window without edge transitions is a stuck or silent input, and the ring ran on at the held
-    // code, so the relock on data starts from the last code that held lock. A slip, a code at its end
-    // or a slewing code means the ring's frequency is no longer known, and the early/late votes of a
+    // word, so the relock on data starts from the last word that held lock. A slip, a word at its end
+    // or a slewing word means the ring's frequency is no longer known, and the early/late votes of a
     // slip far outside the proportional path's hold balance as they do in lock, so those losses set
-    // the fine code again on the training pattern. word_valid stays low until lock is declared again.
+    // the word again on the training pattern. word_valid stays low until lock is declared again.
     if (lock_lost) begin
       locked_d = 1'b0;
       if (quiet_q) begin
         state_d      = StRelock;
-        fine_d       = saved_q;
-        bound_low_d  = (saved_q > 8'(RelockBound)) ? saved_q - 8'(RelockBound) : 8'h00;
-        bound_high_d = (saved_q < 8'(255 - RelockBound)) ? saved_q + 8'(RelockBound) : 8'hff;
+        word_d       = saved_q;
+        bound_low_d  = (saved_q > 16'(RelockBound)) ? saved_q - 16'(RelockBound) : 16'h0000;
+        bound_high_d = (saved_q < WordMax - 16'(RelockBound)) ? saved_q + 16'(RelockBound) : WordMax;
       end else begin
         state_d = StFine;
       end
@@ -682,7 +684,7 @@ module rx_sequencer #(
 
     if (discard) begin
       coarse_d       = coarse_start_i;
-      fine_d         = FineMid;
+      word_d         = FineMid;
       coarse_valid_d = 1'b0;
       coarse_end_d   = 1'b0;
       locked_d       = 1'b0;
@@ -697,7 +699,6 @@ module rx_sequencer #(
       measure_start_q <= 1'b0;
       trim_start_q    <= 1'b0;
       trim_abort_q    <= 1'b0;
-      integral_clear_q <= 1'b0;
       measure_abort_q <= 1'b0;
       acquire_fired_q <= 1'b0;
       timeout_hit_q   <= 1'b0;
@@ -714,7 +715,7 @@ module rx_sequencer #(
       move_unit_q     <= 1'b0;
       move_up_q       <= 1'b0;
       coarse_q        <= 6'd32;
-      fine_q          <= FineMid;
+      word_q          <= FineMid;
       base_q          <= FineMid;
       offset_q        <= 1'b0;
       reparks_q       <= '0;
@@ -742,11 +743,10 @@ module rx_sequencer #(
       measure_start_q <= measure_start_d;
       trim_start_q    <= trim_start_d;
       trim_abort_q    <= trim_abort_d;
-      integral_clear_q <= discard || (state_d == StLock && state_q != StLock);
       measure_abort_q <= discard;
       acquire_fired_q <= acquire_fired_d;
       timeout_hit_q   <= timed && !entering_q && (timer_q == timeout_cycles);
-      lost_q          <= (fine_q == 8'h00) || (fine_q == 8'hff) || one_sided_i || slew_i ||
+      lost_q          <= word_end || one_sided_i || slew_i ||
                          (quiet_armed_q && activity_end_i && !active_i);
       quiet_q         <= quiet_armed_q && activity_end_i && !active_i;
       quiet_armed_q   <= locked_q && (state_q == StAlign || state_q == StData) && (quiet_armed_q || activity_end_i);
@@ -760,7 +760,7 @@ module rx_sequencer #(
       move_unit_q     <= move_unit_d;
       move_up_q       <= move_up_d;
       coarse_q        <= coarse_d;
-      fine_q          <= fine_d;
+      word_q          <= word_d;
       base_q          <= base_d;
       offset_q        <= offset_d;
       reparks_q       <= reparks_d;
@@ -785,8 +785,6 @@ module rx_sequencer #(
     end
   end
 
-  assign integral_enable_o = integral_enable;
-  assign integral_clear_o  = integral_clear_q;
   assign measure_start_o   = measure_start_q;
   assign measure_abort_o   = measure_abort_q;
   assign acquire_fired_o   = acquire_fired_q;
@@ -798,7 +796,7 @@ module rx_sequencer #(
   assign valid_o           = state_q == StData;
   assign ring_req_o        = ring_req_q;
   assign coarse_o          = coarse_q;
-  assign fine_o            = fine_q;
+  assign word_o            = word_q;
   assign state_o           = state_q;
   assign locked_o          = locked_q;
   assign frozen_o          = locked_q && !integral_enable;
@@ -808,7 +806,7 @@ module rx_sequencer #(
   assign timeout_state_o   = timeout_state_q;
   assign restarts_o        = restarts_q;
   assign coarse_end_o      = coarse_end_q;
-  assign fine_end_o        = (fine_q == 8'h00) || (fine_q == 8'hff);
+  assign word_end_o        = word_end;
   assign last_error_o      = last_error_q;
 
 endmodule

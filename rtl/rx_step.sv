@@ -1,13 +1,13 @@
-// Code steps from a frequency measurement, pipelined over six cycles.
+// Coarse code and frequency word steps from a frequency measurement, pipelined over six cycles.
 module rx_step #(
   parameter int ErrorWidth      = 18,
   parameter int HarmonicLimit   = 256,
   parameter int CoarseTolerance = 6,
   parameter int CoarseShift     = 6,
-  parameter int FineGain        = 3,
+  parameter int FineGain        = 304,
   parameter int FineShift       = 3,
-  parameter int FineLow         = 16,
-  parameter int FineHigh        = 239
+  parameter int FineLow         = 'h1000,
+  parameter int FineHigh        = 'hef00
 ) (
   input  logic                         clk_i,
   input  logic                         rst_ni,
@@ -16,20 +16,21 @@ module rx_step #(
   input  logic                         bad_i,
   input  logic signed [ErrorWidth-1:0] error_i,
   input  logic                         short_i,     // an early fine pass, over a quarter of the periods
-  input  logic [7:0]                   fine_i,
+  input  logic [15:0]                  word_i,
   output logic                         valid_o,
   output logic                         bad_o,
   output logic                         fast_o,
   output logic                         harmonic_o,
   output logic                         small_o,     // within the coarse tolerance
   output logic [5:0]                   coarse_step_o,
-  output logic [7:0]                   fine_step_o,
-  output logic [7:0]                   fine_next_o,
+  output logic [15:0]                  word_step_o,
+  output logic [15:0]                  word_next_o,
   output logic                         fine_outside_o,
   output logic [15:0]                  error_o      // saturated to 16 bits for the register file
 );
 
-  localparam int ProductWidth = ErrorWidth + 4;
+  localparam int SizeWidth    = 12;        // a larger error saturates the word step in any pass
+  localparam int ProductWidth = SizeWidth + $clog2(FineGain + 1);
   localparam int Stages       = 6;
 
   // MAGNITUDE
@@ -79,7 +80,8 @@ module rx_step #(
       small_q        <= 1'b0;
     end else if (valid_q[0]) begin
       coarse_raw_q   <= (size_q + ErrorWidth'(1 << (CoarseShift - 1))) >> CoarseShift;
-      fine_product_q <= ProductWidth'(size_q) * ProductWidth'(FineGain);
+      fine_product_q <= (size_q >= ErrorWidth'(1 << SizeWidth)) ? ProductWidth'(1) << (ProductWidth - 1) :
+                                                                   ProductWidth'(size_q) * ProductWidth'(FineGain);
       small_q        <= size_q <= ErrorWidth'(CoarseTolerance);
     end
   end
@@ -95,31 +97,31 @@ module rx_step #(
     end
   end
 
-  // NEXT FINE CODE
-  logic [7:0]        fine_step_q, fine_next_q;
-  logic signed [9:0] fine_sum_q;
-  logic              fine_outside_q;
+  // NEXT FREQUENCY WORD
+  logic [15:0]        word_step_q, word_next_q;
+  logic signed [17:0] word_sum_q;
+  logic               fine_outside_q;
 
-  localparam logic signed [9:0] FineLowLimit  = 10'(FineLow);
-  localparam logic signed [9:0] FineHighLimit = 10'(FineHigh);
+  localparam logic signed [17:0] FineLowLimit  = 18'(FineLow);
+  localparam logic signed [17:0] FineHighLimit = 18'(FineHigh);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      fine_step_q    <= '0;
-      fine_sum_q     <= '0;
-      fine_next_q    <= '0;
+      word_step_q    <= '0;
+      word_sum_q     <= '0;
+      word_next_q    <= '0;
       fine_outside_q <= 1'b0;
     end else begin
       if (valid_q[2]) begin
-        fine_step_q <= (fine_raw_q > ProductWidth'(255)) ? 8'd255 : fine_raw_q[7:0];
+        word_step_q <= (fine_raw_q > ProductWidth'(16'hffff)) ? 16'hffff : fine_raw_q[15:0];
       end
       if (valid_q[3]) begin
-        fine_sum_q <= fast_q[3] ? $signed({2'b00, fine_i}) - $signed({2'b00, fine_step_q}) :
-                                  $signed({2'b00, fine_i}) + $signed({2'b00, fine_step_q});
+        word_sum_q <= fast_q[3] ? $signed({2'b00, word_i}) - $signed({2'b00, word_step_q}) :
+                                  $signed({2'b00, word_i}) + $signed({2'b00, word_step_q});
       end
       if (valid_q[4]) begin
-        fine_next_q    <= fine_sum_q[7:0];
-        fine_outside_q <= fine_sum_q < FineLowLimit || fine_sum_q > FineHighLimit;
+        word_next_q    <= word_sum_q[15:0];
+        fine_outside_q <= word_sum_q < FineLowLimit || word_sum_q > FineHighLimit;
       end
     end
   end
@@ -130,8 +132,8 @@ module rx_step #(
   assign harmonic_o     = harmonic_q;
   assign small_o        = small_q;
   assign coarse_step_o  = coarse_step_q;
-  assign fine_step_o    = fine_step_q;
-  assign fine_next_o    = fine_next_q;
+  assign word_step_o    = word_step_q;
+  assign word_next_o    = word_next_q;
   assign fine_outside_o = fine_outside_q;
   assign error_o        = error_q;
 

@@ -16,6 +16,16 @@ def test_timing_margin_deducts_each_item_once():
         budget.timing_margin_ui(0.40, 0.03, -0.03, 0.01)
 
 
+def test_timing_lines_add_up_to_the_half_width_needed():
+    lines = budget.timing_lines_ui()
+    assert sum(lines.values()) == pytest.approx(budget.HALF_WIDTH_NEEDED_UI, abs=1e-12)
+    assert budget.HALF_WIDTH_NEEDED_UI == pytest.approx(0.325)
+    assert lines["sigma_delta"] == pytest.approx(0.035)
+    assert lines["margin"] == budget.MARGIN_MIN_UI == pytest.approx(0.2)
+    assert lines["edge_data"] == budget.EDGE_DATA_BOUND_UI
+    assert lines["jitter"] == pytest.approx(budget.Q_1E12 * budget.JITTER_BUDGET_UI_RMS, abs=0.0005)
+
+
 def test_offset_and_threshold_through_the_ramp():
     assert budget.offset_mv(-40) == pytest.approx(2.0)
     assert budget.offset_mv(95) == pytest.approx(5.0)

@@ -81,6 +81,15 @@ def test_loop_pulls_the_transition_onto_an_edge_channel():
     assert ring.distance_to_edge_channel_ui() < 0.03
 
 
+# RING TABLE
+def test_a_fractional_fine_code_is_its_mean_frequency():
+    low, high = FIRST_RING_TYPICAL.frequency_hz(COARSE, 128), FIRST_RING_TYPICAL.frequency_hz(COARSE, 129)
+    assert FIRST_RING_TYPICAL.frequency_hz(COARSE, 128.25) == pytest.approx(0.75 * low + 0.25 * high, rel=1e-12)
+    assert FIRST_RING_TYPICAL.frequency_hz(COARSE, 0xff00 / 256) == FIRST_RING_TYPICAL.frequency_hz(COARSE, 255)
+    with pytest.raises(ValueError):
+        FIRST_RING_TYPICAL.frequency_hz(COARSE, 256.0)
+
+
 # TRIM DAC
 def test_trim_code_raises_the_channel_output():
     offsets = np.zeros(plant.CHANNELS)

@@ -13,6 +13,7 @@ from model.ring_table import FIRST_RING_TYPICAL
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES / "logic"))
 
+import harness  # noqa: E402
 import runner  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", BENCHES / "logic.py")
@@ -58,6 +59,35 @@ def test_a_listed_miss_is_counted_apart_and_only_when_it_fails(reverse):
     assert "case parked: FAIL, listed miss: known" in lines
     results = [result(name, name == "parked") for name in names]
     assert logic_bench.summary(results, specs)[-3:] == ["failures = 1", "listed_misses = 0", "cases = 2"]
+
+
+# CODE CHANGE LOG
+def step_codes(bench, coarse, fine, word):
+    before = bench.coarse, bench.word
+    bench.coarse, bench.fine, bench.word = coarse, fine, word
+    bench.log_codes(*before)
+
+
+def test_code_log_ignores_the_dither_and_single_votes():
+    bench = harness.Bench(None, plant.Plant(FIRST_RING_TYPICAL))
+    step_codes(bench, 29, 128, 0x8000)
+    for period in range(1000):
+        step_codes(bench, 29, 128 + period % 2, 0x8080 + period % 3)
+    assert len(bench.code_changes) == 2
+    assert bench.word_moves == 1000
+    assert bench.mean_fine == pytest.approx((0x8080 + 999 % 3) / 256)
+
+
+def test_code_log_takes_coarse_changes_and_whole_lsb_moves():
+    bench = harness.Bench(None, plant.Plant(FIRST_RING_TYPICAL))
+    step_codes(bench, 29, 128, 0x8000)
+    step_codes(bench, 29, 131, 0x8333)
+    step_codes(bench, 29, 131, 0x8400)
+    step_codes(bench, 30, 128, 0x8400)
+    step_codes(bench, 30, 128, 0x8300)
+    assert [entry[1:] for entry in bench.code_changes] == [(32, 0x8000), (29, 0x8000), (29, 0x8333), (30, 0x8400),
+                                                          (30, 0x8300)]
+    assert bench.word_moves == 3
 
 
 # WORST LOCK TIME

@@ -10,23 +10,29 @@ FAST_SPREAD = 1.27
 FALSE_LOCK_ERROR = 128 / 127 - 1         # eight ring periods span one PRBS7 period, so the words repeat
 STALLED_SPREAD = 0.7                     # code 63 about 7.7% slow, so no code reaches the data rate
 
+# The integral path pulls about 120 ppm in over the lock check's 32 words, so the lock check's residual
+# must stay past the proportional path's hold after that.
+LOCK_RESIDUAL = 700e-6                   # 1.5 times what the proportional path holds with one vote a period
+
 # The model's ramp moves the ring at a frozen code by +3.7% at slow and -6.1% at fast over 10 ms,
 # linearly in time. The cases drift at twice those rates, for curvature the model leaves out.
-LOCK_RESIDUAL = 560e-6                   # 1.2 times what the proportional path holds with one vote a period
 RAMP_SLOW_PPM_PER_US = 7.4
 RAMP_FAST_PPM_PER_US = -12.2
 BAD_CHANNEL = 5
 BAD_OFFSET_MV = 30.0
 
+# The fine unit is 2.5 times the first ring's, so every table's fine step is scaled by that.
+FINE_UNIT_SCALE = 2.5
+
 # The first ring tops out at 199.1 MHz at the slow spread, so the cases run on the redesigned ring's
 # law instead: 28 fixed and 63 coarse units, frequency as the 0.6 power of current, 130 MHz at code 0.
 PLANNED_RING = RingTable(np.arange(COARSE_CODES), 130e6 * ((28 + np.arange(COARSE_CODES)) / 28) ** 0.6,
-                         FIRST_RING_TYPICAL.fine_step_ppm)
+                         FINE_UNIT_SCALE * FIRST_RING_TYPICAL.fine_step_ppm)
 
 # The ring bench at slow and -40 C (signoff sim run of ring on 63e08d1): code 0 runs 58% slow, so a
 # pattern run is shorter than 8 samples and every measurement there is void.
 SLOW_COLD_RING = RingTable.from_points({0: 84.4613e6, 4: 99.0214e6, 32: 170.235e6, 59: 214.022e6, 63: 219.148e6},
-                                       246.349)
+                                       FINE_UNIT_SCALE * 246.349)
 
 
 def offsets_with_bad_channel(seed):
@@ -90,11 +96,9 @@ def logic_cases(table=PLANNED_RING):
     case("pulse_in_search", harmonic_after_us=5.0, pulse_lock=True, seed=39)
     # Late in a search, where a timer left running would fire before the new attempt locks.
     case("pulse_late_in_search", spread=FAST_SPREAD, start_coarse=63, harmonic_after_us=10.0, pulse_lock=True, seed=43)
-    # The pulse's discard restarts the search from the start code, and the slow table from code 0 then
-    # needs more than 20 us.
-    case("pulse_late_slow_c0", spread=SLOW_SPREAD, start_coarse=0, harmonic_after_us=12.0, pulse_lock=True, seed=43,
-         listed_miss="relock from code 0 on the slow table takes 21.6 us after a pulse 12 us into the search "
-                     "(pulse_late_slow_c0 in signoff/pending)")
+    # The pulse's discard restarts the search from the start code, so the slow table from code 0 comes
+    # close to 20 us.
+    case("pulse_late_slow_c0", spread=SLOW_SPREAD, start_coarse=0, harmonic_after_us=12.0, pulse_lock=True, seed=43)
 
     # PARKED TRANSITION (C3)
     case("parked", park=True, seed=16)

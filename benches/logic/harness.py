@@ -13,6 +13,8 @@ RELEASE_CYCLES = 8                       # the clk100 reset releases two clk100 
 WRITE_CYCLES = 4                         # two clk100 cycles, as the host holds a write
 READ_CYCLES = 6                          # address captured on a clk100 rise, data loaded on the next
 REQUEST_HOLD_CYCLES = 64                 # ring_req must fall again within this, or it is a held level
+WORD_MID = 0x8000
+WORD_LSB = 256                           # frequency word units in one fine code step
 
 
 def femtoseconds(seconds):
@@ -46,7 +48,8 @@ class Bench:
         self.trace = []
 
         self.coarse = 32
-        self.fine = 128
+        self.fine = 128                  # the modulator's code of this ring period
+        self.word = WORD_MID             # the frequency word driven to the modulator, its mean
         self.trim_word = None
         self.trims = np.full(plant_model.CHANNELS, plant_model.TRIM_MID)
         self.pending_d200 = 0
@@ -62,14 +65,21 @@ class Bench:
         self.longest_request_cycles = 0
         self.requests = 0
         self.requests_with_flag = 0
-        self.code_changes = []
+        self.code_changes = [(0.0, self.coarse, self.word)]
+        self.word_moves = 0
         self.words = None
-        self.state_log = [(0.0, -1, self.coarse, self.fine)]
+        self.state_log = [(0.0, -1, self.coarse, self.word)]
+
+    @property
+    def mean_fine(self):
+        """The fine code that the modulator's dither averages to."""
+        return self.word / WORD_LSB
 
     # CLOCK AND DATA
     def read_codes(self):
         self.coarse = unsigned(self.dut.coarse, self.coarse)
         self.fine = unsigned(self.dut.fine, self.fine)
+        self.word = unsigned(self.dut.fine_word, self.word)
         word = unsigned(self.dut.trim, self.trim_word)
         if word is not None and word != self.trim_word:
             self.trim_word = word
@@ -78,10 +88,9 @@ class Bench:
     async def clock(self):
         dut = self.dut
         while True:
-            coarse, fine = self.coarse, self.fine
+            coarse, word = self.coarse, self.word
             self.read_codes()
-            if (coarse, fine) != (self.coarse, self.fine):
-                self.code_changes.append((self.plant.time_s, self.coarse, self.fine))
+            self.log_codes(coarse, word)
             period = self.plant.step(self.coarse, self.fine, self.trims)
             if period.stop_s:
                 await Timer(femtoseconds(period.stop_s), "fs")
@@ -96,6 +105,14 @@ class Bench:
             dut.clk200.value = 0
             self.watch()
             await Timer(half_fs, "fs")
+
+    def log_codes(self, coarse, word):
+        # The fine code dithers every period and the votes move the word by one, so the log takes the
+        # coarse code and whole-LSB moves of the word, and the single moves are only counted.
+        self.word_moves += int(word != self.word)
+        _, logged_coarse, logged_word = self.code_changes[-1]
+        if self.coarse != logged_coarse or abs(self.word - logged_word) >= WORD_LSB:
+            self.code_changes.append((self.plant.time_s, self.coarse, self.word))
 
     # MONITORS
     def watch(self):
@@ -112,14 +129,14 @@ class Bench:
         if not self.reading:
             self.status = registers.Status.decode(unsigned(self.dut.reg_rdata, None))
             if self.status.state != self.state_log[-1][1]:
-                self.state_log.append((round(self.plant.time_s * 1e6, 3), self.status.state, self.coarse, self.fine))
+                self.state_log.append((round(self.plant.time_s * 1e6, 3), self.status.state, self.coarse, self.word))
 
         # Words change on the clk200 edge that raises clk100, so each is read once, with clk100 low.
         if self.words is not None and not unsigned(self.dut.clk100, 1) and unsigned(self.dut.word_valid, 0):
             self.words.append(unsigned(self.dut.word, None))
 
         if self.trace_every and self.cycles % self.trace_every == 0:
-            self.trace.append((self.plant.time_s, self.coarse, self.fine, self.plant.transition_position_ui()))
+            self.trace.append((self.plant.time_s, self.coarse, self.mean_fine, self.plant.transition_position_ui()))
 
         for watcher in list(self.watchers):
             if watcher(self):

@@ -7,6 +7,7 @@ TRIM_FAILURES_EDGE = 2                   # E0 and E1 in bits 1:0
 CODES = 4
 START_COARSE = 7
 RESTARTS = 10                            # [15:8] ring requests made
+FREQUENCY_WORD = 12
 
 # STATUS FIELDS
 STATE_MASK = 0xF
@@ -53,3 +54,7 @@ async def read_trim_failures(bench):
 
 async def read_restarts(bench):
     return await bench.read(RESTARTS) >> 8
+
+
+async def read_frequency_word(bench):
+    return await bench.read(FREQUENCY_WORD)

@@ -11,7 +11,7 @@ from model import plant as plant_model  # noqa: E402
 from model.ring_table import RingTable  # noqa: E402
 
 import registers  # noqa: E402
-from harness import REQUEST_HOLD_CYCLES, Bench, unsigned  # noqa: E402
+from harness import REQUEST_HOLD_CYCLES, WORD_LSB, Bench, unsigned  # noqa: E402
 
 # LIMITS
 TRIM_LIMIT_S = 10e-6
@@ -27,7 +27,9 @@ TRACK_PERIODS = 4000                     # 20 us at 200 MHz
 DATA_SKIP_WORDS = 8                      # words that straddle the switch to PRBS7, three of them in the demux
 DATA_WORDS = 64
 DATA_WAIT_S = 2e-6
-TRACK_FINE_STEPS = 1.5                   # the integral path dithers one fine step about the data rate
+TRACK_ERROR_PPM = 315                    # as close as the first cut's dither, 1.5 of its 210 ppm steps
+PARK_MOVE_LSB = 1.6                      # half the park offset of 3.2 LSBs
+WORD_READ_SLACK = 32                     # votes of eight clk100 cycles between the register and the pins
 SHORT_IDLE_GAP_S = 2e-6                  # running between the cut-short trim and the next idle
 STUCK_DROP_US = 5.0                      # four edge activity windows of 1.28 us
 VALID_LATENCY_CYCLES = 4                 # word_valid follows the sequencer's state through the demux
@@ -78,11 +80,11 @@ def on_search_end(spec):
         if not bench.status.after_search:
             return False
         if "residual" in spec or spec.get("park"):
-            set_error(bench.plant, bench.coarse, bench.fine, spec.get("residual", 0.0))
+            set_error(bench.plant, bench.coarse, bench.mean_fine, spec.get("residual", 0.0))
         if spec.get("park"):
             # Transition at sample 3.5, four samples from both E0 (7.5) and E1 (15.5).
             bench.plant.phase_ui += bench.plant.transition_position_ui() - 3.5
-        bench.search_end = (bench.plant.time_s, bench.coarse, bench.fine)
+        bench.search_end = (bench.plant.time_s, bench.coarse, bench.word)
         return True
     return watcher
 
@@ -92,9 +94,9 @@ def check_park(bench, checks):
         checks.add("parked: transition placed between E0 and E1", False, "the coarse search never ended")
         return
     end_s, _, base = bench.search_end
-    moved = max((abs(fine - base) for time_s, _, fine in bench.code_changes if time_s > end_s), default=0)
-    checks.add("parked: fine offset walks the transition to an edge channel", moved >= 4,
-               f"fine moved {moved} LSB at most from {base}")
+    moved = max((abs(word - base) for time_s, _, word in bench.code_changes if time_s > end_s), default=0) / WORD_LSB
+    checks.add("parked: word offset walks the transition to an edge channel", moved >= PARK_MOVE_LSB,
+               f"word moved {moved:.2f} LSB at most from {base / WORD_LSB:.2f}")
 
 
 def harmonic_at(fire_s):
@@ -127,7 +129,7 @@ async def hold(bench, checks, label, periods=HOLD_PERIODS, data_ppm=None):
     await bench.until(lambda bench: plant.periods >= target, float("inf"))
     bench.watchers.remove(watcher)
 
-    error_ppm = plant.frequency_error(bench.coarse, bench.fine) * 1e6
+    error_ppm = plant.frequency_error(bench.coarse, bench.mean_fine) * 1e6
     checks.add(f"{label}: no slip", extremes["slip"] < SLIP_UI, f"{extremes['slip']:.3f} UI")
     checks.add(f"{label}: transition on an edge channel", extremes["edge"] <= EDGE_DISTANCE_UI,
                f"{extremes['edge']:.3f} UI at most")
@@ -143,7 +145,7 @@ async def acquire(bench, checks, label, start_s=None):
     start_s = bench.plant.time_s if start_s is None else start_s
     locked = await bench.until(lambda bench: bench.status.locked, LOCK_WAIT_S)
     bench.lock_s = bench.plant.time_s
-    bench.error_at_lock_ppm = bench.plant.frequency_error(bench.coarse, bench.fine) * 1e6
+    bench.error_at_lock_ppm = bench.plant.frequency_error(bench.coarse, bench.mean_fine) * 1e6
     lock_us = (bench.plant.time_s - start_s) * 1e6
     checks.add(f"{label}: lock within {LOCK_LIMIT_US:g} us", locked and lock_us < LOCK_LIMIT_US,
                f"{lock_us:.2f} us" if locked else "no lock")
@@ -168,6 +170,12 @@ async def check_data(bench, checks):
     if complete:
         violations = plant_model.prbs7_violations([word >> k & 1 for word in words for k in range(32)])
         checks.add("data: PRBS7 words without error", violations == 0, f"{violations} bits break the sequence")
+
+
+async def check_word_register(bench, checks):
+    word = await registers.read_frequency_word(bench)
+    checks.add("frequency word register", abs(word - bench.word) <= WORD_READ_SLACK,
+               f"{word:#06x} read, {bench.word:#06x} at the modulator")
 
 
 async def check_trim(bench, checks, bad_channels):
@@ -244,6 +252,7 @@ async def run_case(dut, spec):
             checks.add(f"ring within the proportional path's {hold_ppm():.0f} ppm at lock", abs(error_ppm) <= hold_ppm(),
                        f"{error_ppm:.0f} ppm")
         if result["lock_us"] is not None:
+            await check_word_register(bench, checks)
             await check_data(bench, checks)
 
         # AFTER LOCK
@@ -260,9 +269,8 @@ async def run_case(dut, spec):
         if result["lock_us"] is not None and spec.get("track_ppm"):
             await hold(bench, checks, f"track {spec['track_ppm']:+g} ppm", periods=TRACK_PERIODS,
                        data_ppm=spec["track_ppm"])
-            limit_ppm = TRACK_FINE_STEPS * plant.table.fine_step_ppm
-            error_ppm = plant.frequency_error(bench.coarse, bench.fine) * 1e6
-            checks.add(f"track: ring within {TRACK_FINE_STEPS} fine steps of the data", abs(error_ppm) <= limit_ppm,
+            error_ppm = plant.frequency_error(bench.coarse, bench.mean_fine) * 1e6
+            checks.add(f"track: ring within {TRACK_ERROR_PPM} ppm of the data", abs(error_ppm) <= TRACK_ERROR_PPM,
                        f"{error_ppm:.0f} ppm")
 
         # RING GUARD
@@ -282,7 +290,8 @@ async def run_case(dut, spec):
 
     result["passed"] = checks.passed
     result["search_end"] = bench.search_end
-    result["final_codes"] = [bench.coarse, bench.fine]
+    result["final_codes"] = [bench.coarse, round(bench.mean_fine)]
+    result["final_word"] = bench.word
     result["trace"] = bench.trace
     result["states"] = bench.state_log
     return result
@@ -424,7 +433,7 @@ async def foreign_at_lock_check(bench, checks, spec):
     checks.add(f"{spec['lock_pattern']}: lock check reached on the training pattern", reached)
     plant.pattern = spec["lock_pattern"]
     if "lock_pattern_error" in spec:
-        set_error(plant, bench.coarse, bench.fine, spec["lock_pattern_error"])
+        set_error(plant, bench.coarse, bench.mean_fine, spec["lock_pattern_error"])
     switch_s = plant.time_s
     locked = await bench.until(lambda bench: bench.status.locked, spec["lock_pattern_us"] * 1e-6)
     checks.add(f"{spec['lock_pattern']}: no lock", not locked,
@@ -438,7 +447,8 @@ def residual_at_lock_check(error):
         if bench.status.state != registers.LOCK:
             return False
         # The codes are read from the pins here, because the bench's copy is a clk200 cycle old.
-        set_error(bench.plant, unsigned(bench.dut.coarse, bench.coarse), unsigned(bench.dut.fine, bench.fine), error)
+        word = unsigned(bench.dut.fine_word, bench.word)
+        set_error(bench.plant, unsigned(bench.dut.coarse, bench.coarse), word / WORD_LSB, error)
         return True
     return watcher
 
@@ -505,12 +515,12 @@ async def idle_and_return(bench, checks, spec):
     if spec.get("idle_drift"):
         plant.ramp_drift(plant.drift + spec["idle_drift"], idle_s)
     await bench.cycles_pass(IDLE_SYNC_CYCLES)
-    frozen_from = len(bench.code_changes)
-    codes = (bench.coarse, bench.fine)
+    frozen_from, moves_from = len(bench.code_changes), bench.word_moves
+    codes = (bench.coarse, bench.word)
     await bench.time_passes(idle_s)
-    changes = len(bench.code_changes) - frozen_from
-    checks.add("idle: codes frozen", changes == 0 and codes == (bench.coarse, bench.fine),
-               f"{changes} changes, {codes} to {(bench.coarse, bench.fine)}")
+    changes = len(bench.code_changes) - frozen_from + bench.word_moves - moves_from
+    checks.add("idle: codes frozen", changes == 0 and codes == (bench.coarse, bench.word),
+               f"{changes} changes, {codes} to {(bench.coarse, bench.word)}")
 
     bench.set_idle(False)
     await bench.until(lambda bench: dropped["seen"], 2e-6)

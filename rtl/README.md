@@ -7,13 +7,15 @@ is the earliest sample.
 ## Clocks
 
 The logic runs on clk100, a real divide-by-two of clk200, and not on clk200 behind an enable. Only
-rx_capture runs on clk200: it takes d200, makes clk100 and holds the first stage of the demux. Every
-other flop is on clk100, so every path in the core has 4.74 ns at the fastest ring, and the clk100
-tree toggles half as often as a clk200 tree with enables would.
+rx_capture and rx_sigma_delta run on clk200: the first takes d200, makes clk100 and holds the first
+stage of the demux, and the second turns the frequency word into the fine code. Every other flop is
+on clk100, so every path in the core has 4.74 ns at the fastest ring, and the clk100 tree toggles half
+as often as a clk200 tree with enables would.
 
 | Module | Clock | Contents |
 |---|---|---|
 | rx_capture | clk200 | clk100 divider, its complement, the earlier set and the {later, earlier} pair |
+| rx_sigma_delta | clk200 | the loaded word, the fine code's split accumulator and output register |
 | rx_reset_sync | clk200 and clk100 | one each, so each domain releases on its own edge |
 | rx_demux, rx_pattern, rx_measure, rx_trim, rx_integral, rx_lock, rx_sequencer, rx_step, rx_prbs, rx_regs, rx_sync | clk100 | everything else |
 
@@ -22,7 +24,11 @@ feeds the divider's D input and the capture's enables, so no clock net reaches a
 earlier set of decisions loads on the clk200 edge that raises clk100, and the pair on the edge that
 lowers it, so the pair is stable for a clk200 period on each side of the clk100 edge that reads it.
 Every clk200 to clk100 path starts at the pair, which is why the SDC moves the hold check of those
-paths by one clk200 period. Nothing on clk100 feeds a clk200 flop.
+paths by one clk200 period. The only clk100 to clk200 paths run from the word register in front of
+the modulator. The clk100 tree puts its edges about 1.9 ns after clk200's at the slow library, so a
+word reaches the modulator near the next clk200 edge. The modulator therefore loads it only on the
+clk200 edge that raises clk100 again (the capture's phase flop tells which), and the SDC gives these
+paths two clk200 periods, with their hold checked on the launch edge.
 
 rst_n clears every flop at once. The clk200 side releases on the second clk200 edge after rst_n rises
 and the clk100 side on the second clk100 edge after that, so the host waits 8 clk200 cycles before its
@@ -46,8 +52,8 @@ time-out expires, except the relock on data, which falls back to the fine set.
 | 1 | trim | all five code bits decided, or idle released (decided bits kept, the trim resumes on the next idle) | 1024 |
 | 2 | ring mode check | 8 pattern periods measured; above +100% error a ring request; a void check goes on to the coarse search | 512 |
 | 3 | coarse search | error within 6/2048 (about 0.3%), a code at the end of its range, a one-code reversal or 16 moves; a void measurement steps the code up by 8, or repeats on a run under 4 samples | 2048 |
-| 4 | fine set | a long pass whose step rounds to zero, or 6 passes; a code outside 16 to 239 returns to the coarse search | 2048 |
-| 5 | park | transition at E0 or E1 for 2 words, then the fine code restored | 1024 |
+| 4 | fine set | a long pass with an error of one count or less, or 6 passes; a word outside 16'h1000 to 16'hEF00 returns to the coarse search | 2048 |
+| 5 | park | transition at E0 or E1 in one word, then the word restored | 1024 |
 | 6 | lock | one transition in each half of the word, at the same place, at E0 or E1, at the same channel for 32 words, with votes whose sign changes at least 8 times | 512 |
 | 7 | word alignment | four words equal to 0x0000ffff | 256 |
 | 8 | data | word_valid high; loss of lock goes to the relock on data or the fine set | |
@@ -56,11 +62,10 @@ time-out expires, except the relock on data, which falls back to the fine set.
 | 11 | relock on data | 4 vote windows in a row, each with at least 8 edge transitions, a vote sign that changes at least 8 times and no one-sided verdict | 4096, then the fine set |
 
 When the synchronised mode_flag is high in any state other than 9, the sequencer raises ring_req
-and drops the coarse and fine codes, the lock, the integral accumulator and any measurement in
-progress. It resumes from the ring mode check, or from reset when the flag came during reset or trim,
+and drops the coarse code, the frequency word, the lock and any measurement in progress. It resumes from the ring mode check, or from reset when the flag came during reset or trim,
 so the trim is run again. The same discard follows a time-out, the acquisition timer and a restart
 through the control register. Idle asserted in states 2 to 8 and 11 moves the sequencer to hold with
-both codes frozen.
+the coarse code and the word frozen.
 
 The acquisition timer runs in the coarse search, the fine set, the park and the lock check, and in a
 ring mode check that it entered already running. No state entry clears it, because a loop between the
@@ -82,22 +87,25 @@ check goes on to the coarse search. A run under 4 samples comes from no ring rat
 pattern (the slowest ring gives 6.7), so a coarse measurement voided by one is repeated at the same
 code, and data or noise on the input cannot carry the code to 63. A void fine measurement is repeated.
 
-Each result passes through a six-cycle pipeline (magnitude, product, rounding, saturation, next fine
-code, its range check) before the sequencer acts on it, and a discard empties it. The counters of a
+Each result passes through a six-cycle pipeline (magnitude, product, rounding, saturation, next
+word, its range check) before the sequencer acts on it, and a discard empties it. The counters of a
 new state clear in its first cycle from a registered flag.
 
 - The coarse search moves the code by the error over 64, rounded, and at least one code, towards a
-  zero error. The fine code is held at 128 meanwhile.
-- The fine set moves the fine code by 3/8 of the error in long-pass counts (122 ppm each). The ring's
-  fine LSB is 170 to 430 ppm over the corners, so the loop gain of a pass is 0.5 to 1.3 and the error
-  shrinks by at least half a pass.
-- A transition between the edge channels is walked to the nearer one by a fine offset of 8 LSBs,
-  up when it sits at positions 4 to 7 or 12 to 15, and the offset is removed when it arrives.
+  zero error. The word is held at 16'h8000 (fine code 128) meanwhile.
+- The fine set moves the word by 38 units (0.15 LSB) for each long-pass count of error (122 ppm).
+  The ring's fine LSB is 425 to 1075 ppm over the corners, so the loop gain of a pass is 0.52 to 1.31
+  and the error shrinks by at least half a pass. It ends on a long pass that measures one count or
+  less, so the ring is left well within 300 ppm.
+- A transition between the edge channels is walked to the nearer one by a word offset of 16'h0333
+  (3.2 LSBs, about 3400 ppm at fast), up when it sits at positions 4 to 7 or 12 to 15. The offset is
+  removed on the first word that shows the transition at E0 or E1, because the restore reaches the
+  ring about 11 periods later and the offset walks the transition up to 0.11 UI a word meanwhile.
 
 ## Lock
 
-The lock check runs with the integral path enabled, and its accumulator clears on entry. The tally of
-sign changes restarts with the word count. Each part of the test rejects its own case in the logic
+The lock check runs with the integral path enabled. The tally of sign changes restarts with the word
+count. Each part of the test rejects its own case in the logic
 bench:
 
 | Part | Rejects | Case |
@@ -114,18 +122,19 @@ all three at once (fault_lock_test).
 
 In word alignment and data, lock and word_valid drop when one of these holds:
 
-- The fine code reaches 0 or 255.
+- The frequency word reaches 0 or 16'hFF00.
 - A window of 128 words has at least 32 votes and fewer than an eighth of them with the minority sign,
   which is a proportional path at its limit while the phase slips.
-- The mean fine code over a window of 1024 words (10.24 us) moves by a whole step or more, the same
-  way, in three windows in a row. That is 17 to 42 ppm a us over the corners' fine steps, above the
+- The mean word over a window of 1024 words (10.24 us) moves by 128 (half an LSB) or more, the same
+  way, in three windows in a row. That is 21 to 52 ppm a us over the corners' LSBs, above the
   temperature ramp's 3.7 to 6.1 ppm a us and below a dead input's 100 to 250.
 - A whole window of 128 edge activity words since lock has fewer than 8 sets with an edge transition,
   which is a stuck or silent input. That window is at most 2.6 us after the input stops.
 
-After the last of these the ring ran on at the held code, so the sequencer relocks on the data
-itself: the fine code goes back to the last value that held lock (taken at lock and again at every
-mean window that did not move), and the integral path moves it at most 8 steps from there. After the
+After the last of these the ring ran on at the held word, so the sequencer relocks on the data
+itself: the word goes back to the last value that held lock (taken at lock and again at every
+mean window that did not move), and the integral path moves it at most 16'h0333 (3.2 LSBs) from
+there. After the
 other three the ring's frequency is no longer known, and the votes of a phase slipping far outside
 the proportional path's hold balance as they do in lock, so the fine set runs again on the training
 pattern. The relock on data keeps the word slip it had, which a slip during the dead time may have
@@ -147,10 +156,45 @@ that bit. A trim skipped after reset starts on the next idle the same way.
 
 Each word gives up to four early/late votes: for each of its two sets, D7, E0 and D8, and D15 of the
 set before, E1 and D0. A vote is late (ring too slow) when the edge sample equals the bit after it.
-The net count is accumulated, and the fine code steps up by one LSB each time the accumulator reaches
-+128 and down at -128. The path runs in the lock check, word alignment, data and the relock on data.
+rx_integral registers the net count of a word, late minus early (-4 to +4), and the sequencer adds it
+to the frequency word. The path runs in the lock check, word alignment, data and the relock on data.
 It holds while idle is asserted or while fewer than 8 sets in the last 128 words had a transition at
 an edge channel (status bit 13 low).
+
+## Frequency word and fine code
+
+The sequencer keeps a 16-bit frequency word. Bits [15:8] are the fine code and bits [7:0] its fraction,
+so one net vote moves the ring by 1/256 of a fine LSB (1.7 to 4.2 ppm). The word saturates at 0 and
+16'hFF00, and every write to it (the fine set, the park, the relock, the integral path) keeps it
+there. A fine LSB of 425 to 1075 ppm is more than the proportional path holds (350 to 850 ppm), so
+the integral path has to move the ring in much smaller steps than the DAC's own.
+
+The word passes the fine override and a clk100 register, and rx_sigma_delta turns it into the fine
+code on every clk200 edge: the fraction is added to an 8-bit accumulator, and the code is bits
+[15:8] plus the carry. The ring's mean frequency therefore follows the word, with the code moving
+between two neighbours. An override word has no fraction, so the modulator then holds the override
+code exactly.
+
+The modulator loads the word, its code and the code above it (held at 255) on the clk200 edge that
+raises clk100. The slow library does not add eight bits within a clk200 period (flow run of the
+first cut: -0.88 ns), so the accumulator's upper half adds one period behind the lower half, with
+its fraction and the two codes delayed to match. The codes come out exactly as a single-cycle
+first-order modulator's, one period later. The word moves by up to 4/256 LSB a word, so while it
+crosses a whole code the fine code can step 2 LSB for one period.
+
+A vote reaches the fine port 12 clk200 periods after the edge that samples the earlier set of its
+word, and 11 after the later set, counted to the clk200 edge at which the fine code first carries the
+changed word. The model's loop takes 11. The periods add up as follows, from the earlier set:
+
+| Stage | Clock | clk200 periods |
+|---|---|---|
+| rx_capture, earlier set to the pair | clk200 | 1 |
+| rx_demux pair register | clk100 | 1 |
+| rx_integral net vote | clk100 | 2 |
+| sequencer word | clk100 | 2 |
+| override and word register | clk100 | 2 |
+| rx_sigma_delta load on the next clk100 rise | clk200 | 2 |
+| rx_sigma_delta lower and upper half, output | clk200 | 2 |
 
 ## PRBS checker
 
@@ -171,11 +215,11 @@ cycle after that. reg_rdata is registered and follows reg_addr within two rising
 
 | Address | Name | Access | Contents |
 |---|---|---|---|
-| 0 | status | read | [3:0] state code, [4] trim failure on any channel, [5] trim skipped, [6] locked, [7] PRBS locked, [8] a time-out expired, [9] mode flag or harmonic seen, [10] integral path frozen after lock, [11] coarse search ended at 0 or 63, [12] fine code at 0 or 255, [13] edge activity, [14] word_valid, [15] acquisition timer fired |
+| 0 | status | read | [3:0] state code, [4] trim failure on any channel, [5] trim skipped, [6] locked, [7] PRBS locked, [8] a time-out expired, [9] mode flag or harmonic seen, [10] integral path frozen after lock, [11] coarse search ended at 0 or 63, [12] frequency word at 0 or 16'hFF00, [13] edge activity, [14] word_valid, [15] acquisition timer fired |
 | 1 | trim failure | read | channels 0 to 15 |
 | 2 | trim failure, edges | read | [0] E0 (channel 16), [1] E1 (channel 17) |
 | 3 | errors | read | PRBS errors, saturating |
-| 4 | codes | read | [5:0] coarse and [15:8] fine, as driven |
+| 4 | codes | read | [5:0] coarse and [15:8] fine, as driven, without the modulator's dither |
 | 5 | override | read, write | [5:0] coarse, [6] coarse override enable, [7] fine override enable, [15:8] fine |
 | 6 | trim | read, write | write: [4:0] code, [12:8] channel, [14] apply, [15] override enable; read: code, channel and override enable of the last channel written |
 | 7 | coarse start | read, write | [5:0] first code of every new coarse search, 32 after reset |
@@ -183,6 +227,7 @@ cycle after that. reg_rdata is registered and follows reg_addr within two rising
 | 9 | measurement | read | last frequency error in counts of its own measurement, signed |
 | 10 | restarts | read | [3:0] state of the last time-out, [15:8] ring requests made, saturating |
 | 11 | word | read | [4:0] word slip in samples, [11:8] E1 and E0 of the later and earlier set of the last word |
+| 12 | frequency word | read | the sequencer's frequency word, [15:8] fine code and [7:0] fraction |
 
 A trim write with bit 14 low only selects the channel that address 6 reads back. With bit 14 high
 the code is loaded, and bit 15 decides whether the channel is then held against the trim. Overrides

@@ -14,7 +14,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds
 SIM_INPUTS := $(INSTALLED) $(GDS) $(CHANNEL)
 
 .PHONY: all setup build test pytest signoff lane channel model blocks plots clean
-.PHONY: rtl logic_reset layout layout_plot
+.PHONY: rtl logic_reset sigma_delta layout layout_plot
 
 all: build
 
@@ -96,6 +96,9 @@ rtl:
 
 logic_reset:
 	signoff sim signoff/ikadem.toml logic_reset --corner typical
+
+sigma_delta:
+	signoff sim signoff/ikadem.toml sigma_delta --corner typical
 
 model: $(SIM_INPUTS)
 	signoff sim signoff/ikadem.toml model --corner $(CORNER)

@@ -401,9 +401,9 @@ flow rows. The fine DAC and frequency word work covers T3, T4 and Q1 to Q3. T2 i
    * - Q4
      - A vote or transition count cannot tell a dead input from data.
      - high
-     - Loss of signal from the fine code's slew: its mean over 2048-word windows moving by half a
-       step or more, the same way, in three windows in a row. A 300 ppm step in the data rate moves
-       it in one or two windows, and the temperature ramp less than 1 ppm a us.
+     - Loss of signal from the frequency word's slew: its mean over 1024-word windows (10.24 us)
+       moving by half a fine LSB or more, the same way, in three windows in a row, 21 to 52 ppm a us
+       over the corners' LSBs, above the temperature ramp's rate.
      - Logic case ``dead_input``: 60 us of input at zero with idle low, decisions near-random with
        the residual offsets' bias (about 18 ppm a us on the plant), lock dropped, word_valid not raised
        again, relock when the pattern returns. Cases ``track_plus300`` and ``track_minus300`` hold lock.

@@ -337,6 +337,20 @@ Lane
   model's quick runs at the temperature ends leave the pads out, which carry no clock load, and
   find it by gmin stepping.
 
+- ``lane`` on the segmented fine DAC and the frequency word (clean-clone CI run of b2383df): rx_logic
+  found new codes (coarse 12, 27 and 6 with words 141.40, 140.98 and 105.73), and the lanes held the
+  nearest fine codes as static codes. Every lane compared 384 bits without error and the phase
+  excursion is now met at every corner (0.0745, 0.0337 and 0.0564 UI), but the model's held voltage
+  at fast fell to 35.84 mV against the transistors' 57.95 mV (38.14%, 19.30% before), and the table
+  error read 268.8, 458.4 and 704.9 ppm (67.2, 732.9 and 50.7 before). At typical the table puts the
+  static code 287.9 ppm below the data rate while the votes infer -19.1 ppm. Neither is analysed yet,
+  and both rows stay pending.
+- ``ring_sampler`` with mismatch in the same run: samples 3 and 4 read 0.0774, 0.0678 and 0.0890 UI
+  against the 0.06 UI grid at typical, slow and fast (0.0494 at worst before), at the same coarse
+  codes and 0.0028 UI without mismatch. The segmented fine DAC adds 34 devices to the ring DAC,
+  which moves the kit's mismatch draws of the devices after them, so these are new draws of the same
+  spread that ``edge_data_bound`` already shows. ``sampling_instant`` is pending with it.
+
 Logic
 -----
 
@@ -605,3 +619,7 @@ CI time
   CPU s. The lanes, which that change did not touch, cost about half their CPU in the run of c3bf001,
   so the machine ran about twice as fast that day. Each lane spent 13 to 18 minutes on its clock-path
   table and 16 to 18 on its segments, which puts CI past the 30 minutes wanted (``lane_cpu_time``).
+- Clean-clone CI of b2383df, the segmented fine DAC and the frequency word: 5385 s and 30282 CPU s,
+  with three lane runs by hand sharing the machine through its first 58 minutes. The lanes cost
+  4841 to 5598 CPU s each, the model 1085 to 1293 and the flow 2543, because the fine DAC deck now
+  takes 15 to 40 s a run and the model adds a 27 C clock-path run at slow and fast.

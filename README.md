@@ -225,7 +225,10 @@ quick runs at that code and either side of it give the local coarse steps as rat
 that settles to 20 ppm at `trtol=0.7` fixes the scale, and the DAC deck gives a fine LSB as a share
 of the local coarse step. rx_logic then trains on the model's plant with that table in Icarus
 (`model/training.py`), from coarse start codes 0, 32 and 63 and residual errors of plus and minus
-1%, and its nominal run gives the coarse and fine codes. The lane stops if the nominal run fails or
+1%, and its nominal run gives the coarse code and the settled frequency word. The transistor lane
+holds the word's nearest fine code as a static code, so its ring runs up to half a fine LSB off the
+word, which the proportional path holds. A code modulated at clk200 would add DAC switch edges every
+period, and the DAC does not average them (`ring_fine_dither` in pending). The lane stops if the nominal run fails or
 any run does not lock, and counts the other runs that fail a check after lock
 (`training_failed_runs`). The settled run's sampling edges, stretched
 about the ring's reset release to the period that the table gives at those codes, and the trace's

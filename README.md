@@ -109,13 +109,14 @@ every word on clk200's rising edge as rx_logic does. The retimed outputs settle 
 that edge and change 2.6 to 2.7 ns after it at every corner, so the logic's clock tree and input
 flip-flops have at least 1.5 ns on each side.
 
-The ring table is exact about the code that the logic chooses, so at typical and fast the lane's
-ring runs within 67 and 51 ppm of the table's prediction. At slow it runs 733 ppm slower than the
-table, which is the time-step error of the lane's default tolerance (doc/failures.rst, Lane). At
-every corner the source puts the data samples at the pulse's peak while the bang-bang loop balances
-60 to 70 ps earlier, so the up vote is high about 75% of the time and the phase is pulled in through
-the compared words: 0.079 UI at typical and 0.066 UI at slow, and 0.133 UI at fast (pending). The
-model meets its 20% bar at every corner with the extracted array, at fast by 0.7%. A transient run
+With the frequency word the lanes hold a static fine code, the word's nearest, and the votes put the
+lane's free-running ring 268.8, 458.4 and 704.9 ppm from the table's prediction at typical, slow and
+fast, against 67.2, 732.9 and 50.7 ppm with the first fine DAC (pending). At every corner the source
+puts the data samples at the pulse's peak while the bang-bang loop balances 60 to 70 ps earlier, so
+the up vote is high about 75% of the time and the phase is pulled in through the compared words:
+0.075, 0.034 and 0.056 UI, now within 0.1 UI at every corner. The model meets its 20% bar at typical
+and slow and misses it at fast (38.14%, pending), where its held voltage at the new codes is 35.84 mV
+against the transistors' 57.95 mV. A transient run
 proves no low error rate: ngspice's devices are silent in transient, and each lane compares 384
 bits. The model's margins deduct seven times the rms jitter and noise it states, as an estimate for
 an error rate of 1e-12. The ramp holds at every corner with about 0.3 UI on each side and no slip.

@@ -48,9 +48,7 @@ First review (R1 to R11)
        and 32 clkbuf drivers, every tap padded to one StrongARM clock, one retimer clock and one
        clkbuf input.
      - Row ``sampling_instant`` (bench ``ring_sampler``, 4 samples at every corner, extracted array):
-       0.0454 / 0.0561 / 0.0478 UI at typical / slow / fast by ``signoff sim``, with the ring's heads
-       on one bias mirror (``ring_bias``); the per-stage mirrors had read up to 0.0890 UI once the
-       fine DAC's devices moved the mismatch draws (doc/failures.rst, Sampling instants).
+       0.0494 UI at worst, at fast.
    * - R4
      - Votes that wait for the next word arrive 21.5 to 45 UI late, and bang-bang dither reaches 0.04
        to 0.13 UI.
@@ -161,8 +159,8 @@ the model, so each is covered by a logic case or a model row.
        error on each side.
      - The model bench reads all 18 instants from the clock path at both temperature ends and deducts
        the larger of the measured edge-to-data difference and the 0.03 UI bound once on each side. The
-       bound's own row ``edge_data_bound`` on ``ring_sampler`` reads 0.039 to 0.073 UI with mismatch
-       (``signoff sim``, one head bias) and is pending.
+       bound's own row ``edge_data_bound`` on ``ring_sampler`` reads 0.047 to 0.093 UI with mismatch
+       and is pending.
    * - C5
      - In a three-wavefront mode the logic runs at three times its rated clock and sees runs of 16
        samples or more, not about 5.

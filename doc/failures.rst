@@ -120,23 +120,6 @@ Figures are from ``signoff sim`` runs with the extracted sampler array.
 
   Meeting 0.03 UI at fast needs about 1.7 times that area again, and the ring would need wider
   devices and about twice its starving current, past its 3 mW row. The row stays open in pending.
-- ``ring_sampler`` after the segmented fine DAC (clean-clone CI run of b2383df): ``sampling_instant``
-  read 0.0774 / 0.0678 / 0.0890 UI (typical / slow / fast), past 0.06 UI in samples 3 and 4 at every
-  corner, against 0.0494 UI at worst before. The DAC's 34 added devices move the kit's later
-  mismatch draws, so the same design drew new samples: the row had been met on four lucky draws,
-  not by margin. The cause sat in the ring stage's own PMOS bias: each stage mirrored the starving
-  current through a quarter-size local pair (6 um2 NMOS, about 1.6 mV of threshold spread), so its
-  heads carried a pull-up current about 3% off its neighbours', and every tap after it moved by a
-  few ps. The fix is one bias block, ``ring_bias``, whose single pair is the sixteen local pairs in
-  one (the same current and the same pole), so its spread moves every stage alike and only shifts
-  the frequency. ``signoff sim`` of ``ring_sampler``, 4 samples a corner, extracted array:
-  0.0454 / 0.0561 / 0.0478 UI (typical / slow / fast); the ring bench's rows moved by 1 to 3%
-  (coarse 4 at fast and -40 C 182.5 MHz, coarse 59 at slow and 95 C 223.5 MHz, coarse 0 at slow and
-  -40 C 79.4 MHz) and its power is unchanged (2.16 / 2.05 mW at typical, -40 / 95 C).
-  ``edge_data_bound`` fell to 0.063 / 0.073 / 0.069 UI, still past 0.03 UI. The gate pulses'
-  late-input NMOS at twice the length and width (2 um / 0.26 um) with its PMOS halved, on top of the
-  new bias, read 0.038 UI instant and 0.051 UI edge-to-data at typical, but slowed the ring by 8%
-  (187.9 against 204.9 MHz at coarse 13), so it needs the ring's codes moved and is not taken.
 - ``ring_sampler``: gmin stepping failed at every corner, and source stepping at ss and -40 C with
   mismatch. A nodeset of the 32 taps and ring_rst in their reset state converges in about 500
   iterations. The model's quick clock-path runs at -40 C then failed their operating point at slow

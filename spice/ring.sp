@@ -3,27 +3,24 @@
 * CURRENT DAC
 xdac coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 iprop iref istarve vdd vss ring_dac
 
-* HEAD BIAS
-xbias istarve pbias vdd vss ring_bias
-
 * STAGES
 * The loop closes with outn15 on inp0 and outp15 on inn0, the ring's one inversion.
-xs0 ph31 ph15 ph0 ph16 istarve pbias rst vdd vss ring_stage
-xs1 ph0 ph16 ph1 ph17 istarve pbias rst vdd vss ring_stage
-xs2 ph1 ph17 ph2 ph18 istarve pbias rst vdd vss ring_stage
-xs3 ph2 ph18 ph3 ph19 istarve pbias rst vdd vss ring_stage
-xs4 ph3 ph19 ph4 ph20 istarve pbias rst vdd vss ring_stage
-xs5 ph4 ph20 ph5 ph21 istarve pbias rst vdd vss ring_stage
-xs6 ph5 ph21 ph6 ph22 istarve pbias rst vdd vss ring_stage
-xs7 ph6 ph22 ph7 ph23 istarve pbias rst vdd vss ring_stage
-xs8 ph7 ph23 ph8 ph24 istarve pbias rst vdd vss ring_stage
-xs9 ph8 ph24 ph9 ph25 istarve pbias rst vdd vss ring_stage
-xs10 ph9 ph25 ph10 ph26 istarve pbias rst vdd vss ring_stage
-xs11 ph10 ph26 ph11 ph27 istarve pbias rst vdd vss ring_stage
-xs12 ph11 ph27 ph12 ph28 istarve pbias rst vdd vss ring_stage
-xs13 ph12 ph28 ph13 ph29 istarve pbias rst vdd vss ring_stage
-xs14 ph13 ph29 ph14 ph30 istarve pbias rst vdd vss ring_stage
-xs15 ph14 ph30 ph15 ph31 istarve pbias rst vdd vss ring_stage
+xs0 ph31 ph15 ph0 ph16 istarve rst vdd vss ring_stage
+xs1 ph0 ph16 ph1 ph17 istarve rst vdd vss ring_stage
+xs2 ph1 ph17 ph2 ph18 istarve rst vdd vss ring_stage
+xs3 ph2 ph18 ph3 ph19 istarve rst vdd vss ring_stage
+xs4 ph3 ph19 ph4 ph20 istarve rst vdd vss ring_stage
+xs5 ph4 ph20 ph5 ph21 istarve rst vdd vss ring_stage
+xs6 ph5 ph21 ph6 ph22 istarve rst vdd vss ring_stage
+xs7 ph6 ph22 ph7 ph23 istarve rst vdd vss ring_stage
+xs8 ph7 ph23 ph8 ph24 istarve rst vdd vss ring_stage
+xs9 ph8 ph24 ph9 ph25 istarve rst vdd vss ring_stage
+xs10 ph9 ph25 ph10 ph26 istarve rst vdd vss ring_stage
+xs11 ph10 ph26 ph11 ph27 istarve rst vdd vss ring_stage
+xs12 ph11 ph27 ph12 ph28 istarve rst vdd vss ring_stage
+xs13 ph12 ph28 ph13 ph29 istarve rst vdd vss ring_stage
+xs14 ph13 ph29 ph14 ph30 istarve rst vdd vss ring_stage
+xs15 ph14 ph30 ph15 ph31 istarve rst vdd vss ring_stage
 
 * WIRE LOADS
 * The ring is folded so that every hop and every tap run are the same length, and the taps stay evenly spaced.
@@ -60,6 +57,5 @@ c_w29 ph29 vss 10f
 c_w30 ph30 vss 10f
 c_w31 ph31 vss 10f
 c_wbias istarve vss 20f   ; 100 um of M2 at 0.2 fF/um along the stages
-c_wpbias pbias vss 20f   ; 100 um of M2 at 0.2 fF/um along the stages
 
 .ends ring

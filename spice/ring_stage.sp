@@ -1,4 +1,4 @@
-.subckt ring_stage inp inn outp outn istarve pbias rst vdd vss
+.subckt ring_stage inp inn outp outn istarve rst vdd vss
 
 * INVERTERS
 xmpp outp inn headp vdd sg13_lv_pmos w=6u l=0.13u      ; wide enough that the starved head sets the edge
@@ -9,8 +9,12 @@ xmnn outn inp tailn vss sg13_lv_nmos w=3u l=0.13u
 * STARVING DEVICES
 xmtp tailp istarve vss vss sg13_lv_nmos w=5.75u l=0.5u m=12   ; 1.44 times the DAC diode
 xmtn tailn istarve vss vss sg13_lv_nmos w=5.75u l=0.5u m=12
-xmhp headp pbias vdd vdd sg13_lv_pmos w=11.5u l=0.5u m=12    ; 5.75 times its share of ring_bias's diode
+xmhp headp pbias vdd vdd sg13_lv_pmos w=11.5u l=0.5u m=12    ; 5.75 times the local diode
 xmhn headn pbias vdd vdd sg13_lv_pmos w=11.5u l=0.5u m=12
+
+* LOCAL PMOS BIAS
+xmbn pbias istarve vss vss sg13_lv_nmos w=6u l=0.5u m=2    ; a quarter of the DAC diode
+xmbp pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u m=2
 
 * KEEPERS
 xmkpp outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; 1:12 of the driver, weak enough for code 0 at slow

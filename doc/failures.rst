@@ -120,6 +120,30 @@ Figures are from ``signoff sim`` runs with the extracted sampler array.
 
   Meeting 0.03 UI at fast needs about 1.7 times that area again, and the ring would need wider
   devices and about twice its starving current, past its 3 mW row. The row stays open in pending.
+- ``ring_sampler`` after the segmented fine DAC (clean-clone CI run of b2383df): ``sampling_instant``
+  read 0.0774 / 0.0678 / 0.0890 UI (typical / slow / fast), past 0.06 UI in samples 3 and 4 at every
+  corner, against 0.0494 UI at worst before. The DAC's 34 added devices move the kit's later
+  mismatch draws, so the same ring drew new samples: the row had been met on four draws, not by
+  margin. Attempt (commit d54a873, reverted in the next commit): each ring stage mirrored the
+  starving current through its own quarter-size PMOS bias pair (6 um2 NMOS, about 1.6 mV of
+  threshold spread, so about 3% of pull-up current from stage to stage); one bias block for the
+  32 heads, its pair the sixteen local pairs in one (same current, same pole), put that spread on
+  every stage alike. ``signoff sim`` of ``ring_sampler``, 4 samples a corner, extracted array:
+  0.0454 / 0.0561 / 0.0478 UI, and ``edge_data_bound`` 0.063 / 0.073 / 0.069 UI. The ring's
+  power was unchanged (2.16 / 2.05 mW at typical, -40 / 95 C), but its frequency at a code moved by
+  1 to 3% (coarse 0 at slow and -40 C 79.4 against 82.2 MHz, coarse 4 at fast and -40 C 182.5
+  against 185.6 MHz), probably because the local bias nodes' switching ripple had moved the mean
+  head current (not checked). With the moved table, ``model`` at slow (``signoff sim``) failed ``lock_time``: the
+  start_c0 case at -40 C ended its coarse search at coarse 32 (nominal 31) and spent 10.7 us in the
+  fine set, locking at 20.37 us against 20 us, and ``model_training`` counted that run; the lane at
+  fast (``signoff sim``, coarse 6, fine 120) read ``lane_phase_excursion`` 0.1042 UI against 0.1 and
+  ``model_agreement`` 42.05%. The fine set's gain of 38 word units a count suits a fine step of
+  about 820 ppm, so at slow, where the step is about 425 ppm, each pass corrects about half the
+  error, and a lock far from the mid code may take every pass (the passes of that run were not
+  read). The change was reverted, and the fine set's convergence is to be mended before a ring
+  change that moves the table is tried again. The same run with the gate pulses'
+  late-input NMOS at 2 um / 0.26 um and its PMOS halved read 0.038 UI and 0.051 UI at typical, but
+  slowed the ring by 8% (187.9 against 204.9 MHz at coarse 13).
 - ``ring_sampler``: gmin stepping failed at every corner, and source stepping at ss and -40 C with
   mismatch. A nodeset of the 32 taps and ring_rst in their reset state converges in about 500
   iterations. The model's quick clock-path runs at -40 C then failed their operating point at slow
@@ -319,6 +343,21 @@ Lane
   held 0.91 of the model's prediction with 7 mV rms scatter (128 samples, typical). The model's hold
   deck shows 0.968 of it to come from the switch's input-dependent channel charge, and the model now
   applies that gain; the rest is not yet explained.
+- ``lane`` at fast, ``model_agreement`` (analysis of one ``signoff sim`` lane run on the ring with
+  one head bias, commit d54a873, with each sample's instant, held voltage and prediction written out
+  by a copy of the bench; the run's figure was 42.05%, model 32.52 mV against 56.12 mV): both
+  smallest samples are the same one, channel 2 in the first compared word of segment 0, at 1277 ps
+  on the pulse's time axis, 66 ps past the held pulse's peak (1211.5 ps, 129.5 mV) where the pulse
+  falls 1.2 mV a ps. The lane's phase is still being pulled in there (up vote high 75% of the time).
+  Over the 426 samples the transistors held 0.836 of the model plus 13.3 mV, with 8.9 mV rms: near
+  the peak (1200 to 1240 ps) the transistors sat 9.7 mV below the model, and past 1270 ps 11.4 mV
+  above it. The bench takes each instant where the gate falls through vdd/2, but the switch stops
+  tracking earlier, where the gate falls through the input plus the switch's threshold (0.85 V at
+  fast): the same samples with their instants read at 0.85 V gave 24.3%, and at 1.0 V 11.9%. So on
+  the slope the figure is set by where on the gate's edge the instant is read, and near the peak by
+  a gain of about 0.92 that the hold deck's 0.965 does not explain. Neither is mended yet: the
+  aperture offset is to be measured in the model's hold deck with a ramp input (the held value
+  against the tracked ramp), not chosen from these samples, and the lane's instants moved by it.
 - ``lane`` at fast, cost: the clean-clone CI run's fast lane took 18835 CPU seconds (5652 s of
   wall time for its three segments) against 6225 at typical. A hand run of its first segment took
   20 time points to 0.1 ns and 42 to 1.04 ns, but did not reach 1.15 ns in four minutes, so the

@@ -179,7 +179,14 @@ synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone) was on commit b2383df, the segmented fine DAC and the frequency word, with three lane runs by
+clone, nothing else running) was on commit 6bdf763, which has the same sources as fc3d35a (the
+one-head-bias ring of d54a873 reverted; the commits after it change only doc/failures.rst and the
+text of pending rows). It ended with SIGNOFF OPEN for `ikadem.toml` (54 of 58 items, each miss on
+the pending list and every figure as in the run of fc3d35a, 9 of 9 faults caught), SIGNOFF PASS for
+`sampler_array.toml`, 207 tests passed, exit 0, in 2729 s and 19963 CPU s; the lanes took 3154 /
+3105 / 3570 CPU s (typical / slow / fast), the models 909 / 854 / 989 and the flow 1727, each less
+than in the run of fc3d35a, which was not looked into.
+The run before it was on commit b2383df, the segmented fine DAC and the frequency word, with three lane runs by
 hand sharing the machine for its first 58 minutes. It ended with SIGNOFF FAIL for `ikadem.toml`
 after 5385 s and 30282 CPU s, exit 2, with 207 tests passed and 9 of 9 faults caught. Three things
 failed: `model_agreement` at fast (38.14%, met before at 19.30%) and `sampling_instant` at every

@@ -353,13 +353,14 @@ Lane
   the peak (1200 to 1240 ps) the transistors sat 9.7 mV below the model, and past 1270 ps 11.4 mV
   above it. The bench takes each instant where the gate falls through vdd/2, but the switch stops
   tracking earlier, where the gate falls through the input plus the switch's threshold (0.85 V at
-  fast): the same samples with their instants read at 0.85 V gave 24.3%, and at 1.0 V 11.9%. So on
+  fast): the same samples with their instants (and the lane's held reads) taken at 0.85 V gave
+  24.3%, and at 1.0 V 11.9%. So on
   the slope the figure is set by where on the gate's edge the instant is read, and near the peak by
   a gain of about 0.92 that the hold deck's 0.965 does not explain. A copy of the model's hold
   deck at fast with a differential ramp of 0.25 mV/ps in place of the DC input (held value over the
   hold gain, against the tracked ramp extrapolated from 250 and 150 ps before the gate's fall) put
-  the switch's effective instant 16.5 ps before the vdd/2 crossing, and 2.9 ps before the 0.85 V
-  crossing. Moving the model's instants earlier on the same samples gave 42.1% at 0 ps, 20.5% at
+  the switch's effective instant 16.5 ps before the vdd/2 crossing, where the 0.85 V crossing lies
+  only 2.9 ps before it. Moving the model's instants earlier on the same samples gave 42.1% at 0 ps, 20.5% at
   5 ps, 0.2% at 10 ps, 23.4% at 16.5 ps and 34.6% at 20 ps (rms 9.5, 8.4, 8.2, 8.8 and 9.3 mV):
   the figure moves about 4% a ps on that slope, and the deck's pulse-generator edge (a 90 ps
   source ramp into the gate pulse) is not the lane's ring tap. Nothing is mended yet; the aperture

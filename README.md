@@ -180,8 +180,8 @@ everything it ran (the children's user and system time of its shell) and its wal
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
 clone, nothing else running) was on commit 6bdf763, which has the same sources as fc3d35a (the
-one-head-bias ring of d54a873 reverted; the commits after it change only doc/failures.rst and the
-text of pending rows). It ended with SIGNOFF OPEN for `ikadem.toml` (54 of 58 items, each miss on
+one-head-bias ring of d54a873 reverted; the commits after it change only doc/failures.rst, this
+paragraph and the text of pending rows). It ended with SIGNOFF OPEN for `ikadem.toml` (54 of 58 items, each miss on
 the pending list and every figure as in the run of fc3d35a, 9 of 9 faults caught), SIGNOFF PASS for
 `sampler_array.toml`, 207 tests passed, exit 0, in 2729 s and 19963 CPU s; the lanes took 3154 /
 3105 / 3570 CPU s (typical / slow / fast), the models 909 / 854 / 989 and the flow 1727, each less

@@ -168,7 +168,7 @@ times are from fresh clones of fe97e02 with an empty HOME on this machine's 8 co
 
 | Job | Command | Time on 8 cores |
 |---|---|---|
-| the lane at typical (the main job) | `make setup lane` | 1325 s (22 minutes), exit 0 |
+| the lane at typical (the main job) | `make setup lane` | 1033 s (17 minutes) in a fresh clone of dc16f42 with an empty HOME, exit 2: every figure as in CI, and `signoff sim` exits non-zero because `lane_table_error` (268.8 ppm, in pending) misses at typical |
 | the tests that CI runs | `make setup test` | 2638 s (44 minutes), exit 0, with the verdicts of the CI runs below |
 
 `make test` runs pytest on the project's own measurements and `signoff run` on every configuration

@@ -26,8 +26,46 @@ $(INSTALLED): requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# IBIS
+# Each signoff sim empties the bench's run folder, so every corner's sweeps are copied out before the next.
+IBIS := build/ibis/ikadem.ibs
+IBIS_RUNS := build/signoff/ikadem.sim.ibis/spec/ibis
+IBIS_INPUTS := benches/ibis.py ibis/make_ibis.py model/budget.py spice/pad_esd.sp spice/term.sp spice/sampler_array.sp
+
+.PHONY: ibis
+
+ibis: $(IBIS)
+
+$(IBIS): $(INSTALLED) $(GDS) $(IBIS_INPUTS)
+	@set -e; mkdir -p $(@D); for corner in typical slow fast; do \
+	  signoff sim signoff/ikadem.toml ibis --corner $$corner; \
+	  cp $(IBIS_RUNS)/$$corner/sweep_$$corner.txt $(IBIS_RUNS)/$$corner/ccomp_$$corner.txt $(@D)/; \
+	done
+	$(PYTHON) ibis/make_ibis.py $(@D)
+
+# AMI
+# A fault's build runs make ami after patching a source, so the library follows the sources' timestamps.
+AMI_LIB := build/ibis/ikadem_rx.so
+AMI_SOURCES := $(wildcard ami/*.cpp)
+AMI_HEADERS := $(wildcard ami/*.hpp)
+AMI_PARAMETERS := ibis/ikadem_rx.ami
+AMI_FLAGS := -O2 -std=c++17 -fPIC -shared -Wall -Wextra
+
+.PHONY: ami ami_jtol
+
+ami: $(AMI_LIB)
+
+$(AMI_LIB): $(AMI_SOURCES) $(AMI_HEADERS) $(AMI_PARAMETERS)
+	mkdir -p $(@D)
+	g++ $(AMI_FLAGS) -o $@ $(AMI_SOURCES)
+	cp $(AMI_PARAMETERS) $(@D)/
+
+# Pull-in from 64 starting phases and sinusoidal jitter tolerance from 100 kHz to 100 MHz, outside CI.
+ami_jtol: $(AMI_LIB) $(IBIS)
+	$(PYTHON) benches/ami.py --tolerance
+
 # BUILD
-build: $(INSTALLED) $(CHANNEL) $(GDS) rtl
+build: $(INSTALLED) $(CHANNEL) $(GDS) rtl $(IBIS) $(AMI_LIB)
 	$(PYTHON) benches/make_channel.py --check
 
 # The venv is order-only, so installing packages never rewrites the committed netlist.
@@ -58,7 +96,7 @@ layout_plot: $(GDS)
 # TESTS
 test: pytest signoff
 
-pytest: $(INSTALLED)
+pytest: $(INSTALLED) $(AMI_LIB)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(SIM_INPUTS)
@@ -123,3 +161,16 @@ plots: channel lane model
 
 clean:
 	rm -rf build
+
+# DATASHEET
+RUN ?= the last full run in build/signoff
+DATASHEET_RUNS := build/signoff/ikadem build/signoff/sampler_array
+
+.PHONY: datasheet
+
+# The datasheet is written only from full runs of both configurations, never from signoff sim.
+datasheet:
+	@for run in $(DATASHEET_RUNS); do \
+	  test -s $$run/report.json -a -s $$run/spec/values.csv || { echo "datasheet: no full run in $$run, run make signoff first" >&2; exit 1; }; \
+	done
+	$(PYTHON) doc/make_datasheet.py --run "$(RUN)" --ikadem build/signoff/ikadem/spec --sampler build/signoff/sampler_array/spec --out doc/datasheet.md

@@ -42,8 +42,11 @@ def line_s21(freq_hz, skin, length_m=LENGTH_M, load_f=LOAD_F_PER_SIDE, port_ohm=
     return 2 / (a + b * load + b / port_ohm + (c + a * load) * port_ohm + a)
 
 
-def ladder_s21(freq_hz, skin, sections=SECTIONS, load_f=LOAD_F_PER_SIDE, port_ohm=Z_ODD_OHM):
-    """Odd-mode S21 of the lumped ladder itself, section by section, with the same ports as line_s21."""
+def ladder_s21(freq_hz, skin, sections=SECTIONS, load_f=LOAD_F_PER_SIDE, port_ohm=Z_ODD_OHM, load_ohm=None):
+    """Odd-mode S21 of the lumped ladder itself, section by section, with the same ports as line_s21.
+
+    With load_ohm the far end is that resistance instead of port_ohm, and the result is twice the load
+    voltage over the source's open-circuit voltage."""
     omega = np.atleast_1d(2 * np.pi * np.asarray(freq_hz, float))
     line = per_metre(skin)
     step = LENGTH_M / sections
@@ -61,7 +64,9 @@ def ladder_s21(freq_hz, skin, sections=SECTIONS, load_f=LOAD_F_PER_SIDE, port_oh
         a, b, c, d = a + b * shunt, b, c + d * shunt, d
     load = 1j * omega * load_f
     a, c = a + b * load, c + d * load
-    return 2 / (a + b / port_ohm + c * port_ohm + d)
+    if load_ohm is None:
+        return 2 / (a + b / port_ohm + c * port_ohm + d)
+    return 2 / (a + b / load_ohm + c * port_ohm + d * port_ohm / load_ohm)
 
 
 def fit_skin(target_db=LOSS_TARGET_DB):

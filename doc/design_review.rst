@@ -548,6 +548,106 @@ the ring's matching and the trim with its neighbours, which are not built.
      - The table is rebuilt from one recorded CI run.
      - README, Using it.
 
+Review of the frequency word, the clk100 logic and the views (W1 to W7, X1 to X4)
+----------------------------------------------------------------------------------
+
+The fine DAC, the sigma-delta and integral RTL, the lock and relock paths and a clean-clone CI run
+were read as a design review, with transients of the fine DAC alone, lock probes on the clk100 logic
+in Icarus on the model's plant, and a read of PyIBIS-AMI with a stub model. W6, W7 and X4 are covered
+by the IBIS file, the AMI model and the datasheet. The others belong to the steered fine DAC and to a
+loss of lock that sees noise and slips, which are not built, and each has its row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A code toggled every 5 ns at typical averages 0.49 LSB high at 0/1, 31 at 31/32 and 58 at
+       127/128, and one change from 127 to 128 kicks the ring's phase by about 1.4 UI, because an
+       off cell keeps sinking current from its own node. The model's DAC is ideal, so the ramp rows
+       hold in the model only.
+     - high
+     - Not built. Every fine cell steered between the summing node and a dump held at the same
+       voltage, with keep-alive currents and identical drivers, and rows for the toggled mean and the
+       kick that the model takes in.
+     - ``ring_fine_dither`` in pending.
+   * - W2
+     - A dead input with 1 mV rms of noise 80 us after lock: in two of six seeds lock and word_valid
+       never dropped (over 115,000 PRBS violations), in four they dropped only after 37 us through
+       the slew rule, because noise keeps the transition count up.
+     - high
+     - Not built. An edge-quality count.
+     - ``noisy_dead_input`` in pending.
+   * - W3
+     - The ring stepped +1%, -1% and +3% after lock slips 3213, 3241 and 9583 UI in 100 us with lock
+       and word_valid held, because a fast slip balances the votes.
+     - high
+     - Not built. The edge-quality count, checked again by the relock.
+     - ``slip_with_lock_held`` and ``relock_after_slip`` in pending.
+   * - W4
+     - Every loss but a short stuck input cycles ring requests on live data: a silent input made 8
+       requests in 100 us, and a slew or word-end loss asks for a pulse about every 20 us.
+     - medium
+     - Not built. A relock on data, then a wait with a status bit that retries on data and makes no
+       ring request.
+     - ``relock_wait_on_data`` in pending.
+   * - W5
+     - After the input was held high for 5 us and PRBS7 returned, the restored word was one sample
+       72 ppm from the word at the drop, and the words were valid but one bit shifted, which PRBS7
+       cannot see.
+     - medium
+     - Not built. The mean word of the last locked window, and a status bit for a stale alignment.
+     - ``relock_stale_word`` in pending.
+   * - W6
+     - The AMI run's package returned clock times [0..9, -1, 0 x7, 10..19, -1, ...] for 40 bits in
+       calls of 10, and initialised a model whose AMI_Init returned 0.
+     - medium
+     - One GetWave call for the whole run, and the bench reads the return values of AMI_Init and
+       AMI_GetWave itself.
+     - Bench ``ami``: it fails on a return other than 1 and counts the clock times of its one call
+       (rows ``ami_errors``, ``ami_bits``, ``ami_lock``). ``tests/test_ami.py`` holds the clock
+       list's length and terminator.
+   * - W7
+     - The plan had no design for the IBIS file, the AMI model or the datasheet.
+     - medium
+     - The views are designed in the plan and built.
+     - Bench ``ibis`` and the ``[[rebuilt]]`` entry for ``ibis/ikadem.ibs``, bench ``ami`` with rows
+       ``ami_eye_height`` and ``ami_eye_width`` against the model on the transistors' pulse,
+       ``doc/make_datasheet.py`` and its tests.
+   * - X1
+     - A separate one-unit dither cell makes the mean jump by the local step less the unit at every
+       carry, so a 0.6 LSB step slows the ring 420 ppm at fast as the word rises.
+     - medium
+     - No dither cell. The sigma-delta toggles the whole code between n and n+1 on the steered DAC.
+     - ``ring_fine_dither`` in pending.
+   * - X2
+     - An edge-quality threshold set as a share of the flat pairs misses a 1% slip (about 13 counts
+       in 512 edge samples) and a dead input with a common 2 mV offset (about 10 counts).
+     - high
+     - Not built. An absolute threshold of 4, with the quiet rule's minimum raised to 12.
+     - ``noisy_dead_input`` and ``slip_with_lock_held`` in pending.
+   * - X3
+     - With the input dead for 80 us after lock and then PRBS7, the one relock attempt runs while the
+       input is dead, and the sequencer then waits for a training pattern that never comes.
+     - medium
+     - Not built. The wait retries the relock on data when the input shows data and every 16
+       windows.
+     - ``relock_wait_on_data`` in pending.
+   * - X4
+     - A single-ended clamp table cannot carry the termination's centre tap, an rppd divider with a
+       cmim, so the tables depend on what the partner pin does.
+     - low
+     - The sweep drives the partner pin at 0.8 V less the swept voltage, so the tap stays at the
+       0.4 V common mode and each table reads one pin's 50 ohm to it. The datasheet states the
+       tap's common-mode impedance.
+     - Bench ``ibis`` (row ``ibis_r_in`` at every corner) and the datasheet's views section.
+
 Open deviation
 --------------
 

@@ -647,6 +647,35 @@ Model
   +3.58% and -7.84%, and the fine code from 134 to 97, 135 to 68 and 150 to 249 (``signoff sim`` runs
   of the model at each corner on the change's tree).
 
+Views
+-----
+
+Figures are from ``signoff sim`` runs of ``ibis`` and ``ami`` at the corner named, with the sampler
+array extracted and the other blocks schematic, and from ``make ami_jtol`` (the AMI model alone).
+
+- ``ibis``: the first sweep plan left the sampler array off the pin, on the view that the switches
+  draw no DC current. At both ends of the sweep the holding switches and their dummies turn on
+  through the pad that sits below ground, so the array conducts between rxp and rxn. The sweep now
+  carries the array with three channels tracking, and that path is in the GND Clamp table.
+- ``ibis``: the IBIS tables share one voltage column, while each corner's sweep stops at its own
+  -vdd and 2 vdd. Only 60 mV steps divide all three supplies within 100 rows, so the tables run
+  over the slow corner's -1.14 to 2.28 V, which every sweep covers, and the two tables add up
+  exactly at every row. The fast column's full range is not covered (``ibis_table_range`` in
+  pending).
+- ``ami``: C_comp reads 508 fF a pin, two and a half times the 200 fF of pad and ESD that the
+  trace's loss is specified into. The rest is the sampler array, the cross-coupled dummies counting
+  twice under a differential drive. With a stand-in of 200 fF the AMI's sampling phase sat 0.031 UI
+  from the model's lock point, and with the IBIS file's C_comp 0.004 UI.
+- ``ami``: with the track pole and hold gain right, the eye height was 13.8% high (187.5 against
+  165.4 mV), because the hold node carries only 0.923 of the pad voltage at DC (the 3.8 ohm pad strap
+  against the 46 ohm termination), which a one-pole filter normalised to DC loses. The AMI now takes
+  the measured low-frequency ratio as ``Track_Gain``, and the error is 4.66% in height and 4.82% in
+  width. The bench fails when the .ami's pole or gains are more than 5% from its own AC and hold
+  decks, which caught the first placeholder pole of 12 GHz against 16.47 GHz measured.
+- ``ami`` under ``fault_ami``: the shut eye first raised an error, and signoff takes a crash as no
+  catch. A shut eye now reads a width of 0 and a negative height, and the fault fails
+  ``ami_eye_height`` (125.9%), ``ami_eye_width`` and ``ami_errors`` (6555 errors).
+
 CI time
 -------
 

@@ -89,6 +89,13 @@ as each row says. Each names the bench that made it, and
 | ring fine range, power, typical | 15.00 to 16.19%, 2.04 to 2.16 mW (the ring and its DAC alone) | power at most 3 mW (own row) | `ring`, typical at -40 and 95 C, schematic |
 | three-, five- and seven-wavefront starts | fundamental restored in 3.49 to 4.07 ns, 189.2 to 191.1 MHz at coarse 16 | own rows | `ring_three`, typical, schematic |
 | ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, schematic |
+| IBIS input resistance of one pin at 0.4 V, typical / slow / fast | 49.84 / 53.19 / 46.81 ohm | between 45 and 55 ohm (own row) | `ibis` at each corner, extracted |
+| IBIS C_comp at 1.6 GHz, typical / slow / fast | 507.7 / 503.7 / 510.5 fF (pad and ESD alone 202.1 / 204.4 / 199.4 fF) | printed | `ibis` at each corner, extracted |
+| AMI eye height at its own clock times, against the model's peak distortion on the transistors' held pulse | 171.9 against 165.4 mVppd, 4.66% | at most 20% (own row) | `ami`, typical, AMI model and extracted |
+| AMI eye width at the zero threshold, against the model | 0.874 against 0.918 UI, 4.82% | at most 20% (own row) | `ami`, typical, AMI model and extracted |
+| AMI sampling phase against the model's lock point | -0.0044 UI | printed | `ami`, typical, AMI model and extracted |
+| AMI errors, bits compared, pull-in | 0 in 4 x 8207 bits, 681 bits at worst of 4 starting phases | 0 errors, at least 8192 bits, pull-in within Ignore_Bits of 2048 (own rows) | `ami`, typical, AMI model |
+| AMI jitter tolerance, 100 kHz / 1 MHz / 3 MHz / 10 MHz / 100 MHz | 9.63 / 0.914 / 0.703 / 0.781 / 0.719 UIpp with no error | printed | `make ami_jtol`, AMI model |
 | logic bench | 0 failures in 37 cases, no listed miss, worst first lock 18.77 us (`pulse_late_slow_c0`, after a late pulse) | 0 failures, at least 6 cases | `logic`, RTL on the model's plant, by hand on the committed bench |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
 | logic synthesised | 9635 generic cells, 1562 flip-flops (119 on clk200: the capture and the sigma-delta), no latch | | `make rtl`, Yosys |
@@ -158,7 +165,7 @@ bench runs in CI, dispatched right after the lanes.
 ## Using it
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout,
-Python 3.11, Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which
+Python 3.11 (the venv adds numpy, scipy, scikit-rf, matplotlib, pytest, cocotb and PyIBIS-AMI 10.1), g++, Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which
 is installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 every failure is on the pending list.
 
@@ -174,8 +181,9 @@ times are from fresh clones of fe97e02 with an empty HOME on this machine's 8 co
 `make test` runs pytest on the project's own measurements and `signoff run` on every configuration
 in `signoff/`: `ikadem.toml` (kind models, every locked row and the project's own) and
 `sampler_array.toml` (kind analog, the drawn array's DRC, LVS, extraction and own row). `.ci/run`
-installs what it uses, rebuilds the trace netlist from its generator, draws the sampler array and
-synthesises the logic, runs `make test`, prints `signoff/pending`, and ends with the CPU time of
+installs what it uses, rebuilds the trace netlist from its generator, draws the sampler array,
+synthesises the logic, builds the IBIS file and the AMI library, runs `make test`, writes the
+datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
@@ -214,7 +222,7 @@ The lanes and the model cost more because the fine DAC deck that the lane's tabl
 now takes 15 to 40 s a run, the model adds a 27 C clock-path run at slow and fast, and the lanes ran
 under three more lanes for most of their time.
 
-The lane, model, `ring_sampler`, `fine_dac`, logic and flow benches print their own `cpu_s`; the block decks do
+The lane, model, `ring_sampler`, `fine_dac`, `ibis`, `ami`, logic and flow benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.
 
 Other targets: `make layout` draws the sampler array into `build/layout/`, `make layout_plot`
@@ -223,7 +231,10 @@ the trace check, `make rtl` synthesises rx_logic in Yosys and fails on any latch
 runs the reset test, `make sigma_delta` the modulator's bench, `make flow` runs the `flow` bench, which takes rx_logic through the OpenROAD flow
 into `build/flow/` and times the routed block, `make flow_plot` writes the routed block's plot, and `make crossed` runs the settled block benches at four crossings of
 process, supply, temperature and passives outside CI (`benches/crossed.toml`,
-`doc/crossed_corners.rst`).
+`doc/crossed_corners.rst`). `make ibis` writes `build/ibis/ikadem.ibs` from the `ibis` bench at the
+three corners, `make ami` builds the AMI library beside it, `make ami_jtol` runs the AMI's pull-in and
+jitter tolerance, and `make datasheet` writes `doc/datasheet.md` from the last full run in
+`build/signoff/`.
 
 ## How the lane bench works
 
@@ -360,6 +371,48 @@ from a `signoff sim` run of the model at fast on b2383df, where the ramp takes t
 
 ![peak-distortion margin scan at both temperature ends](doc/plots/model_margin.png)
 
+## IBIS-AMI and datasheet
+
+The IBIS file `ibis/ikadem.ibs` describes rxp and rxn as a differential pair of Input models. Its
+typ, min and max columns come from the typical, slow and fast corners (tt at 1.20 V and 27 C, ss at
+1.14 V and 95 C, ff at 1.26 V and -40 C). The `ibis` bench sweeps one pad through pad_esd, the
+termination and the extracted array while it drives the partner pad at 0.8 V less the swept voltage,
+so the centre tap stays at the 0.4 V common mode and each table reads one pin's 50 ohm to it. The
+termination is folded into the clamp tables: [POWER Clamp] holds the diode to vdd and exactly
+150 ohm to vdd, and [GND Clamp] the rest of the measured current, because the PyIBIS-AMI parser skips
+[Rgnd] and [Rpower]. C_comp is the pin admittance at 1.6 GHz with both pads driven differentially,
+so it includes the array (about 300 fF beyond the 200 fF of pad and ESD). The centre tap's
+common-mode impedance, the rppd divider of 4.8 and 2.4 kohm with its 1.35 pF cmim, cannot be carried
+by a table of one pin and is given in the datasheet. `make ibis` runs the bench at the three corners
+and writes `build/ibis/ikadem.ibs` with `ibis/make_ibis.py`, and the `[[rebuilt]]` entry in
+`signoff/blocks/ibis.toml` has signoff compare it with the committed copy, so a change to the pads,
+termination or array must be followed by `make ibis` and a copy of the file.
+
+The AMI receiver model (`ami/`, C++17 built by `make ami` into `build/ibis/ikadem_rx.so`, parameters in
+`ibis/ikadem_rx.ami`) carries the typical corner. AMI_Init convolves the channel's impulse response
+with the sampler's track response (one pole at 16.47 GHz, times a track gain of 0.923 and a hold gain
+of 0.957, all three measured by the `ami` bench) and returns it. AMI_GetWave filters the waveform the
+same way and recovers the clock with the slice's own loop, as the model runs it: edge samples half a
+UI after D7 and D15, early/late votes with a latency of three half periods, the proportional step,
+the 16-bit frequency word with its 11-period latency and the first-order sigma-delta on the fine
+code. It returns one clock time a data sample. Every value in the .ami file names its source run.
+Ignore_Bits is 2048, above the slowest pull-in of 64 starting phases (1066 bits).
+
+The `ami` bench builds the trace's impulse response from the same ladder as the lane's trace, into
+the IBIS file's C_comp and input resistance, runs AMI_Init and one AMI_GetWave call for the whole
+PRBS7 run through PyIBIS-AMI 10.1, and checks both return values itself, because the package ignores
+them and garbles clock times across several calls. It compares the eye at the AMI's own clock times
+with the model's peak-distortion eye on the transistors' held pulse (the pulse and hold decks of the
+model at the corner) at the model's lock point. The figures above are from a `signoff sim` run of
+`ami` at typical on 27be122. `make ami_jtol` runs the pull-in and a sinusoidal jitter sweep through
+the AMI alone; these are error-free runs of at least 8192 bits or two jitter periods, not error
+rates. The dip near 3 MHz lies near the loop bandwidth and was not looked into further.
+
+`doc/datasheet.md` is written by `doc/make_datasheet.py` (`make datasheet`) from the tables of the
+last full sign-off run of both configurations, `signoff/pending`, the IBIS and AMI files and the
+register table in `rtl/README.md`. CI writes it into its own checkout, and the committed copy names
+the CI run it came from.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -370,9 +423,11 @@ from a `signoff sim` run of the model at fast on b2383df, where the ramp takes t
 | `benches/` | block decks, the lane, model, channel and logic scripts, the trace netlist |
 | `model/` | the model: clock-path table, plant, training on the logic, peak distortion, loop and budgets |
 | `ikadem/` | the trace model, PRBS source and comparison, waveform measurements |
+| `ibis/` | the IBIS file and its generator, the AMI parameter file |
+| `ami/` | the C++ IBIS-AMI receiver model |
 | `signoff/` | the two configurations, the block files, the locked limits and the pending list |
 | `tests/` | pytest of the measurements, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review, design failures, crossed corners and plots |
+| `doc/` | the datasheet and its generator, the design review, design failures, crossed corners and plots |
 
 The references are cited by title: Hu, *A Parallel Architecture for High-Data-Rate Digital
 Receivers in Scaled CMOS Technology* (chapter 4 and section 5.1), and Chen, Wang and Zhang, *A

@@ -675,6 +675,11 @@ array extracted and the other blocks schematic, and from ``make ami_jtol`` (the 
 - ``ami`` under ``fault_ami``: the shut eye first raised an error, and signoff takes a crash as no
   catch. A shut eye now reads a width of 0 and a negative height, and the fault fails
   ``ami_eye_height`` (125.9%), ``ami_eye_width`` and ``ami_errors`` (6555 errors).
+- Datasheet: the clean-clone CI run of 8342b46 ended with exit 2 after both sign-off runs, because
+  ``make datasheet`` stopped on the stretch row ``sampler_area``, whose place in values.csv is "the
+  bounding box of sampler_array", a figure of the drawn cell with no corner, which the generator's
+  tests had no case of. The generator now reads that form as a figure without a corner, and its
+  test holds it and two garbled forms of it.
 
 CI time
 -------

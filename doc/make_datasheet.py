@@ -56,6 +56,8 @@ BENCHES = {
 NETLISTS = {"models": {"schematic", "configured"}, "analog": {"schematic", "layout"}}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(?P<corner>[A-Za-z_]\w*)(?: temp=(?P<temp>-?\d+(?:\.\d+)?))?(?: sample (?P<sample>[1-9]\d*))?")
+# A figure that signoff reads off a drawn cell rather than a simulation, such as its area, has no corner.
+WHERE_DRAWN = re.compile(r"the bounding box of (?P<cell>[\w.+-]+)")
 CELL_HEADER = re.compile(r"\* (?P<cell>[\w.+-]+)(?:, (?P<tag>.+))?")
 EXTRACTED = "extracted by Magic"
 PENDING_ROW = re.compile(r"(?P<run>[\w.+-]+):spec:(?P<row>[\w.+-]+)")
@@ -209,6 +211,9 @@ class Measured:
 
 
 def parse_where(where, corners):
+    """(corner, temperature, sample) of a values.csv where; a figure of a drawn cell has no corner."""
+    if WHERE_DRAWN.fullmatch(where):
+        return None, None, None
     match = WHERE.fullmatch(where)
     if not match:
         raise DatasheetError(f"unknown where form {where!r}")

@@ -92,6 +92,11 @@ def test_where_forms():
     corners = {"typical": {}, "slow": {}}
     assert datasheet.parse_where("slow temp=-40", corners) == ("slow", -40.0, None)
     assert datasheet.parse_where("typical sample 3", corners) == ("typical", None, 3)
+    # signoff's form for a figure read off a drawn cell, such as the sampler array's area
+    assert datasheet.parse_where("the bounding box of sampler_array", corners) == (None, None, None)
+    for where in ("the bounding box of", "bounding box of sampler_array"):
+        with pytest.raises(Error, match="unknown where form"):
+            datasheet.parse_where(where, corners)
     for where in ("typical vdd=1.1", "typical, worst of 4 samples", "slow temp=hot", "typical sample 0"):
         with pytest.raises(Error, match="unknown where form"):
             datasheet.parse_where(where, corners)

@@ -138,6 +138,26 @@ logic_reset:
 sigma_delta:
 	signoff sim signoff/ikadem.toml sigma_delta --corner typical
 
+.PHONY: logic logic_loss slip_count hold_pulse
+
+logic: $(INSTALLED)
+	signoff sim signoff/ikadem.toml logic --corner typical
+
+logic_loss: $(INSTALLED)
+	signoff sim signoff/ikadem.toml logic_loss --corner typical
+
+# The edge quality count of a stepped ring on the plant alone, 40 seeds, outside CI (about 10 s).
+slip_count: $(INSTALLED)
+	$(PYTHON) benches/logic/slip_count.py 40
+
+# The loss-of-lock cases' hold-node pulse, from the model bench's pulse deck at fast and 95 C (make model
+# CORNER=fast first). The committed file names the run that made it.
+HOLD_PULSE_RUN := build/signoff/ikadem.sim.model/spec/model/fast/pulse_hot/pulse.txt
+
+hold_pulse:
+	$(PYTHON) benches/logic/make_pulse.py $(HOLD_PULSE_RUN) "fast corner, 95 C, $(RUN)" > build/hold_pulse.txt
+	mv build/hold_pulse.txt benches/logic/hold_pulse.txt
+
 model: $(SIM_INPUTS)
 	signoff sim signoff/ikadem.toml model --corner $(CORNER)
 

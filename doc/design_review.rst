@@ -554,9 +554,9 @@ Review of the frequency word, the clk100 logic and the views (W1 to W7, X1 to X4
 The fine DAC, the sigma-delta and integral RTL, the lock and relock paths and a clean-clone CI run
 were read as a design review, with transients of the fine DAC alone, lock probes on the clk100 logic
 in Icarus on the model's plant, and a read of PyIBIS-AMI with a stub model. W6, W7 and X4 are covered
-by the IBIS file, the AMI model and the datasheet. The others belong to the steered fine DAC and to a
-loss of lock that sees noise and slips, which are not built, and each has its row in
-``signoff/pending``.
+by the IBIS file, the AMI model and the datasheet, and W2 to W5, X2, X3 and X5 by the edge quality
+count, the relock with retries and the loss-of-lock bench (``logic_loss``). W1 and X1 belong to the
+steered fine DAC, which is not built, and have their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -582,28 +582,42 @@ loss of lock that sees noise and slips, which are not built, and each has its ro
        never dropped (over 115,000 PRBS violations), in four they dropped only after 37 us through
        the slew rule, because noise keeps the transition count up.
      - high
-     - Not built. An edge-quality count.
-     - ``noisy_dead_input`` in pending.
+     - rx_integral's edge quality count (an edge sample off two equal data samples), which drops lock
+       at its first count in a window (X5).
+     - Bench ``logic_loss``: cases ``dead_noise_s51`` to ``_s53`` drop lock and word_valid 0.065 to
+       0.075 us after the input dies, 6 or 7 words later (signoff sim of ``logic_loss``, plant with the
+       transistors' pulse).
    * - W3
      - The ring stepped +1%, -1% and +3% after lock slips 3213, 3241 and 9583 UI in 100 us with lock
        and word_valid held, because a fast slip balances the votes.
      - high
-     - Not built. The edge-quality count, checked again by the relock.
-     - ``slip_with_lock_held`` and ``relock_after_slip`` in pending.
+     - The edge quality count, checked again by the relock's windows.
+     - Bench ``logic_loss``: cases ``step_plus1_s51`` to ``step_minus1_s53`` drop within 0.074 to
+       1.955 us of a 1% step either way, then neither relock nor ask for a ring pulse in 45 us, and
+       wait with the training bit set. Fault ``edge_quality_removed`` fails all six and two of the
+       three offset dead inputs (run in a copy: no drop in 45 us). +3% is not a case: the plant-level
+       count (``make slip_count``) reaches 1 within two windows in 25 of 40 seeds only.
    * - W4
      - Every loss but a short stuck input cycles ring requests on live data: a silent input made 8
        requests in 100 us, and a slew or word-end loss asks for a pulse about every 20 us.
      - medium
-     - Not built. A relock on data, then a wait with a status bit that retries on data and makes no
-       ring request.
-     - ``relock_wait_on_data`` in pending.
+     - Every loss but a word at its end relocks on data; a failed attempt waits with the training bit
+       set, retries on data and makes no ring request, and the training pattern (seen by the
+       run-length counter) leaves the wait through the fine set.
+     - Bench ``logic_loss``: ``dead80_then_prbs`` (no ring request, relock on the returned data),
+       ``training_in_wait`` (fine set, lock, training bit cleared), the step cases (no ring request
+       in 45 us); bench ``logic``: ``silent``, ``stuck_high`` and ``dead_input`` relock on the
+       training pattern afterwards.
    * - W5
      - After the input was held high for 5 us and PRBS7 returned, the restored word was one sample
        72 ppm from the word at the drop, and the words were valid but one bit shifted, which PRBS7
        cannot see.
      - medium
-     - Not built. The mean word of the last locked window, and a status bit for a stale alignment.
-     - ``relock_stale_word`` in pending.
+     - rx_mean keeps the mean word of each clean locked window and the loss restores the older of the
+       last two; a relock on data sets the stale alignment bit, and the next word alignment clears it.
+     - Bench ``logic``: ``stuck_then_prbs`` reads the stale bit set after its relock; bench
+       ``logic_loss``: ``dead80_then_prbs`` reads it set, ``training_in_wait`` reads it set by a
+       relock and cleared by the alignment after the training pattern.
    * - W6
      - The AMI run's package returned clock times [0..9, -1, 0 x7, 10..19, -1, ...] for 40 bits in
        calls of 10, and initialised a model whose AMI_Init returned 0.
@@ -630,15 +644,17 @@ loss of lock that sees noise and slips, which are not built, and each has its ro
      - An edge-quality threshold set as a share of the flat pairs misses a 1% slip (about 13 counts
        in 512 edge samples) and a dead input with a common 2 mV offset (about 10 counts).
      - high
-     - Not built. An absolute threshold of 4, with the quiet rule's minimum raised to 12.
-     - ``noisy_dead_input`` and ``slip_with_lock_held`` in pending.
+     - An absolute threshold (1, not 4: X5), with the quiet rule's minimum raised to 12.
+     - Bench ``logic_loss``: ``dead_offset_s51`` to ``_s53`` drop within 0.075 to 0.095 us, and the
+       step cases as in W3.
    * - X3
      - With the input dead for 80 us after lock and then PRBS7, the one relock attempt runs while the
        input is dead, and the sequencer then waits for a training pattern that never comes.
      - medium
-     - Not built. The wait retries the relock on data when the input shows data and every 16
-       windows.
-     - ``relock_wait_on_data`` in pending.
+     - The wait retries the relock on data when a clean window with transitions follows a quiet one
+       and every 16 windows; a word-end loss is not retried; the wait holds the acquisition timer.
+     - Bench ``logic_loss``: ``dead80_then_prbs`` drops, fails its first attempt on the noisy dead
+       input, waits, and relocks on the returned PRBS7 through a retry with no ring request.
    * - X4
      - A single-ended clamp table cannot carry the termination's centre tap, an rppd divider with a
        cmim, so the tables depend on what the partner pin does.
@@ -647,6 +663,20 @@ loss of lock that sees noise and slips, which are not built, and each has its ro
        0.4 V common mode and each table reads one pin's 50 ohm to it. The datasheet states the
        tap's common-mode impedance.
      - Bench ``ibis`` (row ``ibis_r_in`` at every corner) and the datasheet's views section.
+   * - X5
+     - Found while building W2 and W3: the plan's threshold of 4 assumed lone bits 0.9 UI wide at
+       the threshold (13 counts a window while slipping). On the model bench's hold-node pulses they
+       are 0.979 to 0.983 UI on average, 2.6 to 3.2 counts a window, and the plant's raised-cosine
+       crossing makes them exactly 1 UI, so no slip ever counts. With a threshold of 4 all six 1%
+       step cases failed: four held lock past two windows (2.61, 5.59 and 6.77 us, and one for all
+       45 us), and five relocked while slipping (the loss-of-lock cases run in a copy with the
+       threshold at 4).
+     - high
+     - The plant takes the transistors' pulse for the loss-of-lock cases, and the threshold is 1.
+       The count is zero in lock by construction; only a data error next to a transition makes one.
+     - Bench ``logic_loss`` (all 14 cases), ``make slip_count`` (threshold 1: 39 and 40 of 40 seeds
+       within two windows at +1% and -1%; threshold 4: 19 and 15), row ``logic_quality_in_lock``
+       (0 in every hold of the main cases).
 
 Open deviation
 --------------

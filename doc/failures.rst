@@ -647,6 +647,39 @@ Model
   +3.58% and -7.84%, and the fine code from 134 to 97, 135 to 68 and 150 to 249 (``signoff sim`` runs
   of the model at each corner on the change's tree).
 
+Loss of lock
+------------
+
+Figures are from ``signoff sim`` runs of ``logic`` and ``logic_loss`` on the change's tree (RTL in
+Icarus on the model's plant), from runs of the loss-of-lock cases in a copy of the tree where a case
+says so, and from ``make slip_count`` (the plant alone).
+
+- Edge quality count, first design: a threshold of 4, as planned. On the plant's raised-cosine
+  crossing every lone bit is exactly 1 UI wide at the threshold, so a slipping ring never counts. On
+  the model bench's hold-node pulses lone bits are 0.979 to 0.983 UI wide on average, which gives
+  2.6 to 3.2 counts a window against the plan's 13. The loss-of-lock cases now run on the pulse at
+  fast and 95 C (``benches/logic/hold_pulse.txt``, the widest lone bits), and with a threshold of 4
+  all six 1% step cases failed in a copy: four held lock past two windows (one for all 45 us) and
+  five relocked while slipping. ``make slip_count``: 19 and 15 of 40 seeds reach 4 within two windows
+  at +1% and -1%, 33 and 38 reach 2, 39 and 40 reach 1. The threshold is 1: the count is zero in lock
+  by construction, and the cases drop within 0.074 to 1.955 us.
+- Pattern switch in the plant: with the threshold at 1, every case lost lock when the bench switched
+  the plant from the training pattern to PRBS7, because the plant swapped the whole waveform between
+  two ring periods. E1 had been decided on the training pattern's crossing, and the next D0 on PRBS7
+  could equal D15 with E1 off both, an edge quality count that no real source makes. The plant now
+  switches patterns at the bit boundary between D0 and D1, where no edge sample lies.
+- Main logic cases on the pulse: every case passed but ``slow_c0``, which locked in 20.08 us against
+  the 20 us limit (17.96 us on the raised cosine). The coarse search from code 0 at the slow spread
+  takes 11.2 us, six of its thirteen steps one code each, and the fine set's first short pass read
+  one count less, which cost a second long pass (2.7 us). The main cases stay on the raised cosine
+  that the model's training runs use, and the margin is open (``acquisition_on_pulse`` in pending).
+- Relock attempt's time-out: the first relock on data had 4096 cycles and then went to the fine set
+  on the training pattern, and so to ring requests on live data. An attempt now has 2048 cycles
+  (20.5 us), then waits and retries every 16 windows, so data returning after a noisy dead input
+  relocks at the next retry at the latest (``dead80_then_prbs``: 6.27 us after PRBS7 returned).
+- Bench check: the first step case expected the wait state 45 us after the step and read the relock
+  state, a retry in progress. The check takes the training bit with either state.
+
 Views
 -----
 

@@ -45,6 +45,7 @@ BENCHES = {
     "model.training_failed_runs": ("Model", "RTL simulation on the model's plant"),
     "fine_dac": ("Model", "{netlist}"),
     "logic": ("Logic and flow", "RTL simulation on the model's plant"),
+    "logic_loss": ("Logic and flow", "RTL simulation on the model's plant with the transistors' pulse"),
     "logic_reset": ("Logic and flow", "RTL simulation"),
     "sigma_delta": ("Logic and flow", "RTL simulation"),
     "flow": ("Logic and flow", "routed logic"),

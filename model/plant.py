@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -36,6 +37,71 @@ PATTERNS = ("training", "prbs7", "idle", "high", "silent", "clock8", "hop8")
 
 class PlantError(ValueError):
     """A plant configuration or input that cannot be simulated."""
+
+
+# HOLD-NODE PULSE
+# A pulse response gives every pattern its intersymbol interference, so a lone bit is narrower than a UI
+# at the threshold where the channel's memory makes it so. Each periodic pattern is summed from the
+# pulse once, on a grid of TABLE_POINTS a UI, and read by linear interpolation.
+TABLE_POINTS = 64
+PULSE_HEADER = "# ui pulse"
+
+
+class Pulse:
+    """A bit's response at the hold node on a grid of UI, scaled so that a long run settles at 1."""
+
+    def __init__(self, ui, values):
+        ui = np.asarray(ui, dtype=float)
+        values = np.asarray(values, dtype=float)
+        if ui.ndim != 1 or ui.shape != values.shape or ui.size < 8:
+            raise PlantError("a pulse needs matching columns of at least 8 points")
+        if not (np.all(np.isfinite(ui)) and np.all(np.isfinite(values))):
+            raise PlantError("a pulse holds a value that is not a number")
+        steps = np.diff(ui)
+        if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+            raise PlantError("a pulse's UI column must rise in equal steps")
+        per_ui = 1.0 / steps.mean()
+        if abs(per_ui - round(per_ui)) > 1e-6 or round(per_ui) < 4:
+            raise PlantError(f"a pulse needs a whole number of points a UI, at least 4, not {per_ui:.4g}")
+        self.per_ui = int(round(per_ui))
+        self.start_ui = float(ui[0])
+        settled = values.reshape(-1)[: values.size // self.per_ui * self.per_ui].reshape(-1, self.per_ui).sum(axis=0)
+        if not np.all(settled > 0):
+            raise PlantError("a long run of the pulse does not settle above zero")
+        self.values = values / settled.mean()
+
+    @classmethod
+    def read(cls, path):
+        """Two columns, UI from the bit's start and the pulse, under the header line."""
+        path = Path(path)
+        try:
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            raise PlantError(f"{path}: cannot read the pulse ({error.strerror})") from error
+        rows = [line for line in lines if line.strip() and not line.startswith("#")]
+        if PULSE_HEADER not in lines:
+            raise PlantError(f"{path}: no '{PULSE_HEADER}' header line")
+        try:
+            table = np.array([[float(field) for field in row.split()] for row in rows])
+        except ValueError as error:
+            raise PlantError(f"{path}: a line is not two numbers ({error})") from error
+        if table.ndim != 2 or table.shape[1] != 2:
+            raise PlantError(f"{path}: every line needs two numbers")
+        return cls(table[:, 0], table[:, 1])
+
+    def periodic(self, levels):
+        """One period of a repeating pattern of levels, TABLE_POINTS a UI, from the bit's start."""
+        count = len(levels)
+        grid = np.zeros(count * TABLE_POINTS)
+        # Resample the pulse onto the table's grid, then add a copy for each bit, wrapped.
+        ui = self.start_ui + np.arange(self.values.size) / self.per_ui
+        fine = np.arange(math.floor(ui[0] * TABLE_POINTS), math.ceil(ui[-1] * TABLE_POINTS)) / TABLE_POINTS
+        shape = np.interp(fine, ui, self.values, left=0.0, right=0.0)
+        offset = round(fine[0] * TABLE_POINTS)
+        for bit, level in enumerate(levels):
+            index = (offset + bit * TABLE_POINTS + np.arange(shape.size)) % grid.size
+            np.add.at(grid, index, level * shape)
+        return grid
 
 
 def prbs7_bits():
@@ -95,7 +161,7 @@ class Period:
 class Plant:
     def __init__(self, table, *, start_phase_ui=0.5, data_ppm=0.0, pattern="training", amplitude_mv=HELD_AMPLITUDE_MV,
                  transition_ui=TRANSITION_UI, offsets_mv=None, noise_mv_rms=NOISE_MV_RMS, vote_step_ui=VOTE_STEP_UI,
-                 seed=1, harmonic_start=False, detector_periods=2):
+                 seed=1, harmonic_start=False, detector_periods=2, pulse=None, dead_offset_mv=0.0):
         if not isinstance(table, RingTable):
             raise PlantError(f"the plant needs a RingTable, not {type(table).__name__}")
         if pattern not in PATTERNS:
@@ -112,6 +178,10 @@ class Plant:
             raise PlantError("noise must not be negative")
         if detector_periods < 1:
             raise PlantError("the mode detector needs at least one ring period")
+        if pulse is not None and not isinstance(pulse, Pulse):
+            raise PlantError(f"the pulse must be a Pulse, not {type(pulse).__name__}")
+        if not (math.isfinite(dead_offset_mv) and abs(dead_offset_mv) < amplitude_mv):
+            raise PlantError(f"a dead input's offset of {dead_offset_mv} mV is not a small offset")
         if offsets_mv is None:
             offsets_mv = default_offsets_mv(seed)
         offsets_mv = np.asarray(offsets_mv, dtype=float)
@@ -120,13 +190,16 @@ class Plant:
 
         self.table = table
         self.data_ppm = float(data_ppm)
-        self.pattern = pattern
+        self._pattern = pattern
+        self.previous_pattern = pattern
+        self.switch_ui = -math.inf            # positions before this still carry the previous pattern
         self.amplitude_mv = float(amplitude_mv)
         self.transition_ui = float(transition_ui)
         self.offsets_mv = offsets_mv
         self.noise_mv_rms = float(noise_mv_rms)
         self.vote_step_ui = float(vote_step_ui)
         self.detector_periods = int(detector_periods)
+        self.dead_offset_mv = float(dead_offset_mv)   # common offset of a dead input, as a DC path on the pads gives
 
         # STATE
         self.time_s = 0.0                      # start of the current period (D0's sampling instant)
@@ -151,31 +224,75 @@ class Plant:
         self.clock8_mv = [self.amplitude_mv * (2 * bit - 1) for bit in CLOCK8_BITS]
         self.hop8_mv = [self.amplitude_mv * (2 * bit - 1) for bit in HOP8_BITS]
         self.prbs7_mv = [self.amplitude_mv * (2 * bit - 1) for bit in PRBS7_SEQUENCE]
+        self.tables = None
+        if pulse is not None:
+            self.tables = {name: pulse.periodic(levels) for name, levels in
+                           (("training", self.training_mv), ("clock8", self.clock8_mv), ("hop8", self.hop8_mv),
+                            ("prbs7", self.prbs7_mv))}
+            # The pulse's delay moves every table alike, so the training pattern's rising crossing,
+            # which long runs keep free of intersymbol interference, is put back on position 0.
+            self.table_shift_ui = rising_crossing_ui(self.tables["training"])
         self.frequency_cache = {}
         self.trim_key = None
         self.static_mv = []
 
     # DATA SOURCE
     @property
+    def pattern(self):
+        return self._pattern
+
+    @pattern.setter
+    def pattern(self, name):
+        """A new pattern from the next period's D1 on: the source switches at a bit boundary between D0 and D1,
+        where no edge sample lies, so the switch itself makes no edge vote and no edge quality count."""
+        if name not in PATTERNS:
+            raise PlantError(f"pattern must be one of {PATTERNS}, not {name!r}")
+        if name != self._pattern:
+            self.previous_pattern = self._pattern
+            self.switch_ui = self.phase_ui + 0.5
+            self._pattern = name
+
+    @property
     def ui_s(self):
         return 1.0 / (BAUD_HZ * (1 + self.data_ppm * 1e-6))
 
-    def levels_mv(self):
-        if self.pattern == "training":
+    def levels_mv(self, pattern):
+        if pattern == "training":
             return self.training_mv
-        if self.pattern == "clock8":
+        if pattern == "clock8":
             return self.clock8_mv
-        if self.pattern == "hop8":
+        if pattern == "hop8":
             return self.hop8_mv
         return self.prbs7_mv
 
     def input_mv(self, positions_ui):
-        """Held differential input at each position, with a raised-cosine crossing of transition_ui around each bit edge."""
-        if self.pattern in ("idle", "silent"):
+        """Held differential input at each position, with the previous pattern before a switch."""
+        before = [position < self.switch_ui for position in positions_ui]
+        if not any(before):
+            return self.pattern_mv(self.pattern, positions_ui)
+        old = iter(self.pattern_mv(self.previous_pattern, [x for x, b in zip(positions_ui, before) if b]))
+        new = iter(self.pattern_mv(self.pattern, [x for x, b in zip(positions_ui, before) if not b]))
+        return [next(old) if b else next(new) for b in before]
+
+    def pattern_mv(self, pattern, positions_ui):
+        """Held input of one pattern: from the pulse's tables when the plant has a pulse, otherwise with a
+        raised-cosine crossing of transition_ui around each bit edge."""
+        if not positions_ui:
+            return []
+        if pattern == "idle":
+            return [self.dead_offset_mv] * len(positions_ui)
+        if pattern == "silent":
             return [0.0] * len(positions_ui)
-        if self.pattern == "high":
+        if pattern == "high":
             return [self.amplitude_mv] * len(positions_ui)
-        levels = self.levels_mv()
+        if self.tables is not None:
+            table = self.tables[pattern if pattern in self.tables else "prbs7"]
+            x = (np.asarray(positions_ui) + self.table_shift_ui) * TABLE_POINTS
+            index = np.floor(x).astype(int)
+            part = x - index
+            held = table[index % table.size] * (1 - part) + table[(index + 1) % table.size] * part
+            return held.tolist()
+        levels = self.levels_mv(pattern)
         count = len(levels)
         half_ui = self.transition_ui / 2
         held = []
@@ -327,6 +444,20 @@ class Plant:
     def distance_to_edge_channel_ui(self):
         position = self.transition_position_ui()
         return min(abs((position - edge + 8) % 16 - 8) for edge in EDGE_POSITIONS_UI)
+
+
+def rising_crossing_ui(table):
+    """The first rising threshold crossing of a periodic table, in UI from its start."""
+    above = table > 0
+    rises = np.nonzero(~above & np.roll(above, -1))[0]
+    if rises.size == 0:
+        raise PlantError("the pattern's table never rises through the threshold")
+    index = rises[0]
+    after = (index + 1) % table.size
+    at_ui = (index + table[index] / (table[index] - table[after])) / TABLE_POINTS
+    # A crossing just before the table's start wraps to its end, so the delay is taken within half a period.
+    period_ui = table.size / TABLE_POINTS
+    return float((at_ui + period_ui / 2) % period_ui - period_ui / 2)
 
 
 def check_trims(trim_codes):

@@ -18,8 +18,7 @@ module rx_lock #(
   output logic        balanced_o,
   output logic        one_sided_o,
   output logic        window_o,       // a vote window was judged, with one_sided_o
-  output logic        slew_o,
-  output logic        steady_o        // a mean window that moved less than the slew margin
+  output logic        slew_o
 );
 
   localparam int WindowWidth = $clog2(WindowWords);
@@ -164,7 +163,7 @@ module rx_lock #(
   logic                 slew_valid_q;
   logic [1:0]           slew_run_q;
   logic                 slew_up_q;
-  logic                 slew_q, steady_q;
+  logic                 slew_q;
   logic                 moved_up, moved_down;
 
   assign moved_up   = slew_total_q > slew_last_plus_q;
@@ -188,10 +187,8 @@ module rx_lock #(
       slew_run_q        <= '0;
       slew_up_q         <= 1'b0;
       slew_q            <= 1'b0;
-      steady_q          <= 1'b0;
     end else begin
       slew_q        <= 1'b0;
-      steady_q      <= 1'b0;
       slew_ended_q  <= 1'b0;
       slew_joined_q <= 1'b0;
       slew_offset_q <= 1'b0;
@@ -236,7 +233,6 @@ module rx_lock #(
             slew_q     <= (slew_run_q == 2'(SlewWindows - 1)) && (slew_up_q == moved_up);
           end else begin
             slew_run_q <= '0;
-            steady_q   <= slew_valid_q;
           end
         end
       end
@@ -247,6 +243,5 @@ module rx_lock #(
   assign one_sided_o = one_sided_q;
   assign window_o    = judged_done_q;
   assign slew_o      = slew_q;
-  assign steady_o    = steady_q;
 
 endmodule

@@ -144,7 +144,8 @@ module rx_logic (
   );
 
   // INTEGRAL PATH
-  logic              active, activity_end;
+  logic              active, activity_end, clean, quality_hit;
+  logic [9:0]        quality;
   logic signed [3:0] net_vote;
   logic [3:0]        early_votes, late_votes;
 
@@ -156,6 +157,9 @@ module rx_logic (
     .net_o        (net_vote),
     .active_o     (active),
     .window_end_o (activity_end),
+    .clean_o      (clean),
+    .quality_hit_o(quality_hit),
+    .quality_o    (quality),
     .early_o      (early_votes),
     .late_o       (late_votes)
   );
@@ -176,7 +180,9 @@ module rx_logic (
   );
 
   // SEQUENCER
-  logic        tally_clear, balanced, one_sided, slew, steady, vote_window, watch;
+  logic        tally_clear, balanced, one_sided, slew, vote_window, watch;
+  logic        mean_keep, mean_load, train_req, stale;
+  logic [15:0] mean_word;
   logic [5:0]  coarse_code, coarse_start, coarse_override;
   logic [15:0] frequency_word;           // the sequencer's own, fine code and 8 fraction bits
   logic [7:0]  fine_override;
@@ -219,8 +225,12 @@ module rx_logic (
     .balanced_i        (balanced),
     .one_sided_i       (one_sided),
     .window_i          (vote_window),
-    .steady_i          (steady),
     .slew_i            (slew),
+    .clean_i           (clean),
+    .quality_hit_i     (quality_hit),
+    .mean_i            (mean_word),
+    .mean_keep_o       (mean_keep),
+    .mean_load_o       (mean_load),
     .tally_clear_o     (tally_clear),
     .watch_o           (watch),
     .ring_req_o        (ring_req),
@@ -237,7 +247,20 @@ module rx_logic (
     .coarse_end_o      (coarse_end),
     .word_end_o        (word_end),
     .acquire_fired_o   (acquire_fired),
+    .train_req_o       (train_req),
+    .stale_o           (stale),
     .last_error_o      (last_error)
+  );
+
+  // KEPT MEAN WORD
+  rx_mean u_mean (
+    .clk_i        (clk100_int),
+    .rst_ni       (rst_core_n),
+    .word_i       (frequency_word),
+    .window_end_i (activity_end),
+    .keep_i       (mean_keep),
+    .load_i       (mean_load),
+    .mean_o       (mean_word)
   );
 
   // LOCK MONITOR
@@ -252,8 +275,7 @@ module rx_logic (
     .balanced_o    (balanced),
     .one_sided_o   (one_sided),
     .window_o      (vote_window),
-    .slew_o        (slew),
-    .steady_o      (steady)
+    .slew_o        (slew)
   );
 
   // RING CODES
@@ -308,6 +330,7 @@ module rx_logic (
     .restarts_i           (restarts),
     .slip_i               (slip),
     .edges_i              (edges),
+    .link_i               ({train_req, stale, 4'b0000, quality}),
     .coarse_override_o    (coarse_override),
     .coarse_override_en_o (coarse_override_en),
     .fine_override_o      (fine_override),

@@ -21,6 +21,7 @@ module rx_regs #(
   input  logic [7:0]  restarts_i,
   input  logic [4:0]  slip_i,
   input  logic [3:0]  edges_i,
+  input  logic [15:0] link_i,             // training wanted, stale alignment, edge quality count of the last window
   output logic [5:0]  coarse_override_o,
   output logic        coarse_override_en_o,
   output logic [7:0]  fine_override_o,
@@ -47,6 +48,7 @@ module rx_regs #(
   localparam logic [3:0] AddrRestarts    = 4'd10;
   localparam logic [3:0] AddrWord        = 4'd11;
   localparam logic [3:0] AddrFrequency   = 4'd12;
+  localparam logic [3:0] AddrLink        = 4'd13;
 
   logic [15:0] override_q;
   logic [5:0]  coarse_start_q;
@@ -147,6 +149,7 @@ module rx_regs #(
       AddrRestarts:     rdata_d = {restarts_i, 4'b0, timeout_state_i};
       AddrWord:         rdata_d = {4'b0, edges_i, 3'b000, slip_i};
       AddrFrequency:    rdata_d = word_i;
+      AddrLink:         rdata_d = link_i;
       default:          rdata_d = '0;
     endcase
   end

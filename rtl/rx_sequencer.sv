@@ -31,8 +31,9 @@ module rx_sequencer #(
   parameter int AlignTimeout      = 256,
   parameter int AcquireTimeout    = 2048,  // coarse search to lock, 20 us
   parameter int RelockWindows     = 4,     // good vote windows in a row for a relock on data, 5 us
-  parameter int RelockBound       = 'h0333,  // the integral path's reach from the saved word, 3.2 LSBs
-  parameter int RelockTimeout     = 4096,
+  parameter int RelockBound       = 'h0333,  // the integral path's reach from the kept mean word, 3.2 LSBs
+  parameter int RelockTimeout     = 2048,  // one attempt, 20 us, then the wait
+  parameter int RetryWindows      = 16,    // activity windows between attempts in the wait, 20 us
   parameter int TimerWidth        = 13,
   parameter int CountWidth        = 8,
   parameter int ErrorWidth        = 18
@@ -68,7 +69,11 @@ module rx_sequencer #(
   input  logic                         balanced_i,
   input  logic                         one_sided_i,
   input  logic                         window_i,          // a vote window was judged
-  input  logic                         steady_i,          // the word's mean held through a window
+  input  logic                         clean_i,           // with activity_end_i: the window's edge quality count stayed under 4
+  input  logic                         quality_hit_i,     // the window in progress has 4 edge samples off their neighbours
+  input  logic [15:0]                  mean_i,            // mean word of a window that held lock, to restore
+  output logic                         mean_keep_o,       // with activity_end_i: this window held lock with clean edges
+  output logic                         mean_load_o,       // lock declared on the training pattern or on data
   input  logic                         slew_i,
   output logic                         tally_clear_o,
   output logic                         watch_o,           // locked or relocking, for the lock monitor
@@ -86,6 +91,8 @@ module rx_sequencer #(
   output logic                         coarse_end_o,
   output logic                         word_end_o,
   output logic                         acquire_fired_o,
+  output logic                         train_req_o,
+  output logic                         stale_o,
   output logic [15:0]                  last_error_o
 );
 
@@ -101,7 +108,8 @@ module rx_sequencer #(
     StData      = 4'd8,
     StRingPulse = 4'd9,
     StHold      = 4'd10,
-    StRelock    = 4'd11
+    StRelock    = 4'd11,
+    StWait      = 4'd12
   } state_e;
 
   localparam logic [15:0] FineMid       = 16'h8000;
@@ -127,7 +135,6 @@ module rx_sequencer #(
   logic [15:0]             base_q, base_d;       // word the park offset returns to
   logic                    offset_q, offset_d;
   logic [1:0]              reparks_q, reparks_d;  // parks again from the lock check since the fine set
-  logic [15:0]             saved_q, saved_d;      // last word that held lock
   logic [15:0]             bound_low_q, bound_low_d, bound_high_q, bound_high_d;
   logic                    coarse_valid_q, coarse_valid_d;
 
@@ -153,8 +160,14 @@ module rx_sequencer #(
   logic                    measure_start_d, trim_start_d, trim_abort_d;
   logic                    measure_start_q, trim_start_q, trim_abort_q, measure_abort_q;
   logic                    timeout_hit_q, lost_q;   // a cycle late, to keep the compares out of the next-state logic
-  logic                    quiet_q;              // the loss is a window without edge transitions
+  logic                    word_end_q;           // the loss is the word at its end, a cycle late
   logic                    quiet_armed_q;        // a whole activity window has started since lock
+  logic                    locked_window_q;      // the activity window in progress has held lock throughout
+  logic                    dirty_q;              // an edge quality hit since the last vote window was judged
+  logic                    retry_q, retry_d;     // the wait may try the relock on data again
+  logic                    quiet_seen_q, quiet_seen_d;  // the wait has seen a window without edge transitions
+  logic                    train_req_q, train_req_d;    // status: a relock on data failed, the training pattern is wanted
+  logic                    stale_q, stale_d;            // status: lock came back on data, the word alignment may be off
   logic                    pattern_word_q;       // training word match, a cycle late
   logic                    entering_q;           // first cycle in a new state, when its counters clear
   logic [TimerWidth-1:0]   timeout_cycles;
@@ -166,6 +179,8 @@ module rx_sequencer #(
   logic [15:0]             step_error;
   logic                    at_edge_channel, walk_up;
   logic                    void_result, lock_lost;
+  logic                    relock_restore;       // the word and the relock bounds from the kept mean
+  logic                    in_lock, lock_rise_q;
 
   // ACQUISITION TIMER
   logic [TimerWidth-1:0]   acquire_q;
@@ -206,7 +221,10 @@ module rx_sequencer #(
     .error_o        (step_error)
   );
 
-  assign measuring   = (state_q == StRingCheck) || (state_q == StCoarse) || (state_q == StFine);
+  // The relock and the wait measure too: a valid run length is the training pattern, which neither
+  // data nor a dead or stuck input gives (a run under 8 samples or no rise voids it).
+  assign measuring   = (state_q == StRingCheck) || (state_q == StCoarse) || (state_q == StFine) ||
+                       (state_q == StRelock) || (state_q == StWait);
   assign result      = measuring && armed_q && step_valid && !step_bad;
   assign void_result = measuring && armed_q && step_valid && step_bad;
 
@@ -221,6 +239,8 @@ module rx_sequencer #(
   always_comb begin
     case (state_q)
       StRingCheck: periods_d = 9'(CheckPeriods);
+      StRelock:    periods_d = 9'(CheckPeriods);
+      StWait:      periods_d = 9'(CheckPeriods);
       StCoarse:    periods_d = 9'(CoarsePeriods);
       default:     periods_d = fine_short ? 9'(FineShortPeriods) : 9'(FinePeriods);
     endcase
@@ -292,7 +312,14 @@ module rx_sequencer #(
   assign word_end = (word_q == 16'h0000) || (word_q == WordMax);
 
   // LOSS OF LOCK
-  assign lock_lost = locked_q && ((state_q == StAlign) || (state_q == StData)) && lost_q;
+  assign in_lock   = locked_q && ((state_q == StAlign) || (state_q == StData));
+  assign lock_lost = in_lock && lost_q;
+
+  // KEPT MEAN WORD
+  // rx_mean keeps the mean word of each activity window that held lock throughout with clean edges,
+  // and starts again from the word whenever lock is declared.
+  assign mean_keep_o = activity_end_i && locked_window_q && in_lock && clean_i && active_i;
+  assign mean_load_o = lock_rise_q;
 
   // NEXT STATE
   always_comb begin
@@ -309,7 +336,10 @@ module rx_sequencer #(
     base_d          = base_q;
     offset_d        = offset_q;
     reparks_d       = reparks_q;
-    saved_d         = saved_q;
+    retry_d         = retry_q;
+    quiet_seen_d    = quiet_seen_q;
+    stale_d         = stale_q;
+    relock_restore  = 1'b0;
     bound_low_d     = bound_low_q;
     bound_high_d    = bound_high_q;
     coarse_valid_d  = coarse_valid_q;
@@ -342,6 +372,7 @@ module rx_sequencer #(
       aligned_d  = 1'b0;
       skip_d     = '0;
       passes_d   = '0;
+      quiet_seen_d = 1'b0;
       ring_req_d = ring_req_q;
     end else begin
 
@@ -507,7 +538,6 @@ module rx_sequencer #(
               if (balanced_i) begin
                 locked_d = 1'b1;
                 state_d  = StAlign;
-                saved_d  = word_q;
               end else begin
                 count_d = '0;
               end
@@ -545,6 +575,7 @@ module rx_sequencer #(
             end else if (pattern_word_q) begin
               if (count_q == CountWidth'(AlignWords - 1)) begin
                 state_d = StData;
+                stale_d = 1'b0;
               end else begin
                 count_d = count_q + CountWidth'(1);
               end
@@ -554,27 +585,54 @@ module rx_sequencer #(
           end
         end
 
-        StData: begin
-          if (steady_i && !lost_q) saved_d = word_q;
-        end
+        StData: ;
 
         // RELOCK ON DATA
-        // The training pattern is gone after a loss of lock, so the saved word is restored and the
-        // integral path, held within a bound of it, pulls in on the data. Good vote windows in a row
-        // declare lock again, and the time-out falls back to the fine set.
+        // Nothing makes the host send the training pattern again short of an idle, so after a loss the
+        // mean word of a window that held lock is restored and the integral path, held within a bound
+        // of it, pulls in on the data. Good vote windows in a row declare lock again: each with at
+        // least 12 edge transitions, votes that change sign, no one-sided verdict and no edge quality
+        // hit, so a ring that slips is not taken back. The word alignment is not known after a relock
+        // on data, so it sets the stale status bit. The time-out goes to the wait, and the training
+        // pattern, when the run-length counter finds it, to the fine set.
         StRelock: begin
-          if (wait_q != '0) begin
+          if (result) begin
+            state_d  = StFine;
+            passes_d = '0;
+          end else if (wait_q != '0) begin
             wait_d = wait_q - WaitWidth'(1);
           end else if (window_i) begin
-            if (balanced_i && active_i && !one_sided_i) begin
+            if (balanced_i && active_i && !one_sided_i && !dirty_q && !quality_hit_i) begin
               if (count_q == CountWidth'(RelockWindows - 1)) begin
                 locked_d = 1'b1;
                 state_d  = StData;
+                stale_d  = 1'b1;
               end else begin
                 count_d = count_q + CountWidth'(1);
               end
             end else begin
               count_d = '0;
+            end
+          end
+        end
+
+        // WAIT FOR DATA OR TRAINING
+        // A failed relock waits here with the ring at the restored codes and the training status bit
+        // set. It tries the relock again when a window shows data (transitions, clean edges) after a
+        // window without transitions, and otherwise every 16 windows, unless the word had reached its
+        // end, which the restored word cannot hold. It never asks for a ring pulse, and the training
+        // pattern, when the run-length counter finds it, goes to the fine set.
+        StWait: begin
+          if (result) begin
+            state_d  = StFine;
+            passes_d = '0;
+          end else if (activity_end_i) begin
+            if (retry_q && ((quiet_seen_q && active_i && clean_i) || count_q == CountWidth'(RetryWindows - 1))) begin
+              state_d        = StRelock;
+              relock_restore = 1'b1;
+            end else begin
+              count_d      = (count_q == CountWidth'(RetryWindows - 1)) ? count_q : count_q + CountWidth'(1);
+              quiet_seen_d = quiet_seen_q || !active_i;
             end
           end
         end
@@ -616,21 +674,15 @@ module rx_sequencer #(
     if (integral_enable) word_d = integral_word;
 
     // LOSS OF LOCK
-    // A window without edge transitions is a stuck or silent input, and the ring ran on at the held
-    // word, so the relock on data starts from the last word that held lock. A slip, a word at its end
-    // or a slewing word means the ring's frequency is no longer known, and the early/late votes of a
-    // slip far outside the proportional path's hold balance as they do in lock, so those losses set
-    // the word again on the training pattern. word_valid stays low until lock is declared again.
+    // Every loss restores the mean word of a window that held lock and tries the relock on data, except
+    // a word at its end, which waits for the training pattern or idle. word_valid stays low until lock
+    // is declared again.
     if (lock_lost) begin
-      locked_d = 1'b0;
-      if (quiet_q) begin
-        state_d      = StRelock;
-        word_d       = saved_q;
-        bound_low_d  = (saved_q > 16'(RelockBound)) ? saved_q - 16'(RelockBound) : 16'h0000;
-        bound_high_d = (saved_q < WordMax - 16'(RelockBound)) ? saved_q + 16'(RelockBound) : WordMax;
-      end else begin
-        state_d = StFine;
-      end
+      locked_d       = 1'b0;
+      relock_restore = 1'b1;
+      retry_d        = !word_end_q;
+      if (word_end_q) state_d = StWait;
+      else            state_d = StRelock;
     end
 
     // HARMONIC MODE, TIME-OUT AND IDLE
@@ -651,7 +703,8 @@ module rx_sequencer #(
     end else if (timeout && state_q == StRelock) begin
       timeout_seen_d  = 1'b1;
       timeout_state_d = state_q;
-      state_d         = StFine;
+      state_d         = StWait;
+      relock_restore  = 1'b1;
     end else if (timeout) begin
       timeout_seen_d  = 1'b1;
       timeout_state_d = state_q;
@@ -682,6 +735,15 @@ module rx_sequencer #(
 
     if (discard || locked_d) reparks_d = '0;
 
+    if (relock_restore) begin
+      word_d       = mean_i;
+      bound_low_d  = (mean_i > 16'(RelockBound)) ? mean_i - 16'(RelockBound) : 16'h0000;
+      bound_high_d = (mean_i < WordMax - 16'(RelockBound)) ? mean_i + 16'(RelockBound) : WordMax;
+    end
+
+    // The training request stands from a failed relock until lock returns or the wait is left.
+    train_req_d = (state_d == StWait) || (train_req_q && state_d == StRelock);
+
     if (discard) begin
       coarse_d       = coarse_start_i;
       word_d         = FineMid;
@@ -703,8 +765,15 @@ module rx_sequencer #(
       acquire_fired_q <= 1'b0;
       timeout_hit_q   <= 1'b0;
       lost_q          <= 1'b0;
-      quiet_q         <= 1'b0;
+      word_end_q      <= 1'b0;
       quiet_armed_q   <= 1'b0;
+      locked_window_q <= 1'b0;
+      dirty_q         <= 1'b0;
+      lock_rise_q     <= 1'b0;
+      retry_q         <= 1'b0;
+      quiet_seen_q    <= 1'b0;
+      train_req_q     <= 1'b0;
+      stale_q         <= 1'b0;
       pattern_word_q  <= 1'b0;
       resume_q        <= StReset;
       timer_q         <= '0;
@@ -719,7 +788,6 @@ module rx_sequencer #(
       base_q          <= FineMid;
       offset_q        <= 1'b0;
       reparks_q       <= '0;
-      saved_q         <= FineMid;
       bound_low_q     <= '0;
       bound_high_q    <= '1;
       coarse_valid_q  <= 1'b0;
@@ -747,9 +815,16 @@ module rx_sequencer #(
       acquire_fired_q <= acquire_fired_d;
       timeout_hit_q   <= timed && !entering_q && (timer_q == timeout_cycles);
       lost_q          <= word_end || one_sided_i || slew_i ||
-                         (quiet_armed_q && activity_end_i && !active_i);
-      quiet_q         <= quiet_armed_q && activity_end_i && !active_i;
-      quiet_armed_q   <= locked_q && (state_q == StAlign || state_q == StData) && (quiet_armed_q || activity_end_i);
+                         (quiet_armed_q && activity_end_i && !active_i) || (quiet_armed_q && quality_hit_i);
+      word_end_q      <= word_end;
+      quiet_armed_q   <= in_lock && (quiet_armed_q || activity_end_i);
+      locked_window_q <= activity_end_i ? in_lock : (locked_window_q && in_lock);
+      dirty_q         <= quality_hit_i || (dirty_q && !window_i && !entering_q);
+      lock_rise_q     <= locked_d && !locked_q;
+      retry_q         <= retry_d;
+      quiet_seen_q    <= quiet_seen_d;
+      train_req_q     <= train_req_d;
+      stale_q         <= stale_d;
       pattern_word_q  <= word_i == AlignPattern;
       resume_q        <= resume_d;
       timer_q         <= entering_q ? '0 : (timer_q == '1) ? timer_q : timer_q + TimerWidth'(1);
@@ -764,7 +839,6 @@ module rx_sequencer #(
       base_q          <= base_d;
       offset_q        <= offset_d;
       reparks_q       <= reparks_d;
-      saved_q         <= saved_d;
       bound_low_q     <= bound_low_d;
       bound_high_q    <= bound_high_d;
       coarse_valid_q  <= coarse_valid_d;
@@ -808,5 +882,7 @@ module rx_sequencer #(
   assign coarse_end_o      = coarse_end_q;
   assign word_end_o        = word_end;
   assign last_error_o      = last_error_q;
+  assign train_req_o       = train_req_q;
+  assign stale_o           = stale_q;
 
 endmodule

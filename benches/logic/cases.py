@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from model.plant import default_offsets_mv
@@ -18,8 +20,25 @@ LOCK_RESIDUAL = 700e-6                   # 1.5 times what the proportional path 
 # linearly in time. The cases drift at twice those rates, for curvature the model leaves out.
 RAMP_SLOW_PPM_PER_US = 7.4
 RAMP_FAST_PPM_PER_US = -12.2
+# The model's drift at fast (signoff run of the model bench in the CI run of 8342b46) is -2.179% at 27 C
+# and -7.841% at 95 C from -40 C, a quadratic in temperature, and the ramp crosses 135 C in 10 ms. Its
+# slope at 95 C is -0.1088% a degree, 14.7 ppm a us of the cold frequency and 15.9 of the hot one.
+RAMP_STEEPEST_FAST_PPM_PER_US = -16.0
 BAD_CHANNEL = 5
 BAD_OFFSET_MV = 30.0
+
+# The hold node's pulse from the model bench's deck at fast and 95 C, the corner whose lone bits are
+# widest at the threshold (0.983 UI on average in PRBS7), which gives a slipping ring the fewest edge
+# quality counts. The loss-of-lock cases run on it, because a slip shows in the edge quality count only
+# through lone bits narrower than a UI, which the raised-cosine crossing never makes. logic_cases
+# keep the raised cosine that the model's training runs use; run on the pulse, they all passed but
+# slow_c0, which locked in 20.08 us (signoff pending, acquisition_on_pulse).
+HOLD_PULSE = Path(__file__).resolve().parent / "hold_pulse.txt"
+
+# BAD INPUT AFTER LOCK
+STEP = 0.01                              # ring frequency step after lock
+DEAD_OFFSET_MV = 2.0                     # common offset of a dead input, 98% of decisions one way with 1 mV noise
+BAD_SEEDS = (51, 52, 53)
 
 # The fine unit is 2.5 times the first ring's, so every table's fine step is scaled by that.
 FINE_UNIT_SCALE = 2.5
@@ -89,6 +108,7 @@ def logic_cases(table=PLANNED_RING):
     # TEMPERATURE RAMP AFTER LOCK (V1)
     case("ramp_slow", spread=SLOW_SPREAD, ramp_ppm_per_us=RAMP_SLOW_PPM_PER_US, ramp_us=100, seed=29)
     case("ramp_fast", spread=FAST_SPREAD, ramp_ppm_per_us=RAMP_FAST_PPM_PER_US, ramp_us=100, seed=30)
+    case("ramp_fast_steepest", spread=FAST_SPREAD, ramp_ppm_per_us=RAMP_STEEPEST_FAST_PPM_PER_US, ramp_us=100, seed=44)
 
     # ACQUISITION TIMER (U2, V4)
     case("stalled_ring", spread=STALLED_SPREAD, acquire_us=50, seed=37)
@@ -116,6 +136,35 @@ def logic_cases(table=PLANNED_RING):
 
     # TRIM FAILURE
     case("trim_failure", offsets_mv=offsets_with_bad_channel(21), bad_channels=[BAD_CHANNEL], seed=21)
+    return cases
+
+
+def loss_cases(table=PLANNED_RING):
+    """Bad inputs after lock and the relock with retries, a bench of their own so that a fault on the loss of
+    lock reruns only these."""
+    base = {"table": table_entry(table), "pulse": str(HOLD_PULSE)}
+    cases = []
+
+    def case(name, **settings):
+        cases.append({**base, "name": name, **settings})
+
+    # BAD INPUT AFTER LOCK: EDGE QUALITY (W2, W3, X2)
+    # Each after 5 us of PRBS7 in lock; lock and word_valid must drop within two windows, with no relock and
+    # no ring request while the input stays bad. A stepped ring then waits for the training pattern.
+    for seed in BAD_SEEDS:
+        for step in (STEP, -STEP):
+            case(f"step_{'plus' if step > 0 else 'minus'}1_s{seed}", bad="step", step=step, bad_us=45,
+                 bad_label=f"ring stepped {step:+.0%}", then="wait", seed=seed)
+        case(f"dead_noise_s{seed}", bad="dead", bad_us=10, bad_label="dead input, 1 mV rms", seed=seed)
+        case(f"dead_offset_s{seed}", bad="dead", dead_offset_mv=DEAD_OFFSET_MV, bad_us=10,
+             bad_label=f"dead input, {DEAD_OFFSET_MV:g} mV offset and 1 mV rms", seed=seed)
+
+    # RELOCK ON DATA WITH RETRIES (W4, W5, X3)
+    # Dead for 80 us: the first relock fails, the wait retries, and the returned PRBS7 is taken.
+    case("dead80_then_prbs", bad="dead", bad_us=80, bad_label="dead input for 80 us", then="prbs7", seed=61)
+    # A relock on data (stale alignment set), then a dead input into the wait, then the training pattern.
+    case("training_in_wait", relock_first=True, bad="dead", bad_us=30, bad_label="dead input for 30 us",
+         then="training", seed=62)
     return cases
 
 

@@ -69,6 +69,8 @@ class Bench:
         self.word_moves = 0
         self.words = None
         self.state_log = [(0.0, -1, self.coarse, self.word)]
+        self.quality_held = 0            # largest edge quality count of a window while a hold watches it
+        self.quality_in_lock = 0         # and over the case's holds
 
     @property
     def mean_fine(self):
@@ -146,6 +148,13 @@ class Bench:
             if waiter.met or self.plant.time_s >= waiter.deadline_s:
                 self.waiters.remove(waiter)
                 waiter.event.set()
+
+    def watch_quality(self):
+        """The edge quality count of the window in progress, with this word's samples added."""
+        count = unsigned(self.dut.u_integral.quality_sum, None)
+        if count is None:
+            raise AssertionError("the edge quality count reads unknown")
+        self.quality_held = max(self.quality_held, count)
 
     async def until(self, predicate, within_s):
         """True when predicate holds at a falling edge of clk200 before within_s has passed."""

@@ -8,6 +8,7 @@ CODES = 4
 START_COARSE = 7
 RESTARTS = 10                            # [15:8] ring requests made
 FREQUENCY_WORD = 12
+LINK = 13                                # [15] training wanted, [14] stale alignment, [9:0] edge quality count
 
 # STATUS FIELDS
 STATE_MASK = 0xF
@@ -17,9 +18,14 @@ LOCKED_BIT = 6
 MODE_SEEN_BIT = 9
 ACQUIRE_FIRED_BIT = 15
 
+# LINK FIELDS
+TRAIN_REQUEST_BIT = 15
+STALE_ALIGNMENT_BIT = 14
+QUALITY_MASK = 0x3FF
+
 # SEQUENCER STATES
-RESET, TRIM, RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, RING_PULSE, HOLD, RELOCK = range(12)
-TRIMMED_STATES = (RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, HOLD, RELOCK)
+RESET, TRIM, RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, RING_PULSE, HOLD, RELOCK, WAIT = range(13)
+TRIMMED_STATES = (RING_CHECK, COARSE, FINE, PARK, LOCK, ALIGN, DATA, HOLD, RELOCK, WAIT)
 
 
 @dataclass
@@ -58,3 +64,18 @@ async def read_restarts(bench):
 
 async def read_frequency_word(bench):
     return await bench.read(FREQUENCY_WORD)
+
+
+@dataclass
+class Link:
+    train_request: bool
+    stale_alignment: bool
+    quality: int
+
+    @classmethod
+    def decode(cls, value):
+        return cls(bool(value >> TRAIN_REQUEST_BIT & 1), bool(value >> STALE_ALIGNMENT_BIT & 1), value & QUALITY_MASK)
+
+
+async def read_link(bench):
+    return Link.decode(await bench.read(LINK))

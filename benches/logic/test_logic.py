@@ -35,6 +35,10 @@ STUCK_DROP_US = 5.0                      # four edge activity windows of 1.28 us
 VALID_LATENCY_CYCLES = 4                 # word_valid follows the sequencer's state through the demux
 RELOCK_LIMIT_US = 20.0
 RELOCK_HOLD_PERIODS = 2000               # 10 us on the data after a relock
+BAD_DROP_US = 2.56                       # two activity windows from the onset of a bad input to the drop
+DATA_LEAD_PERIODS = 1000                 # 5 us of PRBS7 in lock before a bad input, with the count watched
+RETRY_RELOCK_LIMIT_US = 30.0             # a retry comes every 16 windows (20.5 us), then the relock's 4 windows
+QUALITY_THRESHOLD = 1                    # rx_integral's: an edge sample off two equal neighbours drops lock
 
 
 class Checks:
@@ -58,6 +62,7 @@ def table_from(spec):
 def build_plant(spec):
     return plant_model.Plant(
         table_from(spec),
+        pulse=plant_model.Pulse.read(spec["pulse"]) if spec.get("pulse") else None,
         start_phase_ui=spec.get("start_phase_ui", 0.5),
         data_ppm=spec.get("data_ppm", 0.0),
         offsets_mv=spec.get("offsets_mv"),
@@ -120,6 +125,7 @@ async def hold(bench, checks, label, periods=HOLD_PERIODS, data_ppm=None):
         extremes["slip"] = max(extremes["slip"], abs(slip))
         extremes["edge"] = max(extremes["edge"], plant.distance_to_edge_channel_ui())
         extremes["unlocked"] += int(not bench.status.locked)
+        bench.watch_quality()
         return False
 
     if data_ppm is not None:
@@ -135,6 +141,7 @@ async def hold(bench, checks, label, periods=HOLD_PERIODS, data_ppm=None):
                f"{extremes['edge']:.3f} UI at most")
     checks.add(f"{label}: lock held", extremes["unlocked"] == 0, f"{extremes['unlocked']} cycles unlocked")
     checks.add(f"{label}: no ring reset", plant.pulses == start_pulses, f"{plant.pulses - start_pulses} pulses")
+    check_quality(bench, checks, label)
     coarse_moves = sum(coarse != start_coarse for _, coarse, _ in bench.code_changes[start_changes:])
     checks.add(f"{label}: coarse frozen", coarse_moves == 0, f"{coarse_moves} coarse changes")
     checks.add(f"{label}: ring within {LOCKED_ERROR_PPM} ppm", abs(error_ppm) < LOCKED_ERROR_PPM, f"{error_ppm:.0f} ppm")
@@ -266,6 +273,8 @@ async def run_case(dut, spec):
             result["relock_us"] = await stuck_input(bench, checks, spec)
         if result["lock_us"] is not None and spec.get("ramp_ppm_per_us"):
             await ramp_after_lock(bench, checks, spec)
+        if result["lock_us"] is not None and spec.get("bad"):
+            await bad_input(bench, checks, spec, result)
         if result["lock_us"] is not None and spec.get("track_ppm"):
             await hold(bench, checks, f"track {spec['track_ppm']:+g} ppm", periods=TRACK_PERIODS,
                        data_ppm=spec["track_ppm"])
@@ -289,6 +298,7 @@ async def run_case(dut, spec):
         clock.cancel()
 
     result["passed"] = checks.passed
+    result["quality_in_lock"] = bench.quality_in_lock
     result["search_end"] = bench.search_end
     result["final_codes"] = [bench.coarse, round(bench.mean_fine)]
     result["final_word"] = bench.word
@@ -329,6 +339,7 @@ async def stuck_input(bench, checks, spec):
         return False
 
     start_s = plant.time_s
+    requests_at_lock = bench.requests
     plant.pattern = spec["stuck"]
     bench.watchers.append(watcher)
     await bench.time_passes(spec["stuck_us"] * 1e-6)
@@ -345,17 +356,7 @@ async def stuck_input(bench, checks, spec):
         return await acquire(bench, checks, f"{label} relock")
 
     # RELOCK ON DATA
-    plant.pattern = "prbs7"
-    return_s = plant.time_s
-    relocked = await bench.until(lambda bench: bench.status.locked, RELOCK_LIMIT_US * 1e-6)
-    relock_us = (plant.time_s - return_s) * 1e6
-    checks.add(f"relock on PRBS7 within {RELOCK_LIMIT_US:g} us without idle", relocked,
-               f"{relock_us:.2f} us" if relocked else "no relock")
-    if not relocked:
-        return None
-    await hold_on_data(bench, checks, "relock on PRBS7")
-    await check_data(bench, checks)
-    return relock_us
+    return await relock_on_prbs(bench, checks, label, RELOCK_LIMIT_US, requests_at_lock)
 
 
 async def hold_on_data(bench, checks, label, periods=RELOCK_HOLD_PERIODS):
@@ -370,6 +371,7 @@ async def hold_on_data(bench, checks, label, periods=RELOCK_HOLD_PERIODS):
         extremes["slip"] = max(extremes["slip"], abs(slip))
         extremes["edge"] = max(extremes["edge"], abs(edge_ui - round(edge_ui)))
         extremes["unlocked"] += int(not bench.status.locked)
+        bench.watch_quality()
         return False
 
     bench.watchers.append(watcher)
@@ -380,6 +382,15 @@ async def hold_on_data(bench, checks, label, periods=RELOCK_HOLD_PERIODS):
     checks.add(f"{label}: edge channels on bit boundaries", extremes["edge"] <= EDGE_DISTANCE_UI,
                f"{extremes['edge']:.3f} UI at most")
     checks.add(f"{label}: lock held", extremes["unlocked"] == 0, f"{extremes['unlocked']} cycles unlocked")
+    check_quality(bench, checks, label)
+
+
+def check_quality(bench, checks, label):
+    """The edge quality count in lock, which is zero by construction, and the case's largest."""
+    worst = bench.quality_held
+    bench.quality_in_lock = max(bench.quality_in_lock, worst)
+    bench.quality_held = 0
+    checks.add(f"{label}: edge quality count under {QUALITY_THRESHOLD}", worst < QUALITY_THRESHOLD, f"{worst} at most")
 
 
 async def ramp_after_lock(bench, checks, spec):
@@ -543,3 +554,147 @@ async def cases(dut):
         dut._log.info("%s: %s", spec["name"], "pass" if result["passed"] else "FAIL")
         results_path.write_text(json.dumps(results, indent=1, default=float))
     assert all(result["passed"] for result in results), "some cases failed"
+
+
+# BAD INPUT AFTER LOCK (W2, W3, X2) AND RELOCK WITH RETRIES (W4, W5, X3)
+class DropWatch:
+    """From a bad input's onset: when lock and word_valid fall, the words delivered meanwhile, and relocks."""
+
+    def __init__(self, bench):
+        self.onset_s = bench.plant.time_s
+        self.lock_drop_s = None
+        self.valid_drop_s = None
+        self.words = 0                   # words with word_valid high after the onset
+        self.relocks = 0                 # lock declared again after the drop
+        self.was_locked = True
+
+    def __call__(self, bench):
+        time_s = bench.plant.time_s
+        locked = bench.status.locked
+        if self.lock_drop_s is None and not locked:
+            self.lock_drop_s = time_s
+        if self.lock_drop_s is not None and locked and not self.was_locked:
+            self.relocks += 1
+        self.was_locked = locked
+        valid = unsigned(bench.dut.word_valid, 1)
+        if valid and not unsigned(bench.dut.clk100, 1):
+            self.words += 1
+        if self.valid_drop_s is None and not valid:
+            self.valid_drop_s = time_s
+        return False
+
+    def after_us(self, time_s):
+        return None if time_s is None else (time_s - self.onset_s) * 1e6
+
+
+async def bad_input(bench, checks, spec, result):
+    """PRBS7 in lock, then a bad input: the ring stepped, or the input dead with noise and a common offset.
+
+    Lock and word_valid must drop within two activity windows and not come back while the input is bad,
+    and no ring request may follow. A case may then return PRBS7 (a relock on data through the wait's
+    retries) or send the training pattern (the wait left through the fine set)."""
+    plant = bench.plant
+    plant.pattern = "prbs7"
+    await hold_on_data(bench, checks, "PRBS7 before the bad input", periods=DATA_LEAD_PERIODS)
+    if spec.get("relock_first"):
+        if not await relock_first(bench, checks):
+            return
+
+    requests = bench.requests
+    label = spec["bad_label"]
+    watch = DropWatch(bench)
+    bench.watchers.append(watch)
+    if "step" in spec:
+        plant.set_drift(plant.drift + spec["step"])
+    else:
+        plant.pattern = "idle"
+        plant.dead_offset_mv = spec.get("dead_offset_mv", 0.0)
+    await bench.time_passes(spec["bad_us"] * 1e-6)
+    bench.watchers.remove(watch)
+
+    lock_us, valid_us = watch.after_us(watch.lock_drop_s), watch.after_us(watch.valid_drop_s)
+    result["bad_words"] = watch.words
+    result["drop_us"] = lock_us
+    checks.add(f"{label}: lock dropped within {BAD_DROP_US:g} us", lock_us is not None and lock_us <= BAD_DROP_US,
+               "no drop" if lock_us is None else f"{lock_us:.2f} us")
+    checks.add(f"{label}: word_valid dropped within {BAD_DROP_US:g} us",
+               valid_us is not None and valid_us <= BAD_DROP_US,
+               "no drop" if valid_us is None else f"{valid_us:.2f} us, {watch.words} words delivered")
+    checks.add(f"{label}: no relock while it lasts", watch.relocks == 0, f"{watch.relocks} relocks")
+    checks.add(f"{label}: no ring request", bench.requests == requests, f"{bench.requests - requests} requests")
+
+    then = spec.get("then")
+    if then is None:
+        return
+    link = await registers.read_link(bench)
+    waiting = bench.status.state in (registers.WAIT, registers.RELOCK) and link.train_request
+    detail = f"state {bench.status.state}, training bit {int(link.train_request)}"
+    if then == "wait":
+        # Between retries it waits; a retry in progress is the relock state, with the training bit kept.
+        checks.add(f"{label}: waiting with the training bit set", waiting, detail)
+    elif then == "prbs7":
+        result["relock_us"] = await relock_on_prbs(bench, checks, label, RETRY_RELOCK_LIMIT_US, requests)
+    elif then == "training":
+        checks.add(f"{label}: waiting with the training bit set", waiting, detail)
+        await training_in_wait(bench, checks, requests)
+
+
+async def relock_first(bench, checks):
+    """Input high for 5 us, then PRBS7 until lock returns on the data, which sets the stale alignment bit."""
+    plant = bench.plant
+    plant.pattern = "high"
+    await bench.time_passes(5e-6)
+    plant.pattern = "prbs7"
+    relocked = await bench.until(lambda bench: bench.status.locked and bench.status.state == registers.DATA,
+                                 RELOCK_LIMIT_US * 1e-6)
+    checks.add("stuck 5 us: relock on PRBS7", relocked)
+    if not relocked:
+        return False
+    await hold_on_data(bench, checks, "relock before the bad input", periods=DATA_LEAD_PERIODS)
+    link = await registers.read_link(bench)
+    checks.add("stuck 5 us: stale alignment bit set by the relock", link.stale_alignment)
+    return True
+
+
+async def relock_on_prbs(bench, checks, label, limit_us, requests):
+    """PRBS7 after a stuck or bad input: lock returns on the data without idle, held without slip, with the
+    stale alignment bit set, the training bit clear, no ring request since requests, and clean words."""
+    plant = bench.plant
+    plant.pattern = "prbs7"
+    return_s = plant.time_s
+    relocked = await bench.until(lambda bench: bench.status.locked, limit_us * 1e-6)
+    relock_us = (plant.time_s - return_s) * 1e6
+    checks.add(f"{label}: relock on PRBS7 within {limit_us:g} us without idle", relocked,
+               f"{relock_us:.2f} us" if relocked else "no relock")
+    if not relocked:
+        return None
+    await hold_on_data(bench, checks, f"{label}: relock on PRBS7")
+    link = await registers.read_link(bench)
+    checks.add(f"{label}: stale alignment bit set by the relock", link.stale_alignment)
+    checks.add(f"{label}: training bit clear after the relock", not link.train_request)
+    checks.add(f"{label}: no ring request", bench.requests == requests, f"{bench.requests - requests} requests")
+    await check_data(bench, checks)
+    return relock_us
+
+
+async def training_in_wait(bench, checks, requests):
+    """The training pattern during the wait: the run-length counter sees it, the fine set runs, lock and a new
+    word alignment follow, and the alignment clears the stale bit."""
+    plant = bench.plant
+    start_s, logged = plant.time_s, len(bench.state_log)
+    plant.pattern = "training"
+    locked = await bench.until(lambda bench: bench.status.locked and bench.status.state == registers.DATA,
+                               LOCK_WAIT_S)
+    lock_us = (plant.time_s - start_s) * 1e6
+    checks.add(f"training in the wait: lock within {LOCK_LIMIT_US:g} us", locked and lock_us < LOCK_LIMIT_US,
+               f"{lock_us:.2f} us" if locked else "no lock")
+    states = [state for _, state, _, _ in bench.state_log[logged:]]
+    checks.add("training in the wait: through the fine set", registers.FINE in states, f"states {states}")
+    if not locked:
+        return
+    await hold(bench, checks, "training in the wait")
+    link = await registers.read_link(bench)
+    checks.add("training in the wait: stale alignment bit cleared by the alignment", not link.stale_alignment)
+    checks.add("training in the wait: training bit clear", not link.train_request)
+    checks.add("training in the wait: no ring request", bench.requests == requests,
+               f"{bench.requests - requests} requests")

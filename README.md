@@ -96,10 +96,12 @@ as each row says. Each names the bench that made it, and
 | AMI sampling phase against the model's lock point | -0.0044 UI | printed | `ami`, typical, AMI model and extracted |
 | AMI errors, bits compared, pull-in | 0 in 4 x 8207 bits, 681 bits at worst of 4 starting phases | 0 errors, at least 8192 bits, pull-in within Ignore_Bits of 2048 (own rows) | `ami`, typical, AMI model |
 | AMI jitter tolerance, 100 kHz / 1 MHz / 3 MHz / 10 MHz / 100 MHz | 9.63 / 0.914 / 0.703 / 0.781 / 0.719 UIpp with no error | printed | `make ami_jtol`, AMI model |
-| logic bench | 0 failures in 37 cases, no listed miss, worst first lock 18.77 us (`pulse_late_slow_c0`, after a late pulse) | 0 failures, at least 6 cases | `logic`, RTL on the model's plant, by hand on the committed bench |
+| logic bench | 0 failures in 38 cases, no listed miss, worst first lock 18.77 us (`pulse_late_slow_c0`, after a late pulse), edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, RTL on the model's plant, `signoff sim` on the loss-of-lock change |
+| loss of lock on a bad input | 1% step either way: lock and word_valid drop 0.074 to 1.955 us after the step (7 to 197 words delivered), no relock and no ring request in 45 us; dead input with 1 mV rms noise: 0.065 to 0.075 us; with a 2 mV offset: 0.075 to 0.095 us; three seeds each | within 2.56 us, 0 failures in 14 cases (own rows) | `logic_loss`, RTL on the plant with the transistors' pulse, `signoff sim` on the loss-of-lock change |
+| relock on data | 6.27 us after PRBS7 returns from an 80 us dead input, through the wait's retry, no ring request, stale alignment set; training pattern in the wait locks through the fine set and clears it | relock, no ring request, status bits (own row) | `logic_loss`, as above |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
-| logic synthesised | 9635 generic cells, 1562 flip-flops (119 on clk200: the capture and the sigma-delta), no latch | | `make rtl`, Yosys |
-| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.046 ns at the slow library and 0.380 ns at the fast one, hold 0.265 and 0.111 ns, 0 route violations, 10983 cells, 185180 um2 | setup and hold at least 0, 0 violations | `flow` in the clean-clone CI run of b2383df (run 13 by hand the same) |
+| logic synthesised | 9802 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on the loss-of-lock change |
+| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.019 ns at the slow library (the sigma-delta's upper half, clk200) and 0.379 ns at the fast one, hold 0.233 and 0.095 ns, 0 route violations, 11585 cells, 196013 um2, 1673 CPU s | setup and hold at least 0, 0 violations | `flow`, `signoff sim` on the loss-of-lock change |
 
 The lane, model, ring, fine DAC, sigma-delta and sampling-instant figures are from the clean-clone
 CI run of b2383df below, the first with the segmented fine DAC and the frequency word. Its training
@@ -152,10 +154,11 @@ fine code above 128 at fast and -40 C runs the ring faster (452 MHz at fine 255)
 Only the capture of d200, the demux's first stage and the fine code's sigma-delta run on clk200, so
 every core path has 4.74 ns. The sigma-delta loads the frequency word on the clk200 edge that raises
 clk100, two clk200 periods after the word's launch, and adds its upper half a period behind the lower.
-Run 13 of the `flow` bench by hand (doc/failures.rst, Logic flow) met setup and hold at both
-libraries (setup 0.046 ns at the slow library, on the net vote into the frequency word) with 10983
-cells in 185180 um2 and no violations, in 2341 CPU s at two threads (`NUM_CORES` in
-flow/rx_logic.tcl). Run 10, before the frequency word, routed in a 641 um square
+A `signoff sim` run of the `flow` bench on the loss-of-lock logic (edge quality count, kept mean
+word, wait state) met setup and hold at both libraries (setup 0.019 ns at the slow library, on the
+sigma-delta's upper half at clk200, and 0.229 ns on the net vote into the frequency word, the worst
+core path) with 11585 cells in 196013 um2 and no violations, in 1673 CPU s at two threads
+(`NUM_CORES` in flow/rx_logic.tcl). Run 13 by hand, before it, met them with 10983 cells. Run 10, before the frequency word, routed in a 641 um square
 (doc/plots/rx_logic.png, 9429 cells, 161879 um2). Run 4, the last with every flop on clk200, took 37
 minutes and 3668 CPU s at three threads and missed setup at the slow library by 0.6 ns. The flow
 bench runs in CI, dispatched right after the lanes.
@@ -228,7 +231,9 @@ not, and CI's sum counts them.
 Other targets: `make layout` draws the sampler array into `build/layout/`, `make layout_plot`
 writes its plot, `make blocks` runs every block bench at `CORNER` (default typical), `make channel`
 the trace check, `make rtl` synthesises rx_logic in Yosys and fails on any latch, `make logic_reset`
-runs the reset test, `make sigma_delta` the modulator's bench, `make flow` runs the `flow` bench, which takes rx_logic through the OpenROAD flow
+runs the reset test, `make sigma_delta` the modulator's bench, `make logic` and `make logic_loss` the
+logic benches, `make slip_count` the edge quality count of a stepped ring on the plant alone, `make
+hold_pulse RUN=...` writes the loss-of-lock cases' pulse from a model run at fast, `make flow` runs the `flow` bench, which takes rx_logic through the OpenROAD flow
 into `build/flow/` and times the routed block, `make flow_plot` writes the routed block's plot, and `make crossed` runs the settled block benches at four crossings of
 process, supply, temperature and passives outside CI (`benches/crossed.toml`,
 `doc/crossed_corners.rst`). `make ibis` writes `build/ibis/ikadem.ibs` from the `ibis` bench at the
@@ -330,20 +335,32 @@ without walk and with votes that change sign, and then runs the integral path, t
 32-bit words and a PRBS7 checker. Each net early/late vote moves the frequency word by 1/256 LSB, and
 a first-order sigma-delta on clk200 gives the fine code at every clk200 edge. In the data state it
 drops lock and word_valid when the word reaches an end, when the votes stay one-sided through a
-window, when the word's mean moves faster than temperature and tracking explain (a dead input), or
-when a window passes with too few edge transitions (a stuck or silent input). After the last it
-relocks on the data from the word that last held lock, and after the others it sets the word again
-on the training pattern. An acquisition timer that no state entry clears asks for a ring
-pulse when a search has not locked in 20 us. It never holds the ring in reset, and asks ring_guard for
-a pulse with a rising edge of ring_req.
+window, when the word's mean moves faster than temperature and tracking explain, when a window passes
+with fewer than 12 edge transitions (a stuck or silent input), or at the first edge sample that
+differs from two equal neighbouring data samples (the edge quality count, zero in lock by
+construction: a slipping ring or an input that is not data). After every loss but a word at its end
+it restores the mean word of a clean locked window and relocks on the data, accepting lock only
+after four clean vote windows; a failed attempt waits with a status bit asking for training, retries
+when data returns and every 16 windows, and never asks for a ring pulse on live data. A relock on data
+sets a stale-alignment status bit that the next word alignment clears. An acquisition timer that no
+state entry clears asks for a ring pulse when a search has not locked in 20 us. It never holds the
+ring in reset, and asks ring_guard for a pulse with a rising edge of ring_req.
 
-Bench `logic` runs 37 self-checking cases in cocotb on Icarus with the loops closed around the model's
+Bench `logic` runs 38 self-checking cases in cocotb on Icarus with the loops closed around the model's
 plant (`model/plant.py`), among them a 4% drift after lock, a dead input, inputs stuck high and silent
-for 200 us, a relock on PRBS7 after 5 us stuck, the ring drifting at twice the model's temperature
-ramp rate, a ring that no code brings to the data rate, the ring bench's slowest table (slow, -40 C),
-PRBS7 at 128/127 from the lock check on, a case for each part of the lock test and an idle that ends
-during the trim. A case that fails and is known stays in as a listed miss, which the bench prints
-and counts apart; none is listed now. Bench `logic_reset` counts the outputs still unknown after reset
+for 200 us, a relock on PRBS7 after 5 us stuck, the ring drifting at twice the model's average
+temperature ramp rate and at its steepest rate at fast (16 ppm a us), a ring that no code brings to the
+data rate, the ring bench's slowest table (slow, -40 C), PRBS7 at 128/127 from the lock check on, a
+case for each part of the lock test and an idle that ends during the trim, and prints the largest
+edge quality count seen while lock is held (row `logic_quality_in_lock`). Bench `logic_loss` runs 14
+cases on the plant with the transistors' hold-node pulse (fast, 95 C), whose lone bits are narrower
+than a UI as the edge quality count needs: the ring stepped +1% and -1% after lock, a dead input with
+1 mV rms noise, and one with a 2 mV common offset, each over three seeds and each dropping lock and
+word_valid within two activity windows (2.56 us) with no relock and no ring request; a dead input
+for 80 us and then PRBS7, relocked through the wait's retry; and the training pattern sent during
+the wait. It prints the words delivered with word_valid high after each bad input's onset, and runs
+alone under the fault that removes the edge quality rule. A case that fails and is known stays in as
+a listed miss, which the bench prints and counts apart; none is listed now. Bench `logic_reset` counts the outputs still unknown after reset
 from an all-X power-up, and bench `sigma_delta` holds the modulator at 11 fixed words for 1024 clk200
 cycles each and checks the mean code against each word within 1/256 LSB and every step within one LSB.
 

@@ -44,7 +44,8 @@ in time when the core moved from clk200, so each count is half of what it was.
 After reset we wait 8 cycles and then trim if idle is asserted. When idle is low at that point the
 trim is skipped and status bit 5 is set. From there the sequencer goes through the states below,
 and each state with a time-out restarts from the ring mode check through a ring request when the
-time-out expires, except the relock on data, which falls back to the fine set.
+time-out expires, except the relock on data, which goes to the wait. Neither the relock nor the wait
+ever asks for a ring pulse, because they run on live data.
 
 | Code | State | Exit | Time-out (cycles) |
 |---|---|---|---|
@@ -56,16 +57,17 @@ time-out expires, except the relock on data, which falls back to the fine set.
 | 5 | park | transition at E0 or E1 in one word, then the word restored | 1024 |
 | 6 | lock | one transition in each half of the word, at the same place, at E0 or E1, at the same channel for 32 words, with votes whose sign changes at least 8 times | 512 |
 | 7 | word alignment | four words equal to 0x0000ffff | 256 |
-| 8 | data | word_valid high; loss of lock goes to the relock on data or the fine set | |
+| 8 | data | word_valid high; a loss of lock goes to the relock on data, or to the wait when the word reached its end | |
 | 9 | ring request | 34 cycles | |
 | 10 | hold | idle released: fine set if the coarse code is valid, otherwise ring mode check; with idle high, a trim cut short or skipped runs first | |
-| 11 | relock on data | 4 vote windows in a row, each with at least 8 edge transitions, a vote sign that changes at least 8 times and no one-sided verdict | 4096, then the fine set |
+| 11 | relock on data | 4 vote windows in a row, each with at least 12 edge transitions, a vote sign that changes at least 8 times, no one-sided verdict and no edge quality count; the training pattern (a valid run-length measurement) goes to the fine set | 2048, then the wait |
+| 12 | wait | a retry of the relock when a window with transitions and clean edges follows a window without transitions, or every 16 windows, never after a word at its end; the training pattern goes to the fine set, idle to hold | |
 
 When the synchronised mode_flag is high in any state other than 9, the sequencer raises ring_req
 and drops the coarse code, the frequency word, the lock and any measurement in progress. It resumes from the ring mode check, or from reset when the flag came during reset or trim,
 so the trim is run again. The same discard follows a time-out, the acquisition timer and a restart
-through the control register. Idle asserted in states 2 to 8 and 11 moves the sequencer to hold with
-the coarse code and the word frozen.
+through the control register. Idle asserted in states 2 to 8, 11 and 12 moves the sequencer to hold
+with the coarse code and the word frozen.
 
 The acquisition timer runs in the coarse search, the fine set, the park and the lock check, and in a
 ring mode check that it entered already running. No state entry clears it, because a loop between the
@@ -127,18 +129,58 @@ In word alignment and data, lock and word_valid drop when one of these holds:
   which is a proportional path at its limit while the phase slips.
 - The mean word over a window of 1024 words (10.24 us) moves by 128 (half an LSB) or more, the same
   way, in three windows in a row. That is 21 to 52 ppm a us over the corners' LSBs, above the
-  temperature ramp's 3.7 to 6.1 ppm a us and below a dead input's 100 to 250.
-- A whole window of 128 edge activity words since lock has fewer than 8 sets with an edge transition,
-  which is a stuck or silent input. That window is at most 2.6 us after the input stops.
+  temperature ramp's 3.7 to 6.1 ppm a us on average (16 at its steepest, at fast) and below a dead
+  input's 100 to 250.
+- A whole window of 128 edge activity words since lock has fewer than 12 sets with an edge
+  transition, which is a stuck or silent input. That window is at most 2.6 us after the input stops.
+- The edge quality count of a window reaches 1 (below).
 
-After the last of these the ring ran on at the held word, so the sequencer relocks on the data
-itself: the word goes back to the last value that held lock (taken at lock and again at every
-mean window that did not move), and the integral path moves it at most 16'h0333 (3.2 LSBs) from
-there. After the
-other three the ring's frequency is no longer known, and the votes of a phase slipping far outside
-the proportional path's hold balance as they do in lock, so the fine set runs again on the training
-pattern. The relock on data keeps the word slip it had, which a slip during the dead time may have
-moved, and the next exit from idle aligns the word again.
+### Edge quality
+
+An edge sample sits half a UI from each of its neighbouring data samples: E0 between D7 and D8 of its
+set, E1 between D15 of its set and D0 of the next. When the two are equal the edge sample can differ
+from them only if the input crosses the threshold twice within that UI, which needs a lone bit
+narrower than a UI with the edge sample inside it and both data samples outside, that is with the
+sampling phase about half a UI from lock. rx_integral counts such edge samples, four places a word,
+over each activity window of 128 words. In lock, on the ramp, on the training pattern (no lone bits)
+and in the search and fine set the count is zero by construction; a data decision error next to a
+transition can make one. A slipping ring sweeps every phase, and on PRBS7 the count is about
+(512/127) times the sum over its 32 lone bits of (1 - w), w a lone bit's width at the threshold in
+UI. On the model bench's pulses that is 2.6 to 3.2 a window (w = 0.979 to 0.983 on average, fast to
+slow), so the count drops lock at the first sample: a threshold of 4 let 21 to 25 of 40 seeds of a
+1% step through two windows in a Monte Carlo run on the plant, and a threshold of 2 let 2 to 7
+through. A dead input with zero-mean noise gives about 128 a window, and one with a common offset of
+2 mV and 1 mV rms noise 5 to 30. Expected transitions are about twice the count on a random input,
+so an input that escapes the count has few transitions and the quiet rule takes it. The count of
+the last whole window is readable at address 13; it stays at zero until the data samples are outside
+the eye, so it is not an eye monitor.
+
+### Relock on data and the wait
+
+Nothing makes the host send the training pattern again short of an idle, so after every loss but a
+word at its end the sequencer relocks on the data itself. rx_mean keeps the mean word of each
+activity window that held lock throughout with a clean edge count, and the loss restores the older of
+the last two kept means (a single sample of the word was 72 ppm off the word at the drop, and a slip
+can begin inside a window whose count stays at zero). The integral path then moves the word at most
+16'h0333 (3.2 LSBs) from there. Lock returns after 4 vote windows in a row, each with at least 12
+edge transitions, votes that change sign at least 8 times, no one-sided verdict and no edge quality
+hit, so a ring that slips is not taken back.
+
+An attempt that is not accepted within 2048 cycles goes to the wait, with the ring at the restored
+codes and status bit 15 of address 13 set (training wanted). The wait tries the relock again when a
+window with transitions and a clean edge count follows a window without transitions (data returning
+after a stuck or silent input), and otherwise every 16 windows (20.5 us), which also catches data
+returning after a noisy dead input. A loss from the word at its end goes straight to the wait and is
+never retried on data, because the restored word cannot hold the ring. Neither the relock nor the
+wait asks for a ring pulse or runs the acquisition timer; a mode_flag still restarts from the ring
+mode check. Both run the run-length counter, and a valid measurement (only the training pattern gives
+one: data has runs under 8 samples, and a stuck input no rise) goes to the fine set, which then locks
+and aligns the word as after an idle.
+
+A relock on data cannot know the word alignment, because the phase may have moved whole UI during the
+loss (1 UI in a 5 us stuck input), so it sets status bit 14 of address 13 (stale alignment). The next
+word alignment, which follows the training pattern, clears it. A host that sees it set aligns its
+words itself or sends the training pattern (an idle, or the pattern while the receiver waits).
 
 ## Trim
 
@@ -158,7 +200,7 @@ Each word gives up to four early/late votes: for each of its two sets, D7, E0 an
 set before, E1 and D0. A vote is late (ring too slow) when the edge sample equals the bit after it.
 rx_integral registers the net count of a word, late minus early (-4 to +4), and the sequencer adds it
 to the frequency word. The path runs in the lock check, word alignment, data and the relock on data.
-It holds while idle is asserted or while fewer than 8 sets in the last 128 words had a transition at
+It holds while idle is asserted or while fewer than 12 sets in the last 128 words had a transition at
 an edge channel (status bit 13 low).
 
 ## Frequency word and fine code
@@ -228,6 +270,7 @@ cycle after that. reg_rdata is registered and follows reg_addr within two rising
 | 10 | restarts | read | [3:0] state of the last time-out, [15:8] ring requests made, saturating |
 | 11 | word | read | [4:0] word slip in samples, [11:8] E1 and E0 of the later and earlier set of the last word |
 | 12 | frequency word | read | the sequencer's frequency word, [15:8] fine code and [7:0] fraction |
+| 13 | link | read | [9:0] edge quality count of the last whole activity window, [14] stale alignment: lock came back on data, so the word may be shifted by whole bits until the next word alignment (the host aligns its words itself or sends the training pattern), [15] training wanted: a relock on data failed and the receiver waits (the host sends the training pattern or an idle) |
 
 A trim write with bit 14 low only selects the channel that address 6 reads back. With bit 14 high
 the code is loaded, and bit 15 decides whether the channel is then held against the trim. Overrides

@@ -190,13 +190,22 @@ datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends w
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone, nothing else running) was on commit 6bdf763, which has the same sources as fc3d35a (the
-one-head-bias ring of d54a873 reverted; the commits after it change only doc/failures.rst, this
-paragraph and the text of pending rows). It ended with SIGNOFF OPEN for `ikadem.toml` (54 of 58 items, each miss on
-the pending list and every figure as in the run of fc3d35a, 9 of 9 faults caught), SIGNOFF PASS for
-`sampler_array.toml`, 207 tests passed, exit 0, in 2729 s and 19963 CPU s; the lanes took 3154 /
-3105 / 3570 CPU s (typical / slow / fast), the models 909 / 854 / 989 and the flow 1727, each less
-than in the run of fc3d35a, which was not looked into.
+clone) was on commit c211e7b, the IBIS file, the AMI model and the datasheet generator; the
+`signoff sim` run of the flow on the loss-of-lock logic shared the machine for its first 7 minutes.
+It ended with SIGNOFF OPEN for `ikadem.toml` (60 of 64 items, each miss on the pending list:
+`model_agreement` at fast, `sampling_instant`, `edge_data_bound` and `lane_table_error`, 10 of 10
+faults caught), SIGNOFF PASS for `sampler_array.toml`, 315 tests passed, the datasheet written
+(`doc/datasheet.md`, committed from that run), exit 0, in 2983 s and 21124 CPU s; the lanes took
+3418 / 3389 / 3873 CPU s (typical / slow / fast), the models 874 / 799 / 967, the flow 1707, the
+logic 111, the sampling instants 144 and the AMI run 24. The run before it, on 8342b46, ended the
+same in both sign-off runs but with exit 2, because `make datasheet` stopped on the `sampler_area`
+row (doc/failures.rst, Views), which c211e7b mends; it took 3156 s and 21753 CPU s with the
+loss-of-lock work's logic and flow runs sharing the machine.
+The run before those was on commit 6bdf763, which has the same sources as fc3d35a. It ended with
+SIGNOFF OPEN for `ikadem.toml` (54 of 58 items, each miss on the pending list, 9 of 9 faults
+caught), SIGNOFF PASS for `sampler_array.toml`, 207 tests passed, exit 0, in 2729 s and 19963 CPU s
+with nothing else running; the lanes took 3154 / 3105 / 3570 CPU s, the models 909 / 854 / 989 and
+the flow 1727.
 The run before it was on commit b2383df, the segmented fine DAC and the frequency word, with three lane runs by
 hand sharing the machine for its first 58 minutes. It ended with SIGNOFF FAIL for `ikadem.toml`
 after 5385 s and 30282 CPU s, exit 2, with 207 tests passed and 9 of 9 faults caught. Three things
@@ -213,13 +222,15 @@ clean-clone run of fc3d35a with nothing else on the machine ended with SIGNOFF O
 minutes allowed on 8 cores and past the 30 wanted (`lane_cpu_time` in pending). On 2 cores the sum
 alone is past CI's 120 minutes. The CPU of the benches over a minute:
 
-| Bench | Runs | CPU seconds, b2383df | CPU seconds, fe97e02 |
+| Bench | Runs | CPU seconds, c211e7b | CPU seconds, b2383df |
 |---|---|---|---|
-| `lane` | 3 | 4841 / 4993 / 5598 (typical / slow / fast) | 3007 / 2675 / 3405 |
-| `flow` | 1 | 2543 (two threads) | 1092 |
-| `model` | 3 | 1164 / 1085 / 1293 | 728 / 588 / 657 |
-| `logic` | 6 (5 of them faults) | 168 (the nominal run) | 105 a run |
-| `fine_dac` | 14 | 15 to 40 a run, gmin stepping on about half its 256 points at reltol 1e-5 | about 1 a run |
+| `lane` | 3 | 3418 / 3389 / 3873 (typical / slow / fast) | 4841 / 4993 / 5598 |
+| `flow` | 1 | 1707 (two threads) | 2543 |
+| `model` | 3 | 874 / 799 / 967 | 1164 / 1085 / 1293 |
+| `ring_sampler` | 3 | 144 at typical | |
+| `logic` | 6 (5 of them faults) | 111 (the nominal run) | 168 |
+| `ami` | 2 (1 a fault) | 24 | |
+| `fine_dac` | 14 | 14 at typical | 15 to 40 a run |
 
 The lanes and the model cost more because the fine DAC deck that the lane's table and the model run
 now takes 15 to 40 s a run, the model adds a 27 C clock-path run at slow and fast, and the lanes ran

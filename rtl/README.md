@@ -146,11 +146,12 @@ over each activity window of 128 words. In lock, on the ramp, on the training pa
 and in the search and fine set the count is zero by construction; a data decision error next to a
 transition can make one. A slipping ring sweeps every phase, and on PRBS7 the count is about
 (512/127) times the sum over its 32 lone bits of (1 - w), w a lone bit's width at the threshold in
-UI. On the model bench's pulses that is 2.6 to 3.2 a window (w = 0.979 to 0.983 on average, fast to
-slow), so the count drops lock at the first sample: a threshold of 4 let 21 to 25 of 40 seeds of a
-1% step through two windows in a Monte Carlo run on the plant, and a threshold of 2 let 2 to 7
-through. A dead input with zero-mean noise gives about 128 a window, and one with a common offset of
-2 mV and 1 mV rms noise 5 to 30. Expected transitions are about twice the count on a random input,
+UI. On the model bench's pulses (CI run of 8342b46) that is 2.6 a window at fast to 3.2 at slow (w =
+0.983 to 0.979 on average), so the count drops lock at the first sample: with a threshold of 4, 21
+and 25 of 40 seeds of a +1% and a -1% step got through two windows (`make slip_count`, the plant
+alone), and with a threshold of 2, 7 and 2. A dead input with zero-mean noise gives about 128 a
+window (a quarter of the edge samples), and the loss-of-lock bench's dead inputs, with and without a
+2 mV common offset, drop within 10 words. Expected transitions are about twice the count on a random input,
 so an input that escapes the count has few transitions and the quiet rule takes it. The count of
 the last whole window is readable at address 13; it stays at zero until the data samples are outside
 the eye, so it is not an eye monitor.

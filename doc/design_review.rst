@@ -595,7 +595,8 @@ steered fine DAC, which is not built, and have their row in ``signoff/pending``.
      - Bench ``logic_loss``: cases ``step_plus1_s51`` to ``step_minus1_s53`` drop within 0.074 to
        1.955 us of a 1% step either way, then neither relock nor ask for a ring pulse in 45 us, and
        wait with the training bit set. Fault ``edge_quality_removed`` fails all six and two of the
-       three offset dead inputs (run in a copy: no drop in 45 us). +3% is not a case: the plant-level
+       three offset dead inputs (run in a copy: no drop in 45 us), 13 of the 14 cases in the CI run
+       of af7d961. +3% is not a case: the plant-level
        count (``make slip_count``) reaches 1 within two windows in 25 of 40 seeds only.
    * - W4
      - Every loss but a short stuck input cycles ring requests on live data: a silent input made 8

@@ -96,12 +96,12 @@ as each row says. Each names the bench that made it, and
 | AMI sampling phase against the model's lock point | -0.0044 UI | printed | `ami`, typical, AMI model and extracted |
 | AMI errors, bits compared, pull-in | 0 in 4 x 8207 bits, 681 bits at worst of 4 starting phases | 0 errors, at least 8192 bits, pull-in within Ignore_Bits of 2048 (own rows) | `ami`, typical, AMI model |
 | AMI jitter tolerance, 100 kHz / 1 MHz / 3 MHz / 10 MHz / 100 MHz | 9.63 / 0.914 / 0.703 / 0.781 / 0.719 UIpp with no error | printed | `make ami_jtol`, AMI model |
-| logic bench | 0 failures in 38 cases, no listed miss, worst first lock 18.77 us (`pulse_late_slow_c0`, after a late pulse), edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, RTL on the model's plant, `signoff sim` on the loss-of-lock change |
-| loss of lock on a bad input | 1% step either way: lock and word_valid drop 0.074 to 1.955 us after the step (7 to 197 words delivered), no relock and no ring request in 45 us; dead input with 1 mV rms noise: 0.065 to 0.075 us; with a 2 mV offset: 0.075 to 0.095 us; three seeds each | within 2.56 us, 0 failures in 14 cases (own rows) | `logic_loss`, RTL on the plant with the transistors' pulse, `signoff sim` on the loss-of-lock change |
-| relock on data | 6.27 us after PRBS7 returns from an 80 us dead input, through the wait's retry, no ring request, stale alignment set; training pattern in the wait locks through the fine set and clears it | relock, no ring request, status bits (own row) | `logic_loss`, as above |
+| logic bench | 0 failures in 38 cases, no listed miss, worst first lock 18.77 us (`pulse_late_slow_c0`, after a late pulse), edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, RTL on the model's plant, CI run of af7d961 |
+| loss of lock on a bad input | 1% step either way: lock and word_valid drop 0.074 to 1.955 us after the step (7 to 197 words delivered), no relock and no ring request in 45 us; dead input with 1 mV rms noise: 0.065 to 0.075 us; with a 2 mV offset: 0.075 to 0.095 us; three seeds each | within 2.56 us, 0 failures in 14 cases, quality count 0 in lock on PRBS7 (own rows); the fault without the edge quality rule fails 13 of them | `logic_loss`, RTL on the plant with the transistors' pulse, CI run of af7d961 |
+| relock on data | 6.27 us after PRBS7 returns from an 80 us dead input, through the wait's retry, no ring request, stale alignment set; training pattern in the wait locks through the fine set and clears it | relock, no ring request, status bits (own row) | `logic_loss`, CI run of af7d961 |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
-| logic synthesised | 9802 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on the loss-of-lock change |
-| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.019 ns at the slow library (the sigma-delta's upper half, clk200) and 0.379 ns at the fast one, hold 0.233 and 0.095 ns, 0 route violations, 11585 cells, 196013 um2, 1673 CPU s | setup and hold at least 0, 0 violations | `flow`, `signoff sim` on the loss-of-lock change |
+| logic synthesised | 9802 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on 7443a6b |
+| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.142 ns at the slow library and 0.332 ns at the fast one, hold 0.251 and 0.107 ns, 0 route violations, 11736 cells, 196380 um2, 1701 CPU s | setup and hold at least 0, 0 violations | `flow` in the CI run of af7d961 |
 
 The lane, model, ring, fine DAC, sigma-delta and sampling-instant figures are from the clean-clone
 CI run of b2383df below, the first with the segmented fine DAC and the frequency word. Its training
@@ -154,11 +154,13 @@ fine code above 128 at fast and -40 C runs the ring faster (452 MHz at fine 255)
 Only the capture of d200, the demux's first stage and the fine code's sigma-delta run on clk200, so
 every core path has 4.74 ns. The sigma-delta loads the frequency word on the clk200 edge that raises
 clk100, two clk200 periods after the word's launch, and adds its upper half a period behind the lower.
-A `signoff sim` run of the `flow` bench on the loss-of-lock logic (edge quality count, kept mean
-word, wait state) met setup and hold at both libraries (setup 0.019 ns at the slow library, on the
-sigma-delta's upper half at clk200, and 0.229 ns on the net vote into the frequency word, the worst
-core path) with 11585 cells in 196013 um2 and no violations, in 1673 CPU s at two threads
-(`NUM_CORES` in flow/rx_logic.tcl). Run 13 by hand, before it, met them with 10983 cells. Run 10, before the frequency word, routed in a 641 um square
+The `flow` bench in the clean-clone CI run of af7d961, on the loss-of-lock logic (edge quality count,
+kept mean word, wait state), met setup and hold at both libraries (setup 0.142 ns at the slow
+library) with 11736 cells in 196380 um2 and no violations, in 1701 CPU s at two threads (`NUM_CORES`
+in flow/rx_logic.tcl). A `signoff sim` run by hand on the same logic before a reorder of rx_integral's
+flops that changes no function placed 11585 cells and left 0.019 ns on the sigma-delta's upper half
+at clk200, so that path's slack moves with placement by about 0.1 ns. Run 13 by hand, before the
+loss-of-lock logic, met them with 10983 cells. Run 10, before the frequency word, routed in a 641 um square
 (doc/plots/rx_logic.png, 9429 cells, 161879 um2). Run 4, the last with every flop on clk200, took 37
 minutes and 3668 CPU s at three threads and missed setup at the slow library by 0.6 ns. The flow
 bench runs in CI, dispatched right after the lanes.
@@ -190,17 +192,20 @@ datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends w
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone) was on commit c211e7b, the IBIS file, the AMI model and the datasheet generator; the
-`signoff sim` run of the flow on the loss-of-lock logic shared the machine for its first 7 minutes.
-It ended with SIGNOFF OPEN for `ikadem.toml` (60 of 64 items, each miss on the pending list:
-`model_agreement` at fast, `sampling_instant`, `edge_data_bound` and `lane_table_error`, 10 of 10
-faults caught), SIGNOFF PASS for `sampler_array.toml`, 315 tests passed, the datasheet written
-(`doc/datasheet.md`, committed from that run), exit 0, in 2983 s and 21124 CPU s; the lanes took
-3418 / 3389 / 3873 CPU s (typical / slow / fast), the models 874 / 799 / 967, the flow 1707, the
-logic 111, the sampling instants 144 and the AMI run 24. The run before it, on 8342b46, ended the
-same in both sign-off runs but with exit 2, because `make datasheet` stopped on the `sampler_area`
-row (doc/failures.rst, Views), which c211e7b mends; it took 3156 s and 21753 CPU s with the
-loss-of-lock work's logic and flow runs sharing the machine.
+clone, nothing else running) was on commit af7d961, the loss of lock that sees noise and slips. It
+ended with SIGNOFF OPEN for `ikadem.toml` (64 of 68 items, each miss on the pending list:
+`model_agreement` at fast, `sampling_instant`, `edge_data_bound` and `lane_table_error`, 11 of 11
+faults caught, `edge_quality_removed` by 13 failures of the 14 loss-of-lock cases), SIGNOFF PASS for
+`sampler_array.toml`, 338 tests passed, the datasheet written (`doc/datasheet.md`, committed from
+that run), exit 0, in 2945 s and 21281 CPU s; the lanes took 3350 / 3317 / 3830 CPU s (typical /
+slow / fast), the models 1001 / 911 / 1081, the flow 1701, the logic benches 110 and 83, the
+sampling instants 148 and the AMI run 24. The run before it, on c211e7b (the IBIS file, the AMI
+model and the datasheet generator, with a flow run by hand sharing its first 7 minutes), ended with
+SIGNOFF OPEN for `ikadem.toml` (60 of 64 items, the same four misses, 10 of 10 faults caught),
+SIGNOFF PASS for `sampler_array.toml`, 315 tests passed, exit 0, in 2983 s and 21124 CPU s. The run
+on 8342b46 before that ended the same in both sign-off runs but with exit 2, because `make
+datasheet` stopped on the `sampler_area` row (doc/failures.rst, Views), which c211e7b mends; it took
+3156 s and 21753 CPU s with the loss-of-lock work's logic and flow runs sharing the machine.
 The run before those was on commit 6bdf763, which has the same sources as fc3d35a. It ended with
 SIGNOFF OPEN for `ikadem.toml` (54 of 58 items, each miss on the pending list, 9 of 9 faults
 caught), SIGNOFF PASS for `sampler_array.toml`, 207 tests passed, exit 0, in 2729 s and 19963 CPU s
@@ -222,13 +227,14 @@ clean-clone run of fc3d35a with nothing else on the machine ended with SIGNOFF O
 minutes allowed on 8 cores and past the 30 wanted (`lane_cpu_time` in pending). On 2 cores the sum
 alone is past CI's 120 minutes. The CPU of the benches over a minute:
 
-| Bench | Runs | CPU seconds, c211e7b | CPU seconds, b2383df |
+| Bench | Runs | CPU seconds, af7d961 | CPU seconds, b2383df |
 |---|---|---|---|
-| `lane` | 3 | 3418 / 3389 / 3873 (typical / slow / fast) | 4841 / 4993 / 5598 |
-| `flow` | 1 | 1707 (two threads) | 2543 |
-| `model` | 3 | 874 / 799 / 967 | 1164 / 1085 / 1293 |
-| `ring_sampler` | 3 | 144 at typical | |
-| `logic` | 6 (5 of them faults) | 111 (the nominal run) | 168 |
+| `lane` | 3 | 3350 / 3317 / 3830 (typical / slow / fast) | 4841 / 4993 / 5598 |
+| `flow` | 1 | 1701 (two threads) | 2543 |
+| `model` | 3 | 1001 / 911 / 1081 | 1164 / 1085 / 1293 |
+| `ring_sampler` | 3 | 148 at typical | |
+| `logic` | 6 (5 of them faults) | 110 (the nominal run) | 168 |
+| `logic_loss` | 2 (1 a fault) | 83 (the nominal run) | |
 | `ami` | 2 (1 a fault) | 24 | |
 | `fine_dac` | 14 | 14 at typical | 15 to 40 a run |
 

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ikadem import channel, measure, prbs, spice  # noqa: E402
+from ikadem import bench, channel, measure, prbs, spice  # noqa: E402
 from ikadem.measure import MeasureError  # noqa: E402
 from model import front_end, loop, peak_distortion, tracking  # noqa: E402
 
@@ -542,7 +542,6 @@ def main():
     width_run = worst(runs, key=lambda run: error_pct(run["eye_width_ui"], model_width))
     phase_run = worst(runs, key=lambda run: abs(wrap_ui(run["phase_ui"] - model_phase_ui)))
     loop_run = worst(runs, key=lambda run: abs(wrap_ui(run["phase_ui"] - init_phase_ui)))
-    usage = os.times()
     figures = {
         "eye_height_mv": min(run["eye_height_mv"] for run in runs),
         "model_eye_height_mv": model_height,
@@ -560,7 +559,7 @@ def main():
         "track_bw_ghz": track_hz / 1e9,
         "track_gain": track_gain,
         "hold_gain": found["hold"],
-        "cpu_s": usage.user + usage.system + usage.children_user + usage.children_system,
+        "cpu_s": bench.cpu_s(),
     }
 
     print(f"note: IBIS {os.path.relpath(IBIS_PATH, ROOT)}, [Model] {IBIS_MODEL}: C_comp {ccomp * 1e15:.1f} fF, "

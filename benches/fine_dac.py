@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ikadem import measure, spice  # noqa: E402
+from ikadem import bench, measure, spice  # noqa: E402
 from model import ring_cells  # noqa: E402
 
 COARSE = 32
@@ -22,8 +22,7 @@ def main():
     print(f"fine_step_min_lsb = {steps.min():.4f}")
     print(f"fine_step_max_lsb = {steps.max():.4f}")
     print(f"fine_per_coarse = {dac.fine_per_coarse:.5f}")
-    usage = os.times()
-    print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system:.1f}")
+    print(f"cpu_s = {bench.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

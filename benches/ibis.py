@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """IBIS bench: DC current of one input pin against the differential half circuit, and its admittance at 1.6 GHz."""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ikadem import measure, spice  # noqa: E402
+from ikadem import bench, measure, spice  # noqa: E402
 
 COMMON_MODE_V = 0.4
 PAIR_SUM_V = 2 * COMMON_MODE_V    # the partner pad sits at 0.8 V less the swept pin
@@ -22,15 +21,7 @@ SWEEP_COLUMNS = "pin_v i_pin_a i_vdd_diode_a i_vss_diode_a"
 
 
 def corner():
-    try:
-        name = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError):
-        raise measure.MeasureError("SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_DIR must be set: "
-                                   "run this bench through signoff") from None
-    return name, vdd, temp, folder
+    return bench.signoff_corner(measure.MeasureError)
 
 
 # MEASUREMENTS
@@ -217,8 +208,7 @@ def main():
     print(f"tap_v = {tap_v:.4f}")
     print(f"i_pin_low_ma = {total[0] * 1e3:.3f}")
     print(f"i_pin_high_ma = {total[-1] * 1e3:.3f}")
-    usage = os.times()
-    print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system:.1f}")
+    print(f"cpu_s = {bench.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ikadem import channel, measure, prbs, spice  # noqa: E402
+from ikadem import bench, channel, measure, prbs, spice  # noqa: E402
 from model import agreement, clock_path, front_end, loop, ring_cells, tracking, training  # noqa: E402
 
 UI_S = 312.5e-12
@@ -298,7 +298,6 @@ def main():
         pulse_hold = pulse_hold * hold_job.result()
         gain_up_ppm, gain_dn_ppm = gain_job.result()
     lock_delay = lock_delay_s((pulse_time, pulse_hold), table, coarse, fine, gain_up_ppm, gain_dn_ppm)
-    usage = os.times()
     # clk200 follows the data, so the words are read on the data's own period.
     results = [measure_segment(deck.parent, plan, PERIOD_S, vdd, delay, (pulse_time, pulse_hold))
                for deck, plan in zip(decks, plans)]
@@ -345,7 +344,7 @@ def main():
     print(f"model_held_mv = {model_mv:.2f}")
     print(f"lane_held_mv = {lane_mv:.2f}")
     print(f"margin_error_pct = {agreement.margin_error_pct(model_mv, lane_mv):.2f}")
-    print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system:.0f}")
+    print(f"cpu_s = {bench.cpu_s():.0f}")
     print(f"segments_wall_s = {time.time() - children:.0f}")
     plot(folder / "lane.png", results[0]["wave"], plans[0]["start"], plans[0]["compare_from"], results[0]["edges"])
 

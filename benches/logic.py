@@ -3,13 +3,13 @@
 
 import os
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic")]
 
 from cases import logic_cases, loss_cases  # noqa: E402
+from ikadem import bench  # noqa: E402
 from runner import LogicBenchError, run  # noqa: E402
 
 
@@ -23,7 +23,6 @@ def main(argv):
     group = argv[1] if len(argv) == 2 else "main"
     work_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / f"logic_{group}"))
     specs = GROUPS[group]()
-    start = time.process_time()
     try:
         results = run(specs, work_dir, log_file=work_dir / "simulation.log")
     except LogicBenchError as error:
@@ -32,7 +31,7 @@ def main(argv):
 
     for line in summary(results, specs):
         print(line)
-    print(f"cpu_s = {time.process_time() - start + child_cpu_s():.1f}")
+    print(f"cpu_s = {bench.cpu_s():.1f}")
     return 0
 
 
@@ -64,11 +63,6 @@ def summary(results, specs):
     lines.append(f"listed_misses = {misses}")
     lines.append(f"cases = {len(results)}")
     return lines
-
-
-def child_cpu_s():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ikadem import measure, prbs, spice  # noqa: E402
+from ikadem import bench, measure, prbs, spice  # noqa: E402
 from model import budget, clock_path, front_end, loop, peak_distortion, ring_cells, tracking  # noqa: E402
 from model.ring_table import FINE_MID, RingTable  # noqa: E402
 
@@ -216,7 +216,6 @@ def main():
                          folder, notes)
 
     # FIGURES
-    usage = os.times()
     figures = {
         "ring_mhz": ring_corner(fine) / 1e6,
         "coarse": coarse,
@@ -256,7 +255,7 @@ def main():
         figures["trained_coarse"] = training.coarse
         figures["trained_fine"] = training.fine
         figures["training_failed_runs"] = len(training.failed)
-    figures["cpu_s"] = usage.user + usage.system + usage.children_user + usage.children_system
+    figures["cpu_s"] = bench.cpu_s()
 
     for note in notes:
         print(f"note: {note}")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import resource
 import sys
 import time
@@ -10,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ikadem import measure, spice  # noqa: E402
+from ikadem import bench, measure, spice  # noqa: E402
 from model import clock_path  # noqa: E402
 
 # Coarse codes that rx_logic finds on the lane at each corner's own temperature. At the other end of the
@@ -37,14 +36,7 @@ GATES = [f"ck{k}" for k in range(18)]
 
 
 def corner():
-    try:
-        name = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError):
-        raise clock_path.ClockPathError("SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_DIR must be set: "
-                                        "run this bench through signoff") from None
+    name, vdd, temp, folder = bench.signoff_corner(clock_path.ClockPathError)
     if name not in COARSE:
         raise clock_path.ClockPathError(f"no ring code for corner {name!r}; known corners: {', '.join(COARSE)}")
     return name, vdd, temp, folder

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ikadem import icarus  # noqa: E402
+from ikadem import bench, icarus  # noqa: E402
 
 TESTBENCH = ROOT / "benches" / "sigma_delta_tb.sv"
 SOURCES = [TESTBENCH, ROOT / "rtl" / "rx_sigma_delta.sv"]
@@ -79,8 +79,7 @@ def main():
     print(f"sigma_delta_mean_error_lsb = {results['sigma_delta_mean_error_lsb']:.8f}")
     print(f"sigma_delta_step_max_lsb = {results['sigma_delta_step_max_lsb']}")
     print(f"sigma_delta_words = {results['sigma_delta_words']}")
-    usage = os.times()
-    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.2f}")
+    print(f"cpu_s = {bench.cpu_s():.2f}")
     return 0
 
 

@@ -192,12 +192,17 @@ datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends w
 everything it ran (the children's user and system time of its shell) and its wall time.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone, nothing else running) was on commit af7d961, the loss of lock that sees noise and slips. It
-ended with SIGNOFF OPEN for `ikadem.toml` (64 of 68 items, each miss on the pending list:
+clone, nothing else running) was on commit e452195, one CPU count and corner reader for the command
+benches. It ended with SIGNOFF OPEN for `ikadem.toml` (64 of 68 items, the same four misses as
+below, 11 of 11 faults caught), SIGNOFF PASS for `sampler_array.toml`, 342 tests passed, the
+datasheet written (`doc/datasheet.md`, committed from that run), exit 0, in 2799 s and 20408 CPU s;
+the lanes took 3199 / 3162 / 3668 CPU s, the models 832 / 774 / 912, the flow 1626, the logic
+benches 121 and 91, the sampling instants 162 and the AMI run 27, with every figure of the logic and
+the flow as in the run of af7d961. The run before it, on af7d961, the loss of lock that sees noise
+and slips, with nothing else running, ended with SIGNOFF OPEN for `ikadem.toml` (64 of 68 items, each miss on the pending list:
 `model_agreement` at fast, `sampling_instant`, `edge_data_bound` and `lane_table_error`, 11 of 11
 faults caught, `edge_quality_removed` by 13 failures of the 14 loss-of-lock cases), SIGNOFF PASS for
-`sampler_array.toml`, 338 tests passed, the datasheet written (`doc/datasheet.md`, committed from
-that run), exit 0, in 2945 s and 21281 CPU s; the lanes took 3350 / 3317 / 3830 CPU s (typical /
+`sampler_array.toml`, 338 tests passed, exit 0, in 2945 s and 21281 CPU s; the lanes took 3350 / 3317 / 3830 CPU s (typical /
 slow / fast), the models 1001 / 911 / 1081, the flow 1701, the logic benches 110 and 83, the
 sampling instants 148 and the AMI run 24. The run before it, on c211e7b (the IBIS file, the AMI
 model and the datasheet generator, with a flow run by hand sharing its first 7 minutes), ended with
@@ -227,15 +232,15 @@ clean-clone run of fc3d35a with nothing else on the machine ended with SIGNOFF O
 minutes allowed on 8 cores and past the 30 wanted (`lane_cpu_time` in pending). On 2 cores the sum
 alone is past CI's 120 minutes. The CPU of the benches over a minute:
 
-| Bench | Runs | CPU seconds, af7d961 | CPU seconds, b2383df |
+| Bench | Runs | CPU seconds, e452195 | CPU seconds, b2383df |
 |---|---|---|---|
-| `lane` | 3 | 3350 / 3317 / 3830 (typical / slow / fast) | 4841 / 4993 / 5598 |
-| `flow` | 1 | 1701 (two threads) | 2543 |
-| `model` | 3 | 1001 / 911 / 1081 | 1164 / 1085 / 1293 |
-| `ring_sampler` | 3 | 148 at typical | |
-| `logic` | 6 (5 of them faults) | 110 (the nominal run) | 168 |
-| `logic_loss` | 2 (1 a fault) | 83 (the nominal run) | |
-| `ami` | 2 (1 a fault) | 24 | |
+| `lane` | 3 | 3199 / 3162 / 3668 (typical / slow / fast) | 4841 / 4993 / 5598 |
+| `flow` | 1 | 1626 (two threads) | 2543 |
+| `model` | 3 | 832 / 774 / 912 | 1164 / 1085 / 1293 |
+| `ring_sampler` | 3 | 162 at typical | |
+| `logic` | 6 (5 of them faults) | 121 (the nominal run) | 168 |
+| `logic_loss` | 2 (1 a fault) | 91 (the nominal run) | |
+| `ami` | 2 (1 a fault) | 27 | |
 | `fine_dac` | 14 | 14 at typical | 15 to 40 a run |
 
 The lanes and the model cost more because the fine DAC deck that the lane's table and the model run

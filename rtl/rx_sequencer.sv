@@ -69,8 +69,8 @@ module rx_sequencer #(
   input  logic                         balanced_i,
   input  logic                         one_sided_i,
   input  logic                         window_i,          // a vote window was judged
-  input  logic                         clean_i,           // with activity_end_i: the window's edge quality count stayed under 4
-  input  logic                         quality_hit_i,     // the window in progress has 4 edge samples off their neighbours
+  input  logic                         clean_i,           // with activity_end_i: the window's edge quality count stayed under rx_integral's threshold
+  input  logic                         quality_hit_i,     // the window in progress has reached rx_integral's edge quality threshold
   input  logic [15:0]                  mean_i,            // mean word of a window that held lock, to restore
   output logic                         mean_keep_o,       // with activity_end_i: this window held lock with clean edges
   output logic                         mean_load_o,       // lock declared on the training pattern or on data

@@ -38,7 +38,6 @@ RELOCK_HOLD_PERIODS = 2000               # 10 us on the data after a relock
 BAD_DROP_US = 2.56                       # two activity windows from the onset of a bad input to the drop
 DATA_LEAD_PERIODS = 1000                 # 5 us of PRBS7 in lock before a bad input, with the count watched
 RETRY_RELOCK_LIMIT_US = 30.0             # a retry comes every 16 windows (20.5 us), then the relock's 4 windows
-QUALITY_THRESHOLD = 1                    # rx_integral's: an edge sample off two equal neighbours drops lock
 
 
 class Checks:
@@ -390,7 +389,7 @@ def check_quality(bench, checks, label):
     worst = bench.quality_held
     bench.quality_in_lock = max(bench.quality_in_lock, worst)
     bench.quality_held = 0
-    checks.add(f"{label}: edge quality count under {QUALITY_THRESHOLD}", worst < QUALITY_THRESHOLD, f"{worst} at most")
+    checks.add(f"{label}: edge quality count zero in lock", worst == 0, f"{worst} at most")
 
 
 async def ramp_after_lock(bench, checks, spec):

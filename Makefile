@@ -161,6 +161,21 @@ hold_pulse:
 model: $(SIM_INPUTS)
 	signoff sim signoff/ikadem.toml model --corner $(CORNER)
 
+.PHONY: fine_toggle fine_boundaries fine_dynamics
+
+fine_toggle: $(INSTALLED)
+	signoff sim signoff/ikadem.toml fine_toggle --corner $(CORNER) --samples 0
+
+# The fine DAC's other 32-unit boundaries, outside CI (about 600 CPU s a corner).
+fine_boundaries: $(INSTALLED)
+	signoff sim signoff/ikadem.toml fine_toggle_more --corner $(CORNER) --samples 0
+
+# The logic bench's fine DAC table, from the toggle deck at fast (make fine_toggle CORNER=fast first).
+FINE_DYNAMICS_RUN := build/signoff/ikadem.sim.fine_toggle/spec/fine_toggle/fast/dynamics.txt
+
+fine_dynamics:
+	cp $(FINE_DYNAMICS_RUN) benches/logic/fine_dynamics.txt
+
 .PHONY: flow flow_plot
 
 # The bench runs the flow itself and times its result, so it is the one way in.

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ikadem import bench, measure, prbs, spice  # noqa: E402
-from model import budget, clock_path, front_end, loop, peak_distortion, ring_cells, tracking  # noqa: E402
+from model import budget, clock_path, fine_toggle, front_end, loop, peak_distortion, ring_cells, tracking  # noqa: E402
 from model.ring_table import FINE_MID, RingTable  # noqa: E402
 
 TARGET_HZ = 1 / (16 * budget.UI_S)
@@ -158,6 +158,20 @@ def main():
                  f"{parameters.integral_latency_periods} ring periods from the samples to the fine code, "
                  f"rx_logic's own latency")
 
+    # FINE DAC CHANGES
+    # The toggle decks run at the ramp's frozen coarse code and the corner's temperature. The corner's own
+    # loop runs take the same table, with the fine step of the corner's table.
+    toggles, dynamics, _ = fine_toggle.dynamics(folder / "fine_toggle", min(ramp_coarse, 62))
+    ramp_lsb = cold_table.fine_step_ppm * 1e-6
+    corner_lsb = table.fine_step_ppm * 1e-6
+    toggled_worst = max(abs(each.toggled_lsb) for each in toggles.values())
+    kick_worst = max(abs(fine_toggle.kick_ui(kick, cold_table.fine_step_ppm)) for code, each in toggles.items()
+                     if code in fine_toggle.KICK_BOUNDARIES for kick in (each.kick_up_lsb_s, each.kick_down_lsb_s))
+    notes.append(f"fine DAC changes: toggle decks at coarse {min(ramp_coarse, 62)} across "
+                 f"{', '.join(f'{code}/{code + 1}' for code in toggles)}, toggled errors "
+                 f"{', '.join(f'{each.toggled_lsb:+.3f}' for each in toggles.values())} LSB, worst kick {kick_worst:.4f} UI; "
+                 f"every loop run below takes them at every change of the fine code")
+
     # JITTER
     step_ui = loop.proportional_step_ui(parameters.up_fraction, period)
     period_jitter_ui = ring_cells.period_jitter_s(cells.stage_jitter_s) / budget.UI_S
@@ -173,8 +187,10 @@ def main():
     hold_cold, hold_hot = hold_cold * found["hold_cold"], hold_hot * found["hold_hot"]
     notes.append(f"hold gain: one channel opened by its gate-pulse driver, {found['hold_cold']:.3f} at -40 C and "
                  f"{found['hold_hot']:.3f} at 95 C, applied to both pulse responses")
-    cold = tracking.eye_at(parameters, ring_ramp, ramp_fine, budget.COLD_C, time_cold, hold_cold, bits)
-    hot = tracking.on_grid(tracking.eye_at(parameters, ring_ramp, ramp_fine, budget.HOT_C, time_hot, hold_hot, bits), cold)
+    cold = tracking.eye_at(parameters, ring_ramp, ramp_fine, budget.COLD_C, time_cold, hold_cold, bits,
+                           dynamics=dynamics, lsb_fraction=ramp_lsb)
+    hot = tracking.on_grid(tracking.eye_at(parameters, ring_ramp, ramp_fine, budget.HOT_C, time_hot, hold_hot, bits,
+                                           dynamics=dynamics, lsb_fraction=ramp_lsb), cold)
     eyes = []
     for eye in (cold, hot):
         sampling = float(eye.tables.phases_s[eye.tables.phases_s.size // 2]) - budget.UI_S / 2
@@ -186,17 +202,21 @@ def main():
 
     # LOOP AT THE CORNER
     blend = (temp - budget.COLD_C) / (budget.HOT_C - budget.COLD_C)
-    corner_eye = tracking.eye_at(parameters, ring_corner, fine, temp, time_cold, hold_cold, bits)
+    corner_eye = tracking.eye_at(parameters, ring_corner, fine, temp, time_cold, hold_cold, bits,
+                                 dynamics=dynamics, lsb_fraction=corner_lsb)
     corner_hot = tracking.on_grid(hot, corner_eye)
-    dither_early, dither_late, _ = tracking.dither_peak_ui(parameters, ring_corner, fine, corner_eye, corner_hot, blend)
+    dither_early, dither_late, _ = tracking.dither_peak_ui(parameters, ring_corner, fine, corner_eye, corner_hot, blend,
+                                                           dynamics=dynamics, lsb_fraction=corner_lsb)
     for eye, name in ((cold, "-40 C at the ramp's codes"), (corner_eye, "the corner's codes")):
         if not eye.locked:
             notes.append(f"lock: the loop slips even at a constant rate at {name}, so tracking and the ramp fail")
-    held, held_each = tracking.tracking_ppm(parameters, ring_corner, fine, corner_eye, corner_hot, blend)
+    held, held_each = tracking.tracking_ppm(parameters, ring_corner, fine, corner_eye, corner_hot, blend,
+                                           dynamics=dynamics, lsb_fraction=corner_lsb)
 
     # RAMP
     edge_data, measured_edge_data = sampling_error_ui(instants, notes)
-    ramps = [tracking.ramp(parameters, ring_ramp, ramp_word, cold, hot, drift, sign, jitter, edge_data, period)
+    ramps = [tracking.ramp(parameters, ring_ramp, ramp_word, cold, hot, drift, sign, jitter, edge_data, period,
+                           dynamics=dynamics, lsb_fraction=ramp_lsb)
              for sign in (1, -1)]
     early = min(r.margin_early_ui for r in ramps)
     late = min(r.margin_late_ui for r in ramps)
@@ -218,6 +238,8 @@ def main():
     # FIGURES
     figures = {
         "ring_mhz": ring_corner(fine) / 1e6,
+        "fine_toggled_worst_lsb": toggled_worst,
+        "fine_kick_worst_ui": kick_worst,
         "coarse": coarse,
         "fine": fine,
         "eye_height_mv": min(e[0] for e in eyes),

@@ -305,8 +305,8 @@ flow rows. The fine DAC and frequency word work covers T3, T4 and Q1 to Q3. T2 i
        coarse 32 at every corner, ring bench), driven from a 16-bit frequency word through a
        first-order sigma-delta on clk200 (``rtl/rx_sigma_delta.sv``). The model runs the word and
        the modulator bit for bit, with rx_logic's 11-period latency, and takes the ring's drift
-       through -40 C, 27 C or the corner's temperature, and 95 C. The DAC does not average the
-       dithered code at clk200 (``ring_fine_dither`` in pending), and the lanes run a static code.
+       through -40 C, 27 C or the corner's temperature, and 95 C. The steered fine DAC's toggled
+       errors and kicks enter the model's loop (W1), and the lanes run a static code.
      - Rows ``ramp_margin_early`` and ``ramp_margin_late`` met at every corner: 0.312 / 0.327, 0.298 / 0.307 and 0.313
        / 0.328 UI early / late at typical, slow and fast with no slip, in ``signoff sim`` runs of the
        model on b2383df. Own rows
@@ -555,8 +555,8 @@ The fine DAC, the sigma-delta and integral RTL, the lock and relock paths and a 
 were read as a design review, with transients of the fine DAC alone, lock probes on the clk100 logic
 in Icarus on the model's plant, and a read of PyIBIS-AMI with a stub model. W6, W7 and X4 are covered
 by the IBIS file, the AMI model and the datasheet, and W2 to W5, X2, X3 and X5 by the edge quality
-count, the relock with retries and the loss-of-lock bench (``logic_loss``). W1 and X1 belong to the
-steered fine DAC, which is not built, and have their row in ``signoff/pending``.
+count, the relock with retries and the loss-of-lock bench (``logic_loss``), and W1 and X1 by the
+steered fine DAC and its toggle deck (``fine_toggle``).
 
 .. list-table::
    :header-rows: 1
@@ -573,10 +573,14 @@ steered fine DAC, which is not built, and have their row in ``signoff/pending``.
        off cell keeps sinking current from its own node. The model's DAC is ideal, so the ramp rows
        hold in the model only.
      - high
-     - Not built. Every fine cell steered between the summing node and a dump held at the same
-       voltage, with keep-alive currents and identical drivers, and rows for the toggled mean and the
-       kick that the model takes in.
-     - ``ring_fine_dither`` in pending.
+     - Every fine cell steers its cascoded current between fsum and a dump through a pair of 0.26 um
+       switches kept saturated by low-swing drivers on stiff rails. An output cascode with 32
+       keep-alive units on each side holds the switches' drains, and every control passes the same
+       gate kinds. The toggle deck's table enters the model's loop and the logic bench's plant.
+     - Rows ``fine_kick`` (0.0144 / 0.0202 / 0.0114 UI at typical / slow / fast) and
+       ``fine_toggled_mean`` (met at fast, 0.331 and 0.412 LSB at 223/224 at typical and slow,
+       pending), fault ``series_switched_cell``, the model's ramp rows run with the table, and
+       ``benches/logic/fine_dynamics.txt`` in every logic case.
    * - W2
      - A dead input with 1 mV rms of noise 80 us after lock: in two of six seeds lock and word_valid
        never dropped (over 115,000 PRBS violations), in four they dropped only after 37 us through
@@ -640,7 +644,8 @@ steered fine DAC, which is not built, and have their row in ``signoff/pending``.
        carry, so a 0.6 LSB step slows the ring 420 ppm at fast as the word rises.
      - medium
      - No dither cell. The sigma-delta toggles the whole code between n and n+1 on the steered DAC.
-     - ``ring_fine_dither`` in pending.
+     - ``fine_toggled_mean`` at 0/1, 31/32, 127/128 and 223/224, the other 32-unit boundaries by
+       ``make fine_boundaries``.
    * - X2
      - An edge-quality threshold set as a share of the flat pairs misses a 1% slip (about 13 counts
        in 512 edge samples) and a dead input with a common 2 mV offset (about 10 counts).

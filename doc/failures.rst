@@ -244,13 +244,50 @@ Ring
   off and a 6 LSB step. The DAC deck now runs at ``reltol=1e-5``.
 - ``ring`` at fast and -40 C: with 14 fixed units the larger current at fine 128 put coarse 4 at
   201.1 MHz, past 200. The fixed current is now 12 units (185.6 MHz).
-- The fine DAC does not average a code that toggles at clk200. A hand transient at typical toggling
+- The fine DAC did not average a code that toggles at clk200. A hand transient at typical toggling
   the code every 5 ns gave a mean current 0.5 steps high at 0 to 1, 0.6 at 128 to 129, 32 at 31 to
   32 and 66 at 127 to 128, against the mean of the two codes' DC values, because an off cell keeps
   sinking its current from its own node and the switch refills that charge when it turns on. The
   first cut's DAC does the same (0.4 and 105 steps). Steering the off current to vdd or to a diode
-  node through PMOS switches left 12 to 25 steps at the boundaries. The lanes run a static code, so
-  no row shows it, and it stays open (``ring_fine_dither`` in pending).
+  node through PMOS switches left 12 to 25 steps at the boundaries. Every cell now steers its
+  current between fsum and a dump (Fine DAC changes below).
+
+Fine DAC changes
+----------------
+
+Each note is a transient of the DAC alone at typical and coarse 32, the code changed once each way
+and then toggled every 5 ns through kit buffers (the deck that ``fine_toggle`` now runs). Kicks are
+the charge of one change over an ideal step in LSB ns, toggled errors the mean against the two static
+levels in LSB. The first cut's series-switched DAC read +863 and +896 LSB ns and +84.9 LSB at 127/128.
+
+- Measuring the first steered trial, the kick integrals read 14 LSB ns in the first 0.5 ns, because
+  the window started one time step late on a 149 uA standing current (20 ps is 16 LSB ns). The
+  windows now interpolate their ends.
+- Steered pairs with low-swing drivers on diode-stack rails, no cell cascodes: -31 and -25 LSB ns and
+  -4.9 LSB at 127/128. Each change pulled vh down 11 mV and vl up as much for 30 ns, every on cell's
+  node followed vh, and the units (1.3 of their current per volt of drain at 0.27 V) lost current.
+  Cascodes went back on every cell.
+- The same with cascodes, -39 and -26 LSB ns. The rails still moved, and the fine reference's gate
+  line (8 pF of unit gates behind a 7-unit diode, a gain of 36 onto the output) and the cascode bias
+  carried the disturbance. Ideal rails read -6.4 and +5.3 LSB ns. The rails are now fed from iref at
+  60 uA a stack with 2.4 pF each, so they do not move with the coarse code either.
+- Stiff rails, +0.71 LSB at 31/32 and kicks of -7.9 and +14.0 LSB ns. Crossing times showed t1's gates
+  170 ps behind the binary bits', because q5 drives six decode gates. The bits now pass the same
+  three-input NOR as t1 with two inputs held low, and q5 to q7 are three times wider. That moved the
+  kicks little, and ideal rails, ideal reference lines and an ideal dump each left the sum at +7 LSB
+  ns.
+- The remainder was the node under each pair. The switches (0.13 um, 0.1 V from triode) let it
+  follow pa or pb, which differ by 60 mV when one side carries 39 units and the other 232, and each
+  cell's 20 fF recharged from fsum on the way in only. Switches of 0.26 um, cascodes at twice the
+  density (half the node's capacitance) and 32 keep-alive units on each side brought 31/32 to
+  -0.008 LSB and the kicks to -5.2 and +5.1 LSB ns.
+- 127/128 and 223/224 stayed at -0.23 and -0.38 LSB, growing with the code. Gate inputs reordered so
+  that q5 sits next to every output, 96 keep-alive units, switches of 0.5 um and ideal rails gave
+  -0.34, -0.34, -0.36 and -0.24 LSB at 223/224. The rails at 60 uA a stack are kept (-0.33); the rest
+  is not explained, and the row's figures are in ``signoff/pending``.
+- ``fine_dac``: the sweep of 256 codes now takes 230 CPU s against 17, because every code starts
+  gmin stepping through the decode. Smooth code sources over steps of 0.1 code took 330 s, and a
+  larger ``itl2`` 580 s, so the sweep is unchanged.
 
 Lane
 ----

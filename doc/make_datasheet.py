@@ -44,6 +44,7 @@ BENCHES = {
     "model.fine_dnl_lsb": ("Model", "schematic"),
     "model.training_failed_runs": ("Model", "RTL simulation on the model's plant"),
     "fine_dac": ("Model", "{netlist}"),
+    "fine_toggle": ("Model", "{netlist}"),
     "logic": ("Logic and flow", "RTL simulation on the model's plant"),
     "logic_loss": ("Logic and flow", "RTL simulation on the model's plant with the transistors' pulse"),
     "logic_reset": ("Logic and flow", "RTL simulation"),

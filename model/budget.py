@@ -18,9 +18,10 @@ DITHER_BUDGET_UI = 0.03        # bang-bang, peak
 JITTER_BUDGET_UI_RMS = 0.0043
 JITTER_BUDGET_UI = 0.03        # 7 x rms, rounded
 SIGMA_DELTA_BUDGET_UI = 0.035  # a 2-LSB fine step at fast held for one ring period, peak
+KICK_BUDGET_UI = 0.03          # one change of the fine code (fine_kick)
 Q_1E12 = 7.0                   # rms multiple for a 1e-12 error rate estimate
 MARGIN_MIN_UI = 0.2
-HALF_WIDTH_NEEDED_UI = 0.325
+HALF_WIDTH_NEEDED_UI = 0.355
 
 # TEMPERATURE RAMP
 COLD_C = -40.0
@@ -61,6 +62,7 @@ def timing_lines_ui():
         "dither": DITHER_BUDGET_UI,
         "jitter": JITTER_BUDGET_UI,
         "sigma_delta": SIGMA_DELTA_BUDGET_UI,
+        "kick": KICK_BUDGET_UI,
         "margin": MARGIN_MIN_UI,
     }
 

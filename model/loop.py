@@ -7,6 +7,7 @@ import numpy as np
 from ikadem.measure import MeasureError
 
 from . import peak_distortion
+from .fine_dynamics import FineDynamics, check_fraction
 
 UI_S = 312.5e-12
 WORD_BITS = 16
@@ -131,13 +132,16 @@ class LoopResult:
 
 
 def simulate(parameters, ring_hz, word_start, tables, second_tables=None, drive=None, phase_start_s=None,
-             pattern_start=0):
+             pattern_start=0, dynamics=None, lsb_fraction=None):
     """Run the loop for drive.words ring periods from the frequency word word_start.
 
     ring_hz(fine) gives the ring frequency at the frozen coarse code. Phase is held in seconds on the
     pulse response's time axis: the edge between bit j and bit j+1 is sampled at phase + j UI. When
     the phase moves more than half a UI from the centre of the tables, a cycle slip is counted and
-    the loop goes on one bit further along the pattern."""
+    the loop goes on one bit further along the pattern.
+
+    With dynamics (a FineDynamics), every change of the fine code moves the phase by the DAC's change,
+    lsb_fraction being one fine LSB as a fraction of the ring frequency."""
     drive = drive or Drive(words=1)
     words = drive.words
     data_ppm = drive.series("data_ppm")
@@ -151,6 +155,12 @@ def simulate(parameters, ring_hz, word_start, tables, second_tables=None, drive=
     if isinstance(word_start, (bool, np.bool_)) or not isinstance(word_start, (int, np.integer)) \
             or not 0 <= word_start <= WORD_MAX:
         raise MeasureError(f"the starting word must be a whole number from 0 to {WORD_MAX:#x}, got {word_start!r}")
+    if dynamics is not None:
+        if not isinstance(dynamics, FineDynamics):
+            raise MeasureError(f"the fine DAC dynamics must be a FineDynamics, not {type(dynamics).__name__}")
+        if lsb_fraction is None:
+            raise MeasureError("the fine DAC dynamics need the fine LSB as a fraction of the ring frequency")
+        lsb_fraction = check_fraction(lsb_fraction)
 
     phases = tables.phases_s
     first, step = float(phases[0]), float(phases[1] - phases[0])
@@ -183,6 +193,8 @@ def simulate(parameters, ring_hz, word_start, tables, second_tables=None, drive=
     word_history = np.empty(words, dtype=np.int32)
     vote_history = np.zeros(words, dtype=np.int8)
     frequency = {}
+    changes = {}
+    last_code = None
     slip_words, shift = [], 0
 
     for n in range(words):
@@ -219,6 +231,15 @@ def simulate(parameters, ring_hz, word_start, tables, second_tables=None, drive=
             half_period = 0.5 / (ring * (1 + gain))
             phase += half_period - HALF_BITS * ui
         vote_history[n] = net
+
+        # FINE DAC CHANGE
+        # The change's charge is taken up within the period, so it moves the next period's phase.
+        if dynamics is not None and last_code is not None and code != last_code:
+            key = (last_code, code)
+            if key not in changes:
+                changes[key] = dynamics.move_ui(last_code, code, lsb_fraction) * UI_S
+            phase -= changes[key]
+        last_code = code
 
         # INTEGRAL PATH
         pair_votes += net

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ikadem.measure import MeasureError
+from model.fine_dynamics import UI_S, FineDynamics
 from model.ring_table import COARSE_CODES, FINE_CODES, RingTable
 
 BAUD_HZ = 3.2e9
@@ -161,7 +163,7 @@ class Period:
 class Plant:
     def __init__(self, table, *, start_phase_ui=0.5, data_ppm=0.0, pattern="training", amplitude_mv=HELD_AMPLITUDE_MV,
                  transition_ui=TRANSITION_UI, offsets_mv=None, noise_mv_rms=NOISE_MV_RMS, vote_step_ui=VOTE_STEP_UI,
-                 seed=1, harmonic_start=False, detector_periods=2, pulse=None, dead_offset_mv=0.0):
+                 seed=1, harmonic_start=False, detector_periods=2, pulse=None, dead_offset_mv=0.0, dynamics=None):
         if not isinstance(table, RingTable):
             raise PlantError(f"the plant needs a RingTable, not {type(table).__name__}")
         if pattern not in PATTERNS:
@@ -180,6 +182,8 @@ class Plant:
             raise PlantError("the mode detector needs at least one ring period")
         if pulse is not None and not isinstance(pulse, Pulse):
             raise PlantError(f"the pulse must be a Pulse, not {type(pulse).__name__}")
+        if dynamics is not None and not isinstance(dynamics, FineDynamics):
+            raise PlantError(f"the fine DAC dynamics must be a FineDynamics, not {type(dynamics).__name__}")
         if not (math.isfinite(dead_offset_mv) and abs(dead_offset_mv) < amplitude_mv):
             raise PlantError(f"a dead input's offset of {dead_offset_mv} mV is not a small offset")
         if offsets_mv is None:
@@ -200,6 +204,7 @@ class Plant:
         self.vote_step_ui = float(vote_step_ui)
         self.detector_periods = int(detector_periods)
         self.dead_offset_mv = float(dead_offset_mv)   # common offset of a dead input, as a DC path on the pads gives
+        self.dynamics = dynamics
 
         # STATE
         self.time_s = 0.0                      # start of the current period (D0's sampling instant)
@@ -215,6 +220,7 @@ class Plant:
         self.pulses = 0
         self.pending_votes = 0                 # cast last period, acting on the next
         self.previous = None                   # last period's decisions, for the E1 vote
+        self.codes = None                      # last period's coarse and fine codes
 
         self.rng = np.random.default_rng(seed)
         self.noise_mv = []
@@ -392,6 +398,8 @@ class Plant:
         if not (0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES):
             raise PlantError(f"ring codes out of range: coarse {coarse}, fine {fine}")
         self.set_trims(trim_codes)
+        change_s = self.fine_change_s(coarse, fine)
+        self.codes = (coarse, fine)
 
         stop_s = self.pending_stop_s
         if stop_s:
@@ -416,9 +424,21 @@ class Plant:
         self.pending_votes = votes
         self.previous = decisions
 
+        # A gain of the fine DAC's change shortens this period, as a vote does.
+        period_s -= change_s
+
         self.advance(period_s)
         self.periods += 1
         return Period(decisions, period_s, stop_s, False)
+
+    def fine_change_s(self, coarse, fine):
+        """Ring gain in seconds of a change of the fine code since the last period, with none across a coarse change."""
+        if self.dynamics is None or self.codes is None or self.codes[0] != coarse or self.codes[1] == fine:
+            return 0.0
+        try:
+            return self.dynamics.move_ui(self.codes[1], fine, self.table.fine_step_ppm * 1e-6) * UI_S
+        except MeasureError as error:
+            raise PlantError(f"fine DAC change from {self.codes[1]} to {fine}: {error}") from error
 
     def harmonic_step(self, period_s, stop_s):
         # Taps are a third of a period apart in time, so the decisions carry nothing.

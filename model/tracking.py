@@ -26,21 +26,23 @@ class Eye:
     locked: bool = True        # False when the loop slipped even at a constant rate, and the tables sit at the guess
 
 
-def lock_point_s(parameters, ring_hz, fine, time_s, pulse_v, bits):
+def lock_point_s(parameters, ring_hz, fine, time_s, pulse_v, bits, *, dynamics=None, lsb_fraction=None):
     """Mean edge phase over the second half of a settling run from the first guess, with no offset or drift.
 
     Slips while the loop pulls in are allowed. With any in the half that is averaged the loop does not
     hold lock, and the first guess is returned with False."""
     guess = loop.crossing_guess_s(time_s, pulse_v)
     tables = loop.EdgeTables.from_pulse(time_s, pulse_v, bits, guess)
-    result = loop.simulate(parameters, ring_hz, loop.word_for(fine), tables, drive=loop.Drive(words=SETTLE_WORDS))
+    result = loop.simulate(parameters, ring_hz, loop.word_for(fine), tables, drive=loop.Drive(words=SETTLE_WORDS),
+                           dynamics=dynamics, lsb_fraction=lsb_fraction)
     if any(word >= SETTLE_WORDS // 2 for word in result.slip_words):
         return guess, False
     return float(np.mean(result.edge_phase_s[SETTLE_WORDS // 2:])), True
 
 
-def eye_at(parameters, ring_hz, fine, temp_c, time_s, pulse_v, bits):
-    centre, locked = lock_point_s(parameters, ring_hz, fine, time_s, pulse_v, bits)
+def eye_at(parameters, ring_hz, fine, temp_c, time_s, pulse_v, bits, *, dynamics=None, lsb_fraction=None):
+    centre, locked = lock_point_s(parameters, ring_hz, fine, time_s, pulse_v, bits, dynamics=dynamics,
+                                  lsb_fraction=lsb_fraction)
     return Eye(temp_c, time_s, pulse_v, loop.EdgeTables.from_pulse(time_s, pulse_v, bits, centre), locked)
 
 
@@ -53,28 +55,31 @@ def on_grid(eye, reference):
                loop.EdgeTables.from_pulse(eye.time_s, eye.pulse_v, eye.tables.bits, centre), eye.locked)
 
 
-def dither_peak_ui(parameters, ring_hz, fine, eye, second=None, blend=0.0, words=SETTLE_WORDS):
+def dither_peak_ui(parameters, ring_hz, fine, eye, second=None, blend=0.0, words=SETTLE_WORDS, *, dynamics=None,
+                   lsb_fraction=None):
     """Largest excursion of the edge phase from its mean, each side, at a constant rate (half a UI or more after a slip)."""
     second = on_grid(second or eye, eye)
     result = loop.simulate(parameters, ring_hz, loop.word_for(fine), eye.tables, second.tables,
-                           drive=loop.Drive(words=words, blend=blend))
+                           drive=loop.Drive(words=words, blend=blend), dynamics=dynamics, lsb_fraction=lsb_fraction)
     phase = result.edge_phase_s[words // 4:]
     mean = np.mean(phase)
     return float((mean - phase.min()) / UI_S), float((phase.max() - mean) / UI_S), float(mean)
 
 
-def holds(parameters, ring_hz, fine, eye, data_ppm, second=None, blend=0.0, words=TRACK_WORDS):
+def holds(parameters, ring_hz, fine, eye, data_ppm, second=None, blend=0.0, words=TRACK_WORDS, *, dynamics=None,
+          lsb_fraction=None):
     """A step of data_ppm from lock, run for words periods, with no slip."""
     second = on_grid(second or eye, eye)
     drive = loop.Drive(words=words, data_ppm=data_ppm, blend=blend)
-    return not loop.simulate(parameters, ring_hz, loop.word_for(fine), eye.tables, second.tables, drive=drive).slipped
+    return not loop.simulate(parameters, ring_hz, loop.word_for(fine), eye.tables, second.tables, drive=drive,
+                             dynamics=dynamics, lsb_fraction=lsb_fraction).slipped
 
 
 def tracking_ppm(parameters, ring_hz, fine, eye, second=None, blend=0.0, limit_ppm=TRACK_LIMIT_PPM,
-                 resolution_ppm=TRACK_RESOLUTION_PPM):
+                 resolution_ppm=TRACK_RESOLUTION_PPM, *, dynamics=None, lsb_fraction=None):
     """Largest step of the data rate, of either sign, held after lock; the smaller of the two signs."""
     def held_at(ppm):
-        return holds(parameters, ring_hz, fine, eye, ppm, second, blend)
+        return holds(parameters, ring_hz, fine, eye, ppm, second, blend, dynamics=dynamics, lsb_fraction=lsb_fraction)
 
     if not held_at(0.0):
         return 0.0, [0.0, 0.0]
@@ -143,7 +148,7 @@ class Ramp:
 
 
 def ramp(parameters, ring_hz, word, cold, hot, drift_points, edge_sign, jitter_rms_ui, edge_data_ui,
-         period_s, windows=WINDOWS):
+         period_s, windows=WINDOWS, *, dynamics=None, lsb_fraction=None):
     """-40 to 95 C in 10 ms, coarse frozen, offsets held at the cold trim.
 
     The loop starts from the frequency word word. The ring's frequency at the frozen code follows
@@ -160,7 +165,8 @@ def ramp(parameters, ring_hz, word, cold, hot, drift_points, edge_sign, jitter_r
                        blend=fraction)
     hot = on_grid(hot, cold)
     centre = float(cold.tables.phases_s[cold.tables.phases_s.size // 2])
-    result = loop.simulate(parameters, ring_hz, word, cold.tables, hot.tables, drive=drive, phase_start_s=centre)
+    result = loop.simulate(parameters, ring_hz, word, cold.tables, hot.tables, drive=drive, phase_start_s=centre,
+                           dynamics=dynamics, lsb_fraction=lsb_fraction)
 
     cold_edges = eye_edges_s(cold, budget.offset_mv(budget.COLD_C))
     hot_edges = eye_edges_s(hot, budget.offset_mv(budget.HOT_C))

@@ -10,59 +10,64 @@ from model import ring_cells
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "spice" / "ring_dac.sp"
 FAULT = ROOT / "tests" / "faults" / "fault_circuit_model.patch"
-DEVICE = re.compile(r"^(x\w+) (\w+) (\w+) (\w+) \w+ sg13_lv_nmos .*?m=(\d+)", re.M)
+SERIES = ROOT / "tests" / "faults" / "series_switched_cell.patch"
+DEVICE = re.compile(r"^(x\w+) (\w+) (\w+) (\w+) \w+ sg13_lv_(nmos|pmos) w=([\d.]+)u l=[\d.]+u(?: m=(\d+))?", re.M)
+CELLS = {**{f"b{bit}": 1 << bit for bit in range(5)}, **{f"t{cell}": 32 for cell in range(1, 8)}}
 
 
 def devices(text):
-    return {name: (drain, gate, source, int(mult)) for name, drain, gate, source, mult in DEVICE.findall(text)}
+    return {name: (drain, gate, source, kind, float(width), int(mult or 1))
+            for name, drain, gate, source, kind, width, mult in DEVICE.findall(text)}
 
 
-def switch_connects(text, top, bottom, code):
-    """True when the fine switches that are on join top to bottom, for an 8-bit fine code."""
-    edges = []
-    for line in text.splitlines():
-        parts = line.split()
-        if parts and re.match(r"xs[ft]\d", parts[0]):
-            drain, gate, source = parts[1:4]
-            if code >> int(gate.removeprefix("fine")) & 1:
-                edges.append((drain, source))
-    reached = {top}
-    grown = True
-    while grown:
-        grown = False
-        for a, b in edges:
-            if (a in reached) != (b in reached):
-                reached |= {a, b}
-                grown = True
-    return bottom in reached
+def logic_levels(text, code):
+    """Switch-level values of the digital nodes for an 8-bit fine code: a node takes the level of the rail that
+    conducting devices join it to; the analog nodes stay unknown."""
+    found = devices(text)
+    level = {"vdd": 1, "vss": 0, **{f"fine{bit}": code >> bit & 1 for bit in range(8)}}
+    changed = True
+    while changed:
+        changed = False
+        on = [(d, s) for d, g, s, kind, _, _ in found.values()
+              if level.get(g) == (1 if kind == "nmos" else 0)]
+        for rail in ("vdd", "vss"):
+            reached, grown = {rail}, True
+            while grown:
+                grown = False
+                for a, b in on:
+                    if (a in reached) != (b in reached) and not ({a, b} & ({"vdd", "vss"} - {rail})):
+                        reached |= {a, b}
+                        grown = True
+            for node in reached - {rail}:
+                if level.get(node) is None:
+                    level[node] = level[rail]
+                    changed = True
+                elif node not in ("vdd", "vss") and level[node] != level[rail] and not node.startswith("fine"):
+                    raise AssertionError(f"{node} is driven both ways at code {code}")
+    return level
 
 
 def fine_units(text, code):
-    """Units of the fine DAC that the switches connect at a code."""
-    units = devices(text)
-    total = 0
-    for bit in range(5):
-        if switch_connects(text, "fsum", f"nf{bit}", code):
-            total += units[f"xmf{bit}"][3]
-    for cell in range(1, 8):
-        if switch_connects(text, "fsum", f"nt{cell}", code):
-            total += units[f"xmt{cell}"][3]
-    return total
+    """Units of the cells whose control steers them to fsum at a code."""
+    found = devices(text)
+    level = logic_levels(text, code)
+    return sum(found[f"xu{cell}"][5] for cell in CELLS if level.get(cell) == 1 and found[f"xa{cell}"][0] == "pa")
 
 
 # DECODE
 def test_each_thermometer_cell_is_on_from_its_own_top_code():
     text = DECK.read_text()
     for top in range(8):
+        level = logic_levels(text, top << 5)
         for cell in range(1, 8):
-            assert switch_connects(text, "fsum", f"nt{cell}", top << 5) == (top >= cell), (cell, top)
+            assert level[f"t{cell}"] == (top >= cell), (cell, top)
 
 
 def test_binary_bits_ignore_the_top_bits():
     text = DECK.read_text()
     for bit in range(5):
-        assert switch_connects(text, "fsum", f"nf{bit}", 1 << bit)
-        assert not switch_connects(text, "fsum", f"nf{bit}", 0xE0 | (31 ^ (1 << bit)))
+        assert logic_levels(text, 1 << bit)[f"b{bit}"] == 1
+        assert logic_levels(text, 0xE0 | (31 ^ (1 << bit)))[f"b{bit}"] == 0
 
 
 # WEIGHTS
@@ -72,12 +77,20 @@ def test_every_code_connects_as_many_units_as_its_value():
 
 
 def test_each_cascode_carries_its_own_unit_count():
-    units = devices(DECK.read_text())
-    for bit in range(5):
-        assert units[f"xcf{bit}"][3] == units[f"xmf{bit}"][3] == 1 << bit
-    for cell in range(1, 8):
-        assert units[f"xct{cell}"][3] == units[f"xmt{cell}"][3] == 32
-    assert units["xmfc"][3] == units["xmfd"][3]
+    found = devices(DECK.read_text())
+    for cell, units in CELLS.items():
+        assert found[f"xc{cell}"][5] == found[f"xu{cell}"][5] == units
+    assert found["xmfc"][5] == found["xmfd"][5]
+
+
+def test_every_cell_steers_between_fsum_and_dump_through_one_pair():
+    found = devices(DECK.read_text())
+    for cell in CELLS:
+        side_a, side_b = found[f"xa{cell}"], found[f"xb{cell}"]
+        assert (side_a[0], side_b[0]) == ("pa", "pb")
+        assert side_a[2] == side_b[2] == f"n{cell}"
+        assert side_a[4] == side_b[4]
+    assert found["xoca"][0] == "fsum" and found["xocb"][0] == "dump"
 
 
 # DAC DECK
@@ -97,3 +110,13 @@ def test_the_fault_patch_breaks_the_major_carry_on_a_copy(tmp_path):
     text = (tmp_path / "spice" / "ring_dac.sp").read_text()
     assert fine_units(text, 128) - fine_units(text, 127) == -15
     assert fine_units(DECK.read_text(), 128) - fine_units(DECK.read_text(), 127) == 1
+
+
+def test_the_series_switch_patch_takes_the_dump_side_off_one_cell(tmp_path):
+    assert SERIES.read_text().startswith("Deliberate test bug")
+    (tmp_path / "spice").mkdir()
+    shutil.copy(DECK, tmp_path / "spice" / "ring_dac.sp")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(SERIES)], cwd=tmp_path, check=True)
+    found = devices((tmp_path / "spice" / "ring_dac.sp").read_text())
+    assert "xbt4" not in found
+    assert found["xat4"][:3] == ("fsum", "t4", "nt4")

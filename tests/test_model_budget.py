@@ -19,7 +19,7 @@ def test_timing_margin_deducts_each_item_once():
 def test_timing_lines_add_up_to_the_half_width_needed():
     lines = budget.timing_lines_ui()
     assert sum(lines.values()) == pytest.approx(budget.HALF_WIDTH_NEEDED_UI, abs=1e-12)
-    assert budget.HALF_WIDTH_NEEDED_UI == pytest.approx(0.325)
+    assert budget.HALF_WIDTH_NEEDED_UI == pytest.approx(0.355)
     assert lines["sigma_delta"] == pytest.approx(0.035)
     assert lines["margin"] == budget.MARGIN_MIN_UI == pytest.approx(0.2)
     assert lines["edge_data"] == budget.EDGE_DATA_BOUND_UI

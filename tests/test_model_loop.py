@@ -3,6 +3,7 @@ import pytest
 
 from ikadem.measure import MeasureError
 from model import loop
+from model.fine_dynamics import Boundary, FineDynamics
 
 UI = 312.5e-12
 RING_HZ = 1 / (16 * UI)
@@ -160,3 +161,63 @@ def test_bad_parameters_and_drives_fail():
         loop.LoopParameters(2.5e-4, float("nan"))
     with pytest.raises(MeasureError):
         loop.Drive(words=10, data_ppm=np.zeros(9)).series("data_ppm")
+
+
+# FINE DAC DYNAMICS
+LSB = 2e-4
+
+
+def quiet_run(word, periods, **options):
+    """No transitions and a ring at exactly the data rate, so only the fine DAC's changes move the phase."""
+    tables = ideal_tables([1] * 40)
+    return loop.simulate(quiet(integral=False), lambda fine: RING_HZ, word, tables, drive=loop.Drive(words=periods),
+                         **options)
+
+
+@pytest.mark.parametrize("boundary, error", [(100, 0.05), (100, -0.05), (31, 0.2)])
+def test_toggled_error_walks_the_phase_by_its_frequency_error(boundary, error):
+    # Fraction 128 toggles the code every period. At 31/32 the kicks change each change's share but not
+    # the pair's.
+    dynamics = FineDynamics([Boundary(boundary, error, 0.3e-9, -0.1e-9)])
+    # The last phase recorded follows the changes at the ends of periods 1 to 200, a walk of 0.13 UI at most.
+    periods = 202
+    ideal = quiet_run(loop.word_for(boundary, 128), periods)
+    toggled = quiet_run(loop.word_for(boundary, 128), periods, dynamics=dynamics, lsb_fraction=LSB)
+    assert set(toggled.fine) == {boundary, boundary + 1}
+    assert np.all(np.diff(toggled.fine) != 0)
+    assert not toggled.slipped
+    pairs = 100
+    walk_ui = (toggled.edge_phase_s[-1] - ideal.edge_phase_s[-1]) / UI
+    assert walk_ui / pairs == pytest.approx(-2 * error * LSB * 16, rel=1e-6)
+
+
+def test_positive_kick_moves_the_phase_early():
+    # Up kick alone: the up change gains half the kick (the other half is shared back against the pair), the
+    # down change loses it again.
+    kick = 1e-9
+    dynamics = FineDynamics([Boundary(31, 0.0, kick, 0.0)])
+    ideal = quiet_run(loop.word_for(31, 128), 4)
+    kicked = quiet_run(loop.word_for(31, 128), 4, dynamics=dynamics, lsb_fraction=LSB)
+    assert list(kicked.fine) == [31, 32, 31, 32]
+    shift = kicked.edge_phase_s - ideal.edge_phase_s
+    assert shift[:2] == pytest.approx([0, 0], abs=1e-18)
+    assert shift[2] == pytest.approx(-kick * LSB / 2, rel=1e-6)
+    assert shift[3] == pytest.approx(0, abs=1e-18)
+
+
+def test_ideal_dynamics_change_nothing():
+    tables = ideal_tables([1, 0] * 20)
+    ring = lambda fine: RING_HZ * (1 + 200e-6 * (fine - 128))  # noqa: E731
+    drive = loop.Drive(words=3000, data_ppm=150)
+    plain = loop.simulate(quiet(), ring, MID, tables, drive=drive)
+    ideal = loop.simulate(quiet(), ring, MID, tables, drive=drive, dynamics=FineDynamics.ideal(), lsb_fraction=LSB)
+    assert np.array_equal(plain.edge_phase_s, ideal.edge_phase_s)
+    assert np.array_equal(plain.word, ideal.word)
+
+
+def test_dynamics_need_an_lsb():
+    dynamics = FineDynamics([Boundary(100, 0.05, 0, 0)])
+    for options in ({"dynamics": dynamics}, {"dynamics": dynamics, "lsb_fraction": -LSB},
+                    {"dynamics": "fine.txt", "lsb_fraction": LSB}):
+        with pytest.raises(MeasureError):
+            quiet_run(MID, 10, **options)

@@ -4,6 +4,7 @@ import pytest
 from ikadem import prbs
 from ikadem.measure import MeasureError
 from model import budget, loop, tracking
+from model.fine_dynamics import Boundary, FineDynamics
 
 UI = 312.5e-12
 RING_HZ = 1 / (16 * UI)
@@ -100,3 +101,23 @@ def test_ramp_follows_a_drift_that_returns():
     assert result.fine[-1] == pytest.approx(128, abs=1.5)
     assert result.fine_high >= 138
     assert result.fine_low <= 129
+
+
+def test_ramp_takes_the_fine_dac_dynamics():
+    cold, hot = ideal_eye(-40), ideal_eye(95)
+    points = {-40: 0.0, 27: -0.001, 95: -0.002}
+
+    def run(**options):
+        return tracking.ramp(PARAMETERS, ring, loop.word_for(128), cold, hot, points, 1, 0.001, 0.03,
+                             budget.RAMP_S / 4000, **options)
+
+    plain = run()
+    ideal = run(dynamics=FineDynamics.ideal(), lsb_fraction=200e-6)
+    assert np.array_equal(plain.word, ideal.word)
+    assert (plain.margin_early_ui, plain.margin_late_ui) == (ideal.margin_early_ui, ideal.margin_late_ui)
+    # Half an LSB more current while the code toggles, so the loop holds a lower word, and the other way round.
+    fast = run(dynamics=FineDynamics([Boundary(127, 0.5, 0, 0)]), lsb_fraction=200e-6)
+    slow = run(dynamics=FineDynamics([Boundary(127, -0.5, 0, 0)]), lsb_fraction=200e-6)
+    assert fast.fine.mean() < plain.fine.mean() - 0.1 < slow.fine.mean() - 0.2
+    with pytest.raises(MeasureError):
+        run(dynamics=FineDynamics.ideal())

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import plant
+from model.fine_dynamics import UI_S, Boundary, FineDynamics
 from model.ring_table import FIRST_RING_TYPICAL
 
 COARSE, FINE = 32, 128
@@ -128,6 +129,38 @@ def test_three_wavefront_start_is_cleared_within_two_periods():
     assert ring.mode_flag
     assert periods[6].stop_s == pytest.approx(2e-9) and not periods[6].harmonic
     assert periods[7].period_s == pytest.approx(fundamental_s)
+
+
+# FINE DAC DYNAMICS
+def test_fine_change_kicks_the_ring_early_and_not_across_a_coarse_change():
+    # Up kick alone at 31/32: the up change gains half of it, the down change gives it back.
+    kick = 1e-9
+    lsb = FIRST_RING_TYPICAL.fine_step_ppm * 1e-6
+    ideal = quiet_plant(0.0)
+    kicked = quiet_plant(0.0, dynamics=FineDynamics([Boundary(31, 0.0, kick, 0.0)]))
+    codes = [(COARSE, 31), (COARSE, 32), (COARSE, 31), (COARSE + 1, 32), (COARSE, 31), (COARSE, 31)]
+    gained = []
+    for coarse, fine in codes:
+        gained.append(ideal.step(coarse, fine, MID_TRIMS).period_s - kicked.step(coarse, fine, MID_TRIMS).period_s)
+        if fine == 32 and coarse == COARSE:
+            assert kicked.phase_ui - ideal.phase_ui == pytest.approx(-kick * lsb / 2 / ideal.ui_s, rel=1e-6)
+    assert gained == pytest.approx([0, kick * lsb / 2, -kick * lsb / 2, 0, 0, 0], rel=1e-6, abs=1e-20)
+
+
+def test_fine_dynamics_must_be_a_table():
+    with pytest.raises(plant.PlantError, match="FineDynamics"):
+        plant.Plant(FIRST_RING_TYPICAL, dynamics="fine.txt")
+
+
+def test_a_jump_of_two_codes_is_two_changes():
+    kick = 1e-9
+    lsb = FIRST_RING_TYPICAL.fine_step_ppm * 1e-6
+    ideal = quiet_plant(0.0)
+    kicked = quiet_plant(0.0, dynamics=FineDynamics([Boundary(31, 0.1, kick, 0.0)]))
+    for fine in (30, 32):
+        gained = ideal.step(COARSE, fine, MID_TRIMS).period_s - kicked.step(COARSE, fine, MID_TRIMS).period_s
+    # Each change carries 0.1 LSB for 16 UI of toggled error, and 31/32 adds half its kick.
+    assert gained == pytest.approx(2 * 0.1 * lsb * 16 * UI_S + kick * lsb / 2, rel=1e-6)
 
 
 # BAD INPUT

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from ikadem import prbs
+from ikadem.measure import MeasureError
 from model import plant, training
 from model.ring_table import FIRST_RING_TYPICAL
 
@@ -26,6 +27,16 @@ SPECS = [{"name": "slow_c0"}, {"name": "parked"}]
 def result(name, passed, lock_us=None):
     return {"name": name, "passed": passed, "lock_us": lock_us,
             "checks": [{"check": "lock: lock within 20 us", "passed": passed, "detail": "x"}]}
+
+
+# FINE DAC DYNAMICS
+def test_a_case_names_its_fine_dac_table():
+    table = Path(__file__).resolve().parent / "cases" / "fine_dynamics" / "known.txt"
+    assert harness.fine_dynamics({"name": "plain"}).toggled_lsb(127) == \
+        harness.FineDynamics.read(harness.DYNAMICS).toggled_lsb(127)
+    assert harness.fine_dynamics({"dynamics": str(table)}).kick_lsb_s(31, 32) == pytest.approx(0.08e-9)
+    with pytest.raises(MeasureError, match="missing.txt"):
+        harness.fine_dynamics({"dynamics": str(table.with_name("missing.txt"))})
 
 
 # REPORTS

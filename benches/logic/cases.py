@@ -34,6 +34,10 @@ BAD_OFFSET_MV = 30.0
 # keep the raised cosine that the model's training runs use; run on the pulse, they all passed but
 # slow_c0, which locked in 20.08 us (signoff pending, acquisition_on_pulse).
 HOLD_PULSE = Path(__file__).resolve().parent / "hold_pulse.txt"
+SLOW_C0_MISS = ("locks in 20.36 us on the steered fine DAC's table against 17.96 us with an ideal DAC "
+                "(signoff pending, acquisition_on_pulse)")
+STEP_RELOCK_MISS = ("relocks once while the ring stays 1% slow on the steered fine DAC's table, and keeps no "
+                    "relock with an ideal DAC (signoff pending, relock_on_stepped_ring)")
 
 # BAD INPUT AFTER LOCK
 STEP = 0.01                              # ring frequency step after lock
@@ -70,7 +74,8 @@ def logic_cases(table=PLANNED_RING):
     # COARSE SEARCH FROM THE ENDS (R7)
     for spread_name, spread in (("slow", SLOW_SPREAD), ("fast", FAST_SPREAD)):
         for start in (0, 32, 63):
-            case(f"{spread_name}_c{start}", spread=spread, start_coarse=start, seed=start + 1)
+            miss = {"listed_miss": SLOW_C0_MISS} if (spread_name, start) == ("slow", 0) else {}
+            case(f"{spread_name}_c{start}", spread=spread, start_coarse=start, seed=start + 1, **miss)
 
     # SLOWEST RING (T8)
     for start in (0, 32, 63):
@@ -153,8 +158,10 @@ def loss_cases(table=PLANNED_RING):
     # no ring request while the input stays bad. A stepped ring then waits for the training pattern.
     for seed in BAD_SEEDS:
         for step in (STEP, -STEP):
-            case(f"step_{'plus' if step > 0 else 'minus'}1_s{seed}", bad="step", step=step, bad_us=45,
-                 bad_label=f"ring stepped {step:+.0%}", then="wait", seed=seed)
+            name = f"step_{'plus' if step > 0 else 'minus'}1_s{seed}"
+            miss = {"listed_miss": STEP_RELOCK_MISS} if name == "step_minus1_s52" else {}
+            case(name, bad="step", step=step, bad_us=45, bad_label=f"ring stepped {step:+.0%}", then="wait",
+                 seed=seed, **miss)
         case(f"dead_noise_s{seed}", bad="dead", bad_us=10, bad_label="dead input, 1 mV rms", seed=seed)
         case(f"dead_offset_s{seed}", bad="dead", dead_offset_mv=DEAD_OFFSET_MV, bad_us=10,
              bad_label=f"dead input, {DEAD_OFFSET_MV:g} mV offset and 1 mV rms", seed=seed)

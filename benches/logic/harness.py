@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 from cocotb.triggers import Event, Timer
 from cocotb.types import LogicArray
 
 from model import plant as plant_model
+from model.fine_dynamics import FineDynamics
 
 import registers
 
@@ -15,6 +18,13 @@ READ_CYCLES = 6                          # address captured on a clk100 rise, da
 REQUEST_HOLD_CYCLES = 64                 # ring_req must fall again within this, or it is a held level
 WORD_MID = 0x8000
 WORD_LSB = 256                           # frequency word units in one fine code step
+DYNAMICS = Path(__file__).with_name("fine_dynamics.txt")
+
+
+def fine_dynamics(spec):
+    """The fine DAC's kicks and toggled errors: the table a case names under "dynamics", else the DAC deck's
+    table at the fast corner."""
+    return FineDynamics.read(spec.get("dynamics") or DYNAMICS)
 
 
 def femtoseconds(seconds):

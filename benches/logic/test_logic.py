@@ -11,7 +11,7 @@ from model import plant as plant_model  # noqa: E402
 from model.ring_table import RingTable  # noqa: E402
 
 import registers  # noqa: E402
-from harness import REQUEST_HOLD_CYCLES, WORD_LSB, Bench, unsigned  # noqa: E402
+from harness import REQUEST_HOLD_CYCLES, WORD_LSB, Bench, fine_dynamics, unsigned  # noqa: E402
 
 # LIMITS
 TRIM_LIMIT_S = 10e-6
@@ -68,6 +68,7 @@ def build_plant(spec):
         seed=spec.get("seed", 1),
         harmonic_start=spec.get("harmonic_start", False),
         pattern="idle",
+        dynamics=fine_dynamics(spec),
     )
 
 

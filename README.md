@@ -134,11 +134,16 @@ carries the ring's drift at a frozen coarse code (+3.6% at slow, -7.8% at fast),
 path moves a 16-bit frequency word that a first-order sigma-delta turns into the fine code at every
 clk200 edge, so the ring's mean frequency moves 2 to 4 ppm a step although one fine step is more
 than the proportional path holds. At fast the ramp takes the fine code from 150 to 249, so a lock
-7 codes higher at -40 C would run out (`ring_fine_half_step` in pending). The fine DAC does not
-average a code toggled at clk200, because an off cell keeps sinking current from its own node: a
-hand transient read 0.5 steps of error at a toggle of the LSB and 66 at the major carry. The model
-assumes an ideal average, and the lanes run the settled word's nearest code as a static code
-(`ring_fine_dither` in pending).
+7 codes higher at -40 C would run out (`ring_fine_half_step` in pending).
+
+Every fine cell steers its current between fsum and a dump, so a code toggled at clk200 averages
+to within 0.03 LSB of its two static levels at 0/1 and 31/32 and a change of code moves the ring's
+phase by 0.02 UI at most. The first cut's cells cut their current off and read 84.9 LSB of error at
+127/128 with kicks near 1.4 UI. Toggled errors still grow with the code, to 0.33 and 0.41 LSB at
+223/224 at typical and slow against 0.25 (`fine_toggled_mean` in pending). The toggle deck's table of
+kicks and toggled errors enters the model's loop at every change of the fine code, so the ramp rows
+judge what the DAC does, and the logic bench's plant takes the fast corner's table. The lanes still
+hold the settled word's nearest code as a static code.
 
 Every sampling instant lies within 0.05 UI of the ideal grid with mismatch, but an edge channel and
 a data channel differ by up to 0.093 UI, three times the 0.03 UI that the model's timing budget
@@ -275,8 +280,8 @@ of the local coarse step. rx_logic then trains on the model's plant with that ta
 (`model/training.py`), from coarse start codes 0, 32 and 63 and residual errors of plus and minus
 1%, and its nominal run gives the coarse code and the settled frequency word. The transistor lane
 holds the word's nearest fine code as a static code, so its ring runs up to half a fine LSB off the
-word, which the proportional path holds. A code modulated at clk200 would add DAC switch edges every
-period, and the DAC does not average them (`ring_fine_dither` in pending). The lane stops if the nominal run fails or
+word, which the proportional path holds. A code modulated at clk200 would add the DAC's switch edges
+every period, which its own toggle deck judges instead (`fine_toggle`). The lane stops if the nominal run fails or
 any run does not lock, and counts the other runs that fail a check after lock
 (`training_failed_runs`). The settled run's sampling edges, stretched
 about the ring's reset release to the period that the table gives at those codes, and the trace's

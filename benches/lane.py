@@ -53,6 +53,12 @@ def supply_lines():
     ]
 
 
+DAC = "xlane.xclocks.xring.xdac"
+DAC_START = ".ic " + " ".join(f"v({DAC}.{node})={volts}" for node, volts in
+                              (("vh", 0.788), ("vl", 0.432), ("vbo", 0.917), ("pa", 0.54), ("pb", 0.54),
+                               ("fsum", 0.69), ("dump", 0.69)))
+
+
 def code_ties(coarse, fine, trims):
     lines = []
     for index in range(6):
@@ -100,6 +106,9 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
         "* pads are held at the termination's common mode for the operating point and released at time zero.",
         "* A nodeset found points from which the transient crawled after rst_n rose (fast, or typical when narrowed).",
         ".ic v(rxp)=0.4 v(rxn)=0.4 v(chp)=0.4 v(chn)=0.4 v(xlane.inp)=0.4 v(xlane.inn)=0.4",
+        "* The steered fine DAC's rails and output nodes are held near their operating point too, because at ss",
+        "* and 95 C every method failed from zero with them free.",
+        DAC_START,
         "xlane rxp rxn vdd 0 iref rst_n ring_req mode_flag " + " ".join(f"trim{i}" for i in range(90)) + " "
         + " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(8)]) + " "
         + " ".join(f"d{k}" for k in range(18)) + " clk200 lane",

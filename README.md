@@ -51,6 +51,9 @@ as each row says. Each names the bench that made it, and
 | fine DAC, largest step less one LSB, typical / slow / fast | +0.035 / +0.043 / +0.031 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
 | fine DAC alone at coarse 32, nominal, largest step less one LSB | +0.033 LSB, steps 0.98 to 1.03 LSB | within 0.75 LSB (own row) | `fine_dac`, typical, schematic |
 | fine DAC alone with mismatch, every step, worst of 4 samples, typical / slow / fast | 0.326 to 1.660 / 0.416 to 1.594 / 0.215 to 1.749 LSB | between 0 and 2 LSB (own rows) | `fine_dac` with mismatch, schematic |
+| fine DAC toggled every 5 ns through kit buffers, worst of 0/1, 31/32, 127/128 and 223/224, typical / slow / fast | -0.331 / -0.412 / -0.225 LSB, each at 223/224 (first cut: +84.9 LSB at 127/128, typical) | within 0.25 LSB (own row, pending at typical and slow) | `fine_toggle` at each corner, schematic |
+| fine DAC toggled at the other 32-unit boundaries, typical | -0.066 / -0.102 / -0.220 / -0.270 LSB at 63/64, 95/96, 159/160, 191/192, kicks within 4.8 LSB ns | | `make fine_boundaries`, schematic |
+| phase kick of one change across 31/32 or 127/128, worst, typical / slow / fast | 0.0144 / 0.0202 / 0.0114 UI at 800 ppm a step (first cut: +863 and +896 LSB ns at 127/128, near 1.4 UI) | at most 0.03 UI (own row) | `fine_toggle` at each corner, schematic |
 | fine step and range at coarse 32, -40 / 95 C, typical / slow / fast | 635 / 588 ppm, 16.19 / 15.00%; 658 / 585 ppm, 16.78 / 14.92%; 631 / 627 ppm, 16.10 / 15.98% | range at least 5% (own row) | `ring` at each corner, schematic |
 | sigma-delta, mean code over 1024 clk200 cycles against 11 fixed words, largest step | 0 LSB, 1 LSB | within 1/256 LSB, at most 1 LSB (own rows) | `sigma_delta`, Icarus |
 | model CPU time, typical / slow / fast | 1164 / 1085 / 1293 s | | `model` at each corner in the clean-clone CI run of b2383df |

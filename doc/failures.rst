@@ -292,6 +292,11 @@ levels in LSB. The first cut's series-switched DAC read +863 and +896 LSB ns and
 Lane
 ----
 
+- ``lane`` at slow on the steered fine DAC (clean-clone CI run of ebcbb81): the operating point
+  failed in every method from zero (gmin and source stepping), stopping on a pad's ESD diode, and
+  the bench exited. The DAC's rails, output cascodes' drains and fsum and dump now start near their
+  operating point by ``.ic``, as the pads already did, and the same deck then converged by source
+  stepping at slow, typical and fast.
 - ``channel``: the first check of the pulse response against the FFT of S21 was off by a factor
   of two, because the bench drove 0.4 V open circuit where the comparison assumed 0.8 V. The source
   now swings 0.8 V differential open circuit, and the two agree within 0.01% rms.

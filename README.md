@@ -46,7 +46,7 @@ as each row says. Each names the bench that made it, and
 | model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.7 / 1135.0 / 1125.9 ps against 1187 ps | printed | `lane` at each corner, model |
 | lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 14.40 / 17.45 / 13.34 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 674 / 503 / 1001 ppm | at least 300 ppm | `model` at each corner, model |
-| ramp margin early / late through -40 to 95 C in 10 ms, typical / slow / fast | 0.312 / 0.327, 0.298 / 0.307, 0.313 / 0.328 UI, no slip | at least 0.2 UI | `model` at each corner, model |
+| ramp margin early / late through -40 to 95 C in 10 ms, with the fine DAC's kicks and toggled errors, typical / slow / fast | 0.333 / 0.347, 0.298 / 0.308, 0.306 / 0.316 UI, no slip (ideal DAC: 0.312 / 0.327, 0.298 / 0.307, 0.313 / 0.328) | at least 0.2 UI | `model` at each corner in the CI run of ebcbb81, model |
 | ring drift at the frozen coarse code at 27 C / 95 C from -40 C, and the fine code through the ramp, typical / slow / fast | +1.89 / +2.59%, 134 to 97; +1.75 / +3.58%, 135 to 68; -2.18 / -7.84%, 150 to 249 | | `model` at each corner, model |
 | fine DAC, largest step less one LSB, typical / slow / fast | +0.035 / +0.043 / +0.031 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
 | fine DAC alone at coarse 32, nominal, largest step less one LSB | +0.033 LSB, steps 0.98 to 1.03 LSB | within 0.75 LSB (own row) | `fine_dac`, typical, schematic |
@@ -199,8 +199,10 @@ synthesises the logic, builds the IBIS file and the AMI library, runs `make test
 datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
+The steered fine DAC's clean-clone run of `.ci/run` on ebcbb81 ended with SIGNOFF FAIL for `ikadem.toml`, exit 2, in 3879 s and 29316 CPU s, because the slow lane's operating point failed (doc/failures.rst, Lane); every other miss was on the pending list, and the fast lane read 54.00% for `model_agreement` and 867.8 ppm for `lane_table_error`, typical 15.32% and 254.6 ppm. The lanes took 4379 and 4584 CPU s at typical and fast, the models 1502 / 1386 / 1609 and `fine_toggle` 383 / 367 / 357, and every `fine_dac` run about 230 s against 17 before. The clean-clone run of 6e72ed0, which starts the DAC's rails near their operating point, was still running when this was written: its slow lane ran with 0 errors, 521.9 ppm against the table and 0.16% against the model in 4640 CPU s, and its verdict, CPU sum and wall time are not recorded here, nor is `doc/datasheet.md` regenerated from it.
+
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone, nothing else running) was on commit e452195, one CPU count and corner reader for the command
+clone, nothing else running) that ended green was on commit e452195, one CPU count and corner reader for the command
 benches. It ended with SIGNOFF OPEN for `ikadem.toml` (64 of 68 items, the same four misses as
 below, 11 of 11 faults caught), SIGNOFF PASS for `sampler_array.toml`, 342 tests passed, the
 datasheet written (`doc/datasheet.md`, committed from that run), exit 0, in 2799 s and 20408 CPU s;

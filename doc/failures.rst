@@ -289,6 +289,16 @@ levels in LSB. The first cut's series-switched DAC read +863 and +896 LSB ns and
   gmin stepping through the decode. Smooth code sources over steps of 0.1 code took 330 s, and a
   larger ``itl2`` 580 s, so the sweep is unchanged.
 
+- ``fine_dac`` on the steered DAC took 156 to 230 CPU s a run against 17 before (clean-clone CI
+  run of ebcbb81). The ``dc`` sweep over the code failed direct iteration, both gmin steppings and
+  source stepping at every code, each a new operating point, and each code fell back to ngspice's
+  transient operating point; a tighter or looser reltol, a larger itl2, rshunt, a larger gmin, a
+  Gray-code order and the transient operating point alone all kept that. An ``op`` at each code
+  with the direct attempt skipped converges by dynamic gmin stepping alone: the same currents to
+  nine digits over codes 0 to 11, and ``fine_dac`` at typical reads the same figures (-0.0108 LSB,
+  steps 0.9892 to 1.0071) in 111 CPU s (``signoff sim`` run on this change). Why the sweep's
+  continuation fails where a fresh operating point does not was not found.
+
 Lane
 ----
 
@@ -545,6 +555,16 @@ Logic
   bench. The case now starts the lock check 700 ppm off (1.5 times the hold), beyond what the
   integral path takes in during the check. The faulted RTL reads 577 ppm at lock and fails, and the
   RTL locks in 10.68 us at 131 ppm.
+- ``lock_walk_removed`` escaped in the clean-clone CI runs of ebcbb81 and d32f7ea: with the plant
+  taking the steered fine DAC's table, ``lock_hop8`` passed with the no-walk part removed. hop8's
+  four transitions in 64 bits fall one in each half of a word and on the edge channels' positions
+  only when its bit 0 starts a word, and where the word frame falls on the data grid follows the
+  loop's history: on the table the frame stood 8 bits off, ``single_i`` was low in 789 of 800 words
+  and the pattern failed the single-transition part instead. With the ideal DAC the frame had stood
+  on bit 0 by chance. The bench now places hop8 on the frame that the logic set on the training
+  pattern (its rising edge's offset, ``rise_first``), through the plant's whole-bit pattern shift;
+  ``lock_hop8`` passes on the RTL and fails with the part removed, with the table and with an ideal
+  DAC (runs of the one case in a copy with the fault's patch).
 
 Logic flow
 ----------

@@ -196,6 +196,7 @@ class Plant:
         self.data_ppm = float(data_ppm)
         self._pattern = pattern
         self.previous_pattern = pattern
+        self.shift_bits = self.previous_shift_bits = 0
         self.switch_ui = -math.inf            # positions before this still carry the previous pattern
         self.amplitude_mv = float(amplitude_mv)
         self.transition_ui = float(transition_ui)
@@ -251,12 +252,19 @@ class Plant:
     def pattern(self, name):
         """A new pattern from the next period's D1 on: the source switches at a bit boundary between D0 and D1,
         where no edge sample lies, so the switch itself makes no edge vote and no edge quality count."""
+        self.switch_pattern(name)
+
+    def switch_pattern(self, name, shift_bits=0):
+        """As the pattern setter, with the new pattern's bit 0 placed shift_bits later on the data grid, so that a
+        bench can put a pattern's transitions where the logic's word frame needs them."""
         if name not in PATTERNS:
             raise PlantError(f"pattern must be one of {PATTERNS}, not {name!r}")
-        if name != self._pattern:
-            self.previous_pattern = self._pattern
+        if not isinstance(shift_bits, (int, np.integer)):
+            raise PlantError(f"a pattern is shifted by whole bits, not {shift_bits!r}")
+        if name != self._pattern or shift_bits != self.shift_bits:
+            self.previous_pattern, self.previous_shift_bits = self._pattern, self.shift_bits
             self.switch_ui = self.phase_ui + 0.5
-            self._pattern = name
+            self._pattern, self.shift_bits = name, int(shift_bits)
 
     @property
     def ui_s(self):
@@ -275,9 +283,10 @@ class Plant:
         """Held differential input at each position, with the previous pattern before a switch."""
         before = [position < self.switch_ui for position in positions_ui]
         if not any(before):
-            return self.pattern_mv(self.pattern, positions_ui)
-        old = iter(self.pattern_mv(self.previous_pattern, [x for x, b in zip(positions_ui, before) if b]))
-        new = iter(self.pattern_mv(self.pattern, [x for x, b in zip(positions_ui, before) if not b]))
+            return self.pattern_mv(self.pattern, [x - self.shift_bits for x in positions_ui])
+        old = iter(self.pattern_mv(self.previous_pattern,
+                                   [x - self.previous_shift_bits for x, b in zip(positions_ui, before) if b]))
+        new = iter(self.pattern_mv(self.pattern, [x - self.shift_bits for x, b in zip(positions_ui, before) if not b]))
         return [next(old) if b else next(new) for b in before]
 
     def pattern_mv(self, pattern, positions_ui):

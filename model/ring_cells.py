@@ -102,35 +102,52 @@ class FineDac:
     fine_per_coarse: float     # one fine LSB about mid code, in coarse steps at the starving node
 
 
+def fine_alters(code):
+    """The alter lines that put a fine code on the bench's bit sources, at the supply kept in vdd_keep."""
+    return [f"alter vfine{index} dc = {'$vdd_keep' if code >> index & 1 else '0'}" for index in range(FINE_BITS)]
+
+
 def write_dac_deck(folder, coarse):
-    """The ring DAC alone: its fine code swept over every value, then a test current into iprop against
+    """The ring DAC alone: its fine code set to every value in turn, then a test current into iprop against
     the step to the next coarse code, read at the DAC's own supply and at the starving node."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(FINE_BITS)])
     step_up = [f"alter vcoarse{index} dc = {'$vdd_keep' if (coarse + 1) >> index & 1 else '0'}" for index in range(6)]
     step_back = [f"alter vcoarse{index} dc = {'$vdd_keep' if coarse >> index & 1 else '0'}" for index in range(6)]
+    bits = [f"let bit{index} = floor(code / {1 << index}) - 2 * floor(code / {2 << index})" for index in range(FINE_BITS)]
     lines = [
         f"ring dac fine sweep and pump weight at coarse {coarse}",
         *spice.header_lines(),
         "vdd vdd 0 {vdd}",
-        "vcount count 0 0",
         "iiref vdd iref {0.4*iref}",
-        *code_ties(coarse),
+        *code_ties(coarse, 0),
         "vdacm vdd vdd_dac 0",
         f"xdac {codes} iprop iref istarve vdd_dac 0 ring_dac",
         "itest 0 iprop 0",
         "cprop iprop 0 20f   ; pump output drains, idle",
         # One fine step is about a thousandth of the supply current. At the default reltol of 1e-3
         # a seeded sweep once stopped with the fine reference 4 mV off, a 6 LSB step.
-        ".option reltol=1e-5",
+        # A dc sweep over the code failed direct, gmin and source stepping at every code on the steered
+        # DAC and fell back to the transient operating point (156 CPU s at typical); an operating point
+        # at each code from gmin stepping alone, the direct attempt skipped, takes about a third of it.
+        ".option reltol=1e-5 noopiter",
         ".control",
-        f"dc vcount 0 {FINE_CODES - 1} 1",
-        "wrdata dac.txt i(vdacm)",
-        f"alter vcount dc = {FINE_CODES // 2}",
+        "set appendwrite",
+        "let code = 0",
         "op",
         "let vdd_level = v(vdd)",
         "set vdd_keep = $&vdd_level",
+        f"while code < {FINE_CODES}",
+        *bits,
+        *[f"alter vfine{index} dc = $vdd_keep * bit{index}" for index in range(FINE_BITS)],
+        "op",
+        "let supply = i(vdacm)",
+        "wrdata dac.txt code supply",
+        "let code = code + 1",
+        "end",
+        *fine_alters(FINE_CODES // 2),
+        "op",
         "let v_base = v(istarve)",
         "set base_keep = $&v_base",
         f"alter itest dc = {TEST_CURRENT_A:g}",
@@ -145,7 +162,7 @@ def write_dac_deck(folder, coarse):
         "let coarse_fraction = ($test_keep - $base_keep) / ($coarse_keep - $base_keep)",
         "echo coarse_fraction = $&coarse_fraction",
         *step_back,
-        f"alter vcount dc = {FINE_CODES // 2 + FINE_PROBE}",
+        *fine_alters(FINE_CODES // 2 + FINE_PROBE),
         "op",
         f"let fine_fraction = (v(istarve) - $base_keep) / ($coarse_keep - $base_keep) / {FINE_PROBE}",
         "echo fine_fraction = $&fine_fraction",
@@ -154,13 +171,15 @@ def write_dac_deck(folder, coarse):
     ]
     path = folder / "dac.sp"
     path.write_text("\n".join(lines) + "\n")
+    (folder / "dac.txt").unlink(missing_ok=True)    # the deck appends a row a code
     return path
 
 
 def read_dac(path):
-    """Fine DAC output in LSBs at every code, from the supply current of the sweep."""
-    table = measure.read_wrdata(path, ["supply"])
-    if table["time"].size != FINE_CODES or not np.allclose(table["time"], np.arange(FINE_CODES)):
+    """Fine DAC output in LSBs at every code, from the supply current at each code's operating point
+    (a row a code: the code and the current, each after its plot's scale)."""
+    table = measure.read_wrdata(path, ["code", "supply"])
+    if table["code"].size != FINE_CODES or not np.array_equal(table["code"], np.arange(FINE_CODES)):
         raise MeasureError(f"{path}: the sweep does not hold the {FINE_CODES} fine codes")
     return fine_lsb(table["supply"])
 

@@ -98,7 +98,21 @@ def test_the_sweep_runs_with_a_tight_reltol(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     lines = ring_cells.write_dac_deck(tmp_path, 32).read_text().splitlines()
-    assert lines.index(".option reltol=1e-5") < lines.index(".control")
+    assert lines.index(".option reltol=1e-5 noopiter") < lines.index(".control")
+
+
+def test_the_sweep_sets_each_bit_of_the_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "dac.txt").write_text("left from an earlier run\n")
+    lines = ring_cells.write_dac_deck(tmp_path, 32).read_text().splitlines()
+    assert not (tmp_path / "dac.txt").exists()
+    assert "let bit0 = floor(code / 1) - 2 * floor(code / 2)" in lines
+    assert "let bit7 = floor(code / 128) - 2 * floor(code / 256)" in lines
+    # The mid code and the probe above it: 128 is bit 7 alone, 192 bits 6 and 7.
+    assert ring_cells.fine_alters(128)[6:] == ["alter vfine6 dc = 0", "alter vfine7 dc = $vdd_keep"]
+    assert ring_cells.fine_alters(192)[5:] == ["alter vfine5 dc = 0", "alter vfine6 dc = $vdd_keep",
+                                                "alter vfine7 dc = $vdd_keep"]
 
 
 # FAULT

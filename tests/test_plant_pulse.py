@@ -91,6 +91,21 @@ def test_a_switch_leaves_d0_on_the_old_pattern():
     assert later == [0] * plant.CHANNELS
 
 
+@pytest.mark.parametrize("shift", [0, 3, 24])
+def test_a_shifted_pattern_puts_its_bit_0_shift_bits_later(shift):
+    ring = quiet(None, pattern="training", transition_ui=0.2)
+    ring.phase_ui = -1.0
+    ring.switch_pattern("hop8", shift)
+    # hop8 rises at its bit 0 and falls at its bit 16: read in the middle of the bits around both edges.
+    held = ring.input_mv([shift - 0.5, shift + 0.5, shift + 15.5, shift + 16.5])
+    assert [value > 0 for value in held] == [False, True, True, False]
+
+
+def test_a_pattern_shift_refuses_a_fraction_of_a_bit():
+    with pytest.raises(plant.PlantError, match="whole bits"):
+        quiet(None).switch_pattern("hop8", 0.5)
+
+
 @pytest.mark.parametrize("offset_mv, expected", [(2.0, 1), (-2.0, 0)])
 def test_a_dead_input_carries_its_common_offset(offset_mv, expected):
     ring = quiet(None, pattern="idle", dead_offset_mv=offset_mv)

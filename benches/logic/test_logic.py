@@ -34,6 +34,7 @@ SHORT_IDLE_GAP_S = 2e-6                  # running between the cut-short trim an
 STUCK_DROP_US = 5.0                      # four edge activity windows of 1.28 us
 VALID_LATENCY_CYCLES = 4                 # word_valid follows the sequencer's state through the demux
 RELOCK_LIMIT_US = 20.0
+HOP8_FRAME_OFFSET = 0                    # hop8's bit 0 at the start of a word, on E1's position
 RELOCK_HOLD_PERIODS = 2000               # 10 us on the data after a relock
 BAD_DROP_US = 2.56                       # two activity windows from the onset of a bad input to the drop
 DATA_LEAD_PERIODS = 1000                 # 5 us of PRBS7 in lock before a bad input, with the count watched
@@ -442,7 +443,7 @@ async def foreign_at_lock_check(bench, checks, spec):
     bench.set_idle(False)
     reached = await bench.until(lambda bench: bench.status.state == registers.LOCK, LOCK_WAIT_S)
     checks.add(f"{spec['lock_pattern']}: lock check reached on the training pattern", reached)
-    plant.pattern = spec["lock_pattern"]
+    plant.switch_pattern(spec["lock_pattern"], frame_shift_bits(bench, spec["lock_pattern"]))
     if "lock_pattern_error" in spec:
         set_error(plant, bench.coarse, bench.mean_fine, spec["lock_pattern_error"])
     switch_s = plant.time_s
@@ -450,6 +451,22 @@ async def foreign_at_lock_check(bench, checks, spec):
     checks.add(f"{spec['lock_pattern']}: no lock", not locked,
                f"lock after {(plant.time_s - switch_s) * 1e6:.2f} us" if locked else "")
     plant.pattern = "training"
+
+
+def frame_shift_bits(bench, pattern):
+    """hop8 (transitions at 0, 16, 40 and 56 of its 64 bits) fails only the lock test's no-walk part when its
+    bit 0 starts a word: the transitions then sit at 0 and 16 of one word and 8 and 24 of the next, one in
+    each half and each on an edge channel's position (E1 at 0, E0 at 8). Where the word frame falls on the
+    data grid follows the loop's history, so the pattern is placed on the frame that the logic has set on
+    the training pattern: the training pattern's rising edge lies on bit 0 of the data grid modulo 32, and
+    rise_first gives its offset in the word. The other patterns fail their part of the lock test at any
+    frame, and are not moved."""
+    if pattern != "hop8":
+        return 0
+    rise = unsigned(bench.dut.rise_first, None)
+    if rise is None:
+        raise RuntimeError("rise_first is unresolved at the lock check, so hop8 cannot be placed on the word frame")
+    return (HOP8_FRAME_OFFSET - rise) % (2 * plant_model.PATTERN_HALF_BITS)
 
 
 def residual_at_lock_check(error):

@@ -54,9 +54,25 @@ def supply_lines():
 
 
 DAC = "xlane.xclocks.xring.xdac"
-DAC_START = ".ic " + " ".join(f"v({DAC}.{node})={volts}" for node, volts in
-                              (("vh", 0.788), ("vl", 0.432), ("vbo", 0.917), ("pa", 0.54), ("pb", 0.54),
-                               ("fsum", 0.69), ("dump", 0.69)))
+DAC_START_NODES = ("vh", "vl", "vbo", "pa", "pb", "fsum", "dump")
+
+
+def dac_start(folder, coarse, fine):
+    """The steered fine DAC's rails and output nodes at its own operating point, alone at the lane's codes
+    and corner, as {node: volts}: the lane starts them there."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(8)])
+    lines = [f"ring dac operating point at coarse {coarse} fine {fine}", *spice.header_lines(), "vdd vdd 0 {vdd}",
+             "iiref vdd iref {0.4*iref}   ; the bias block hands the ring 20 uA of the bench's 50 uA",
+             *ring_cells.code_ties(coarse, fine), f"xdac {codes} iprop iref istarve vdd 0 ring_dac",
+             "cprop iprop 0 20f   ; pump output drains, idle", ".control", "op",
+             *[f"print v(xdac.{node})" for node in DAC_START_NODES], ".endc", ".end"]
+    deck = folder / "dac_start.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text = spice.run(deck)
+    return {node: measure.read_printed(text, f"v(xdac.{node})", "DAC operating-point deck", 0.0, 1.5)
+            for node in DAC_START_NODES}
 
 
 def code_ties(coarse, fine, trims):
@@ -79,7 +95,7 @@ def cursor_delay():
     return float(times[np.argmax(pulse)] - EDGE_S / 2)
 
 
-def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
+def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s, dac_volts):
     points = prbs.pwl_points(bits, UI_S, EDGE_S, -OPEN_VOLTS / 4, OPEN_VOLTS / 4, start_s, idle=0.0)
     positive = " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
     negative = " ".join(f"{t:.5g} {-v:.4g}" for t, v in points)
@@ -106,9 +122,10 @@ def write_lane_deck(folder, coarse, fine, start_s, bits, stop_s):
         "* pads are held at the termination's common mode for the operating point and released at time zero.",
         "* A nodeset found points from which the transient crawled after rst_n rose (fast, or typical when narrowed).",
         ".ic v(rxp)=0.4 v(rxn)=0.4 v(chp)=0.4 v(chn)=0.4 v(xlane.inp)=0.4 v(xlane.inn)=0.4",
-        "* The steered fine DAC's rails and output nodes are held near their operating point too, because at ss",
-        "* and 95 C every method failed from zero with them free.",
-        DAC_START,
+        "* The steered fine DAC's rails and output nodes are held at the DAC's own operating point at these codes",
+        "* too, because at ss and 95 C every method failed from zero with them free (a nodeset fails there too).",
+        "* One set of slow-corner values at every corner put the typical lane 1800 ppm off for the whole run.",
+        ".ic " + " ".join(f"v({DAC}.{node})={volts:.5g}" for node, volts in dac_volts.items()),
         "xlane rxp rxn vdd 0 iref rst_n ring_req mode_flag " + " ".join(f"trim{i}" for i in range(90)) + " "
         + " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(8)]) + " "
         + " ".join(f"d{k}" for k in range(18)) + " clk200 lane",
@@ -168,10 +185,11 @@ def segment_plan(offset, period, delay, first_bit):
     }
 
 
-def held_comparison(wave, plan, vdd, delay, pulse, stop):
+def held_comparison(wave, plan, vdd, delay, pulse, stop, aperture):
     """Smallest held voltage on the right side over the compared bits, from the model and from the transistors, in mV.
 
-    The model takes every bit at the instant that the transistors sampled it."""
+    The model takes every bit at the instant that the transistors sampled it: the gate's vdd/2 fall
+    moved by the switch's aperture, which the hold deck measures."""
     pulse_time, pulse_hold = pulse
     model_worst, lane_worst = np.inf, np.inf
     for k in range(16):
@@ -182,14 +200,14 @@ def held_comparison(wave, plan, vdd, delay, pulse, stop):
             raise measure.MeasureError(f"channel {k} sampled past the bits sent")
         sent = plan["bits"][bit]
         # The pulse response's time runs from the start of its rising edge, and the source's edges are centred on the bit boundary.
-        phases = instants - (plan["start"] + bit * UI_S - EDGE_S / 2)
+        phases = instants + aperture - (plan["start"] + bit * UI_S - EDGE_S / 2)
         predicted = agreement.held_at_instants_mv(pulse_time, pulse_hold, plan["bits"], bit, phases)
         lane_worst = min(lane_worst, agreement.smallest_held_from_lane_mv(held * 1e3, sent))
         model_worst = min(model_worst, float(np.min(predicted * (2.0 * sent - 1))))
     return model_worst, lane_worst
 
 
-def measure_segment(folder, plan, period, vdd, delay, pulse):
+def measure_segment(folder, plan, period, vdd):
     """Errors, bits, energy, phase, votes and held voltages of one segment's compared words."""
     wave = measure.read_wrdata(folder / "lane.txt", WAVE_NAMES)
     clk_rise = measure.crossings(wave["time"], wave["clk200"], vdd / 2, rising=True)
@@ -210,14 +228,13 @@ def measure_segment(folder, plan, period, vdd, delay, pulse):
     energy = measure.supply_energy(wave["time"], -wave["ivdd"], vdd, *window)
     edges = clk_rise[(clk_rise > window[0]) & (clk_rise < window[1] + 2 * period)]
     excursion, _ = measure.phase_excursion_ui(edges, PERIOD_S, UI_S)
-    model_mv, lane_mv = held_comparison(wave, plan, vdd, delay, pulse, window[1])
     return {
         "wave": wave, "edges": edges, "lag": lag, "errors": errors, "bits": received.size,
         "energy": energy, "window_s": window[1] - window[0], "excursion": excursion,
         "clk200_ppm": measure.frequency_error_ppm(edges, PERIOD_S),
         "up_share": measure.high_fraction(wave["time"], wave["up"], vdd / 2, *window),
         "dn_share": measure.high_fraction(wave["time"], wave["dn"], vdd / 2, *window),
-        "model_held_mv": model_mv, "lane_held_mv": lane_mv, "setup_s": setup, "hold_s": hold,
+        "window": window, "setup_s": setup, "hold_s": hold,
     }
 
 
@@ -291,11 +308,12 @@ def main():
     # 60 to 70 ps earlier, and a source placed there left the transistors pulling the other way and the
     # model's held voltages 40% off at typical (doc/failures.rst, Lane), so the lock point is printed only.
     plans, decks = [], []
+    dac_volts = dac_start(folder / "dac_start", coarse, fine)
     for index, first_bit in enumerate(SEGMENT_STARTS):
         plan = segment_plan(offset, period, delay, first_bit)
         place = folder / f"segment{index}"
         place.mkdir(exist_ok=True)
-        decks.append(write_lane_deck(place, coarse, fine, plan["start"], plan["bits"], plan["stop"]))
+        decks.append(write_lane_deck(place, coarse, fine, plan["start"], plan["bits"], plan["stop"], dac_volts))
         plans.append(plan)
     children = time.time()
     with ThreadPoolExecutor(3) as pool:
@@ -304,12 +322,22 @@ def main():
         gain_job = pool.submit(pump_gain_ppm, folder, table, coarse, fine, dacs)
         stalled = run_decks(decks)
         pulse_time, pulse_hold, _ = pulse_job.result()
-        pulse_hold = pulse_hold * hold_job.result()
+        gain = hold_job.result()
+        pulse_hold = pulse_hold * gain
         gain_up_ppm, gain_dn_ppm = gain_job.result()
     lock_delay = lock_delay_s((pulse_time, pulse_hold), table, coarse, fine, gain_up_ppm, gain_dn_ppm)
     # clk200 follows the data, so the words are read on the data's own period.
-    results = [measure_segment(deck.parent, plan, PERIOD_S, vdd, delay, (pulse_time, pulse_hold))
-               for deck, plan in zip(decks, plans)]
+    results = [measure_segment(deck.parent, plan, PERIOD_S, vdd) for deck, plan in zip(decks, plans)]
+    # The model reads the pulse at the switch's effective sampling instant, which the hold deck's channel
+    # gives with the lane's own gate fall (the median one of the first segment) driving its switch.
+    wave = results[0]["wave"]
+    channel, fall = measure.median_slope_fall(wave["time"], [wave[f"ck{k}"] for k in range(16)], vdd / 2,
+                                              plans[0]["compare_from"], results[0]["window"][1])
+    gate = front_end.gate_fall(wave["time"], wave[f"ck{channel}"], fall)
+    aperture = front_end.aperture_s(folder / "aperture", temp, vdd, gain, front_end.GATE_FALL_AT_S, gate)
+    for result, plan in zip(results, plans):
+        result["model_held_mv"], result["lane_held_mv"] = held_comparison(
+            result["wave"], plan, vdd, delay, (pulse_time, pulse_hold), result["window"][1], aperture)
 
     # FIGURES
     bits = sum(result["bits"] for result in results)
@@ -350,6 +378,8 @@ def main():
     print(f"pump_dn_ppm = {gain_dn_ppm:.1f}")
     print(f"free_running_ppm = {free_ppm:.1f}")
     print(f"table_error_ppm = {abs(free_ppm - predicted_ppm):.1f}")
+    print(f"aperture_channel = {channel}")
+    print(f"aperture_ps = {aperture * 1e12:.2f}")
     print(f"model_held_mv = {model_mv:.2f}")
     print(f"lane_held_mv = {lane_mv:.2f}")
     print(f"margin_error_pct = {agreement.margin_error_pct(model_mv, lane_mv):.2f}")

@@ -286,8 +286,9 @@ flow rows. The fine DAC and frequency word work covers T3, T4 and Q1 to Q3. T2 i
      - The transistors scatter about 8 mV rms about the model, because the lane's time step does not
        resolve the instant at which a switch opens.
      - medium
-     - Tighter time step at the sampling edges and in the ring, paid for elsewhere. Not built.
-     - Rows ``model_agreement`` and ``lane_table_error`` (pending).
+     - Tighter time step at the sampling edges and in the ring, paid for elsewhere. Not built; the
+       model's reading instant is the switch's measured one (X6).
+     - Rows ``model_agreement`` and ``lane_table_error`` (``lane_table_error`` pending).
    * - T3
      - The fine DAC's major carry breaks under mismatch (1.33 +- 1.18 LSB over thirty seeds).
      - high
@@ -683,6 +684,17 @@ steered fine DAC and its toggle deck (``fine_toggle``).
      - Bench ``logic_loss`` (all 14 cases), ``make slip_count`` (threshold 1: 39 and 40 of 40 seeds
        within two windows at +1% and -1%; threshold 4: 19 and 15), row ``logic_quality_in_lock``
        (0 in every hold of the main cases).
+   * - X6
+     - Found while closing the model's agreement at fast: the model read the held pulse at each gate's
+       vdd/2 fall, but the switch stops following its input 13 to 22 ps earlier, and at fast the
+       smallest sample lies on a 1.2 mV/ps slope past the pulse's peak, so the model read 23.48 mV
+       where the transistors held 51.03 mV (54.00%, clean-clone CI run of ebcbb81).
+     - high
+     - The lane copies its own median gate fall onto the hold deck's switch, ramps the input through
+       zero across it, and the model reads the pulse at the instant where the tracked node equals the
+       held value over the hold gain.
+     - Row ``model_agreement`` at every corner, with ``aperture_ps`` printed by ``lane``; the
+       measurement's tests in ``tests/test_model_budget.py`` and ``tests/test_measure.py``.
 
 Open deviation
 --------------

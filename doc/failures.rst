@@ -307,6 +307,27 @@ Lane
   the bench exited. The DAC's rails, output cascodes' drains and fsum and dump now start near their
   operating point by ``.ic``, as the pads already did, and the same deck then converged by source
   stepping at slow, typical and fast.
+- The same ``.ic`` broke the typical lane (clean-clone CI run of d32f7ea, and a ``signoff sim`` run of
+  ``lane`` at typical on it): one set of slow-corner voltages held fsum at 0.69 V for the operating
+  point where the typical DAC sits at 0.78 V, the starving line started off its level and relaxed
+  slower than the run, and the ring ran 1470 ppm fast with a 0.389 UI phase excursion. The words
+  still aligned without error, but the held comparison met a sample on the wrong bit (-77.2 mV) and
+  the bench exited. A ``.nodeset`` at the same values finds the true point at typical (fsum 0.7795 V)
+  but fails every method at slow. The lane now runs the DAC alone at its codes and corner first (an
+  operating point that converges by gmin stepping) and starts the seven nodes there: within 1 to 3 mV
+  of the lane's free operating point at typical and fast. The cause in the DAC stays open
+  (``fine_dac_operating_point`` in pending).
+- ``model_agreement`` at fast, 54.00% in the clean-clone CI run of ebcbb81 (model 23.48 mV, lane 51.03
+  mV). The model read the tracked pulse at each gate's vdd/2 fall, but the switch stops following its
+  input earlier. Attempt 1, evaluated on that run's waveforms (and the slow ones of the run of
+  6e72ed0): a ramp through the hold deck with its own gate-pulse driver puts the effective instant
+  11.4, 13.1 and 16.3 ps before the fall at fast, typical and slow, and with it the row reads 0.09%,
+  11.97% and 15.86%. The lane's own gates fall slower there than the driver's on the hold deck
+  (median 0.056 against 0.076 V/ps at fast), and a slower tap edge into the driver does not slow its
+  output, so attempt 2 drives the hold deck's switch with a copy of the lane's own median gate fall:
+  13.2, 16.3 and 22.0 ps, and 7.63%, 11.13% and 17.99% (fast, typical, slow). The lane now measures
+  the aperture that way on every run and prints it. A short ramp moved the figure: spans of 0.1 to
+  0.8 V gave -8.0 to -11.4 ps at fast, as the ramp's start settled through the pads at the fall.
 - ``channel``: the first check of the pulse response against the FFT of S21 was off by a factor
   of two, because the bench drove 0.4 V open circuit where the comparison assumed 0.8 V. The source
   now swings 0.8 V differential open circuit, and the two agree within 0.01% rms.

@@ -49,6 +49,26 @@ def read_wrdata(path, names):
     return {"time": time, **{name: table[:, 2 * index + 1] for index, name in enumerate(names)}}
 
 
+def median_slope_fall(time, waves, level, start, stop):
+    """Of every downward crossing of level between start and stop in any of waves, the one whose slope there
+    (over 5 ps either side) is the median, as (index of its wave, time); the upper median of an even count."""
+    time = np.asarray(time, float)
+    falls = []
+    for index, values in enumerate(waves):
+        values = np.asarray(values, float)
+        if values.shape != time.shape:
+            raise MeasureError(f"wave {index} has {values.size} points against {time.size} times")
+        for crossing in crossings(time, values, level, rising=False):
+            if start < crossing < stop:
+                slope = (np.interp(crossing - 5e-12, time, values) - np.interp(crossing + 5e-12, time, values)) / 10e-12
+                falls.append((slope, index, float(crossing)))
+    if not falls:
+        raise MeasureError(f"no wave falls through {level:g} between {start:g} and {stop:g}")
+    falls.sort()
+    _, index, crossing = falls[len(falls) // 2]
+    return index, crossing
+
+
 def crossings(time, values, level, rising=True):
     """Times at which values cross level upwards (rising) or downwards, by linear interpolation."""
     time, values = np.asarray(time, float), np.asarray(values, float)

@@ -111,18 +111,14 @@ def write_deck(folder, temp_c):
     return path
 
 
-def write_hold_deck(folder, temp_c):
-    """One channel opened by a real gate-pulse driver on a DC differential input, at both signs of the input.
-
-    The switch's channel charge depends on the input, so the held difference is a little smaller than
-    the tracked one; the pulse deck tracks continuously and cannot show it."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def hold_netlist(title, temp_c, source_p, source_n, late_rise_s=0.8e-9, gate=None):
+    """One channel opened by a real gate-pulse driver: ck0 falls on the rise of late, which starts at late_rise_s.
+    With gate (a source's value, such as a pwl), ck0 is driven by it instead and the driver is left out."""
     ck = " ".join(["ck0"] + [f"ckoff{k}" for k in range(1, 18)])
     hp = " ".join(f"hp{k}" for k in range(18))
     hn = " ".join(f"hn{k}" for k in range(18))
-    lines = [
-        f"hold gain of one channel at {temp_c:g} C",
+    return [
+        title,
         *spice.header_lines(),
         f".temp {temp_c:g}",
         f".include {ROOT}/spice/channel.sp",
@@ -130,16 +126,16 @@ def write_hold_deck(folder, temp_c):
         "",
         "* SUPPLY, REFERENCE AND INPUT",
         *supply_lines(),
-        f"vinp srcp 0 {0.4 + HOLD_STEP_V / 2:g}",
-        f"vinn srcn 0 {0.4 - HOLD_STEP_V / 2:g}",
+        f"vinp srcp 0 {source_p}",
+        f"vinn srcn 0 {source_n}",
         f"rinp srcp inp {SOURCE_OHM}",
         f"rinn srcn inn {SOURCE_OHM}",
         "",
         "* GATE PULSE",
         "* The switch tracks once early has fallen and samples on the rise of late, as in the clock bank.",
         f"vearly early 0 pwl(0 {{vdd}} 0.2n {{vdd}} {0.2e-9 + TAP_EDGE_S:.4g} 0)",
-        f"vlate late 0 pwl(0 0 0.8n 0 {0.8e-9 + TAP_EDGE_S:.4g} {{vdd}})",
-        "xgp early late ck0 vdd 0 gatepulse",
+        f"vlate late 0 pwl(0 0 {late_rise_s:.4g} 0 {late_rise_s + TAP_EDGE_S:.4g} {{vdd}})",
+        f"vgate ck0 0 {gate}" if gate else "xgp early late ck0 vdd 0 gatepulse",
         *[f"rckoff{k} ckoff{k} 0 {CODE_OHM:g}" for k in range(1, 18)],
         f"xsampler inp inn {ck} {hp} {hn} 0 sampler_array",
         "cwhp0 hp0 0 2f   ; 10 um of Metal2, array's hold port to amplifier",
@@ -148,6 +144,19 @@ def write_hold_deck(folder, temp_c):
         "* CHANNEL",
         *channel_lines(0),
         "",
+    ]
+
+
+def write_hold_deck(folder, temp_c):
+    """One channel opened by a real gate-pulse driver on a DC differential input, at both signs of the input.
+
+    The switch's channel charge depends on the input, so the held difference is a little smaller than
+    the tracked one; the pulse deck tracks continuously and cannot show it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [
+        *hold_netlist(f"hold gain of one channel at {temp_c:g} C", temp_c, f"{0.4 + HOLD_STEP_V / 2:g}",
+                      f"{0.4 - HOLD_STEP_V / 2:g}"),
         ".control",
         "save v(ck0) v(hp0) v(hn0) v(inp) v(inn) v(vdd)",
         "op",
@@ -170,6 +179,7 @@ def write_hold_deck(folder, temp_c):
         "meas tran held_minus find held at=$read_keep",
         f"let hold_gain = ($held_keep - held_minus) / {2 * HOLD_STEP_V:g}",
         "echo hold_gain = $&hold_gain",
+        "echo fall_s = $&fall_minus",
         ".endc",
         ".end",
     ]
@@ -185,7 +195,110 @@ def read_hold_gain(log_text):
 
 def hold_gain(folder, temp_c):
     """Held over tracked differential input of one channel at temp_c, with the real gate-pulse edge."""
-    return read_hold_gain(spice.run(write_hold_deck(folder, temp_c)))
+    return hold_figures(folder, temp_c)[0]
+
+
+def hold_figures(folder, temp_c):
+    """The hold gain and the time of the gate's vdd/2 fall on the hold deck, in s."""
+    text = spice.run(write_hold_deck(folder, temp_c))
+    return read_hold_gain(text), measure.read_printed(text, "fall_s", "hold deck", 0.2e-9, 1.2e-9)
+
+
+# APERTURE
+# The switch stops following its input before the gate reaches vdd/2. The hold deck is run twice more
+# with the input ramped through zero across the fall, once opening and once left tracking, and the
+# instant at which the tracked node equals the held value (over the hold gain) is the switch's
+# effective sampling instant. The ramp has the slope of the held pulse at the fast lane's smallest
+# sample, past the pulse's peak.
+APERTURE_SLOPE_V_PER_S = 1.2e9
+APERTURE_SPAN_V = 0.8            # differential, -400 to +400 mV: a ramp that starts 333 ps before the fall
+# leaves the figure where it stays; spans of 0.1, 0.2, 0.3, 0.5 and 0.8 V gave -8.0, -9.5, -10.4, -11.2 and
+# -11.4 ps at fast and -40 C, the shorter ramps' start still settling through the pads at the fall.
+TRACK_LATE_S = 2e-9              # late rises after the run ends, so the switch tracks throughout
+GATE_FALL_AT_S = 0.95e-9         # where a lane's gate fall is put in the aperture deck, as the driver's falls
+GATE_BEFORE_S = 250e-12          # of a lane's gate fall copied before its vdd/2 crossing
+GATE_AFTER_S = 150e-12           # and after it
+
+
+def gate_fall(time_s, gate_v, fall_s, at_s=GATE_FALL_AT_S):
+    """One gate fall of a lane run as (time, volts) for the aperture deck: GATE_BEFORE_S before its vdd/2
+    crossing to GATE_AFTER_S after it, moved to at_s, held at its first value from time zero."""
+    time_s, gate_v = np.asarray(time_s, float), np.asarray(gate_v, float)
+    if not (time_s[0] <= fall_s - GATE_BEFORE_S and fall_s + GATE_AFTER_S <= time_s[-1]):
+        raise measure.MeasureError(f"the gate fall at {fall_s:g} s lies too near the end of the run to be copied")
+    inside = (time_s > fall_s - GATE_BEFORE_S) & (time_s < fall_s + GATE_AFTER_S)
+    times = np.concatenate([[fall_s - GATE_BEFORE_S], time_s[inside], [fall_s + GATE_AFTER_S]])
+    volts = np.interp(times, time_s, gate_v)
+    times = times - fall_s + at_s
+    return np.concatenate([[0.0], times]), np.concatenate([[volts[0]], volts])
+
+
+def ramp_pwl(sign, centre_s):
+    """One side's source: the differential input ramps from -sign to +sign times half the span, through zero at centre_s."""
+    half_s = APERTURE_SPAN_V / 2 / APERTURE_SLOPE_V_PER_S
+    low, high = 0.4 - sign * APERTURE_SPAN_V / 4, 0.4 + sign * APERTURE_SPAN_V / 4
+    return f"pwl(0 {low:g} {centre_s - half_s:.6g} {low:g} {centre_s + half_s:.6g} {high:g})"
+
+
+def write_aperture_deck(folder, temp_c, centre_s, opens, gate=None):
+    """The hold deck with the ramp; the switch opens on late's rise at 0.8 ns, or never when opens is false.
+
+    gate, when given, is the (time, volts) of a gate fall taken from a lane run, which then drives ck0
+    itself: the ramp run follows it, and the tracking run holds its first value throughout."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = "ramp" if opens else "track"
+    drive = None
+    if gate is not None:
+        times, volts = gate
+        drive = ("pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, volts)) + ")") if opens else f"{volts[0]:.6g}"
+    lines = [
+        *hold_netlist(f"aperture of one channel at {temp_c:g} C, {name}", temp_c, ramp_pwl(1, centre_s),
+                      ramp_pwl(-1, centre_s), 0.8e-9 if opens else TRACK_LATE_S, drive),
+        ".control",
+        "save v(ck0) v(hp0) v(hn0)",
+        "tran 0.2p 1.2n 0 0.25p",      # 1 ps steps moved the figure 1.7 ps at fast
+        f"wrdata {name}.txt v(hp0)-v(hn0) v(ck0)",
+        ".endc",
+        ".end",
+    ]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_aperture_s(ramp, track, vdd, gain):
+    """Effective sampling instant less the gate's vdd/2 fall, in s (negative: the switch samples before it).
+
+    ramp and track are (time, differential, ck0) of the opening and the tracking run."""
+    if not 0.5 <= gain <= 1.1:
+        raise measure.MeasureError(f"a hold gain of {gain!r} is not a gain that the hold deck gives")
+    time, held_v, ck = (np.asarray(column, float) for column in ramp)
+    falls = measure.crossings(time, ck, vdd / 2, rising=False)
+    if falls.size != 1:
+        raise measure.MeasureError(f"the ramp run's gate crosses vdd/2 downwards {falls.size} times, not once")
+    fall = float(falls[0])
+    held = float(np.interp(fall + HOLD_READ_S, time, held_v)) / gain
+    track_time, tracked, _ = (np.asarray(column, float) for column in track)
+    # The middle half of the ramp, clear of its start where the tracked node still settles.
+    quarter_s = APERTURE_SPAN_V / 4 / APERTURE_SLOPE_V_PER_S
+    inside = (track_time > fall - quarter_s) & (track_time < fall + quarter_s)
+    if inside.sum() < 10 or np.any(np.diff(tracked[inside]) <= 0):
+        raise measure.MeasureError("the tracking run does not rise steadily across the gate's fall")
+    if not tracked[inside][0] < held < tracked[inside][-1]:
+        raise measure.MeasureError(f"the held {held * 1e3:.2f} mV lies outside the tracked ramp around the fall")
+    return float(np.interp(held, tracked[inside], track_time[inside])) - fall
+
+
+def aperture_s(folder, temp_c, vdd, gain, fall_s, gate=None):
+    """Run the opening and the tracking ramp about the gate's fall, and read the aperture."""
+    runs = []
+    for opens in (True, False):
+        deck = write_aperture_deck(folder, temp_c, fall_s, opens, gate)
+        spice.run(deck)
+        wave = measure.read_wrdata(deck.with_suffix(".txt"), ["held", "ck"])
+        runs.append((wave["time"], wave["held"], wave["ck"]))
+    return read_aperture_s(runs[0], runs[1], vdd, gain)
 
 
 def read_temperature(log_text, temp_c):

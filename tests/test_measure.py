@@ -174,3 +174,33 @@ def test_setup_and_hold_refuse_an_edge_without_changes():
         measure.setup_hold_s([10.0], [2.0, 4.0])
     with pytest.raises(measure.MeasureError):
         measure.setup_hold_s([], [2.0, 4.0])
+
+
+# MEDIAN GATE FALL
+def gate_falls(falls_and_slopes, time):
+    """A gate at 1.2 V that falls through 0.6 V at each given time with the given slope in V/s, rising again 100 ps later."""
+    wave = np.full(time.size, 1.2)
+    for fall, slope in falls_and_slopes:
+        ramp = 0.6 - slope * (time - fall)
+        wave = np.where((time > fall - 0.6 / slope) & (time < fall + 100e-12), np.clip(ramp, 0, 1.2), wave)
+    return wave
+
+
+def test_the_median_slope_fall_is_picked_in_either_order():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    slow, middle, fast = (0.3e-9, 3e10), (0.8e-9, 5e10), (1.3e-9, 8e10)
+    for order, expected in (([slow, middle, fast], 1), ([middle, fast, slow], 0)):
+        waves = [gate_falls([fall], time) for fall in order]
+        index, crossing = measure.median_slope_fall(time, waves, 0.6, 0, 2e-9)
+        assert index == expected and crossing == pytest.approx(0.8e-9, abs=1e-13)
+    # A window that leaves the slow one out takes the upper median of the two left: the fast one.
+    waves = [gate_falls([slow, middle], time), gate_falls([fast], time)]
+    assert measure.median_slope_fall(time, waves, 0.6, 0.5e-9, 2e-9) == (1, pytest.approx(1.3e-9, abs=1e-13))
+
+
+def test_the_median_slope_fall_refuses_no_fall_or_a_short_wave():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(measure.MeasureError, match="no wave falls"):
+        measure.median_slope_fall(time, [np.full(time.size, 1.2)], 0.6, 0, 1e-9)
+    with pytest.raises(measure.MeasureError, match="points"):
+        measure.median_slope_fall(time, [np.ones(10)], 0.6, 0, 1e-9)

@@ -137,3 +137,53 @@ def test_hold_gain_is_read_and_checked():
     for text in ("no figure\n", "hold_gain = \n", "hold_gain = 2.1\n", "hold_gain = 0.2\n"):
         with pytest.raises(MeasureError):
             front_end.read_hold_gain(text)
+
+
+# APERTURE
+def aperture_runs(effective_s, gain=0.95, fall_s=0.95e-9, slope=1.2e9):
+    """A ramp run whose gate falls through vdd/2 at fall_s and whose switch took the tracked ramp at
+    effective_s (held times the gain), and the tracking run of the same ramp."""
+    time = np.arange(0, 1.2e-9, 0.25e-12)
+    tracked = slope * (time - fall_s)
+    gate = np.clip(0.6 - 5e10 * (time - fall_s), 0, 1.2)
+    held = np.where(time < effective_s, tracked, slope * (effective_s - fall_s)) * gain
+    return (time, held, gate), (time, tracked, np.full(time.size, 1.2))
+
+
+@pytest.mark.parametrize("effective_ps", [-12.0, 5.0])
+def test_the_aperture_is_the_effective_instant_less_the_fall(effective_ps):
+    ramp, track = aperture_runs(0.95e-9 + effective_ps * 1e-12)
+    assert front_end.read_aperture_s(ramp, track, 1.2, 0.95) == pytest.approx(effective_ps * 1e-12, abs=0.05e-12)
+
+
+def test_the_aperture_takes_the_hold_gain_out():
+    # Read with twice the gain, the held value halves and the instant moves to half its distance from
+    # the ramp's zero, which sits on the fall: -12 ps becomes -6 ps.
+    ramp, track = aperture_runs(0.95e-9 - 12e-12, gain=0.95)
+    assert front_end.read_aperture_s(ramp, track, 1.2, 0.95) == pytest.approx(-12e-12, abs=0.05e-12)
+    ramp, track = aperture_runs(0.95e-9 - 12e-12, gain=1.0)
+    assert front_end.read_aperture_s(ramp, track, 1.2, 0.5) == pytest.approx(-24e-12, abs=0.05e-12)
+
+
+def test_the_aperture_refuses_bad_runs():
+    ramp, track = aperture_runs(0.94e-9)
+    time, held, gate = ramp
+    with pytest.raises(MeasureError, match="gain"):
+        front_end.read_aperture_s(ramp, track, 1.2, 2.0)
+    with pytest.raises(MeasureError, match="0 times"):
+        front_end.read_aperture_s((time, held, np.full(time.size, 1.2)), track, 1.2, 0.95)
+    with pytest.raises(MeasureError, match="rise steadily"):
+        front_end.read_aperture_s(ramp, (time, -track[1], track[2]), 1.2, 0.95)
+    with pytest.raises(MeasureError, match="outside"):
+        front_end.read_aperture_s((time, held + 1.0, gate), track, 1.2, 0.95)
+
+
+def test_a_lane_gate_fall_is_moved_to_the_deck_fall():
+    time = np.arange(0, 50e-9, 1e-12)
+    gate = np.where(time < 30e-9, 1.2, 0.0)
+    times, volts = front_end.gate_fall(time, gate, 30e-9)
+    assert times[0] == 0 and volts[0] == 1.2
+    assert np.interp(front_end.GATE_FALL_AT_S - 2e-12, times, volts) == 1.2
+    assert np.interp(front_end.GATE_FALL_AT_S + 2e-12, times, volts) == 0.0
+    with pytest.raises(MeasureError, match="end of the run"):
+        front_end.gate_fall(time, gate, 49.9e-9)

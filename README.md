@@ -39,10 +39,10 @@ as each row says. Each names the bench that made it, and
 | d200 setup / hold at clk200's rising edge, typical / slow / fast | 2308 / 2649, 2230 / 2713, 2361 / 2608 ps | at least 1500 ps (own rows) | `lane` at each corner, extracted |
 | codes found by rx_logic on the model, typical / slow / fast | 12 and word 141.40 / 27 and 140.98 / 6 and 105.73, the lanes holding fine 141 / 141 / 106 | | `lane` at each corner, RTL on the model's plant |
 | training runs failing a check after lock, typical / slow / fast | 0 / 0 / 0 of 6 | 0 (own row) | `lane` at each corner, RTL on the model's plant |
-| clk200 phase excursion over the compared words, typical / slow / fast | 0.0745 / 0.0337 / 0.0564 UI | at most 0.1 UI (own row) | `lane` at each corner, extracted |
-| free-running ring from the votes against the table, typical / slow / fast | 268.8 / 458.4 / 704.9 ppm | at most 100 ppm (own row, pending) | `lane` at each corner, extracted and model |
-| smallest held voltage, model against transistors, typical / slow / fast | 16.45% (98.80 against 84.84 mV) / 10.43% (100.72 against 91.21 mV) / 38.14% (35.84 against 57.95 mV) | at most 20% (pending at fast) | `lane` at each corner, model and extracted |
-| lane CPU time, typical / slow / fast | 4841 / 4993 / 5598 s | | `lane` at each corner in the clean-clone CI run of b2383df |
+| clk200 phase excursion over the compared words, typical / slow / fast | 0.0954 / 0.0130 / 0.0434 UI | at most 0.1 UI (own row) | `lane`, `signoff sim` runs on edc68b7 at typical and fast, clean-clone CI run of 6e72ed0 at slow, extracted |
+| free-running ring from the votes against the table, typical / slow / fast | 285.2 / 521.9 / 776.6 ppm | at most 100 ppm (own row, pending) | `lane`, the same runs, extracted and model |
+| smallest held voltage, model against transistors, at the switch's measured aperture, typical / fast | 13.46% (96.19 against 84.77 mV, aperture -18.84 ps) / 43.77% (12.71 against 22.59 mV, -12.38 ps); slow not rerun with the aperture (0.16% without it, CI run of 6e72ed0) | at most 20% (pending) | `lane`, `signoff sim` runs on edc68b7, model and extracted |
+| lane CPU time, typical / slow / fast | 3810 / 4640 / 4229 s | | `lane`, the same runs |
 | model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.7 / 1135.0 / 1125.9 ps against 1187 ps | printed | `lane` at each corner, model |
 | lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 14.40 / 17.45 / 13.34 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 674 / 503 / 1001 ppm | at least 300 ppm | `model` at each corner, model |
@@ -56,7 +56,7 @@ as each row says. Each names the bench that made it, and
 | phase kick of one change across 31/32 or 127/128, worst, typical / slow / fast | 0.0144 / 0.0202 / 0.0114 UI at 800 ppm a step (first cut: +863 and +896 LSB ns at 127/128, near 1.4 UI) | at most 0.03 UI (own row) | `fine_toggle` at each corner, schematic |
 | fine step and range at coarse 32, -40 / 95 C, typical / slow / fast | 635 / 588 ppm, 16.19 / 15.00%; 658 / 585 ppm, 16.78 / 14.92%; 631 / 627 ppm, 16.10 / 15.98% | range at least 5% (own row) | `ring` at each corner, schematic |
 | sigma-delta, mean code over 1024 clk200 cycles against 11 fixed words, largest step | 0 LSB, 1 LSB | within 1/256 LSB, at most 1 LSB (own rows) | `sigma_delta`, Icarus |
-| model CPU time, typical / slow / fast | 1164 / 1085 / 1293 s | | `model` at each corner in the clean-clone CI run of b2383df |
+| model CPU time, typical / slow / fast | 1502 / 1386 / 1609 s | | `model` at each corner in the clean-clone CI run of ebcbb81 |
 | eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 160.4 / 165.3 / 155.8 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
 | vote step, dither early, typical | 0.0097 UI, 0.040 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / slow / fast | 0.0055 / 0.0092 / 0.0021 UI rms | printed | `model`, from one stage's .noise, model |
@@ -106,8 +106,10 @@ as each row says. Each names the bench that made it, and
 | logic synthesised | 9802 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on 7443a6b |
 | logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.142 ns at the slow library and 0.332 ns at the fast one, hold 0.251 and 0.107 ns, 0 route violations, 11736 cells, 196380 um2, 1701 CPU s | setup and hold at least 0, 0 violations | `flow` in the CI run of af7d961 |
 
-The lane, model, ring, fine DAC, sigma-delta and sampling-instant figures are from the clean-clone
-CI run of b2383df below, the first with the segmented fine DAC and the frequency word. Its training
+The lane figures are from `signoff sim` runs on edc68b7 (typical, fast) and the clean-clone CI run
+of 6e72ed0 (slow), on the steered fine DAC; the model, ring, fine DAC, sigma-delta and sampling-instant
+figures, where a row names no other run, are from the clean-clone CI run of b2383df below, the first
+with the segmented fine DAC and the frequency word. Its training
 found new codes at every corner, and the lanes hold the settled word's nearest code as a static fine
 code. The trim figures are from the CI run of 69fb19d (`channel_trim` with 8 samples at each corner
 on its shorter search, signoff's fixed seeds), the array's own figures from
@@ -126,9 +128,11 @@ lane's free-running ring 268.8, 458.4 and 704.9 ppm from the table's prediction 
 fast, against 67.2, 732.9 and 50.7 ppm with the first fine DAC (pending). At every corner the source
 puts the data samples at the pulse's peak while the bang-bang loop balances 60 to 70 ps earlier, so
 the up vote is high about 75% of the time and the phase is pulled in through the compared words:
-0.075, 0.034 and 0.056 UI, now within 0.1 UI at every corner. The model meets its 20% bar at typical
-and slow and misses it at fast (38.14%, pending), where its held voltage at the new codes is 35.84 mV
-against the transistors' 57.95 mV. A transient run
+0.095 and 0.043 UI at typical and fast on edc68b7 and 0.013 UI at slow (6e72ed0), within 0.1 UI. The
+model reads the held pulse at the switch's effective instant, which the lane measures with its own
+median gate fall driving the hold deck's switch (-18.84 ps at typical, -12.38 ps at fast). It meets its
+20% bar at typical (13.46%) and misses it at fast (43.77%, pending), where the phase sits on the
+pulse's falling side and the transistors' held pulse falls more slowly than the model's. A transient run
 proves no low error rate: ngspice's devices are silent in transient, and each lane compares 384
 bits. The model's margins deduct seven times the rms jitter and noise it states, as an estimate for
 an error rate of 1e-12. The ramp holds at every corner with about 0.3 UI on each side and no slip.
@@ -199,7 +203,7 @@ synthesises the logic, builds the IBIS file and the AMI library, runs `make test
 datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
-The steered fine DAC's clean-clone run of `.ci/run` on ebcbb81 ended with SIGNOFF FAIL for `ikadem.toml`, exit 2, in 3879 s and 29316 CPU s, because the slow lane's operating point failed (doc/failures.rst, Lane); every other miss was on the pending list, and the fast lane read 54.00% for `model_agreement` and 867.8 ppm for `lane_table_error`, typical 15.32% and 254.6 ppm. The lanes took 4379 and 4584 CPU s at typical and fast, the models 1502 / 1386 / 1609 and `fine_toggle` 383 / 367 / 357, and every `fine_dac` run about 230 s against 17 before. The clean-clone run of 6e72ed0, which starts the DAC's rails near their operating point, was still running when this was written: its slow lane ran with 0 errors, 521.9 ppm against the table and 0.16% against the model in 4640 CPU s, and its verdict, CPU sum and wall time are not recorded here, nor is `doc/datasheet.md` regenerated from it.
+The clean-clone run of `.ci/run` on d32f7ea ended with SIGNOFF FAIL for `ikadem.toml`, exit 2, in 5304 s and 35457 CPU s (as `issues ci` reported it; its full output was not kept). Two causes were found afterwards. The fault `lock_walk_removed` escaped, because on the steered DAC's table `lock_hop8` fell on a word frame where hop8 fails another part of the lock test; the bench now places hop8 on the logic's frame (a `signoff sim` run of `logic`: 0 failures in 38 cases, one listed miss, and runs of the case in a copy with the fault's patch, which now fail). And the lane's one set of slow-corner DAC start voltages put the typical lane 1470 ppm off (a `signoff sim` run of `lane` at typical on d32f7ea exited on a held sample read on the wrong bit); the lane now starts the DAC at its own operating point at its codes and corner. The figures in the lane rows above come from `signoff sim` runs on edc68b7. No clean-clone run of `.ci/run` has been made on edc68b7 or later, so neither its verdict nor its time is recorded here, and `doc/datasheet.md` is not regenerated from such a run.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
 clone, nothing else running) that ended green was on commit e452195, one CPU count and corner reader for the command

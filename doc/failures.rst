@@ -326,7 +326,11 @@ Lane
   (median 0.056 against 0.076 V/ps at fast), and a slower tap edge into the driver does not slow its
   output, so attempt 2 drives the hold deck's switch with a copy of the lane's own median gate fall:
   13.2, 16.3 and 22.0 ps, and 7.63%, 11.13% and 17.99% (fast, typical, slow). The lane now measures
-  the aperture that way on every run and prints it. A short ramp moved the figure: spans of 0.1 to
+  the aperture that way on every run and prints it. In its ``signoff sim`` runs (edc68b7, slow on
+  4c193aa) it reads 13.46%, 9.41% and 43.77% at typical, slow and fast: the new DAC start moved the
+  fast lane's phase 18 ps later onto the pulse's falling side, where the transistors hold 22 to 38 mV
+  and the model near 0 mV (a fit gives lane = 0.658 model + 38.9 mV), so the miss at fast is now the
+  held pulse's shape on that side, not the instant. The row stays pending. A short ramp moved the figure: spans of 0.1 to
   0.8 V gave -8.0 to -11.4 ps at fast, as the ramp's start settled through the pads at the fall.
 - ``channel``: the first check of the pulse response against the FFT of S21 was off by a factor
   of two, because the bench drove 0.4 V open circuit where the comparison assumed 0.8 V. The source

@@ -39,10 +39,10 @@ as each row says. Each names the bench that made it, and
 | d200 setup / hold at clk200's rising edge, typical / slow / fast | 2308 / 2649, 2230 / 2713, 2361 / 2608 ps | at least 1500 ps (own rows) | `lane` at each corner, extracted |
 | codes found by rx_logic on the model, typical / slow / fast | 12 and word 141.40 / 27 and 140.98 / 6 and 105.73, the lanes holding fine 141 / 141 / 106 | | `lane` at each corner, RTL on the model's plant |
 | training runs failing a check after lock, typical / slow / fast | 0 / 0 / 0 of 6 | 0 (own row) | `lane` at each corner, RTL on the model's plant |
-| clk200 phase excursion over the compared words, typical / slow / fast | 0.0954 / 0.0130 / 0.0434 UI | at most 0.1 UI (own row) | `lane`, `signoff sim` runs on edc68b7 at typical and fast, clean-clone CI run of 6e72ed0 at slow, extracted |
-| free-running ring from the votes against the table, typical / slow / fast | 285.2 / 521.9 / 776.6 ppm | at most 100 ppm (own row, pending) | `lane`, the same runs, extracted and model |
-| smallest held voltage, model against transistors, at the switch's measured aperture, typical / fast | 13.46% (96.19 against 84.77 mV, aperture -18.84 ps) / 43.77% (12.71 against 22.59 mV, -12.38 ps); slow not rerun with the aperture (0.16% without it, CI run of 6e72ed0) | at most 20% (pending) | `lane`, `signoff sim` runs on edc68b7, model and extracted |
-| lane CPU time, typical / slow / fast | 3810 / 4640 / 4229 s | | `lane`, the same runs |
+| clk200 phase excursion over the compared words, typical / slow / fast | 0.0954 / 0.0167 / 0.0434 UI | at most 0.1 UI (own row) | `lane`, `signoff sim` runs on edc68b7 (slow on 4c193aa, the same lane code), extracted |
+| free-running ring from the votes against the table, typical / slow / fast | 285.2 / 524.8 / 776.6 ppm | at most 100 ppm (own row, pending) | `lane`, the same runs, extracted and model |
+| smallest held voltage, model against transistors, at the switch's measured aperture, typical / slow / fast | 13.46% (96.19 against 84.77 mV, aperture -18.84 ps) / 9.41% (96.41 against 88.12 mV, -20.25 ps) / 43.77% (12.71 against 22.59 mV, -12.38 ps) | at most 20% (pending) | `lane`, `signoff sim` runs on edc68b7, model and extracted |
+| lane CPU time, typical / slow / fast | 3810 / 3041 / 4229 s | | `lane`, the same runs |
 | model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.7 / 1135.0 / 1125.9 ps against 1187 ps | printed | `lane` at each corner, model |
 | lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 14.40 / 17.45 / 13.34 us | at most 20 us | `model` at each corner, RTL on the model's plant |
 | frequency offset held after lock, typical / slow / fast | 674 / 503 / 1001 ppm | at least 300 ppm | `model` at each corner, model |
@@ -106,8 +106,8 @@ as each row says. Each names the bench that made it, and
 | logic synthesised | 9802 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on 7443a6b |
 | logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.142 ns at the slow library and 0.332 ns at the fast one, hold 0.251 and 0.107 ns, 0 route violations, 11736 cells, 196380 um2, 1701 CPU s | setup and hold at least 0, 0 violations | `flow` in the CI run of af7d961 |
 
-The lane figures are from `signoff sim` runs on edc68b7 (typical, fast) and the clean-clone CI run
-of 6e72ed0 (slow), on the steered fine DAC; the model, ring, fine DAC, sigma-delta and sampling-instant
+The lane figures are from `signoff sim` runs on edc68b7 (typical, fast) and 4c193aa (slow, the same
+lane code), on the steered fine DAC; the model, ring, fine DAC, sigma-delta and sampling-instant
 figures, where a row names no other run, are from the clean-clone CI run of b2383df below, the first
 with the segmented fine DAC and the frequency word. Its training
 found new codes at every corner, and the lanes hold the settled word's nearest code as a static fine
@@ -128,10 +128,10 @@ lane's free-running ring 268.8, 458.4 and 704.9 ppm from the table's prediction 
 fast, against 67.2, 732.9 and 50.7 ppm with the first fine DAC (pending). At every corner the source
 puts the data samples at the pulse's peak while the bang-bang loop balances 60 to 70 ps earlier, so
 the up vote is high about 75% of the time and the phase is pulled in through the compared words:
-0.095 and 0.043 UI at typical and fast on edc68b7 and 0.013 UI at slow (6e72ed0), within 0.1 UI. The
+0.095, 0.017 and 0.043 UI at typical, slow and fast, within 0.1 UI. The
 model reads the held pulse at the switch's effective instant, which the lane measures with its own
 median gate fall driving the hold deck's switch (-18.84 ps at typical, -12.38 ps at fast). It meets its
-20% bar at typical (13.46%) and misses it at fast (43.77%, pending), where the phase sits on the
+20% bar at typical (13.46%) and slow (9.41%, -20.25 ps) and misses it at fast (43.77%, pending), where the phase sits on the
 pulse's falling side and the transistors' held pulse falls more slowly than the model's. A transient run
 proves no low error rate: ngspice's devices are silent in transient, and each lane compares 384
 bits. The model's margins deduct seven times the rms jitter and noise it states, as an estimate for
@@ -203,7 +203,7 @@ synthesises the logic, builds the IBIS file and the AMI library, runs `make test
 datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
-The clean-clone run of `.ci/run` on d32f7ea ended with SIGNOFF FAIL for `ikadem.toml`, exit 2, in 5304 s and 35457 CPU s (as `issues ci` reported it; its full output was not kept). Two causes were found afterwards. The fault `lock_walk_removed` escaped, because on the steered DAC's table `lock_hop8` fell on a word frame where hop8 fails another part of the lock test; the bench now places hop8 on the logic's frame (a `signoff sim` run of `logic`: 0 failures in 38 cases, one listed miss, and runs of the case in a copy with the fault's patch, which now fail). And the lane's one set of slow-corner DAC start voltages put the typical lane 1470 ppm off (a `signoff sim` run of `lane` at typical on d32f7ea exited on a held sample read on the wrong bit); the lane now starts the DAC at its own operating point at its codes and corner. The figures in the lane rows above come from `signoff sim` runs on edc68b7. No clean-clone run of `.ci/run` has been made on edc68b7 or later, so neither its verdict nor its time is recorded here, and `doc/datasheet.md` is not regenerated from such a run.
+The clean-clone run of `.ci/run` on d32f7ea ended with SIGNOFF FAIL for `ikadem.toml`, exit 2, in 5304 s and 35457 CPU s (as `issues ci` reported it; its full output was not kept). Two causes were found afterwards. The fault `lock_walk_removed` escaped, because on the steered DAC's table `lock_hop8` fell on a word frame where hop8 fails another part of the lock test; the bench now places hop8 on the logic's frame (a `signoff sim` run of `logic`: 0 failures in 38 cases, one listed miss, and runs of the case in a copy with the fault's patch, which now fail). And the lane's one set of slow-corner DAC start voltages put the typical lane 1470 ppm off (a `signoff sim` run of `lane` at typical on d32f7ea exited on a held sample read on the wrong bit); the lane now starts the DAC at its own operating point at its codes and corner. The figures in the lane rows above come from `signoff sim` runs on edc68b7 and, at slow, 4c193aa. No clean-clone run of `.ci/run` has been made on edc68b7 or later, so neither its verdict nor its time is recorded here, and `doc/datasheet.md` is not regenerated from such a run.
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
 clone, nothing else running) that ended green was on commit e452195, one CPU count and corner reader for the command

@@ -54,27 +54,6 @@ def supply_lines():
 
 
 DAC = "xlane.xclocks.xring.xdac"
-DAC_START_NODES = ("vh", "vl", "vbo", "pa", "pb", "fsum", "dump")
-
-
-def dac_start(folder, coarse, fine):
-    """The steered fine DAC's rails and output nodes at its own operating point, alone at the lane's codes
-    and corner, as {node: volts}: the lane starts them there."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    codes = " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(8)])
-    lines = [f"ring dac operating point at coarse {coarse} fine {fine}", *spice.header_lines(), "vdd vdd 0 {vdd}",
-             "iiref vdd iref {0.4*iref}   ; the bias block hands the ring 20 uA of the bench's 50 uA",
-             *ring_cells.code_ties(coarse, fine), f"xdac {codes} iprop iref istarve vdd 0 ring_dac",
-             "cprop iprop 0 20f   ; pump output drains, idle", ".control", "op",
-             *[f"print v(xdac.{node})" for node in DAC_START_NODES], ".endc", ".end"]
-    deck = folder / "dac_start.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    text = spice.run(deck)
-    return {node: measure.read_printed(text, f"v(xdac.{node})", "DAC operating-point deck", 0.0, 1.5)
-            for node in DAC_START_NODES}
-
-
 def code_ties(coarse, fine, trims):
     lines = []
     for index in range(6):
@@ -308,7 +287,7 @@ def main():
     # 60 to 70 ps earlier, and a source placed there left the transistors pulling the other way and the
     # model's held voltages 40% off at typical (doc/failures.rst, Lane), so the lock point is printed only.
     plans, decks = [], []
-    dac_volts = dac_start(folder / "dac_start", coarse, fine)
+    dac_volts = ring_cells.dac_operating_point(folder / "dac_start", coarse, fine)
     for index, first_bit in enumerate(SEGMENT_STARTS):
         plan = segment_plan(offset, period, delay, first_bit)
         place = folder / f"segment{index}"

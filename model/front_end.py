@@ -179,7 +179,6 @@ def write_hold_deck(folder, temp_c):
         "meas tran held_minus find held at=$read_keep",
         f"let hold_gain = ($held_keep - held_minus) / {2 * HOLD_STEP_V:g}",
         "echo hold_gain = $&hold_gain",
-        "echo fall_s = $&fall_minus",
         ".endc",
         ".end",
     ]
@@ -195,13 +194,7 @@ def read_hold_gain(log_text):
 
 def hold_gain(folder, temp_c):
     """Held over tracked differential input of one channel at temp_c, with the real gate-pulse edge."""
-    return hold_figures(folder, temp_c)[0]
-
-
-def hold_figures(folder, temp_c):
-    """The hold gain and the time of the gate's vdd/2 fall on the hold deck, in s."""
-    text = spice.run(write_hold_deck(folder, temp_c))
-    return read_hold_gain(text), measure.read_printed(text, "fall_s", "hold deck", 0.2e-9, 1.2e-9)
+    return read_hold_gain(spice.run(write_hold_deck(folder, temp_c)))
 
 
 # APERTURE
@@ -213,8 +206,8 @@ def hold_figures(folder, temp_c):
 APERTURE_SLOPE_V_PER_S = 1.2e9
 APERTURE_SPAN_V = 0.8            # differential, -400 to +400 mV: a ramp that starts 333 ps before the fall
 # leaves the figure where it stays; spans of 0.1, 0.2, 0.3, 0.5 and 0.8 V gave -8.0, -9.5, -10.4, -11.2 and
-# -11.4 ps at fast and -40 C, the shorter ramps' start still settling through the pads at the fall.
-TRACK_LATE_S = 2e-9              # late rises after the run ends, so the switch tracks throughout
+# -11.4 ps at fast and -40 C with the hold deck's own driver, the shorter ramps' start still settling
+# through the pads at the fall.
 GATE_FALL_AT_S = 0.95e-9         # where a lane's gate fall is put in the aperture deck, as the driver's falls
 GATE_BEFORE_S = 250e-12          # of a lane's gate fall copied before its vdd/2 crossing
 GATE_AFTER_S = 150e-12           # and after it
@@ -240,21 +233,17 @@ def ramp_pwl(sign, centre_s):
     return f"pwl(0 {low:g} {centre_s - half_s:.6g} {low:g} {centre_s + half_s:.6g} {high:g})"
 
 
-def write_aperture_deck(folder, temp_c, centre_s, opens, gate=None):
-    """The hold deck with the ramp; the switch opens on late's rise at 0.8 ns, or never when opens is false.
-
-    gate, when given, is the (time, volts) of a gate fall taken from a lane run, which then drives ck0
-    itself: the ramp run follows it, and the tracking run holds its first value throughout."""
+def write_aperture_deck(folder, temp_c, centre_s, opens, gate):
+    """The hold deck with the ramp, its switch driven by gate, the (time, volts) of a gate fall taken from
+    a lane run: the opening run follows it, and the tracking run (opens false) holds its first value."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = "ramp" if opens else "track"
-    drive = None
-    if gate is not None:
-        times, volts = gate
-        drive = ("pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, volts)) + ")") if opens else f"{volts[0]:.6g}"
+    times, volts = gate
+    drive = ("pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, volts)) + ")") if opens else f"{volts[0]:.6g}"
     lines = [
         *hold_netlist(f"aperture of one channel at {temp_c:g} C, {name}", temp_c, ramp_pwl(1, centre_s),
-                      ramp_pwl(-1, centre_s), 0.8e-9 if opens else TRACK_LATE_S, drive),
+                      ramp_pwl(-1, centre_s), gate=drive),
         ".control",
         "save v(ck0) v(hp0) v(hn0)",
         "tran 0.2p 1.2n 0 0.25p",      # 1 ps steps moved the figure 1.7 ps at fast
@@ -290,7 +279,7 @@ def read_aperture_s(ramp, track, vdd, gain):
     return float(np.interp(held, tracked[inside], track_time[inside])) - fall
 
 
-def aperture_s(folder, temp_c, vdd, gain, fall_s, gate=None):
+def aperture_s(folder, temp_c, vdd, gain, fall_s, gate):
     """Run the opening and the tracking ramp about the gate's fall, and read the aperture."""
     runs = []
     for opens in (True, False):

@@ -175,6 +175,27 @@ def write_dac_deck(folder, coarse):
     return path
 
 
+DAC_START_NODES = ("vh", "vl", "vbo", "pa", "pb", "fsum", "dump")
+
+
+def dac_operating_point(folder, coarse, fine):
+    """The steered fine DAC's rails and output nodes at its own operating point, alone at the codes and the
+    corner, as {node: volts}: the lane starts them there, because from zero its operating point fails at ss."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = " ".join([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(FINE_BITS)])
+    lines = [f"ring dac operating point at coarse {coarse} fine {fine}", *spice.header_lines(), "vdd vdd 0 {vdd}",
+             "iiref vdd iref {0.4*iref}   ; the bias block hands the ring 20 uA of the bench's 50 uA",
+             *code_ties(coarse, fine), f"xdac {codes} iprop iref istarve vdd 0 ring_dac",
+             "cprop iprop 0 20f   ; pump output drains, idle", ".control", "op",
+             *[f"print v(xdac.{node})" for node in DAC_START_NODES], ".endc", ".end"]
+    deck = folder / "dac_start.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text = spice.run(deck)
+    return {node: measure.read_printed(text, f"v(xdac.{node})", "DAC operating-point deck", 0.0, 1.5)
+            for node in DAC_START_NODES}
+
+
 def read_dac(path):
     """Fine DAC output in LSBs at every code, from the supply current at each code's operating point
     (a row a code: the code and the current, each after its plot's scale)."""

@@ -695,6 +695,12 @@ steered fine DAC and its toggle deck (``fine_toggle``).
        held value over the hold gain.
      - Row ``model_agreement`` at every corner, with ``aperture_ps`` printed by ``lane``; the
        measurement's tests in ``tests/test_model_budget.py`` and ``tests/test_measure.py``.
+   * - X7
+     - With a start code above about 50 at fast and -40 C, every discard ran the ring mode check at
+       the start code, read the fundamental past +100% and asked for ring pulses without end.
+     - high
+     - The check always runs at code 32.
+     - Logic cases ``fast_lane_c63_restart`` and ``fast_lane_c63_idle``.
 
 Open deviation
 --------------

@@ -590,6 +590,17 @@ Logic
   pattern (its rising edge's offset, ``rise_first``), through the plant's whole-bit pattern shift;
   ``lock_hop8`` passes on the RTL and fails with the part removed, with the table and with an ideal
   DAC (runs of the one case in a copy with the fault's patch).
+- ``logic`` with a start code of 63 on the lane's own fast table (quick clock-path runs at ff, 1.26 V
+  and -40 C: 339.9 MHz at code 32, 438.1 MHz at code 63): after a restart through the control
+  register, or idle raised while the search measured at code 63, the slice never locked and made 74
+  ring requests in 25 us. Every discard, and a hold left with no valid coarse code, put the ring
+  mode check at the start code, where the fundamental reads +119%, past the check's +100% harmonic
+  limit, so each check asked for a ring pulse and resumed at the same code. The benches wrote the
+  start code only after reset, so the first check ran at the reset code 32, and their fast plant
+  (the planned ring times 1.27) put code 63 at 67% fast. The check now always runs at code 32,
+  where the fundamental is 70% fast at this corner, the fastest, and the coarse search then starts from
+  the start code. ``fast_lane_c63_restart`` and ``fast_lane_c63_idle`` lock in 10.01 and 10.38 us
+  with no ring request. With only the discard mended the idle case still made one ring request.
 
 Logic flow
 ----------

@@ -850,8 +850,9 @@ def design_text():
         "first-order sigma-delta on clk200.",
         "",
         "rx_logic runs on clk100, the recovered clk200 divided by two. During electrical idle it trims the offset of "
-        "all 18 channels. It then checks the ring's mode, searches the coarse code on a training pattern of sixteen "
-        "ones and sixteen zeros, sets the frequency word and waits for lock. In the data state it delivers 32-bit "
+        "all 18 channels. It then checks the ring's mode at coarse code 32, searches the coarse code from the host's "
+        "start code (any of 0 to 63) on a training pattern of sixteen ones and sixteen zeros, sets the frequency word "
+        "and waits for lock. In the data state it delivers 32-bit "
         "words with word_valid at 100 MHz, checks PRBS7 and serves the host's registers.",
     ]
 

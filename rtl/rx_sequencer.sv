@@ -117,7 +117,8 @@ module rx_sequencer #(
   localparam int          WaitWidth     = $clog2(SettleCycles + 1);
   localparam int          PassWidth     = $clog2(CoarseMaxSteps + FinePasses + 1);
   localparam logic [31:0] AlignPattern  = 32'h0000_ffff;
-  localparam int          HarmonicLimit = CheckPeriods * 32;  // an error above +100%, because code 32 runs 65% fast at fast and -40 C
+  localparam logic [5:0]  CheckCode     = 6'd32;  // the ring mode check's code, whatever the start code
+  localparam int          HarmonicLimit = CheckPeriods * 32;  // an error above +100%, because code 32 runs up to 70% fast at fast and -40 C
 
   // STATE
   state_e                  state_q, state_d, resume_q, resume_d;
@@ -418,7 +419,9 @@ module rx_sequencer #(
         end
 
         // RING MODE CHECK
-        // A void check is a ring more than half slow or no pattern at all, never a harmonic mode.
+        // The check runs at CheckCode, because at fast and -40 C the fundamental passes +100% above about
+        // code 50. The coarse search then starts from the start code. A void check is a ring more than half
+        // slow or no pattern at all, never a harmonic mode.
         StRingCheck: begin
           if (void_result) begin
             state_d      = StCoarse;
@@ -658,7 +661,8 @@ module rx_sequencer #(
               state_d  = StFine;
               passes_d = '0;
             end else begin
-              state_d = StRingCheck;
+              state_d  = StRingCheck;
+              coarse_d = CheckCode;
             end
           end
         end
@@ -745,7 +749,7 @@ module rx_sequencer #(
     train_req_d = (state_d == StWait) || (train_req_q && state_d == StRelock);
 
     if (discard) begin
-      coarse_d       = coarse_start_i;
+      coarse_d       = CheckCode;
       word_d         = FineMid;
       coarse_valid_d = 1'b0;
       coarse_end_d   = 1'b0;
@@ -783,7 +787,7 @@ module rx_sequencer #(
       count_q         <= '0;
       move_unit_q     <= 1'b0;
       move_up_q       <= 1'b0;
-      coarse_q        <= 6'd32;
+      coarse_q        <= CheckCode;
       word_q          <= FineMid;
       base_q          <= FineMid;
       offset_q        <= 1'b0;

@@ -57,6 +57,11 @@ PLANNED_RING = RingTable(np.arange(COARSE_CODES), 130e6 * ((28 + np.arange(COARS
 SLOW_COLD_RING = RingTable.from_points({0: 84.4613e6, 4: 99.0214e6, 32: 170.235e6, 59: 214.022e6, 63: 219.148e6},
                                        FINE_UNIT_SCALE * 246.349)
 
+# The lane's clock path at fast (ff, 1.26 V, -40 C) from quick runs at fine 128 (python -m model.clock_path
+# --codes 0 6 16 32 63 on the lane's fast netlist, on ec812a5), and one fine LSB of 0.0230 coarse steps from
+# the DAC deck at code 6. Code 32 runs 70% fast and code 63 119% fast, past the ring mode check's +100%.
+FAST_LANE_RING = RingTable.from_points({0: 152.03e6, 6: 206.89e6, 16: 269.01e6, 32: 339.93e6, 63: 438.09e6}, 804.0)
+
 
 def offsets_with_bad_channel(seed):
     offsets = default_offsets_mv(seed)
@@ -124,6 +129,12 @@ def logic_cases(table=PLANNED_RING):
     # The pulse's discard restarts the search from the start code, so the slow table from code 0 comes
     # close to 20 us.
     case("pulse_late_slow_c0", spread=SLOW_SPREAD, start_coarse=0, harmonic_after_us=12.0, pulse_lock=True, seed=43)
+
+    # RING MODE CHECK AFTER A DISCARD
+    # Every discard returns to the ring mode check, which must pass the fundamental whatever the start code.
+    fast_lane = table_entry(FAST_LANE_RING)
+    case("fast_lane_c63_restart", table=fast_lane, start_coarse=63, restart_us=2.0, seed=45)
+    case("fast_lane_c63_idle", table=fast_lane, start_coarse=63, idle_in_search_us=1.0, seed=46)
 
     # PARKED TRANSITION (C3)
     case("parked", park=True, seed=16)

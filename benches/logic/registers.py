@@ -6,9 +6,13 @@ TRIM_FAILURES = 1                        # channels 0 to 15
 TRIM_FAILURES_EDGE = 2                   # E0 and E1 in bits 1:0
 CODES = 4
 START_COARSE = 7
+CONTROL = 8                              # [0] restart, [1] clear the error counters
 RESTARTS = 10                            # [15:8] ring requests made
 FREQUENCY_WORD = 12
 LINK = 13                                # [15] training wanted, [14] stale alignment, [9:0] edge quality count
+
+# CONTROL FIELDS
+RESTART = 1 << 0
 
 # STATUS FIELDS
 STATE_MASK = 0xF

@@ -243,6 +243,12 @@ async def run_case(dut, spec):
         if spec.get("lock_residual") is not None:
             bench.watchers.append(residual_at_lock_check(spec["lock_residual"]))
         bench.set_idle(False)
+        lock_from_s, lock_label, requests_from = None, "lock", bench.requests
+        if spec.get("restart_us") is not None:
+            lock_from_s, lock_label = await restart_in_search(bench, spec["restart_us"]), "lock after the restart"
+        elif spec.get("idle_in_search_us") is not None:
+            lock_from_s, lock_label = await idle_in_search(bench, checks, spec), "lock after the idle"
+            requests_from = bench.requests
         if spec.get("acquire_us"):
             await acquisition_timer(bench, checks, spec)
             result["lock_us"] = None
@@ -252,7 +258,10 @@ async def run_case(dut, spec):
             checks.add("ring_guard pulse in the search", pulsed)
             result["lock_us"] = await acquire(bench, checks, "lock after the pulse", start_s=bench.harmonic_s) if pulsed else None
         else:
-            result["lock_us"] = await acquire(bench, checks, "lock")
+            result["lock_us"] = await acquire(bench, checks, lock_label, start_s=lock_from_s)
+        if lock_from_s is not None:
+            checks.add(f"{lock_label}: no ring request", bench.requests == requests_from,
+                       f"{bench.requests - requests_from} ring requests")
         if spec.get("park"):
             check_park(bench, checks)
         if spec.get("lock_residual") is not None and result["lock_us"] is not None:
@@ -467,6 +476,28 @@ def frame_shift_bits(bench, pattern):
     if rise is None:
         raise RuntimeError("rise_first is unresolved at the lock check, so hop8 cannot be placed on the word frame")
     return (HOP8_FRAME_OFFSET - rise) % (2 * plant_model.PATTERN_HALF_BITS)
+
+
+async def restart_in_search(bench, delay_us):
+    """The host's restart through the control register, delay_us into the search; returns when it was written."""
+    await bench.time_passes(delay_us * 1e-6)
+    written_s = bench.plant.time_s
+    await bench.write(registers.CONTROL, registers.RESTART)
+    return written_s
+
+
+async def idle_in_search(bench, checks, spec):
+    """Idle raised while the coarse search measures at the start code and released idle_in_search_us later, so
+    that the sequencer leaves hold with no valid coarse code; returns the release."""
+    reached = await bench.until(lambda bench: bench.status.state == registers.COARSE, LOCK_WAIT_S)
+    checks.add("idle in the search: coarse search reached", reached)
+    bench.set_idle(True)
+    await bench.time_passes(spec["idle_in_search_us"] * 1e-6)
+    held = bench.status.state == registers.HOLD and bench.coarse == spec["start_coarse"]
+    checks.add("idle in the search: held at the start code", held,
+               f"state {bench.status.state}, coarse {bench.coarse}")
+    bench.set_idle(False)
+    return bench.plant.time_s
 
 
 def residual_at_lock_check(error):

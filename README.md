@@ -99,11 +99,11 @@ as each row says. Each names the bench that made it, and
 | AMI sampling phase against the model's lock point | -0.0044 UI | printed | `ami`, typical, AMI model and extracted |
 | AMI errors, bits compared, pull-in | 0 in 4 x 8207 bits, 681 bits at worst of 4 starting phases | 0 errors, at least 8192 bits, pull-in within Ignore_Bits of 2048 (own rows) | `ami`, typical, AMI model |
 | AMI jitter tolerance, 100 kHz / 1 MHz / 3 MHz / 10 MHz / 100 MHz | 9.63 / 0.914 / 0.703 / 0.781 / 0.719 UIpp with no error | printed | `make ami_jtol`, AMI model |
-| logic bench | 0 failures in 38 cases, no listed miss, worst first lock 18.77 us (`pulse_late_slow_c0`, after a late pulse), edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, RTL on the model's plant, CI run of af7d961 |
+| logic bench | 0 failures in 40 cases and one listed miss (`slow_c0`, 20.36 us, in pending), worst first lock of the others 18.30 us (`pulse_late_slow_c0`, after a late pulse), start code 63 on the lane's fast table after a restart and after idle in the search 10.01 and 10.38 us with no ring request, edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, RTL on the model's plant, `signoff sim` run on the ring mode check's change |
 | loss of lock on a bad input | 1% step either way: lock and word_valid drop 0.074 to 1.955 us after the step (7 to 197 words delivered), no relock and no ring request in 45 us; dead input with 1 mV rms noise: 0.065 to 0.075 us; with a 2 mV offset: 0.075 to 0.095 us; three seeds each | within 2.56 us, 0 failures in 14 cases, quality count 0 in lock on PRBS7 (own rows); the fault without the edge quality rule fails 13 of them | `logic_loss`, RTL on the plant with the transistors' pulse, CI run of af7d961 |
 | relock on data | 6.27 us after PRBS7 returns from an 80 us dead input, through the wait's retry, no ring request, stale alignment set; training pattern in the wait locks through the fine set and clears it | relock, no ring request, status bits (own row) | `logic_loss`, CI run of af7d961 |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
-| logic synthesised | 9802 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on 7443a6b |
+| logic synthesised | 9832 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on the ring mode check's change |
 | logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.142 ns at the slow library and 0.332 ns at the fast one, hold 0.251 and 0.107 ns, 0 route violations, 11736 cells, 196380 um2, 1701 CPU s | setup and hold at least 0, 0 violations | `flow` in the CI run of af7d961 |
 
 The lane figures are from `signoff sim` runs on edc68b7 (typical, fast) and 4c193aa (slow, the same
@@ -382,12 +382,13 @@ sets a stale-alignment status bit that the next word alignment clears. An acquis
 state entry clears asks for a ring pulse when a search has not locked in 20 us. It never holds the
 ring in reset, and asks ring_guard for a pulse with a rising edge of ring_req.
 
-Bench `logic` runs 38 self-checking cases in cocotb on Icarus with the loops closed around the model's
+Bench `logic` runs 40 self-checking cases in cocotb on Icarus with the loops closed around the model's
 plant (`model/plant.py`), among them a 4% drift after lock, a dead input, inputs stuck high and silent
 for 200 us, a relock on PRBS7 after 5 us stuck, the ring drifting at twice the model's average
 temperature ramp rate and at its steepest rate at fast (16 ppm a us), a ring that no code brings to the
 data rate, the ring bench's slowest table (slow, -40 C), PRBS7 at 128/127 from the lock check on, a
-case for each part of the lock test and an idle that ends during the trim, and prints the largest
+case for each part of the lock test, an idle that ends during the trim, and a start code of 63 on
+the lane's own fast table after a restart and after idle in the search, and prints the largest
 edge quality count seen while lock is held (row `logic_quality_in_lock`). Bench `logic_loss` runs 14
 cases on the plant with the transistors' hold-node pulse (fast, 95 C), whose lone bits are narrower
 than a UI as the edge quality count needs: the ring stepped +1% and -1% after lock, a dead input with
@@ -396,7 +397,8 @@ word_valid within two activity windows (2.56 us) with no relock and no ring requ
 for 80 us and then PRBS7, relocked through the wait's retry; and the training pattern sent during
 the wait. It prints the words delivered with word_valid high after each bad input's onset, and runs
 alone under the fault that removes the edge quality rule. A case that fails and is known stays in as
-a listed miss, which the bench prints and counts apart; none is listed now. Bench `logic_reset` counts the outputs still unknown after reset
+a listed miss, which the bench prints and counts apart (`slow_c0` in `logic` and `step_minus1_s52` in
+`logic_loss`, both in pending). Bench `logic_reset` counts the outputs still unknown after reset
 from an all-X power-up, and bench `sigma_delta` holds the modulator at 11 fixed words for 1024 clk200
 cycles each and checks the mean code against each word within 1/256 LSB and every step within one LSB.
 

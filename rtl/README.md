@@ -51,7 +51,7 @@ ever asks for a ring pulse, because they run on live data.
 |---|---|---|---|
 | 0 | reset | 8 cycles | |
 | 1 | trim | all five code bits decided, or idle released (decided bits kept, the trim resumes on the next idle) | 1024 |
-| 2 | ring mode check | 8 pattern periods measured; above +100% error a ring request; a void check goes on to the coarse search | 512 |
+| 2 | ring mode check | 8 pattern periods measured at coarse code 32; above +100% error a ring request, otherwise (a void check too) the coarse search from the start code | 512 |
 | 3 | coarse search | error within 6/2048 (about 0.3%), a code at the end of its range, a one-code reversal or 16 moves; a void measurement steps the code up by 8, or repeats on a run under 4 samples | 2048 |
 | 4 | fine set | a long pass with an error of one count or less, or 6 passes; a word outside 16'h1000 to 16'hEF00 returns to the coarse search | 2048 |
 | 5 | park | transition at E0 or E1 in one word, then the word restored | 1024 |
@@ -59,15 +59,21 @@ ever asks for a ring pulse, because they run on live data.
 | 7 | word alignment | four words equal to 0x0000ffff | 256 |
 | 8 | data | word_valid high; a loss of lock goes to the relock on data, or to the wait when the word reached its end | |
 | 9 | ring request | 34 cycles | |
-| 10 | hold | idle released: fine set if the coarse code is valid, otherwise ring mode check; with idle high, a trim cut short or skipped runs first | |
+| 10 | hold | idle released: fine set if the coarse code is valid, otherwise ring mode check at code 32; with idle high, a trim cut short or skipped runs first | |
 | 11 | relock on data | 4 vote windows in a row, each with at least 12 edge transitions, a vote sign that changes at least 8 times, no one-sided verdict and no edge quality count; the training pattern (a valid run-length measurement) goes to the fine set | 2048, then the wait |
 | 12 | wait | a retry of the relock when a window with transitions and clean edges follows a window without transitions, or every 16 windows, never after a word at its end; the training pattern goes to the fine set, idle to hold | |
 
-When the synchronised mode_flag is high in any state other than 9, the sequencer raises ring_req
-and drops the coarse code, the frequency word, the lock and any measurement in progress. It resumes from the ring mode check, or from reset when the flag came during reset or trim,
+When the synchronised mode_flag is high in any state other than 9, the sequencer raises ring_req,
+sets the coarse code back to 32 and drops the frequency word, the lock and any measurement in
+progress. It resumes from the ring mode check, or from reset when the flag came during reset or trim,
 so the trim is run again. The same discard follows a time-out, the acquisition timer and a restart
 through the control register. Idle asserted in states 2 to 8, 11 and 12 moves the sequencer to hold
 with the coarse code and the word frozen.
+
+The ring mode check always runs at coarse code 32, where the fundamental is at most 70% fast (the
+lane's clock path at fast and -40 C), and the coarse search then starts from the start code. At that
+corner the codes above about 50 run more than 100% fast, so a check made there would take the
+fundamental for a harmonic mode.
 
 The acquisition timer runs in the coarse search, the fine set, the park and the lock check, and in a
 ring mode check that it entered already running. No state entry clears it, because a loop between the
@@ -265,7 +271,7 @@ cycle after that. reg_rdata is registered and follows reg_addr within two rising
 | 4 | codes | read | [5:0] coarse and [15:8] fine, as driven, without the modulator's dither |
 | 5 | override | read, write | [5:0] coarse, [6] coarse override enable, [7] fine override enable, [15:8] fine |
 | 6 | trim | read, write | write: [4:0] code, [12:8] channel, [14] apply, [15] override enable; read: code, channel and override enable of the last channel written |
-| 7 | coarse start | read, write | [5:0] first code of every new coarse search, 32 after reset |
+| 7 | coarse start | read, write | [5:0] first code of every new coarse search, any of 0 to 63, 32 after reset; the ring mode check before the search always runs at code 32 |
 | 8 | control | write | [0] restart the sequencer from reset, [1] clear the error counter |
 | 9 | measurement | read | last frequency error in counts of its own measurement, signed |
 | 10 | restarts | read | [3:0] state of the last time-out, [15:8] ring requests made, saturating |

@@ -44,8 +44,8 @@ as each row says. Each names the bench that made it, and
 | smallest held voltage, model against transistors, at the switch's measured aperture, typical / slow / fast | 13.46% (96.19 against 84.77 mV, aperture -18.84 ps) / 9.41% (96.41 against 88.12 mV, -20.25 ps) / 43.77% (12.71 against 22.59 mV, -12.38 ps) | at most 20% (pending) | `lane`, `signoff sim` runs on edc68b7, model and extracted |
 | lane CPU time, typical / slow / fast | 3810 / 3041 / 4229 s | | `lane`, the same runs |
 | model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.7 / 1135.0 / 1125.9 ps against 1187 ps | printed | `lane` at each corner, model |
-| lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 14.40 / 17.45 / 13.34 us | at most 20 us | `model` at each corner, RTL on the model's plant |
-| frequency offset held after lock, typical / slow / fast | 674 / 503 / 1001 ppm | at least 300 ppm | `model` at each corner, model |
+| lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 15.20 / 18.76 / 13.59 us | at most 20 us | `model` at each corner in the clean-clone CI run of 9c04878, RTL on the model's plant |
+| frequency offset held after lock, typical / slow / fast | 610 / 459 / 972 ppm | at least 300 ppm | `model` at each corner in the clean-clone CI run of 9c04878, model |
 | ramp margin early / late through -40 to 95 C in 10 ms, with the fine DAC's kicks and toggled errors, typical / slow / fast | 0.333 / 0.347, 0.298 / 0.308, 0.306 / 0.316 UI, no slip (ideal DAC: 0.312 / 0.327, 0.298 / 0.307, 0.313 / 0.328) | at least 0.2 UI | `model` at each corner in the CI run of ebcbb81, model |
 | ring drift at the frozen coarse code at 27 C / 95 C from -40 C, and the fine code through the ramp, typical / slow / fast | +1.89 / +2.59%, 134 to 97; +1.75 / +3.58%, 135 to 68; -2.18 / -7.84%, 150 to 249 | | `model` at each corner, model |
 | fine DAC, largest step less one LSB, typical / slow / fast | +0.035 / +0.043 / +0.031 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
@@ -56,7 +56,7 @@ as each row says. Each names the bench that made it, and
 | phase kick of one change across 31/32 or 127/128, worst, typical / slow / fast | 0.0144 / 0.0202 / 0.0114 UI at 800 ppm a step (first cut: +863 and +896 LSB ns at 127/128, near 1.4 UI) | at most 0.03 UI (own row) | `fine_toggle` at each corner, schematic |
 | fine step and range at coarse 32, -40 / 95 C, typical / slow / fast | 635 / 588 ppm, 16.19 / 15.00%; 658 / 585 ppm, 16.78 / 14.92%; 631 / 627 ppm, 16.10 / 15.98% | range at least 5% (own row) | `ring` at each corner, schematic |
 | sigma-delta, mean code over 1024 clk200 cycles against 11 fixed words, largest step | 0 LSB, 1 LSB | within 1/256 LSB, at most 1 LSB (own rows) | `sigma_delta`, Icarus |
-| model CPU time, typical / slow / fast | 1502 / 1386 / 1609 s | | `model` at each corner in the clean-clone CI run of ebcbb81 |
+| model CPU time, typical / slow / fast | 1491 / 1410 / 1626 s | | `model` at each corner in the clean-clone CI run of 9c04878 |
 | eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 160.4 / 165.3 / 155.8 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
 | vote step, dither early, typical | 0.0097 UI, 0.040 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
 | ring jitter assumed, typical / slow / fast | 0.0055 / 0.0092 / 0.0021 UI rms | printed | `model`, from one stage's .noise, model |
@@ -99,12 +99,12 @@ as each row says. Each names the bench that made it, and
 | AMI sampling phase against the model's lock point | -0.0044 UI | printed | `ami`, typical, AMI model and extracted |
 | AMI errors, bits compared, pull-in | 0 in 4 x 8207 bits, 681 bits at worst of 4 starting phases | 0 errors, at least 8192 bits, pull-in within Ignore_Bits of 2048 (own rows) | `ami`, typical, AMI model |
 | AMI jitter tolerance, 100 kHz / 1 MHz / 3 MHz / 10 MHz / 100 MHz | 9.63 / 0.914 / 0.703 / 0.781 / 0.719 UIpp with no error | printed | `make ami_jtol`, AMI model |
-| logic bench | 0 failures in 40 cases and one listed miss (`slow_c0`, 20.36 us, in pending), worst first lock of the others 18.30 us (`pulse_late_slow_c0`, after a late pulse), start code 63 on the lane's fast table after a restart and after idle in the search 10.01 and 10.38 us with no ring request, edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, RTL on the model's plant, `signoff sim` run on the ring mode check's change |
+| logic bench | 0 failures in 40 cases and one listed miss (`slow_c0`, 20.36 us, in pending), worst first lock of the others 18.30 us (`pulse_late_slow_c0`, after a late pulse), start code 63 on the lane's fast table after a restart and after idle in the search 10.01 and 10.38 us with no ring request, edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, RTL on the model's plant, clean-clone CI run of 9c04878 |
 | loss of lock on a bad input | 1% step either way: lock and word_valid drop 0.074 to 1.955 us after the step (7 to 197 words delivered), no relock and no ring request in 45 us; dead input with 1 mV rms noise: 0.065 to 0.075 us; with a 2 mV offset: 0.075 to 0.095 us; three seeds each | within 2.56 us, 0 failures in 14 cases, quality count 0 in lock on PRBS7 (own rows); the fault without the edge quality rule fails 13 of them | `logic_loss`, RTL on the plant with the transistors' pulse, CI run of af7d961 |
 | relock on data | 6.27 us after PRBS7 returns from an 80 us dead input, through the wait's retry, no ring request, stale alignment set; training pattern in the wait locks through the fine set and clears it | relock, no ring request, status bits (own row) | `logic_loss`, CI run of af7d961 |
 | outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
-| logic synthesised | 9832 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on the ring mode check's change |
-| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.142 ns at the slow library and 0.332 ns at the fast one, hold 0.251 and 0.107 ns, 0 route violations, 11736 cells, 196380 um2, 1701 CPU s | setup and hold at least 0, 0 violations | `flow` in the CI run of af7d961 |
+| logic synthesised | 9832 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on 9c04878 |
+| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.089 ns at the slow library and 0.378 ns at the fast one, hold 0.248 and 0.102 ns, 0 route violations, 11684 cells, 195565 um2, 1712 CPU s | setup and hold at least 0, 0 violations | `flow` in the clean-clone CI run of 9c04878 |
 
 The lane figures are from `signoff sim` runs on edc68b7 (typical, fast) and 4c193aa (slow, the same
 lane code), on the steered fine DAC; the model, ring, fine DAC, sigma-delta and sampling-instant
@@ -166,10 +166,11 @@ fine code above 128 at fast and -40 C runs the ring faster (452 MHz at fine 255)
 Only the capture of d200, the demux's first stage and the fine code's sigma-delta run on clk200, so
 every core path has 4.74 ns. The sigma-delta loads the frequency word on the clk200 edge that raises
 clk100, two clk200 periods after the word's launch, and adds its upper half a period behind the lower.
-The `flow` bench in the clean-clone CI run of af7d961, on the loss-of-lock logic (edge quality count,
-kept mean word, wait state), met setup and hold at both libraries (setup 0.142 ns at the slow
-library) with 11736 cells in 196380 um2 and no violations, in 1701 CPU s at two threads (`NUM_CORES`
-in flow/rx_logic.tcl). A `signoff sim` run by hand on the same logic before a reorder of rx_integral's
+The `flow` bench in the clean-clone CI run of 9c04878 met setup and hold at both libraries with
+11684 cells in 195565 um2 and no violations, in 1712 CPU s at two threads (`NUM_CORES` in
+flow/rx_logic.tcl). Its worst setup path at the slow library, 0.089 ns, runs on clk100 through the
+sequencer's frequency word (word_o[0] to word_o[5]). The run of af7d961 left 0.142 ns with 11736
+cells, and a `signoff sim` run by hand on the same logic before a reorder of rx_integral's
 flops that changes no function placed 11585 cells and left 0.019 ns on the sigma-delta's upper half
 at clk200, so that path's slack moves with placement by about 0.1 ns. Run 13 by hand, before the
 loss-of-lock logic, met them with 10983 cells. Run 10, before the frequency word, routed in a 641 um square
@@ -203,11 +204,20 @@ synthesises the logic, builds the IBIS file and the AMI library, runs `make test
 datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
-The clean-clone run of `.ci/run` on d32f7ea ended with SIGNOFF FAIL for `ikadem.toml`, exit 2, in 5304 s and 35457 CPU s (as `issues ci` reported it; its full output was not kept). Two causes were found afterwards. The fault `lock_walk_removed` escaped, because on the steered DAC's table `lock_hop8` fell on a word frame where hop8 fails another part of the lock test; the bench now places hop8 on the logic's frame (a `signoff sim` run of `logic`: 0 failures in 38 cases, one listed miss, and runs of the case in a copy with the fault's patch, which now fail). And the lane's one set of slow-corner DAC start voltages put the typical lane 1470 ppm off (a `signoff sim` run of `lane` at typical on d32f7ea exited on a held sample read on the wrong bit); the lane now starts the DAC at its own operating point at its codes and corner. The figures in the lane rows above come from `signoff sim` runs on edc68b7 and, at slow, 4c193aa. No clean-clone run of `.ci/run` has been made on edc68b7 or later, so neither its verdict nor its time is recorded here, and `doc/datasheet.md` is not regenerated from such a run.
+The clean-clone run of `.ci/run` on 9c04878, the ring mode check at code 32 (8 cores, empty HOME,
+shared files beside the clone), ended with SIGNOFF OPEN for `ikadem.toml` (66 of 71 spec items, each
+miss on the pending list: `model_agreement` at fast, `sampling_instant` at fast sample 4,
+`edge_data_bound`, `lane_table_error` and `fine_toggled_mean`; 12 of 12 faults caught), SIGNOFF PASS
+for `sampler_array.toml`, 432 tests passed, the datasheet written (`doc/datasheet.md`, committed from
+that run), exit 0, in 4085 s and 30394 CPU s. A `signoff sim` run of `flow` by hand shared the
+machine for the first 19 minutes (1643 CPU s, outside the sum). The rows above name their own
+runs, and `doc/datasheet.md` holds every row of this one.
+The clean-clone run on d32f7ea had ended with SIGNOFF FAIL, exit 2, in 5304 s and 35457 CPU s,
+because the fault `lock_walk_removed` escaped and the typical lane started the DAC 1470 ppm off
+(doc/failures.rst, Logic and Lane).
 
-The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared files beside the
-clone, nothing else running) that ended green was on commit e452195, one CPU count and corner reader for the command
-benches. It ended with SIGNOFF OPEN for `ikadem.toml` (64 of 68 items, the same four misses as
+The clean-clone run on e452195, one CPU count and corner reader for the command benches, with
+nothing else running, ended with SIGNOFF OPEN for `ikadem.toml` (64 of 68 items, the same four misses as
 below, 11 of 11 faults caught), SIGNOFF PASS for `sampler_array.toml`, 342 tests passed, the
 datasheet written (`doc/datasheet.md`, committed from that run), exit 0, in 2799 s and 20408 CPU s;
 the lanes took 3199 / 3162 / 3668 CPU s, the models 832 / 774 / 912, the flow 1626, the logic
@@ -246,20 +256,20 @@ clean-clone run of fc3d35a with nothing else on the machine ended with SIGNOFF O
 minutes allowed on 8 cores and past the 30 wanted (`lane_cpu_time` in pending). On 2 cores the sum
 alone is past CI's 120 minutes. The CPU of the benches over a minute:
 
-| Bench | Runs | CPU seconds, e452195 | CPU seconds, b2383df |
-|---|---|---|---|
-| `lane` | 3 | 3199 / 3162 / 3668 (typical / slow / fast) | 4841 / 4993 / 5598 |
-| `flow` | 1 | 1626 (two threads) | 2543 |
-| `model` | 3 | 832 / 774 / 912 | 1164 / 1085 / 1293 |
-| `ring_sampler` | 3 | 162 at typical | |
-| `logic` | 6 (5 of them faults) | 121 (the nominal run) | 168 |
-| `logic_loss` | 2 (1 a fault) | 91 (the nominal run) | |
-| `ami` | 2 (1 a fault) | 27 | |
-| `fine_dac` | 14 | 14 at typical | 15 to 40 a run |
+| Bench | CPU seconds, 9c04878 | CPU seconds, e452195 |
+|---|---|---|
+| `lane` | 4158 / 3748 / 4698 (typical / slow / fast) | 3199 / 3162 / 3668 |
+| `flow` | 1712 (two threads) | 1626 |
+| `model` | 1491 / 1410 / 1626 | 832 / 774 / 912 |
+| `ring_sampler` | 195 at typical without mismatch, 172 to 256 a mismatch sample | 162 at typical |
+| `fine_toggle` | 370 / 362 / 353 | |
+| `fine_dac` | 125 at typical, 128 to 191 a mismatch sample | 14 at typical |
+| `logic` | 136 (the nominal run) | 121 |
+| `logic_loss` | 89 (the nominal run) | 91 |
 
-The lanes and the model cost more because the fine DAC deck that the lane's table and the model run
-now takes 15 to 40 s a run, the model adds a 27 C clock-path run at slow and fast, and the lanes ran
-under three more lanes for most of their time.
+The lanes and the model cost more since the steered fine DAC, whose deck the lane's table and the
+model run at several codes (about 110 CPU s a run), and the lanes of 9c04878 shared the machine with
+the flow run by hand.
 
 The lane, model, `ring_sampler`, `fine_dac`, `ibis`, `ami`, logic and flow benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.

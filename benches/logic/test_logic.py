@@ -248,7 +248,6 @@ async def run_case(dut, spec):
             lock_from_s, lock_label = await restart_in_search(bench, spec["restart_us"]), "lock after the restart"
         elif spec.get("idle_in_search_us") is not None:
             lock_from_s, lock_label = await idle_in_search(bench, checks, spec), "lock after the idle"
-            requests_from = bench.requests
         if spec.get("acquire_us"):
             await acquisition_timer(bench, checks, spec)
             result["lock_us"] = None

@@ -271,7 +271,7 @@ cycle after that. reg_rdata is registered and follows reg_addr within two rising
 | 4 | codes | read | [5:0] coarse and [15:8] fine, as driven, without the modulator's dither |
 | 5 | override | read, write | [5:0] coarse, [6] coarse override enable, [7] fine override enable, [15:8] fine |
 | 6 | trim | read, write | write: [4:0] code, [12:8] channel, [14] apply, [15] override enable; read: code, channel and override enable of the last channel written |
-| 7 | coarse start | read, write | [5:0] first code of every new coarse search, any of 0 to 63, 32 after reset; the ring mode check before the search always runs at code 32 |
+| 7 | coarse start | read, write | [5:0] first code of every new coarse search, any of 0 to 63, 32 after reset |
 | 8 | control | write | [0] restart the sequencer from reset, [1] clear the error counter |
 | 9 | measurement | read | last frequency error in counts of its own measurement, signed |
 | 10 | restarts | read | [3:0] state of the last time-out, [15:8] ring requests made, saturating |

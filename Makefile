@@ -99,7 +99,8 @@ test: pytest signoff
 pytest: $(INSTALLED) $(AMI_LIB)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SIM_INPUTS)
+# The ami bench and the rebuilt check read the IBIS file, so a fresh clone's make test draws it first.
+signoff: $(SIM_INPUTS) $(IBIS) $(AMI_LIB)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # BENCHES

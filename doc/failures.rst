@@ -803,6 +803,11 @@ array extracted and the other blocks schematic, and from ``make ami_jtol`` (the 
   the measured low-frequency ratio as ``Track_Gain``, and the error is 4.66% in height and 4.82% in
   width. The bench fails when the .ami's pole or gains are more than 5% from its own AC and hold
   decks, which caught the first placeholder pole of 12 GHz against 16.47 GHz measured.
+- ``make setup test`` in a fresh clone of d965513 with an empty HOME ended with SIGNOFF FAIL for
+  ``ikadem.toml``: the ``ami`` bench found no IBIS file, so its five rows gave no value, the rebuilt
+  check found no ``build/ibis/ikadem.ibs`` and ``fault_ami`` could catch nothing. The file was drawn
+  only by ``make build``, which .ci/run runs first. The ``signoff`` target now builds the IBIS file
+  and the AMI library itself.
 - ``ami`` under ``fault_ami``: the shut eye first raised an error, and signoff takes a crash as no
   catch. A shut eye now reads a width of 0 and a negative height, and the fault fails
   ``ami_eye_height`` (125.9%), ``ami_eye_width`` and ``ami_errors`` (6555 errors).

@@ -33,90 +33,83 @@ as each row says. Each names the bench that made it, and
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors at 3.2 GBd, typical / slow / fast | 0 / 0 / 0 | 0 | `lane` at each corner, extracted |
-| bits compared at each corner | 384 (three segments of 128) | at least 381 | `lane` at each corner, extracted |
-| energy, whole slice, typical / slow / fast | 2.24 / 2.00 / 2.60 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, extracted |
-| d200 setup / hold at clk200's rising edge, typical / slow / fast | 2308 / 2649, 2230 / 2713, 2361 / 2608 ps | at least 1500 ps (own rows) | `lane` at each corner, extracted |
-| codes found by rx_logic on the model, typical / slow / fast | 12 and word 141.40 / 27 and 140.98 / 6 and 105.73, the lanes holding fine 141 / 141 / 106 | | `lane` at each corner, RTL on the model's plant |
-| training runs failing a check after lock, typical / slow / fast | 0 / 0 / 0 of 6 | 0 (own row) | `lane` at each corner, RTL on the model's plant |
-| clk200 phase excursion over the compared words, typical / slow / fast | 0.0954 / 0.0167 / 0.0434 UI | at most 0.1 UI (own row) | `lane`, `signoff sim` runs on edc68b7 (slow on 4c193aa, the same lane code), extracted |
-| free-running ring from the votes against the table, typical / slow / fast | 285.2 / 524.8 / 776.6 ppm | at most 100 ppm (own row, pending) | `lane`, the same runs, extracted and model |
-| smallest held voltage, model against transistors, at the switch's measured aperture, typical / slow / fast | 13.46% (96.19 against 84.77 mV, aperture -18.84 ps) / 9.41% (96.41 against 88.12 mV, -20.25 ps) / 43.77% (12.71 against 22.59 mV, -12.38 ps) | at most 20% (pending) | `lane`, `signoff sim` runs on edc68b7, model and extracted |
-| lane CPU time, typical / slow / fast | 3810 / 3041 / 4229 s | | `lane`, the same runs |
-| model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.7 / 1135.0 / 1125.9 ps against 1187 ps | printed | `lane` at each corner, model |
-| lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 15.20 / 18.76 / 13.59 us | at most 20 us | `model` at each corner in the clean-clone CI run of 9c04878, RTL on the model's plant |
-| frequency offset held after lock, typical / slow / fast | 610 / 459 / 972 ppm | at least 300 ppm | `model` at each corner in the clean-clone CI run of 9c04878, model |
-| ramp margin early / late through -40 to 95 C in 10 ms, with the fine DAC's kicks and toggled errors, typical / slow / fast | 0.333 / 0.347, 0.298 / 0.308, 0.306 / 0.316 UI, no slip (ideal DAC: 0.312 / 0.327, 0.298 / 0.307, 0.313 / 0.328) | at least 0.2 UI | `model` at each corner in the CI run of ebcbb81, model |
-| ring drift at the frozen coarse code at 27 C / 95 C from -40 C, and the fine code through the ramp, typical / slow / fast | +1.89 / +2.59%, 134 to 97; +1.75 / +3.58%, 135 to 68; -2.18 / -7.84%, 150 to 249 | | `model` at each corner, model |
-| fine DAC, largest step less one LSB, typical / slow / fast | +0.035 / +0.043 / +0.031 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, schematic |
-| fine DAC alone at coarse 32, nominal, largest step less one LSB | +0.033 LSB, steps 0.98 to 1.03 LSB | within 0.75 LSB (own row) | `fine_dac`, typical, schematic |
-| fine DAC alone with mismatch, every step, worst of 4 samples, typical / slow / fast | 0.326 to 1.660 / 0.416 to 1.594 / 0.215 to 1.749 LSB | between 0 and 2 LSB (own rows) | `fine_dac` with mismatch, schematic |
-| fine DAC toggled every 5 ns through kit buffers, worst of 0/1, 31/32, 127/128 and 223/224, typical / slow / fast | -0.331 / -0.412 / -0.225 LSB, each at 223/224 (first cut: +84.9 LSB at 127/128, typical) | within 0.25 LSB (own row, pending at typical and slow) | `fine_toggle` at each corner, schematic |
-| fine DAC toggled at the other 32-unit boundaries, typical | -0.066 / -0.102 / -0.220 / -0.270 LSB at 63/64, 95/96, 159/160, 191/192, kicks within 4.8 LSB ns | | `make fine_boundaries`, schematic |
-| phase kick of one change across 31/32 or 127/128, worst, typical / slow / fast | 0.0144 / 0.0202 / 0.0114 UI at 800 ppm a step (first cut: +863 and +896 LSB ns at 127/128, near 1.4 UI) | at most 0.03 UI (own row) | `fine_toggle` at each corner, schematic |
-| fine step and range at coarse 32, -40 / 95 C, typical / slow / fast | 635 / 588 ppm, 16.19 / 15.00%; 658 / 585 ppm, 16.78 / 14.92%; 631 / 627 ppm, 16.10 / 15.98% | range at least 5% (own row) | `ring` at each corner, schematic |
-| sigma-delta, mean code over 1024 clk200 cycles against 11 fixed words, largest step | 0 LSB, 1 LSB | within 1/256 LSB, at most 1 LSB (own rows) | `sigma_delta`, Icarus |
-| model CPU time, typical / slow / fast | 1491 / 1410 / 1626 s | | `model` at each corner in the clean-clone CI run of 9c04878 |
-| eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 160.4 / 165.3 / 155.8 mVppd | at least 150 mVppd budgeted | `model` at each corner, model |
-| vote step, dither early, typical | 0.0097 UI, 0.040 UI peak | 0.03 UI peak budgeted | `model`, typical, model |
-| ring jitter assumed, typical / slow / fast | 0.0055 / 0.0092 / 0.0021 UI rms | printed | `model`, from one stage's .noise, model |
-| sampling instant against the ideal grid, worst of 4 samples, typical / slow / fast | 0.0774 / 0.0678 / 0.0890 UI | at most 0.06 UI (pending) | `ring_sampler` with mismatch, extracted |
-| edge-to-data sampling difference, worst of 4 samples, typical / slow / fast | 0.1042 / 0.0943 / 0.1116 UI | at most 0.03 UI (own row, pending) | `ring_sampler` with mismatch, extracted |
-| sampling instant and edge-to-data difference without mismatch, typical | 0.0028 / 0.0051 UI | at most 0.06 UI (own row) | `ring_sampler`, typical, extracted |
-| offset after trim, worst of 8 samples, typical / slow / fast | 1.30 / 0.79 / 1.46 mV | at most 10 mV (5 mV stretch) | `channel_trim` with mismatch, extracted |
-| raw offset, 8 samples, typical / slow / fast | -7.74 to 6.03 / -5.20 to 3.45 / -9.72 to 7.33 mV | printed | `channel_trim` with mismatch, extracted |
-| hold common mode after injection, trim bench | 0.234 to 0.237 V | | `channel_trim` with mismatch, extracted |
-| sample-mode bandwidth, worst | 6.44 GHz (slow, -40 C); 6.85 GHz on the schematic | at least 6.4 GHz | `sampler_ac`, every corner at -40 and 95 C, extracted |
-| differential return loss to 1.6 GHz, worst | 17.4 dB (slow, -40 C); 18.4 dB on the schematic | at least 12 dB | `input_rl`, every corner at -40 and 95 C, extracted |
-| track bandwidth of one channel from 25 ohm, no pads, worst | 6.64 GHz (slow, -40 C) | at least 6.6 GHz (analog configuration's own row) | `sampler_track`, every corner at -40 and 95 C, extracted |
-| sampler array area | 163.6 x 16.4 um, 2683 um2 | printed | `signoff run signoff/sampler_array.toml`, layout |
-| extracted wiring, whole array / input bus per side / hold node / gate line | 175.7 / 45.0 and 52.6 / 3.2 to 3.3 / 1.95 fF | | `signoff run signoff/sampler_array.toml`, extracted |
-| hold common-mode drop on charge injection, hold feedthrough | 130 mV, 0.84% (140 mV, 0.0014% on the schematic) | about 100 mV planned | `frontend_tran`, typical, extracted |
-| amplifier gain at input common mode 0.24 / 0.3 / 0.4 V | 6.44 / 6.61 / 6.73 | at least 5 | `champ`, typical, schematic |
-| amplifier gain, worst of the locked and crossed corners | 5.28 (ss, bcs passives, 0.24 V) | at least 5 | `champ` and `make crossed`, schematic |
-| ring at the four crossings: coarse 4 / 59, fine range | 99.0 to 171.9 / 214.0 to 350.5 MHz, 5.73 to 7.65% (first fine DAC, not run since) | 200 MHz between them, range at least 5% | `ring` by `make crossed`, schematic |
-| retimer and early/late network at the four crossings | 0 errors (168 bits, 64 cases) at each | | `retimer`, `edpd` by `make crossed`, schematic |
-| amplifier output common mode at 0.24 / 0.4 V | 0.323 / 0.302 V | | `champ`, typical, schematic |
-| offset DAC step and span, input-referred | 1.34 mV, 41.6 mV | step at most 1.5 mV | `champ`, typical, schematic |
-| amplifier settling to 1% | 1210 ps | about 1200 ps | `champ`, typical, schematic |
-| StrongARM decision at 10 mV / 1 mV | 341 / 424 ps | | `strongarm`, typical, schematic |
-| gate pulse width and sampling fall | 615 ps, 25.7 ps | | `gatepulse`, typical, schematic |
-| retimer errors, clock to q | 0 of 168 bits, 273 ps | | `retimer`, typical, schematic |
-| retimer held through two 20 ns clock stops, worst drift | 0 errors in 74, 8.8 mV | | `retimer`, slow, schematic |
-| early/late network | 0 errors in 64 cases, 221 ps | | `edpd`, typical, schematic |
-| pump vote current, up / down | 91.4 / 91.2 nA | | `cp`, typical, schematic |
-| ring at coarse 0 / 32 / 63, fine 128, -40 / 95 C | 115.4 / 119.3, 244.6 / 246.9, 312.4 / 306.9 MHz | | `ring`, typical, schematic |
-| coarse DAC, smallest step with mismatch, worst of 4 samples, typical / slow / fast | 0.713 / 0.776 / 0.644 LSB | at least 0.25 LSB (own row) | `ring_dac` with mismatch, schematic |
-| ring at coarse 4 and 59 against 200 MHz, every corner and both ends | 200 MHz lies between them | own rows | `ring`, schematic |
-| ring at coarse 0, slow, -40 C | 82.2 MHz (84.4 MHz with the first fine DAC, the logic bench's slowest table) | oscillates | `ring`, schematic |
-| ring fine range, power, typical | 15.00 to 16.19%, 2.04 to 2.16 mW (the ring and its DAC alone) | power at most 3 mW (own row) | `ring`, typical at -40 and 95 C, schematic |
-| three-, five- and seven-wavefront starts | fundamental restored in 3.49 to 4.07 ns, 189.2 to 191.1 MHz at coarse 16 | own rows | `ring_three`, typical, schematic |
-| ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, schematic |
-| IBIS input resistance of one pin at 0.4 V, typical / slow / fast | 49.84 / 53.19 / 46.81 ohm | between 45 and 55 ohm (own row) | `ibis` at each corner, extracted |
-| IBIS C_comp at 1.6 GHz, typical / slow / fast | 507.7 / 503.7 / 510.5 fF (pad and ESD alone 202.1 / 204.4 / 199.4 fF) | printed | `ibis` at each corner, extracted |
-| AMI eye height at its own clock times, against the model's peak distortion on the transistors' held pulse | 171.9 against 165.4 mVppd, 4.66% | at most 20% (own row) | `ami`, typical, AMI model and extracted |
-| AMI eye width at the zero threshold, against the model | 0.874 against 0.918 UI, 4.82% | at most 20% (own row) | `ami`, typical, AMI model and extracted |
-| AMI sampling phase against the model's lock point | -0.0044 UI | printed | `ami`, typical, AMI model and extracted |
-| AMI errors, bits compared, pull-in | 0 in 4 x 8207 bits, 681 bits at worst of 4 starting phases | 0 errors, at least 8192 bits, pull-in within Ignore_Bits of 2048 (own rows) | `ami`, typical, AMI model |
-| AMI jitter tolerance, 100 kHz / 1 MHz / 3 MHz / 10 MHz / 100 MHz | 9.63 / 0.914 / 0.703 / 0.781 / 0.719 UIpp with no error | printed | `make ami_jtol`, AMI model |
-| logic bench | 0 failures in 40 cases and one listed miss (`slow_c0`, 20.36 us, in pending), worst first lock of the others 18.30 us (`pulse_late_slow_c0`, after a late pulse), start code 63 on the lane's fast table after a restart and after idle in the search 10.01 and 10.38 us with no ring request, edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, RTL on the model's plant, clean-clone CI run of 9c04878 |
-| loss of lock on a bad input | 1% step either way: lock and word_valid drop 0.074 to 1.955 us after the step (7 to 197 words delivered), no relock and no ring request in 45 us; dead input with 1 mV rms noise: 0.065 to 0.075 us; with a 2 mV offset: 0.075 to 0.095 us; three seeds each | within 2.56 us, 0 failures in 14 cases, quality count 0 in lock on PRBS7 (own rows); the fault without the edge quality rule fails 13 of them | `logic_loss`, RTL on the plant with the transistors' pulse, CI run of af7d961 |
-| relock on data | 6.27 us after PRBS7 returns from an 80 us dead input, through the wait's retry, no ring request, stale alignment set; training pattern in the wait locks through the fine set and clears it | relock, no ring request, status bits (own row) | `logic_loss`, CI run of af7d961 |
-| outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, Icarus |
-| logic synthesised | 9832 generic cells, 1629 flip-flops, no latch | | `make rtl`, Yosys, on 9c04878 |
-| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.089 ns at the slow library and 0.378 ns at the fast one, hold 0.248 and 0.102 ns, 0 route violations, 11684 cells, 195565 um2, 1712 CPU s | setup and hold at least 0, 0 violations | `flow` in the clean-clone CI run of 9c04878 |
+| PRBS7 errors at 3.2 GBd, typical / slow / fast | 0 / 0 / 0 | 0 | `lane` at each corner, CI run of d965513, extracted |
+| bits compared at each corner | 384 (three segments of 128) | at least 381 | `lane` at each corner, CI run of d965513, extracted |
+| energy, whole slice, typical / slow / fast | 2.34 / 2.10 / 2.72 pJ/bit | at most 8 pJ/bit at typical | `lane` at each corner, CI run of d965513, extracted |
+| d200 setup / hold at clk200's rising edge, typical / slow / fast | 2308 / 2648, 2230 / 2712, 2361 / 2608 ps | at least 1500 ps (own rows) | `lane` at each corner, CI run of d965513, extracted |
+| codes found by rx_logic on the model, typical / slow / fast | 12 and word 139.35 / 27 and 140.66 / 6 and 101.90, the lanes holding fine 139 / 141 / 102 | | `lane` at each corner, CI run of d965513, RTL on the model's plant |
+| training runs failing a check after lock, typical / slow / fast | 0 / 0 / 0 of 6 | 0 (own row) | `lane` at each corner, CI run of d965513, RTL on the model's plant |
+| clk200 phase excursion over the compared words, typical / slow / fast | 0.0954 / 0.0167 / 0.0434 UI | at most 0.1 UI (own row) | `lane` at each corner, CI run of d965513, extracted |
+| free-running ring from the votes against the table, typical / slow / fast | 285.2 / 524.8 / 776.6 ppm | at most 100 ppm (own row, pending) | `lane` at each corner, CI run of d965513, extracted and model |
+| smallest held voltage, model against transistors, at the switch's measured aperture, typical / slow / fast | 13.46% (96.19 against 84.77 mV, aperture -18.84 ps) / 9.41% (96.41 against 88.12 mV, -20.25 ps) / 43.77% (12.71 against 22.59 mV, -12.38 ps) | at most 20% (pending) | `lane` at each corner, CI run of d965513, model and extracted |
+| lane CPU time, typical / slow / fast | 4494 / 3986 / 4998 s | | `lane` at each corner, CI run of d965513 |
+| model's lock point against the pulse's peak, data sample after the bit boundary, typical / slow / fast | 1129.6 / 1135.1 / 1125.8 ps against 1187 ps | printed | `lane` at each corner, CI run of d965513, model |
+| lock time, worst training run on the corner's table and both temperature ends' tables, typical / slow / fast | 15.20 / 18.76 / 13.59 us | at most 20 us | `model` at each corner, CI run of d965513, RTL on the model's plant |
+| frequency offset held after lock, typical / slow / fast | 610 / 459 / 972 ppm | at least 300 ppm | `model` at each corner, CI run of d965513, model |
+| ramp margin early / late through -40 to 95 C in 10 ms, with the fine DAC's kicks and toggled errors, typical / slow / fast | 0.333 / 0.347, 0.298 / 0.305, 0.306 / 0.317 UI, no slip (ideal DAC in the CI run of ebcbb81: 0.312 / 0.327, 0.298 / 0.307, 0.313 / 0.328) | at least 0.2 UI | `model` at each corner, CI run of d965513, model |
+| ring drift at the frozen coarse code at 27 C / 95 C from -40 C, and the fine code through the ramp, typical / slow / fast | +1.94 / +2.67%, 133 to 94; +1.83 / +3.73%, 120 to 50; -2.44 / -7.94%, 148 to 250 | | `model` at each corner, CI run of d965513, model |
+| fine DAC, largest step less one LSB, typical / slow / fast | -0.011 / -0.011 / +0.008 LSB | within 0.75 LSB at typical (own row) | `model` at each corner, CI run of d965513, schematic |
+| fine DAC alone at coarse 32, nominal, largest step less one LSB | -0.011 LSB, steps 0.989 to 1.007 LSB | within 0.75 LSB (own row) | `fine_dac`, typical, CI run of d965513, schematic |
+| fine DAC alone with mismatch, every step, worst of 4 samples, typical / slow / fast | 0.256 to 1.755 / 0.296 to 1.738 / 0.204 to 1.777 LSB | between 0 and 2 LSB (own rows) | `fine_dac` with mismatch, CI run of d965513, schematic |
+| fine DAC toggled every 5 ns through kit buffers, worst of 0/1, 31/32, 127/128 and 223/224, typical / slow / fast | -0.331 / -0.412 / -0.225 LSB, each at 223/224 | within 0.25 LSB (own row, pending at typical and slow) | `fine_toggle` at each corner, CI run of d965513, schematic |
+| fine DAC toggled at the other 32-unit boundaries, typical | -0.066 / -0.102 / -0.220 / -0.270 LSB at 63/64, 95/96, 159/160, 191/192, kicks within 4.8 LSB ns | | `make fine_boundaries` on d965513, schematic |
+| phase kick of one change across 31/32 or 127/128, worst, typical / slow / fast | 0.0144 / 0.0202 / 0.0114 UI at 800 ppm a step | at most 0.03 UI (own row) | `fine_toggle` at each corner, CI run of d965513, schematic |
+| fine step and range at coarse 32, -40 / 95 C, typical / slow / fast | 627 / 577 ppm, 15.98 / 14.72%; 651 / 576 ppm, 16.59 / 14.68%; 623 / 612 ppm, 15.87 / 15.61% | range at least 5% (own row) | `ring` at each corner, CI run of d965513, schematic |
+| sigma-delta, mean code over 1024 clk200 cycles against 11 fixed words, largest step | 0 LSB, 1 LSB | within 1/256 LSB, at most 1 LSB (own rows) | `sigma_delta`, CI run of d965513, Icarus |
+| model CPU time, typical / slow / fast | 1522 / 1470 / 1682 s | | `model` at each corner, CI run of d965513 |
+| eye height at the lock point, worst of -40 and 95 C, typical / slow / fast | 160.5 / 165.3 / 155.7 mVppd | at least 150 mVppd budgeted | `model` at each corner, CI run of d965513, model |
+| vote step, dither early, typical | 0.0095 UI, 0.041 UI peak | 0.03 UI peak budgeted | `model`, typical, CI run of d965513, model |
+| ring jitter assumed, typical / slow / fast | 0.0027 / 0.0092 / 0.0041 UI rms | printed | `model`, from one stage's .noise, CI run of d965513, model |
+| sampling instant against the ideal grid, worst of 4 samples, typical / slow / fast | 0.0599 / 0.0522 / 0.0643 UI | at most 0.06 UI (pending) | `ring_sampler` with mismatch, CI run of d965513, extracted |
+| edge-to-data sampling difference, worst of 4 samples, typical / slow / fast | 0.1026 / 0.0991 / 0.1090 UI | at most 0.03 UI (own row, pending) | `ring_sampler` with mismatch, CI run of d965513, extracted |
+| sampling instant and edge-to-data difference without mismatch, typical | 0.0028 / 0.0047 UI | at most 0.06 UI (own row) | `ring_sampler`, typical, CI run of d965513, extracted |
+| offset after trim, worst of 8 samples, typical / slow / fast | 1.30 / 0.79 / 1.46 mV | at most 10 mV (5 mV stretch) | `channel_trim` with mismatch, CI run of d965513, extracted |
+| raw offset, 8 samples, typical / slow / fast | -7.74 to 6.03 / -5.20 to 3.45 / -9.72 to 7.33 mV | printed | `channel_trim` with mismatch, CI run of d965513, extracted |
+| hold common mode after injection, trim bench | 0.234 to 0.237 V | | `channel_trim` with mismatch, CI run of d965513, extracted |
+| sample-mode bandwidth, worst | 6.44 GHz (slow, -40 C) | at least 6.4 GHz | `sampler_ac`, every corner at -40 and 95 C, CI run of d965513, extracted |
+| differential return loss to 1.6 GHz, worst | 17.4 dB (slow, -40 C) | at least 12 dB | `input_rl`, every corner at -40 and 95 C, CI run of d965513, extracted |
+| track bandwidth of one channel from 25 ohm, no pads, worst | 6.64 GHz (slow, -40 C) | at least 6.6 GHz (analog configuration's own row) | `sampler_track`, every corner at -40 and 95 C, CI run of d965513, extracted |
+| sampler array area | 163.6 x 16.4 um, 2683 um2 | printed | `signoff run signoff/sampler_array.toml`, CI run of d965513, layout |
+| extracted wiring, whole array / input bus per side / hold node / gate line | 175.7 / 45.0 and 52.6 / 3.2 to 3.3 / 1.95 fF | | `signoff run signoff/sampler_array.toml`, CI run of d965513 (whole array; the split per net was read from the extracted netlist of an earlier run, the layout unchanged since), extracted |
+| hold common-mode drop on charge injection, hold feedthrough | 130 mV, 0.84% (140 mV, 0.0014% on the schematic) | about 100 mV planned | `frontend_tran`, typical, `signoff sim` on d965513, extracted (the schematic by `--schematic`) |
+| amplifier gain at input common mode 0.24 / 0.3 / 0.4 V | 6.44 / 6.61 / 6.73 | at least 5 | `champ`, typical, `signoff sim` on d965513, schematic |
+| amplifier gain, worst of the locked and crossed corners | 5.28 (ss, bcs passives, 0.24 V) | at least 5 | `champ`, `signoff sim` on d965513, and the `make crossed` runs in doc/crossed_corners.rst, schematic |
+| ring at the four crossings: coarse 4 / 59, fine range | 99.0 to 171.9 / 214.0 to 350.5 MHz, 5.73 to 7.65% (first fine DAC, not run since) | 200 MHz between them, range at least 5% | `ring`, the `make crossed` runs in doc/crossed_corners.rst, schematic |
+| retimer and early/late network at the four crossings | 0 errors (168 bits, 64 cases) at each | | `retimer`, `edpd`, the `make crossed` runs in doc/crossed_corners.rst, schematic |
+| amplifier output common mode at 0.24 / 0.4 V | 0.323 / 0.302 V | | `champ`, typical, `signoff sim` on d965513, schematic |
+| offset DAC step and span, input-referred | 1.34 mV, 41.6 mV | step at most 1.5 mV | `champ`, typical, `signoff sim` on d965513, schematic |
+| amplifier settling to 1% | 1210 ps | about 1200 ps | `champ`, typical, `signoff sim` on d965513, schematic |
+| StrongARM decision at 10 mV / 1 mV | 341 / 424 ps | | `strongarm`, typical, `signoff sim` on d965513, schematic |
+| gate pulse width and sampling fall | 615 ps, 25.7 ps | | `gatepulse`, typical, `signoff sim` on d965513, schematic |
+| retimer errors, clock to q | 0 of 168 bits, 273 ps | | `retimer`, typical, `signoff sim` on d965513, schematic |
+| retimer held through two 20 ns clock stops, worst drift | 0 errors in 74, 8.8 mV | | `retimer`, slow, `signoff sim` on d965513, schematic |
+| early/late network | 0 errors in 64 cases, 221 ps | | `edpd`, typical, `signoff sim` on d965513, schematic |
+| pump vote current, up / down | 91.4 / 91.2 nA | | `cp`, typical, `signoff sim` on d965513, schematic |
+| ring at coarse 0 / 32 / 63, fine 128, -40 / 95 C | 115.9 / 119.9, 244.4 / 247.0, 311.7 / 306.6 MHz | | `ring`, typical, CI run of d965513, schematic |
+| coarse DAC, smallest step with mismatch, worst of 4 samples, typical / slow / fast | 0.714 / 0.778 / 0.644 LSB | at least 0.25 LSB (own row) | `ring_dac` with mismatch, CI run of d965513, schematic |
+| ring at coarse 4 and 59 against 200 MHz, every corner and both ends | 200 MHz lies between them | own rows | `ring`, CI run of d965513, schematic |
+| ring at coarse 0, slow, -40 C | 82.5 MHz (84.4 MHz with the first fine DAC on 63e08d1, the logic bench's slowest table) | oscillates | `ring`, CI run of d965513, schematic |
+| ring fine range, power, typical | 14.72 to 15.98%, 2.33 to 2.50 mW (the ring and its DAC alone) | power at most 3 mW (own row) | `ring`, typical at -40 and 95 C, CI run of d965513, schematic |
+| three-, five- and seven-wavefront starts | fundamental restored in 3.46 to 4.03 ns, 193.8 to 195.6 MHz at coarse 16 | own rows | `ring_three`, typical, CI run of d965513, schematic |
+| ring_guard pulse on rst_n release / ring_req edge | 2.14 / 1.97 ns, mode_flag set only by the detector | | `ring_guard`, typical, CI run of d965513, schematic |
+| IBIS input resistance of one pin at 0.4 V, typical / slow / fast | 49.84 / 53.19 / 46.81 ohm | between 45 and 55 ohm (own row) | `ibis` at each corner, CI run of d965513, extracted |
+| IBIS C_comp at 1.6 GHz, typical / slow / fast | 507.7 / 503.7 / 510.5 fF (pad and ESD alone 202.1 / 204.4 / 199.4 fF) | printed | `ibis` at each corner, CI run of d965513, extracted |
+| AMI eye height at its own clock times, against the model's peak distortion on the transistors' held pulse | 171.9 against 165.4 mVppd, 4.66% | at most 20% (own row) | `ami`, typical, CI run of d965513, AMI model and extracted |
+| AMI eye width at the zero threshold, against the model | 0.874 against 0.918 UI, 4.82% | at most 20% (own row) | `ami`, typical, CI run of d965513, AMI model and extracted |
+| AMI sampling phase against the model's lock point | -0.0044 UI | printed | `ami`, typical, CI run of d965513, AMI model and extracted |
+| AMI errors, bits compared, pull-in | 0 in 4 x 8207 bits, 681 bits at worst of 4 starting phases | 0 errors, at least 8192 bits, pull-in within Ignore_Bits of 2048 (own rows) | `ami`, typical, CI run of d965513, AMI model |
+| AMI jitter tolerance, 100 kHz / 1 MHz / 3 MHz / 10 MHz / 100 MHz | 9.63 / 0.914 / 0.703 / 0.781 / 0.719 UIpp with no error | printed | `make ami_jtol` on d965513, AMI model |
+| logic bench | 0 failures in 40 cases and one listed miss (`slow_c0`, 20.36 us, in pending), worst first lock of the others 18.30 us (`pulse_late_slow_c0`, after a late pulse), start code 63 on the lane's fast table after a restart and after idle in the search 10.01 and 10.38 us with no ring request, edge quality count 0 in every hold in lock | 0 failures, at least 6 cases, quality count 0 in lock (own row) | `logic`, CI run of d965513, RTL on the model's plant |
+| loss of lock on a bad input | 1% step either way: lock and word_valid drop 0.074 to 1.480 us after the step (7 to 210 words delivered), no relock and no ring request in 45 us (one listed miss, `step_minus1_s52`, relocks once, in pending); dead input with 1 mV rms noise: 0.065 to 0.075 us; with a 2 mV offset: 0.075 to 0.095 us; three seeds each | within 2.56 us, 0 failures in 14 cases, quality count 0 in lock on PRBS7 (own rows); the fault without the edge quality rule fails 12 of them and the listed miss | `logic_loss`, CI run of d965513, RTL on the plant with the transistors' pulse |
+| relock on data | 6.04 us after PRBS7 returns from an 80 us dead input, through the wait's retry, no ring request, stale alignment set; training pattern in the wait locks through the fine set and clears it | relock, no ring request, status bits (own row) | `logic_loss`, CI run of d965513, RTL on the plant with the transistors' pulse |
+| outputs unknown after reset | 0 of 155 | 0 | `logic_reset`, CI run of d965513, Icarus |
+| logic synthesised | 9832 generic cells, 1629 flip-flops, no latch | | `make rtl` in the CI run of d965513, Yosys |
+| logic placed and routed, clk200 at 2.37 ns and clk100 at 4.74 ns, 5% derate | setup 0.089 ns at the slow library and 0.378 ns at the fast one, hold 0.248 and 0.102 ns, 0 route violations, 11684 cells, 195565 um2, 1781 CPU s | setup and hold at least 0, 0 violations | `flow`, CI run of d965513, routed layout |
 
-The lane figures are from `signoff sim` runs on edc68b7 (typical, fast) and 4c193aa (slow, the same
-lane code), on the steered fine DAC; the model, ring, fine DAC, sigma-delta and sampling-instant
-figures, where a row names no other run, are from the clean-clone CI run of b2383df below, the first
-with the segmented fine DAC and the frequency word. Its training
-found new codes at every corner, and the lanes hold the settled word's nearest code as a static fine
-code. The trim figures are from the CI run of 69fb19d (`channel_trim` with 8 samples at each corner
-on its shorter search, signoff's fixed seeds), the array's own figures from
-`signoff run signoff/sampler_array.toml` and `signoff sim` runs of `sampler_ac`, `input_rl` and
-`frontend_tran`, the `ring_dac`, `ring_three` and `ring_guard` figures from the CI run of 0b8cc04, the
-other block figures from the block benches as they are committed, and the crossings from
-`make crossed` (doc/crossed_corners.rst) with the first fine DAC.
+Rows that name the CI run of d965513 are from the clean-clone run of `.ci/run` on that commit
+(below). The block figures outside CI are from `signoff sim` runs of each block bench on d965513,
+at typical unless the row names a corner, and the crossings from the `make crossed` runs that
+doc/crossed_corners.rst records, with the first fine DAC.
 
 clk200 is buffered from cb10, half a period from the retimer's capture C on cb26, and the lane reads
 every word on clk200's rising edge as rx_logic does. The retimed outputs settle 2.2 to 2.4 ns before
@@ -124,8 +117,8 @@ that edge and change 2.6 to 2.7 ns after it at every corner, so the logic's cloc
 flip-flops have at least 1.5 ns on each side.
 
 With the frequency word the lanes hold a static fine code, the word's nearest, and the votes put the
-lane's free-running ring 268.8, 458.4 and 704.9 ppm from the table's prediction at typical, slow and
-fast, against 67.2, 732.9 and 50.7 ppm with the first fine DAC (pending). At every corner the source
+lane's free-running ring 285.2, 524.8 and 776.6 ppm from the table's prediction at typical, slow and
+fast (`lane_table_error` in pending). At every corner the source
 puts the data samples at the pulse's peak while the bang-bang loop balances 60 to 70 ps earlier, so
 the up vote is high about 75% of the time and the phase is pulled in through the compared words:
 0.095, 0.017 and 0.043 UI at typical, slow and fast, within 0.1 UI. The
@@ -137,11 +130,11 @@ proves no low error rate: ngspice's devices are silent in transient, and each la
 bits. The model's margins deduct seven times the rms jitter and noise it states, as an estimate for
 an error rate of 1e-12. The ramp holds at every corner with about 0.3 UI on each side and no slip.
 The fine DAC's unit is about 2.3 times the first cut's, so its range (15 to 17% at coarse 32)
-carries the ring's drift at a frozen coarse code (+3.6% at slow, -7.8% at fast), and the integral
+carries the ring's drift at a frozen coarse code (+3.7% at slow, -7.9% at fast), and the integral
 path moves a 16-bit frequency word that a first-order sigma-delta turns into the fine code at every
 clk200 edge, so the ring's mean frequency moves 2 to 4 ppm a step although one fine step is more
-than the proportional path holds. At fast the ramp takes the fine code from 150 to 249, so a lock
-7 codes higher at -40 C would run out (`ring_fine_half_step` in pending).
+than the proportional path holds. At fast the ramp takes the fine code from 148 to 250, so a lock
+6 codes higher at -40 C would run out (`ring_fine_half_step` in pending).
 
 Every fine cell steers its current between fsum and a dump, so a code toggled at clk200 averages
 to within 0.03 LSB of its two static levels at 0/1 and 31/32 and a change of code moves the ring's
@@ -152,9 +145,9 @@ kicks and toggled errors enters the model's loop at every change of the fine cod
 judge what the DAC does, and the logic bench's plant takes the fast corner's table. The lanes still
 hold the settled word's nearest code as a static code.
 
-Every sampling instant lies within 0.05 UI of the ideal grid with mismatch, but an edge channel and
-a data channel differ by up to 0.093 UI, three times the 0.03 UI that the model's timing budget
-deducts. Without mismatch the difference is 0.005 UI. The ring stages and the gate pulses' late-input
+With mismatch the sampling instants lie within 0.06 UI of the ideal grid but in one fast sample
+(0.0643 UI), and an edge channel and a data channel differ by up to 0.109 UI, more than three times
+the 0.03 UI that the model's timing budget deducts. Without mismatch the difference is 0.005 UI. The ring stages and the gate pulses' late-input
 inverters each give about 0.055 UI in the worst typical sample, so both need larger devices, and the
 ring must then be retuned. Three attempts with larger devices reached 0.027 UI at typical, but only
 with a ring that no longer reaches 200 MHz, and 0.039 UI at fast (`edge_data_bound` in pending).
@@ -204,15 +197,15 @@ synthesises the logic, builds the IBIS file and the AMI library, runs `make test
 datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends with the CPU time of
 everything it ran (the children's user and system time of its shell) and its wall time.
 
-The clean-clone run of `.ci/run` on 9c04878, the ring mode check at code 32 (8 cores, empty HOME,
-shared files beside the clone), ended with SIGNOFF OPEN for `ikadem.toml` (66 of 71 spec items, each
-miss on the pending list: `model_agreement` at fast, `sampling_instant` at fast sample 4,
-`edge_data_bound`, `lane_table_error` and `fine_toggled_mean`; 12 of 12 faults caught), SIGNOFF PASS
-for `sampler_array.toml`, 432 tests passed, the datasheet written (`doc/datasheet.md`, committed from
-that run), exit 0, in 4085 s and 30394 CPU s. A `signoff sim` run of `flow` by hand shared the
-machine for the first 19 minutes (1643 CPU s, outside the sum). The rows above name their own
-runs, and `doc/datasheet.md` holds every row of this one.
-The clean-clone run on d32f7ea had ended with SIGNOFF FAIL, exit 2, in 5304 s and 35457 CPU s,
+The clean-clone run of `.ci/run` on d965513 (a folder made by `mktemp -d`, 8 cores, empty HOME,
+shared files beside the clone, nothing else running) ended with SIGNOFF OPEN for `ikadem.toml` (66
+of 71 spec items, each miss on the pending list: `model_agreement` at fast, `sampling_instant` at
+fast sample 4, `edge_data_bound`, `lane_table_error` and `fine_toggled_mean`; 12 of 12 faults
+caught), SIGNOFF PASS for `sampler_array.toml`, 432 tests passed, the datasheet written
+(`doc/datasheet.md`, committed from that run), exit 0. It took 4190 s (70 minutes) of wall time, and
+.ci/run printed 31793 CPU s for every bench and build step. The run on 9c04878, the same logic and
+benches, ended the same in 4085 s and 30394 CPU s with a flow run by hand sharing its first 19
+minutes. The clean-clone run on d32f7ea had ended with SIGNOFF FAIL, exit 2, in 5304 s and 35457 CPU s,
 because the fault `lock_walk_removed` escaped and the typical lane started the DAC 1470 ppm off
 (doc/failures.rst, Logic and Lane).
 
@@ -256,20 +249,21 @@ clean-clone run of fc3d35a with nothing else on the machine ended with SIGNOFF O
 minutes allowed on 8 cores and past the 30 wanted (`lane_cpu_time` in pending). On 2 cores the sum
 alone is past CI's 120 minutes. The CPU of the benches over a minute:
 
-| Bench | CPU seconds, 9c04878 | CPU seconds, e452195 |
+| Bench | CPU seconds, d965513 | CPU seconds, e452195 |
 |---|---|---|
-| `lane` | 4158 / 3748 / 4698 (typical / slow / fast) | 3199 / 3162 / 3668 |
-| `flow` | 1712 (two threads) | 1626 |
-| `model` | 1491 / 1410 / 1626 | 832 / 774 / 912 |
-| `ring_sampler` | 195 at typical without mismatch, 172 to 256 a mismatch sample | 162 at typical |
-| `fine_toggle` | 370 / 362 / 353 | |
-| `fine_dac` | 125 at typical, 128 to 191 a mismatch sample | 14 at typical |
-| `logic` | 136 (the nominal run) | 121 |
-| `logic_loss` | 89 (the nominal run) | 91 |
+| `lane` | 4494 / 3986 / 4998 (typical / slow / fast) | 3199 / 3162 / 3668 |
+| `flow` | 1781 (two threads) | 1626 |
+| `model` | 1522 / 1470 / 1682 | 832 / 774 / 912 |
+| `ring_sampler` | 201 at typical without mismatch, 175 to 261 a mismatch sample | 162 at typical |
+| `fine_toggle` | 387 / 375 / 391 | |
+| `fine_dac` | 136 at typical, 123 to 194 a mismatch sample | 14 at typical |
+| `logic` | 132 (the nominal run) | 121 |
+| `logic_loss` | 96 (the nominal run) | 91 |
+| `ami` | 32 | 27 |
 
 The lanes and the model cost more since the steered fine DAC, whose deck the lane's table and the
-model run at several codes (about 110 CPU s a run), and the lanes of 9c04878 shared the machine with
-the flow run by hand.
+model run at several codes (about 110 CPU s a run). The lanes alone take 13478 CPU s, near the 14400
+that 30 minutes on 8 cores allow (`lane_cpu_time` in pending).
 
 The lane, model, `ring_sampler`, `fine_dac`, `ibis`, `ami`, logic and flow benches print their own `cpu_s`; the block decks do
 not, and CI's sum counts them.
